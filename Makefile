@@ -1,0 +1,31 @@
+# Maistep build and sign-off
+PYTHON ?= python3
+CONFIG := signoff/maistep.toml
+CELLS := $(wildcard spice/maistep_*.sp)
+
+.PHONY: all loop unit signoff pending test clean
+
+all: loop
+
+# run the loop bench at the typical corner
+loop: $(CELLS)
+	signoff sim $(CONFIG) loop --corner tt
+
+# test the measurement code
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# run every row at every corner
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: unit
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

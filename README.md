@@ -1,0 +1,50 @@
+# Maistep
+
+Maistep is a 2.00 to 3.75 GHz integer-N clock PLL for the forwarded-clock transmitter of a die-to-die link. It multiplies a 250 MHz reference by N = 8 to 15 and drives the lane driver's 10 fF clock input. The ring oscillator runs from its own regulator, which copies the loop filter voltage onto the ring supply, so the ring is isolated from the busy core supply. A counting band search picks one of 32 bank settings, and the band code also sets the pump current, which holds the loop bandwidth steady across bands. The design is transistor-level on the ASAP7 predictive FinFET models at 0.7 V (plus or minus 5 %) and -20 to 110 C, simulated in ngspice.
+
+## Block diagram
+
+```
+ ref_in ──► PFD ──up/dn──► pump ──► filter ──vctrl──► regulator ──vring──► ring ──► restorer ──► buffer ──► clk_out (10 fF)
+             ▲              ▲ icp[3:0]    ▲ preset        ▲ reg_en          ▲ band[4:0]   │
+             │      bias ──► DAC          │               │                 │             └──► restorer ─┬─► divider /N ──► fb
+             │                                                                                           └─► ripple /8 ──► q[2:0]
+             └── fb ◄── divider                      control logic: sequencer, band search, lock detect, registers
+```
+
+Each block is one hand-written subcircuit in `spice/`, and `spice/maistep_core.sp` joins them. The control logic is not built yet. Until it is, the loop bench applies the band search and pump-current rule itself.
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the ASAP7 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. The tool judges every row of the specification at the typical, slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | runs the loop bench at the typical corner and prints its figures |
+| `make test` | runs the unit tests, then `signoff run signoff/maistep.toml` at every corner, then prints the open list (this is what CI runs) |
+| `make unit` | runs the unit tests of the measurement code alone |
+
+`signoff sim signoff/maistep.toml loop --corner tt` runs the loop bench at one corner while you work. Its decks, logs and waveforms stay in `build/signoff/`.
+
+## Loop bench
+
+`benches/fit.py` is the command bench `loop`. At each corner it runs these steps, printing progress as it goes:
+
+1. It counts the ring over 16 reference cycles through the regulator, ring, restorer and ripple counter, with the preset holding both filter nodes at 0.45 V, and compares the count with 16 N. Five binary-search steps and one step that keeps the nearer of the two final bands give the band.
+2. It sets the pump code from the band's four upper bits through the default pump table.
+3. It finds the lock point, the vctrl at which the ring gives exactly N x 250 MHz, within 0.2 mV, by a secant search on open-loop runs.
+4. It runs the whole core on transistors at N = 15 for 800 ns from the lock point, with the first feedback edge 200 ps late.
+
+The reference and every control bit reach the core through 50 ohm and a kit buffer cell (BUFx2_ASAP7_75t_R). The bench prints residual_ps (the largest reference-to-feedback edge error over the last 10 reference cycles), freq_error_ppm (the output frequency error over the same cycles), power_mw (the core's supply power over the same cycles, regulator and buffer included), the peak phase error after the step and the settling time to 10 ps.
+
+With `--stand-in ring,pfd,...` the bench replaces the named blocks with the behavioural stand-ins in `benches/standin/`, which were used to close the loop before the transistor blocks existed.
+
+## Documents
+
+- `doc/design_review.rst`: the failing cases found in the plan, with their fixes and the runs that cover them.
+- `doc/notes/`: design failures met on the way, each with its cause and fix.
+- `signoff/pending`: every row, block bench, part and fault that is not met or not built yet, with its reason.
