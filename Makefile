@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/maistep.toml
 CELLS := $(wildcard spice/maistep_*.sp)
 
-.PHONY: all loop unit signoff pending test clean
+.PHONY: all loop unit signoff pending plots test clean
 
 all: loop
 
@@ -18,6 +18,10 @@ unit:
 # run every row at every corner
 signoff:
 	signoff run $(CONFIG)
+
+# redraw the lock plot from the last typical-corner loop run
+plots:
+	$(PYTHON) -m benches.plots build/signoff/maistep.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -14,8 +14,12 @@ PRESET = 0.45
 PHASE_STEP = 200e-12
 LOOP_STOP = 800e-9
 SETTLE_TOLERANCE = 10e-12
-LOCK_TOLERANCE = 0.2e-3
-RAMP = 1e-9
+LOCK_TOLERANCE = 0.02e-3
+STEP = 4e-12
+SETTLE_STEP = 5e-12
+PRESET_TOLERANCE = 10e-3
+HOLD_STEP = 10e-12
+HOLD_CYCLES = 3
 CONTROL_BITS = ("reg_en", "preset_en", "pump_en", "div_hold", "band0", "band1", "band2", "band3", "band4",
                 "icp0", "icp1", "icp2", "icp3", "nsel0", "nsel1", "nsel2", "gate")
 
@@ -28,12 +32,46 @@ RING_BITS = ("reg_en", "preset_en", "band0", "band1", "band2", "band3", "band4",
 RING_PATH = """Xbias vdd 0 reg_en ibias maistep_bias
 Xpreset vdd 0 preset_en ibias vctrl vc1 maistep_preset
 Xfilter vctrl vc1 0 maistep_filter
-Xreg vdd 0 reg_en ibias vctrl vring maistep_reg
+Xreg vdd 0 reg_en ibias vctrl vring_source maistep_reg
+Vring_sense vring_source vring 0
 Xring vring 0 vdd band0 band1 band2 band3 band4 ring_out maistep_ring
 Xrestore_out vdd 0 ring_out clk_full maistep_restore
 Xbuffer vdd 0 clk_full clk_out maistep_buffer
 Xrestore_count vdd 0 ring_out count_clk maistep_restore
 Xripple vdd 0 count_clk gate q0 q1 q2 maistep_ripple"""
+
+
+# Preset with its load: the filter and the regulator's input
+PRESET_PATH = """Xbias vdd 0 reg_en ibias maistep_bias
+Xpreset vdd 0 preset_en ibias vctrl vc1 maistep_preset
+Xfilter vctrl vc1 0 maistep_filter
+Xreg vdd 0 reg_en ibias vctrl vring maistep_reg
+Rring vring 0 70"""
+
+# Loop without the ring, restorers and counters: the oscillator and divider are
+# XSPICE models fitted to the tuning runs, so the run steps at the reference's pace.
+SETTLE_BITS = ("reg_en", "preset_en", "pump_en", "div_hold", "icp0", "icp1", "icp2", "icp3")
+SETTLE_PATH = """Xbias vdd 0 reg_en ibias maistep_bias
+Xdac vdd 0 pump_en ibias icp0 icp1 icp2 icp3 isrc isnk maistep_dac
+Xpfd vdd 0 ref_in fb up upb dn dnb maistep_pfd
+Xpump vdd 0 pump_en up upb dn dnb isrc isnk vctrl maistep_pump
+Xfilter vctrl vc1 0 maistep_filter
+Xpreset vdd 0 preset_en ibias vctrl vc1 maistep_preset
+Xreg vdd 0 reg_en ibias vctrl vring maistep_reg
+Rring vring 0 {load:.6g}
+Bcontrol control 0 V = {lock_ghz:.9g} + {gain_ghz:.9g} * (v(vring) - {vctrl:.9g})
+Asample [div_hold] [hold_d] sample
+Aring control ring_d oscillator
+Arun hold_d run_d invert
+Agate [ring_d run_d] counted_d both
+Adivide counted_d fb_d divide
+Aout [fb_d] [fb] drive
+.model sample adc_bridge(in_low = {vdd_half:.6g} in_high = {vdd_half:.6g} rise_delay = 1p fall_delay = 1p)
+.model oscillator d_osc(cntl_array = [0 10] freq_array = [0 10e9] duty_cycle = 0.5 init_phase = 0 rise_delay = 1p fall_delay = 1p)
+.model invert d_inverter(rise_delay = 1p fall_delay = 1p)
+.model both d_and(rise_delay = 1p fall_delay = 1p)
+.model divide d_fdiv(div_factor = {divide} high_cycles = {half} i_count = 0 rise_delay = 1p fall_delay = 1p)
+.model drive dac_bridge(out_low = 0 out_high = {vdd:.6g} out_undef = {vdd_half:.6g} t_rise = 10p t_fall = 10p)"""
 
 
 def log(text):
@@ -85,27 +123,30 @@ class LoopBench:
             cells = spice.cells_with_standins(cells, corner.folder, standins)
         self.includes = spice.includes(corner, cells, self.standins)
         self.runs = 0
+        self.tuning = []
+        self.operating_point = {}
 
-    def deck(self, title, body, ic, stop, step, saves, data, core):
+    def deck(self, title, body, ic, stop, step, saves, data, top, start="uic"):
         vdd = self.corner.vdd
-        prefix = "xcore." if core else ""
+        prefix = "xcore." if top == CORE else ""
         conditions = " ".join(f"v({prefix}{node})={value:.6f}" for node, value in ic.items())
         return "\n".join([
             f"* {title}",
             self.includes,
             f".param standin_divide={self.divide}",
-            f"Vsupply vdd 0 PWL(0 0 {RAMP} {vdd})",
-            f"Vlogic vdd_logic 0 PWL(0 0 {RAMP} {vdd})",
+            f"Vsupply vdd 0 {vdd}",
+            f"Vlogic vdd_logic 0 {vdd}",
             body,
-            CORE if core else RING_PATH,
+            top,
             "Clane clk_out 0 10f",
             f".ic {conditions}" if ic else "",
             ".option method=trap",
-            f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic",
+            f".tran {step:.3e} {stop:.6e} 0 {step:.3e}" + (" uic" if start == "uic" else ""),
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=12",
+            f"op\nprint all > {data.removesuffix('.txt')}.op" if start == "op" else "",
             "save " + " ".join(saves),
             "run",
             f"wrdata {data} " + " ".join(saves),
@@ -114,11 +155,12 @@ class LoopBench:
             "",
         ])
 
-    def simulate(self, name, title, body, ic, stop, step, saves, core=True):
+    def simulate(self, name, title, body, ic, stop, step, saves, top=CORE, start="uic"):
         self.runs += 1
         data = f"{name}.txt"
         log(f"run {self.runs}: {title} ({stop * 1e9:.0f} ns)")
-        spice.run(self.deck(title, body, ic, stop, step, saves, data, core), self.corner.folder, name, stop, data)
+        spice.run(self.deck(title, body, ic, stop, step, saves, data, top, start), self.corner.folder, name, stop,
+                  data)
         return measure.read_wrdata(self.corner.folder / data, saves)
 
     def controls(self, band, **changes):
@@ -132,85 +174,182 @@ class LoopBench:
 
     def count(self, band):
         """Ring cycles counted by the ripple over 16 reference cycles, at the preset."""
-        opened = 2 * PERIOD + 50e-12
+        opened = 3 * PERIOD + 50e-12
         closed = opened + search.WINDOW_CYCLES * PERIOD
-        read = closed + 2 * PERIOD
+        read = closed + 1e-9
         controls = self.controls(band, preset_en=1, gate=[(opened, 1), (closed, 0)])
         body = driven(controls, self.corner.vdd, RING_BITS)
         ic = {"vctrl": PRESET, "vc1": PRESET, "vring": PRESET}
-        wave = self.simulate(f"count_band{band}", f"Band count, band {band}", body, ic, read + 1e-9, 3e-12,
-                             ["v(q0)", "v(q1)", "v(q2)"], core=False)
+        wave = self.simulate(f"count_band{band}", f"Band count, band {band}", body, ic, read + 0.2e-9, STEP,
+                             ["v(q0)", "v(q1)", "v(q2)"], top=RING_PATH, start="op")
         value = search.ripple_count(wave["time"], wave["v(q0)"], wave["v(q1)"], wave["v(q2)"],
                                     opened, read, self.corner.vdd / 2)
         log(f"band {band} counts {value} against {search.target_count(self.divide)}")
         return value
 
     def frequency(self, band, vctrl):
-        """Output frequency with the loop open and the filter charged to vctrl."""
+        """Output frequency and ring current with the loop open and the filter charged to vctrl.
+
+        The run starts from its operating point, which is kept for the transistor loop run.
+        """
         controls = self.controls(band)
         body = driven(controls, self.corner.vdd, RING_BITS)
         ic = {"vctrl": vctrl, "vc1": vctrl, "vring": vctrl}
-        wave = self.simulate(f"tune_{vctrl * 1e3:.2f}mV", f"Tuning, band {band}, {vctrl * 1e3:.2f} mV", body, ic,
-                             30e-9, 4e-12, ["v(clk_out)"], core=False)
+        name = f"tune_{vctrl * 1e3:.3f}mV"
+        wave = self.simulate(name, f"Tuning, band {band}, {vctrl * 1e3:.3f} mV", body, ic, 30e-9, 4e-12,
+                             ["v(clk_out)", "i(vring_sense)"], top=RING_PATH, start="op")
         edges = measure.crossings(wave["time"], wave["v(clk_out)"], self.corner.vdd / 2, "rise")
         value = measure.frequency(edges, 10e-9, 30e-9)
-        log(f"vctrl {vctrl * 1e3:.2f} mV gives {value / 1e9:.5f} GHz")
+        current = float(np.mean(wave["i(vring_sense)"][wave["time"] >= 10e-9]))
+        self.operating_point = spice.operating_point(self.corner.folder / f"{name}.op")
+        log(f"vctrl {vctrl * 1e3:.3f} mV gives {value / 1e9:.5f} GHz, ring current {current * 1e3:.2f} mA")
+        self.tuning.append((vctrl, value, current))
         return value
 
     def lock_point(self, band):
-        slope = {}
+        """The vctrl that gives N x 250 MHz, with the local gain and ring current there."""
+        self.tuning = []
+        value, _ = search.secant(lambda vctrl: self.frequency(band, vctrl) / self.target_hz - 1,
+                                 PRESET, PRESET + 0.01, LOCK_TOLERANCE, 8)
+        points = sorted(self.tuning, key=lambda point: abs(point[0] - value))
+        (v0, f0, current), (v1, f1, _) = points[0], points[1]
+        gain = (f1 - f0) / (v1 - v0)
+        if gain <= 0:
+            raise search.SearchError(f"the ring's gain is not positive near {value * 1e3:.3f} mV")
+        return value, gain, current
 
-        def error(vctrl):
-            return self.frequency(band, vctrl) / self.target_hz - 1
-
-        value, points = search.secant(error, PRESET, PRESET + 0.01, LOCK_TOLERANCE, 6)
-        (x0, y0), (x1, y1) = points[0], points[1]
-        slope["kvco_per_v"] = (y1 - y0) / (x1 - x0)
-        return value, slope["kvco_per_v"]
-
-    def loop(self, band, vctrl, stop=LOOP_STOP):
-        """Closed loop from the lock point with the feedback edge 200 ps late."""
-        release = 20e-9
-        controls = self.controls(band, pump_en=1, div_hold=[(release, 0)])
-        ic = {"vctrl": vctrl, "vc1": vctrl, "vring": vctrl}
-        saves = ["v(ref_in)", "v(fb)", "v(probe_in)"]
-        body = driven(controls, self.corner.vdd) + "\n" + reference(1.0, self.corner.vdd) + "\n" + \
-            reference(5e-9, self.corner.vdd, "probe")
-        wave = self.simulate("loop_start", "Loop start, reference held", body, ic, release + 3 * PERIOD, 4e-12, saves)
-        level = self.corner.vdd / 2
-        first_fb = measure.crossings(wave["time"], wave["v(fb)"], level, "rise")
-        first_fb = first_fb[first_fb > release]
-        probe = measure.crossings(wave["time"], wave["v(probe_in)"], level, "rise")
-        if first_fb.size == 0 or probe.size == 0:
-            raise measure.MeasureError("no feedback edge after the divider was released")
-        delay = probe[0] - 5e-9
-        first_ref = first_fb[0] - PHASE_STEP - delay
-        log(f"first feedback edge at {first_fb[0] * 1e9:.3f} ns; reference path delay {delay * 1e12:.1f} ps")
-
-        body = driven(controls, self.corner.vdd) + "\n" + reference(first_ref, self.corner.vdd)
-        saves = ["v(ref_in)", "v(fb)", "v(clk_out)", "i(vsupply)"]
-        wave = self.simulate("loop", "Closed loop, phase step", body, ic, stop, 4e-12, saves)
+    def preset(self):
+        """Both filter nodes from 0 V to the preset, with the filter and the regulator as load."""
+        enable = 5e-9
+        stop = enable + 200e-9
+        controls = dict.fromkeys(CONTROL_BITS, 0)
+        controls.update(reg_en=1, preset_en=[(enable, 1)])
+        body = driven(controls, self.corner.vdd, ("reg_en", "preset_en"))
+        wave = self.simulate("preset", "Preset from 0 V", body, {"vctrl": 0, "vc1": 0}, stop, STEP,
+                             ["v(vctrl)", "v(vc1)"], top=PRESET_PATH)
         time = wave["time"]
-        ref_edges = measure.crossings(time, wave["v(ref_in)"], level, "rise")
-        fb_edges = measure.crossings(time, wave["v(fb)"], level, "rise")
-        out_edges = measure.crossings(time, wave["v(clk_out)"], level, "rise")
+        worst = np.maximum(np.abs(wave["v(vctrl)"] - PRESET), np.abs(wave["v(vc1)"] - PRESET))
+        outside = np.nonzero(worst > PRESET_TOLERANCE)[0]
+        if outside.size and outside[-1] == time.size - 1:
+            raise measure.MeasureError("the preset never brought both filter nodes within 10 mV")
+        settled = time[outside[-1] + 1] if outside.size else time[0]
+        return {"preset_settle_ns": (settled - enable) * 1e9, "preset_error_mv": worst[-1] * 1e3}
+
+    def detector_reset(self):
+        """Node voltages of the detector after one reference and feedback edge pair, with both inputs low.
+
+        The closed-loop runs start from uic, and a detector left in a random state would drive
+        the pump before the first edge.
+        """
+        vdd = self.corner.vdd
+        deck = "\n".join([
+            "* Detector reset state",
+            self.includes,
+            f"Vsupply vdd 0 {vdd}",
+            f"Vref ref_in 0 PWL(0 0 1n 0 1.02n {vdd} 1.5n {vdd} 1.52n 0)",
+            f"Vfb fb 0 PWL(0 0 1.2n 0 1.22n {vdd} 1.7n {vdd} 1.72n 0)",
+            "Xpfd vdd 0 ref_in fb up upb dn dnb maistep_pfd",
+            ".option method=trap",
+            ".tran 1p 3n 0 1p uic",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=12",
+            "run",
+            "wrdata detector.txt all",
+            ".endc",
+            ".end",
+            "",
+        ])
+        log("run: detector reset state (3 ns)")
+        spice.run(deck, self.corner.folder, "detector", 3e-9, "detector.txt")
+        header = (self.corner.folder / "detector.txt").read_text().split("\n", 1)[0].split()
+        names = [name for name in header[1:] if "#" not in name and
+                 (name.startswith("xpfd.") or name in ("up", "upb", "dn", "dnb"))]
+        wave = measure.read_wrdata(self.corner.folder / "detector.txt", names)
+        state = {name: float(wave[name][-1]) for name in names}
+        if state["up"] > vdd / 2 or state["dn"] > vdd / 2:
+            raise measure.MeasureError("the detector did not reset after an edge pair")
+        return state
+
+    def first_edges(self, name, title, body, ic, release, top):
+        """First feedback edge after the divider is released, with the reference held, and the reference delay."""
+        probe_time = 5e-9
+        body += "\n" + reference(1.0, self.corner.vdd) + "\n" + reference(probe_time, self.corner.vdd, "probe")
+        wave = self.simulate(name, title, body, ic, release + 3 * PERIOD, STEP, ["v(fb)", "v(probe_in)"], top=top)
+        level = self.corner.vdd / 2
+        feedback = measure.crossings(wave["time"], wave["v(fb)"], level, "rise")
+        feedback = feedback[feedback > release]
+        probe = measure.crossings(wave["time"], wave["v(probe_in)"], level, "rise")
+        probe = probe[probe > probe_time - PERIOD / 4]
+        if feedback.size == 0 or probe.size == 0:
+            raise measure.MeasureError(f"{name}: no feedback edge after the divider was released")
+        log(f"first feedback edge at {feedback[0] * 1e9:.3f} ns, reference path delay "
+            f"{(probe[0] - probe_time) * 1e12:.1f} ps")
+        return feedback[0], probe[0] - probe_time
+
+    def phase_run(self, name, title, body, ic, first_ref, stop, top, step=STEP, extra=()):
+        saves = ["v(ref_in)", "v(fb)"] + list(extra)
+        body += "\n" + reference(first_ref, self.corner.vdd)
+        wave = self.simulate(name, title, body, ic, stop, step, saves, top=top)
+        level = self.corner.vdd / 2
+        ref_edges = measure.crossings(wave["time"], wave["v(ref_in)"], level, "rise")
+        fb_edges = measure.crossings(wave["time"], wave["v(fb)"], level, "rise")
         times, errors = measure.phase_errors(ref_edges, fb_edges)
-        np.savetxt(self.corner.folder / "phase_error.csv", np.column_stack([times, errors]), delimiter=",",
+        np.savetxt(self.corner.folder / f"{name}_phase.csv", np.column_stack([times, errors]), delimiter=",",
                    header="reference_edge_s,error_s", comments="")
         window = ref_edges[ref_edges <= stop][-11:]
-        start, stop = window[0], window[-1]
-        figures = {
+        if window.size < 11:
+            raise measure.MeasureError(f"{name}: fewer than 11 reference edges")
+        return wave, times, errors, window[0], window[-1]
+
+    def settle(self, band, vctrl, gain, current):
+        """Settling after the phase step, with the oscillator and divider fitted to this corner's tuning runs."""
+        release = 20e-9
+        controls = self.controls(band, pump_en=1, div_hold=[(release, 0)])
+        body = driven(controls, self.corner.vdd, SETTLE_BITS)
+        top = SETTLE_PATH.format(
+            lock_ghz=self.target_hz / 1e9, gain_ghz=gain / 1e9, vctrl=vctrl, divide=self.divide,
+            load=vctrl / current, vdd=self.corner.vdd, vdd_half=self.corner.vdd / 2, half=self.divide // 2)
+        ic = self.detector_reset()
+        ic.update(vctrl=vctrl, vc1=vctrl, vring=vctrl)
+        feedback, delay = self.first_edges("settle_start", "Settling start, reference held", body, ic, release, top)
+        wave, times, errors, start, stop = self.phase_run(
+            "settle", "Settling, fitted oscillator and divider", body, ic, feedback - PHASE_STEP - delay, LOOP_STOP, top, step=SETTLE_STEP)
+        figures = {"settle_first_error_ps": errors[0] * 1e12,
+                   "settle_residual_ps": measure.residual(times, errors, start, stop) * 1e12}
+        figures["peak_error_ps"] = measure.peak_error(times, errors) * 1e12
+        figures["settle_ns"] = measure.settling_time(times, errors, SETTLE_TOLERANCE, times[0]) * 1e9
+        return figures
+
+    def hold(self, band, vctrl):
+        """Ten reference cycles of the whole core on transistors, started in lock after a small phase step."""
+        release = 20e-9
+        controls = self.controls(band, pump_en=1, div_hold=[(release, 0)])
+        body = driven(controls, self.corner.vdd)
+        ic = dict(self.operating_point)
+        ic.update(self.detector_reset())
+        ic.update(vctrl=vctrl, vc1=vctrl)
+        feedback, delay = self.first_edges("loop_start", "Loop start, reference held", body, ic, release, CORE)
+        first_ref = feedback - HOLD_STEP - delay
+        stop = first_ref + (HOLD_CYCLES + 10) * PERIOD + PERIOD / 2
+        wave, times, errors, start, stop = self.phase_run(
+            "loop", "Whole core on transistors", body, ic, first_ref, stop, CORE,
+            extra=["v(clk_out)", "i(vsupply)"])
+        time = wave["time"]
+        level = self.corner.vdd / 2
+        out_edges = measure.crossings(time, wave["v(clk_out)"], level, "rise")
+        fb_edges = measure.crossings(time, wave["v(fb)"], level, "rise")
+        fb_edges = fb_edges[fb_edges > release]
+        cycles = np.histogram(out_edges, bins=fb_edges)[0]
+        return {
             "residual_ps": measure.residual(times, errors, start, stop) * 1e12,
             "freq_error_ppm": measure.frequency_error_ppm(out_edges, start, stop, self.target_hz),
             "power_mw": measure.average_power(time, -wave["i(vsupply)"], self.corner.vdd, start, stop) * 1e3,
+            "count_error": int(np.max(np.abs(cycles - self.divide))),
             "first_error_ps": errors[0] * 1e12,
+            "correction_ps": (errors[0] - errors[HOLD_CYCLES]) * 1e12,
         }
-        try:
-            figures["peak_error_ps"] = measure.peak_error(times, errors) * 1e12
-            figures["settle_ns"] = measure.settling_time(times, errors, SETTLE_TOLERANCE, times[0]) * 1e9
-        except measure.MeasureError as error:
-            log(f"no step response figures: {error}")
-        return figures
 
 
 def main(argv=None):
@@ -219,8 +358,6 @@ def main(argv=None):
     parser.add_argument("--n", type=int, default=15, help="feedback division, 8 to 15")
     parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins, comma separated")
     parser.add_argument("--band", type=int, help="skip the search and use this band")
-    parser.add_argument("--vctrl", type=float, help="skip the lock-point search and start from this vctrl (V)")
-    parser.add_argument("--stop", type=float, default=LOOP_STOP * 1e9, help="end of the loop run (ns)")
     args = parser.parse_args(argv)
     try:
         search.target_count(args.n)
@@ -229,22 +366,23 @@ def main(argv=None):
         bench = LoopBench(corner, args.n, standins)
         log(f"corner {corner.name}, N = {args.n}, stand-ins: {', '.join(standins) or 'none'}")
 
+        figures = bench.preset()
+        log(f"preset settles in {figures['preset_settle_ns']:.1f} ns")
         if args.band is None:
             band, counts = search.band_search(bench.count, args.n)
             log(f"band {band}, counts {counts}")
         else:
             band = args.band
         code = search.pump_code(band)
-        if args.vctrl is None:
-            vctrl, gain = bench.lock_point(band)
-            log(f"lock point {vctrl * 1e3:.2f} mV, Kvco/f {gain:.2f} per volt")
-        else:
-            vctrl, gain = args.vctrl, float("nan")
-        figures = bench.loop(band, vctrl, args.stop * 1e-9)
+        vctrl, gain, current = bench.lock_point(band)
+        log(f"lock point {vctrl * 1e3:.3f} mV, Kvco {gain / 1e9:.2f} GHz/V, ring current {current * 1e3:.2f} mA")
+        figures.update(bench.settle(band, vctrl, gain, current))
+        figures.update(bench.hold(band, vctrl))
     except (spice.SimulationError, measure.MeasureError, search.SearchError) as error:
         print(f"fit: error: {error}", file=sys.stderr)
         return 1
-    figures.update(band=band, icp_code=code, vctrl_lock_mv=vctrl * 1e3, kvco_per_v=gain)
+    figures.update(band=band, icp_code=code, vctrl_lock_mv=vctrl * 1e3, kvco_ghz_per_v=gain / 1e9,
+                   ring_current_ma=current * 1e3)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

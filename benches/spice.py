@@ -65,7 +65,7 @@ def cells_with_standins(netlist, folder, standins):
     for name in standins:
         block = re.compile(rf"^\.subckt\s+maistep_{name}\b.*?^\.ends\b[^\n]*\n", re.S | re.M | re.I)
         text, count = block.subn("", text)
-        if count == 0 and name not in ("divider", "dac"):
+        if count == 0 and name != "divider":
             raise SimulationError(f"no subcircuit maistep_{name} in {netlist}")
         standin = ROOT / "benches/standin" / f"maistep_{name}.sp"
         if not standin.is_file():
@@ -124,4 +124,30 @@ def measures(log_text, names):
         if len(found) != 1:
             raise SimulationError(f"measure {name}: {len(found)} values in the log")
         values[name] = float(found[0])
+    return values
+
+
+CORE_INSTANCES = ("xbias", "xdac", "xpfd", "xpump", "xfilter", "xpreset", "xreg", "xring", "xrestore_out",
+                  "xbuffer", "xrestore_count", "xdivider", "xripple")
+CORE_NETS = ("ibias", "vctrl", "vc1", "vring", "ring_out", "clk_full", "count_clk")
+
+
+def operating_point(path):
+    """Node voltages of an ngspice 'print all' listing that name nets of maistep_core."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read {path}: {error}") from error
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if not match:
+            continue
+        name = match.group(1).lower()
+        if "#" in name:
+            continue
+        if name in CORE_NETS or name.split(".")[0] in CORE_INSTANCES:
+            values[name] = float(match.group(2))
+    if "vctrl" not in values:
+        raise SimulationError(f"{path}: no operating point of vctrl")
     return values

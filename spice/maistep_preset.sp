@@ -35,7 +35,7 @@ Nogoff og en vdd vdd pmos_lvt nfin=1 l=20n $ output device off when en is low
 * output stage
 * The series device turns off with en as well, so two stacked PMOS leak into vc1
 * while the loop is locked.
-Nout o1 og vdd vdd pmos_lvt nfin=80 l=20n $ 1.6 mA at start at tt, 1.1 mA at ss_hot, no overshoot
+Nout o1 og vdd vdd pmos_lvt nfin=80 l=20n $ 1.4 mA at start at tt, 0.9 mA at ss_hot, no overshoot
 Nser vc1 enb o1 vdd pmos_rvt nfin=80 l=20n $ rvt stack, cuts the off leakage into vc1 sixfold at ss_hot
 Nsink vc1 tgate vss vss nmos_lvt nfin=50 l=40n $ 100 uA class-A pull-down, sets the output gm
 

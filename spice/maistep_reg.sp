@@ -16,21 +16,21 @@ Ntail tail tgate vss vss nmos_lvt nfin=150 l=40n $ 300 uA, sets the amplifier gm
 * drain conductance then turns vdd ripple into a large input-referred error.
 Ninp vg vctrl tail vss nmos_slvt nfin=80 l=80n $ long for gain, wide to keep the tail above 0.15 V at vctrl 0.40 V
 Ninm vd vring tail vss nmos_slvt nfin=80 l=80n $ matched to Ninp
-Nldd vd vd vdd vdd pmos_slvt nfin=110 l=80n $ puts vd within 15 mV of the pass gate at 7 mA
+Nldd vd vd vdd vdd pmos_slvt nfin=110 l=80n $ puts vd within 30 mV of the pass gate at 7 mA
 Nldo vg vd vdd vdd pmos_slvt nfin=110 l=80n $ matched to Nldd
 
 * gain limit
 * Rgain caps the amplifier gain where the devices' own output resistance is high
 * (cold, fast). That narrows the spread of loop bandwidth over corners and
 * removes the peaking at ff_cold. It carries no DC current while vd and vg agree.
-Rgain vg vd {20k*rscale} $ amplifier gain near 25 at tt
+Rgain vg vd {20k*rscale} $ amplifier gain near 15 at tt
 
 * pass device
 Noff vg en vdd vdd pmos_lvt nfin=4 l=20n $ holds the pass gate at vdd while disabled
-Npass vring vg vdd vdd pmos_slvt nfin=2000 l=20n $ 10 mA at 150 mV dropout at ss_hot, gate near 0.42 V at tt
+Npass vring vg vdd vdd pmos_slvt nfin=2600 l=20n $ 10 mA at 150 mV dropout at ss_hot, gate near 0.44 V at tt
 
 * output decoupling
-Cout vring vss {1.6n*cscale} $ dominant pole, closed-loop bandwidth near 130 MHz at tt
+Cout vring vss {1.8n*cscale} $ dominant pole, closed-loop bandwidth near 135 MHz at tt
 
 * wire load
 Cw_enb enb vss {cwire}
