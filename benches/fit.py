@@ -97,6 +97,7 @@ def driven(controls, vdd, names=CONTROL_BITS):
             source = "PWL(" + " ".join(points) + ")"
         lines.append(f"V{name} {name}_source 0 {source}")
         lines.append(f"R{name} {name}_source {name}_drive {SOURCE_OHMS}")
+        lines.append(f"Cw_{name} {name}_drive 0 {{cwire}}")
         lines.append(f"X{name} {name}_drive vdd_logic 0 {name} BUFx2_ASAP7_75t_R")
     return "\n".join(lines)
 
@@ -107,6 +108,7 @@ def reference(first_edge, vdd, name="ref"):
         f"V{name} {name}_source 0 PULSE(0 {vdd} {first_edge - EDGE / 2:.6e} {EDGE} {EDGE} "
         f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
         f"R{name} {name}_source {name}_drive {SOURCE_OHMS}",
+        f"Cw_{name} {name}_drive 0 {{cwire}}",
         f"X{name} {name}_drive vdd_logic 0 {name}_in BUFx2_ASAP7_75t_R",
     ])
 
@@ -126,7 +128,7 @@ class LoopBench:
         self.tuning = []
         self.operating_point = {}
 
-    def deck(self, title, body, ic, stop, step, saves, data, top, start="uic"):
+    def deck(self, title, body, ic, stop, step, saves, data, top, start="uic", method="trap"):
         vdd = self.corner.vdd
         prefix = "xcore." if top == CORE else ""
         conditions = " ".join(f"v({prefix}{node})={value:.6f}" for node, value in ic.items())
@@ -140,7 +142,7 @@ class LoopBench:
             top,
             "Clane clk_out 0 10f",
             f".ic {conditions}" if ic else "",
-            ".option method=trap",
+            f".option method={method}",
             f".tran {step:.3e} {stop:.6e} 0 {step:.3e}" + (" uic" if start == "uic" else ""),
             ".control",
             "set wr_singlescale",
@@ -155,11 +157,11 @@ class LoopBench:
             "",
         ])
 
-    def simulate(self, name, title, body, ic, stop, step, saves, top=CORE, start="uic"):
+    def simulate(self, name, title, body, ic, stop, step, saves, top=CORE, start="uic", method="trap"):
         self.runs += 1
         data = f"{name}.txt"
         log(f"run {self.runs}: {title} ({stop * 1e9:.0f} ns)")
-        spice.run(self.deck(title, body, ic, stop, step, saves, data, top, start), self.corner.folder, name, stop,
+        spice.run(self.deck(title, body, ic, stop, step, saves, data, top, start, method), self.corner.folder, name, stop,
                   data)
         return measure.read_wrdata(self.corner.folder / data, saves)
 
@@ -173,15 +175,24 @@ class LoopBench:
         return controls
 
     def count(self, band):
-        """Ring cycles counted by the ripple over 16 reference cycles, at the preset."""
-        opened = 3 * PERIOD + 50e-12
-        closed = opened + search.WINDOW_CYCLES * PERIOD
-        read = closed + 1e-9
-        controls = self.controls(band, preset_en=1, gate=[(opened, 1), (closed, 0)])
-        body = driven(controls, self.corner.vdd, RING_BITS)
-        ic = {"vctrl": PRESET, "vc1": PRESET, "vring": PRESET}
-        wave = self.simulate(f"count_band{band}", f"Band count, band {band}", body, ic, read + 0.2e-9, STEP,
-                             ["v(q0)", "v(q1)", "v(q2)"], top=RING_PATH, start="op")
+        """Ring cycles counted by the ripple over 16 reference cycles, at the preset.
+
+        The run starts from its operating point where ngspice finds one. Otherwise it starts
+        from uic and opens the window later, so that the restorer has found its bias.
+        """
+        for start, settle_cycles in (("op", 3), ("uic", 6)):
+            opened = settle_cycles * PERIOD + 50e-12
+            closed = opened + search.WINDOW_CYCLES * PERIOD
+            read = closed + 1e-9
+            controls = self.controls(band, preset_en=1, gate=[(opened, 1), (closed, 0)])
+            body = driven(controls, self.corner.vdd, RING_BITS)
+            ic = {"vctrl": PRESET, "vc1": PRESET, "vring": PRESET}
+            try:
+                wave = self.simulate(f"count_band{band}_{start}", f"Band count, band {band}", body, ic,
+                                     read + 0.2e-9, STEP, ["v(q0)", "v(q1)", "v(q2)"], top=RING_PATH, start=start)
+                break
+            except spice.OperatingPointError:
+                log("no operating point; starting from uic")
         value = search.ripple_count(wave["time"], wave["v(q0)"], wave["v(q1)"], wave["v(q2)"],
                                     opened, read, self.corner.vdd / 2)
         log(f"band {band} counts {value} against {search.target_count(self.divide)}")
@@ -190,18 +201,25 @@ class LoopBench:
     def frequency(self, band, vctrl):
         """Output frequency and ring current with the loop open and the filter charged to vctrl.
 
-        The run starts from its operating point, which is kept for the transistor loop run.
+        The run starts from its operating point where ngspice finds one, and that operating
+        point is kept for the transistor loop run.
         """
         controls = self.controls(band)
         body = driven(controls, self.corner.vdd, RING_BITS)
         ic = {"vctrl": vctrl, "vc1": vctrl, "vring": vctrl}
         name = f"tune_{vctrl * 1e3:.3f}mV"
-        wave = self.simulate(name, f"Tuning, band {band}, {vctrl * 1e3:.3f} mV", body, ic, 30e-9, 4e-12,
-                             ["v(clk_out)", "i(vring_sense)"], top=RING_PATH, start="op")
+        saves = ["v(clk_out)", "i(vring_sense)"]
+        title = f"Tuning, band {band}, {vctrl * 1e3:.3f} mV"
+        try:
+            wave = self.simulate(name, title, body, ic, 30e-9, STEP, saves, top=RING_PATH, start="op")
+            self.operating_point = spice.operating_point(self.corner.folder / f"{name}.op")
+        except spice.OperatingPointError:
+            log("no operating point; starting from uic")
+            wave = self.simulate(name, title, body, ic, 30e-9, STEP, saves, top=RING_PATH)
+            self.operating_point = {}
         edges = measure.crossings(wave["time"], wave["v(clk_out)"], self.corner.vdd / 2, "rise")
-        value = measure.frequency(edges, 10e-9, 30e-9)
-        current = float(np.mean(wave["i(vring_sense)"][wave["time"] >= 10e-9]))
-        self.operating_point = spice.operating_point(self.corner.folder / f"{name}.op")
+        value = measure.frequency(edges, 15e-9, 30e-9)
+        current = float(np.mean(wave["i(vring_sense)"][wave["time"] >= 15e-9]))
         log(f"vctrl {vctrl * 1e3:.3f} mV gives {value / 1e9:.5f} GHz, ring current {current * 1e3:.2f} mA")
         self.tuning.append((vctrl, value, current))
         return value
@@ -272,11 +290,12 @@ class LoopBench:
             raise measure.MeasureError("the detector did not reset after an edge pair")
         return state
 
-    def first_edges(self, name, title, body, ic, release, top):
+    def first_edges(self, name, title, body, ic, release, top, method="trap"):
         """First feedback edge after the divider is released, with the reference held, and the reference delay."""
         probe_time = 5e-9
         body += "\n" + reference(1.0, self.corner.vdd) + "\n" + reference(probe_time, self.corner.vdd, "probe")
-        wave = self.simulate(name, title, body, ic, release + 3 * PERIOD, STEP, ["v(fb)", "v(probe_in)"], top=top)
+        wave = self.simulate(name, title, body, ic, release + 3 * PERIOD, STEP, ["v(fb)", "v(probe_in)"], top=top,
+                             method=method)
         level = self.corner.vdd / 2
         feedback = measure.crossings(wave["time"], wave["v(fb)"], level, "rise")
         feedback = feedback[feedback > release]
@@ -288,10 +307,10 @@ class LoopBench:
             f"{(probe[0] - probe_time) * 1e12:.1f} ps")
         return feedback[0], probe[0] - probe_time
 
-    def phase_run(self, name, title, body, ic, first_ref, stop, top, step=STEP, extra=()):
+    def phase_run(self, name, title, body, ic, first_ref, stop, top, step=STEP, method="trap", extra=()):
         saves = ["v(ref_in)", "v(fb)"] + list(extra)
         body += "\n" + reference(first_ref, self.corner.vdd)
-        wave = self.simulate(name, title, body, ic, stop, step, saves, top=top)
+        wave = self.simulate(name, title, body, ic, stop, step, saves, top=top, method=method)
         level = self.corner.vdd / 2
         ref_edges = measure.crossings(wave["time"], wave["v(ref_in)"], level, "rise")
         fb_edges = measure.crossings(wave["time"], wave["v(fb)"], level, "rise")
@@ -313,9 +332,13 @@ class LoopBench:
             load=vctrl / current, vdd=self.corner.vdd, vdd_half=self.corner.vdd / 2, half=self.divide // 2)
         ic = self.detector_reset()
         ic.update(vctrl=vctrl, vc1=vctrl, vring=vctrl)
-        feedback, delay = self.first_edges("settle_start", "Settling start, reference held", body, ic, release, top)
+        # Integrate with gear: the detector's latches stall trap at their reset, and this run
+        # has no transistor oscillator whose frequency gear would bend.
+        feedback, delay = self.first_edges("settle_start", "Settling start, reference held", body, ic, release, top,
+                                           method="gear")
         wave, times, errors, start, stop = self.phase_run(
-            "settle", "Settling, fitted oscillator and divider", body, ic, feedback - PHASE_STEP - delay, LOOP_STOP, top, step=SETTLE_STEP)
+            "settle", "Settling, fitted oscillator and divider", body, ic, feedback - PHASE_STEP - delay, LOOP_STOP,
+            top, step=SETTLE_STEP, method="gear")
         figures = {"settle_first_error_ps": errors[0] * 1e12,
                    "settle_residual_ps": measure.residual(times, errors, start, stop) * 1e12}
         figures["peak_error_ps"] = measure.peak_error(times, errors) * 1e12
@@ -328,6 +351,7 @@ class LoopBench:
         controls = self.controls(band, pump_en=1, div_hold=[(release, 0)])
         body = driven(controls, self.corner.vdd)
         ic = dict(self.operating_point)
+        ic.setdefault("vring", vctrl)
         ic.update(self.detector_reset())
         ic.update(vctrl=vctrl, vc1=vctrl)
         feedback, delay = self.first_edges("loop_start", "Loop start, reference held", body, ic, release, CORE)

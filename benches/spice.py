@@ -13,6 +13,10 @@ class SimulationError(Exception):
     pass
 
 
+class OperatingPointError(SimulationError):
+    pass
+
+
 class Corner:
     """The corner that the sign-off tool hands to a command bench."""
 
@@ -96,6 +100,8 @@ def run(deck_text, folder, name, stop_time=None, data=None):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
+    if re.search(r"op failed|operating point could not be simulated", text, re.I):
+        raise OperatingPointError(f"{deck}: no operating point; see {log}")
     if result.returncode != 0:
         raise SimulationError(f"{deck} exited with {result.returncode}; see {log}")
     for pattern in (r"timestep too small", r"^\s*Error", r"aborted", r"no such vector", r"op failed"):

@@ -10,7 +10,7 @@ Nmn_off isnk enb vss vss nmos_lvt nfin=2 l=20n $ pulls the down mirror gate to v
 * mirror isrc into the up source
 * The diode is closed through a cascode whose source sits near vctrl, so the reference sees the same drain voltage as the output and the up current does not fall as vctrl rises.
 Nmp_uref yref isrc vdd vdd pmos_lvt nfin=16 l=40n $ 1.5 uA per fin at 24 uA, 40n gives the best output resistance
-Nmp_ucas isrc vb yref vdd pmos_lvt nfin=12 l=20n $ cascode, its Vsg trimmed to put yref on ps at ss_hot
+Nmp_ucas isrc vb yref vdd pmos_lvt nfin=10 l=20n $ cascode, its Vsg trimmed to put yref on ps at ss_hot
 Nmp_uout ps isrc vdd vdd pmos_lvt nfin=16 l=40n $ copy of the reference, 1:1
 
 * mirror isnk into the down sink
@@ -25,8 +25,8 @@ Nmn_cbr xb xb vss vss nmos_lvt nfin=4 l=40n $ same density as the down diode
 Nmn_dcas nsw vbn ns vss nmos_slvt nfin=16 l=20n $ holds ns at the isnk voltage
 
 * steer both currents
-Nmp_swu vctrl upb ps vdd pmos_slvt nfin=12 l=20n $ wide, small drop at vctrl 0.55 V and ss_hot
-Nmp_swud dum up ps vdd pmos_slvt nfin=12 l=20n $ matches the vctrl switch
+Nmp_swu vctrl upb ps vdd pmos_slvt nfin=8 l=20n $ small drop at vctrl 0.55 V
+Nmp_swud dum up ps vdd pmos_slvt nfin=8 l=20n $ matches the vctrl switch
 Nmn_swd vctrl dn nsw vss nmos_slvt nfin=8 l=20n $ wide, small drop at vctrl 0.40 V
 Nmn_swdd dum dnb nsw vss nmos_slvt nfin=8 l=20n $ matches the vctrl switch
 

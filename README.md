@@ -34,14 +34,16 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 
 `benches/fit.py` is the command bench `loop`. At each corner it runs these steps, printing progress as it goes:
 
-1. It counts the ring over 16 reference cycles through the regulator, ring, restorer and ripple counter, with the preset holding both filter nodes at 0.45 V, and compares the count with 16 N. Five binary-search steps and one step that keeps the nearer of the two final bands give the band.
-2. It sets the pump code from the band's four upper bits through the default pump table.
-3. It finds the lock point, the vctrl at which the ring gives exactly N x 250 MHz, within 0.2 mV, by a secant search on open-loop runs.
-4. It runs the whole core on transistors at N = 15 for 800 ns from the lock point, with the first feedback edge 200 ps late.
+1. It brings both filter nodes from 0 V to the preset with the transistor bias, preset, filter and regulator, and prints the settling time to 10 mV (preset_settle_ns).
+2. It counts the ring over 16 reference cycles through the transistor regulator, ring, restorers and ripple counter, with the preset holding both filter nodes at 0.45 V, and compares the count with 16 N. Five binary-search steps and one step that keeps the nearer of the two final bands give the band.
+3. It sets the pump code from the band's four upper bits through the default pump table.
+4. It finds the lock point, the vctrl at which the ring gives exactly N x 250 MHz, within 0.02 mV, by a secant search on open-loop runs of the same ring path.
+5. The settling run: the detector, pump, DAC, bias, filter, preset and regulator on transistors, with the ring and divider as XSPICE models fitted to the tuning runs of step 4 (frequency, gain and ring current at this corner). It starts at the lock point with the first feedback edge 200 ps late and runs 800 ns. It gives the peak phase error after the first zero crossing (peak_error_ps) and the settling time to 10 ps (settle_ns).
+6. The transistor run: the whole core on transistors at N = 15, started at the lock point with the first feedback edge 10 ps late, for 13 reference cycles. It gives the ring cycles per feedback edge (count_error, the difference from N), the correction after three cycles (correction_ps, positive when the loop pulls the edge the right way), and over the last 10 reference cycles residual_ps (the largest reference-to-feedback edge error), freq_error_ppm (the output frequency error) and power_mw (the core's supply power, regulator and buffer included).
 
-The reference and every control bit reach the core through 50 ohm and a kit buffer cell (BUFx2_ASAP7_75t_R). The bench prints residual_ps (the largest reference-to-feedback edge error over the last 10 reference cycles), freq_error_ppm (the output frequency error over the same cycles), power_mw (the core's supply power over the same cycles, regulator and buffer included), the peak phase error after the step and the settling time to 10 ps.
+The specification allows these two runs in place of one whole-loop run wherever that run would take over 30 minutes a corner. The whole core on transistors would need close to two hours a corner for 800 ns, as doc/notes/loop-run-time.md explains.
 
-With `--stand-in ring,pfd,...` the bench replaces the named blocks with the behavioural stand-ins in `benches/standin/`, which were used to close the loop before the transistor blocks existed.
+The reference and every control bit reach the circuit through 50 ohm and a kit buffer cell (BUFx2_ASAP7_75t_R). With `--stand-in ring,pfd,...` the bench replaces the named blocks with the behavioural stand-ins in `benches/standin/`, which closed the loop before the transistor blocks existed.
 
 ## Documents
 

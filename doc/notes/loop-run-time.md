@@ -7,4 +7,4 @@ The specification allows two runs in place of one where the whole loop takes ove
 - The settling run has the detector, pump, DAC, bias, filter, preset and regulator on transistors. The ring and divider are XSPICE models whose frequency and gain are fitted at the same corner from the tuning runs on transistors, and whose load on the regulator is the measured ring current. It starts 200 ps late and runs 800 ns.
 - The transistor run has the whole core on transistors, started at the lock point with the feedback edge 10 ps late, for 13 reference cycles. It shows the count (ring cycles per feedback edge) and the sign of the correction, and the last 10 cycles give the residual, the frequency error and the power.
 
-The divider and ripple counter were also cut down in device count, because both runs of the ring path and the whole core carry them.
+A cut-down divider and ripple counter would shorten both the band search and the transistor run, but the cut-down counter miscounted in the loop bench and is not in place (ripple-cut-reverted.md).
