@@ -3,13 +3,17 @@ PYTHON ?= python3
 CONFIG := signoff/maistep.toml
 CELLS := $(wildcard spice/maistep_*.sp)
 
-.PHONY: all loop unit signoff pending plots test clean
+.PHONY: all loop settle unit signoff pending plots test clean
 
 all: loop
 
 # run the loop bench at the typical corner
 loop: $(CELLS)
 	signoff sim $(CONFIG) loop --corner tt
+
+# run the settling run at the typical corner
+settle: $(CELLS)
+	signoff sim $(CONFIG) settle --corner tt
 
 # test the measurement code
 unit:

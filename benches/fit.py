@@ -18,6 +18,9 @@ LOCK_TOLERANCE = 0.02e-3
 STEP = 4e-12
 SETTLE_STEP = 5e-12
 PRESET_TOLERANCE = 10e-3
+# The detector's latches stalled the default reltol with "timestep too small" at their
+# reset, so every run with the detector in it uses a tighter one.
+CLOSED_RELTOL = 1e-4
 HOLD_STEP = 10e-12
 HOLD_CYCLES = 3
 CONTROL_BITS = ("reg_en", "preset_en", "pump_en", "div_hold", "band0", "band1", "band2", "band3", "band4",
@@ -128,7 +131,7 @@ class LoopBench:
         self.tuning = []
         self.operating_point = {}
 
-    def deck(self, title, body, ic, stop, step, saves, data, top, start="uic", method="trap"):
+    def deck(self, title, body, ic, stop, step, saves, data, top, start="uic", method="trap", reltol=None):
         vdd = self.corner.vdd
         prefix = "xcore." if top == CORE else ""
         conditions = " ".join(f"v({prefix}{node})={value:.6f}" for node, value in ic.items())
@@ -142,7 +145,7 @@ class LoopBench:
             top,
             "Clane clk_out 0 10f",
             f".ic {conditions}" if ic else "",
-            f".option method={method}",
+            f".option method={method}" + (f" reltol={reltol}" if reltol else ""),
             f".tran {step:.3e} {stop:.6e} 0 {step:.3e}" + (" uic" if start == "uic" else ""),
             ".control",
             "set wr_singlescale",
@@ -157,11 +160,11 @@ class LoopBench:
             "",
         ])
 
-    def simulate(self, name, title, body, ic, stop, step, saves, top=CORE, start="uic", method="trap"):
+    def simulate(self, name, title, body, ic, stop, step, saves, top=CORE, start="uic", method="trap", reltol=None):
         self.runs += 1
         data = f"{name}.txt"
         log(f"run {self.runs}: {title} ({stop * 1e9:.0f} ns)")
-        spice.run(self.deck(title, body, ic, stop, step, saves, data, top, start, method), self.corner.folder, name, stop,
+        spice.run(self.deck(title, body, ic, stop, step, saves, data, top, start, method, reltol), self.corner.folder, name, stop,
                   data)
         return measure.read_wrdata(self.corner.folder / data, saves)
 
@@ -229,9 +232,13 @@ class LoopBench:
         self.tuning = []
         value, _ = search.secant(lambda vctrl: self.frequency(band, vctrl) / self.target_hz - 1,
                                  PRESET, PRESET + 0.01, LOCK_TOLERANCE, 8)
-        points = sorted(self.tuning, key=lambda point: abs(point[0] - value))
-        (v0, f0, current), (v1, f1, _) = points[0], points[1]
-        gain = (f1 - f0) / (v1 - v0)
+        # Fit the gain over every tuning point within 20 mV, because the last secant steps lie
+        # microvolts apart and their difference is mostly measurement noise.
+        near = np.array([point for point in self.tuning if abs(point[0] - value) <= 0.02])
+        if near.shape[0] < 2 or np.ptp(near[:, 0]) < 1e-3:
+            raise search.SearchError("too few tuning points to fit the ring's gain")
+        gain = float(np.polyfit(near[:, 0], near[:, 1], 1)[0])
+        current = float(near[np.argmin(np.abs(near[:, 0] - value)), 2])
         if gain <= 0:
             raise search.SearchError(f"the ring's gain is not positive near {value * 1e3:.3f} mV")
         return value, gain, current
@@ -295,7 +302,7 @@ class LoopBench:
         probe_time = 5e-9
         body += "\n" + reference(1.0, self.corner.vdd) + "\n" + reference(probe_time, self.corner.vdd, "probe")
         wave = self.simulate(name, title, body, ic, release + 3 * PERIOD, STEP, ["v(fb)", "v(probe_in)"], top=top,
-                             method=method)
+                             method=method, reltol=CLOSED_RELTOL)
         level = self.corner.vdd / 2
         feedback = measure.crossings(wave["time"], wave["v(fb)"], level, "rise")
         feedback = feedback[feedback > release]
@@ -310,7 +317,7 @@ class LoopBench:
     def phase_run(self, name, title, body, ic, first_ref, stop, top, step=STEP, method="trap", extra=()):
         saves = ["v(ref_in)", "v(fb)"] + list(extra)
         body += "\n" + reference(first_ref, self.corner.vdd)
-        wave = self.simulate(name, title, body, ic, stop, step, saves, top=top, method=method)
+        wave = self.simulate(name, title, body, ic, stop, step, saves, top=top, method=method, reltol=CLOSED_RELTOL)
         level = self.corner.vdd / 2
         ref_edges = measure.crossings(wave["time"], wave["v(ref_in)"], level, "rise")
         fb_edges = measure.crossings(wave["time"], wave["v(fb)"], level, "rise")
@@ -378,7 +385,8 @@ class LoopBench:
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Maistep loop bench")
-    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("bench", choices=["loop", "settle"],
+                        help="loop: the whole core on transistors; settle: the settling run with the fitted oscillator")
     parser.add_argument("--n", type=int, default=15, help="feedback division, 8 to 15")
     parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins, comma separated")
     parser.add_argument("--band", type=int, help="skip the search and use this band")
@@ -390,8 +398,10 @@ def main(argv=None):
         bench = LoopBench(corner, args.n, standins)
         log(f"corner {corner.name}, N = {args.n}, stand-ins: {', '.join(standins) or 'none'}")
 
-        figures = bench.preset()
-        log(f"preset settles in {figures['preset_settle_ns']:.1f} ns")
+        figures = {}
+        if args.bench == "loop":
+            figures.update(bench.preset())
+            log(f"preset settles in {figures['preset_settle_ns']:.1f} ns")
         if args.band is None:
             band, counts = search.band_search(bench.count, args.n)
             log(f"band {band}, counts {counts}")
@@ -400,8 +410,10 @@ def main(argv=None):
         code = search.pump_code(band)
         vctrl, gain, current = bench.lock_point(band)
         log(f"lock point {vctrl * 1e3:.3f} mV, Kvco {gain / 1e9:.2f} GHz/V, ring current {current * 1e3:.2f} mA")
-        figures.update(bench.settle(band, vctrl, gain, current))
-        figures.update(bench.hold(band, vctrl))
+        if args.bench == "loop":
+            figures.update(bench.hold(band, vctrl))
+        else:
+            figures.update(bench.settle(band, vctrl, gain, current))
     except (spice.SimulationError, measure.MeasureError, search.SearchError) as error:
         print(f"fit: error: {error}", file=sys.stderr)
         return 1
