@@ -21,8 +21,8 @@ PRESET_TOLERANCE = 10e-3
 # The detector's latches stalled the default reltol with "timestep too small" at their
 # reset, so every run with the detector in it uses a tighter one.
 CLOSED_RELTOL = 1e-4
-HOLD_STEP = 10e-12
-HOLD_CYCLES = 3
+HOLD_STEP = 5e-12
+HOLD_CYCLES = 6
 CONTROL_BITS = ("reg_en", "preset_en", "pump_en", "div_hold", "band0", "band1", "band2", "band3", "band4",
                 "icp0", "icp1", "icp2", "icp3", "nsel0", "nsel1", "nsel2", "gate")
 

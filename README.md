@@ -39,7 +39,7 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 3. It sets the pump code from the band's four upper bits through the default pump table.
 4. It finds the lock point, the vctrl at which the ring gives exactly N x 250 MHz, within 0.02 mV, by a secant search on open-loop runs of the same ring path.
 5. The settling run: the detector, pump, DAC, bias, filter, preset and regulator on transistors, with the ring and divider as XSPICE models fitted to the tuning runs of step 4 (frequency, gain and ring current at this corner). It starts at the lock point with the first feedback edge 200 ps late and runs 800 ns. It gives the peak phase error after the first zero crossing (peak_error_ps) and the settling time to 10 ps (settle_ns).
-6. The transistor run: the whole core on transistors at N = 15, started at the lock point with the first feedback edge 10 ps late, for 13 reference cycles. It gives the ring cycles per feedback edge (count_error, the difference from N), the correction after three cycles (correction_ps, positive when the loop pulls the edge the right way), and over the last 10 reference cycles residual_ps (the largest reference-to-feedback edge error), freq_error_ppm (the output frequency error) and power_mw (the core's supply power, regulator and buffer included).
+6. The transistor run: the whole core on transistors at N = 15, started at the lock point with the first feedback edge 5 ps late, for 16 reference cycles. It gives the ring cycles per feedback edge (count_error, the difference from N), the correction after six cycles (correction_ps, positive when the loop pulls the edge the right way), and over the last 10 reference cycles residual_ps (the largest reference-to-feedback edge error), freq_error_ppm (the output frequency error) and power_mw (the core's supply power, regulator and buffer included).
 
 The specification allows these two runs in place of one whole-loop run wherever that run would take over 30 minutes a corner. The whole core on transistors would need close to two hours a corner for 800 ns, as doc/notes/loop-run-time.md explains.
 

@@ -5,6 +5,6 @@ The plan priced the 800 ns closed-loop run at about 12 CPU minutes, from 11 us p
 The specification allows two runs in place of one where the whole loop takes over 30 minutes a corner, and the loop bench now makes both:
 
 - The settling run has the detector, pump, DAC, bias, filter, preset and regulator on transistors. The ring and divider are XSPICE models whose frequency and gain are fitted at the same corner from the tuning runs on transistors, and whose load on the regulator is the measured ring current. It starts 200 ps late and runs 800 ns.
-- The transistor run has the whole core on transistors, started at the lock point with the feedback edge 10 ps late, for 13 reference cycles. It shows the count (ring cycles per feedback edge) and the sign of the correction, and the last 10 cycles give the residual, the frequency error and the power.
+- The transistor run has the whole core on transistors, started at the lock point with the feedback edge 5 ps late, for 16 reference cycles. It shows the count (ring cycles per feedback edge) and the sign of the correction, and the last 10 cycles give the residual, the frequency error and the power.
 
 A cut-down divider and ripple counter would shorten both the band search and the transistor run, but the cut-down counter miscounted in the loop bench and is not in place (ripple-cut-reverted.md).
