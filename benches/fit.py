@@ -297,8 +297,13 @@ class LoopBench:
             raise measure.MeasureError("the detector did not reset after an edge pair")
         return state
 
-    def first_edges(self, name, title, body, ic, release, top, method="trap"):
-        """First feedback edge after the divider is released, with the reference held, and the reference delay."""
+    def aligned_reference(self, name, title, body, ic, release, top, step, method="trap"):
+        """First reference edge that puts the second feedback edge after release step late.
+
+        The first feedback period after a release can be a few ring cycles long, so the
+        reference starts one period before the second feedback edge. The first edge pair then
+        only resets the detector, with the pump still off, and the pump is enabled after it.
+        """
         probe_time = 5e-9
         body += "\n" + reference(1.0, self.corner.vdd) + "\n" + reference(probe_time, self.corner.vdd, "probe")
         wave = self.simulate(name, title, body, ic, release + 3 * PERIOD, STEP, ["v(fb)", "v(probe_in)"], top=top,
@@ -308,11 +313,12 @@ class LoopBench:
         feedback = feedback[feedback > release]
         probe = measure.crossings(wave["time"], wave["v(probe_in)"], level, "rise")
         probe = probe[probe > probe_time - PERIOD / 4]
-        if feedback.size == 0 or probe.size == 0:
-            raise measure.MeasureError(f"{name}: no feedback edge after the divider was released")
-        log(f"first feedback edge at {feedback[0] * 1e9:.3f} ns, reference path delay "
-            f"{(probe[0] - probe_time) * 1e12:.1f} ps")
-        return feedback[0], probe[0] - probe_time
+        if feedback.size < 2 or probe.size == 0:
+            raise measure.MeasureError(f"{name}: fewer than two feedback edges after the divider was released")
+        delay = probe[0] - probe_time
+        log(f"feedback edges at {feedback[0] * 1e9:.3f} and {feedback[1] * 1e9:.3f} ns, reference path delay "
+            f"{delay * 1e12:.1f} ps")
+        return feedback[1] - step - delay - PERIOD
 
     def phase_run(self, name, title, body, ic, first_ref, stop, top, step=STEP, method="trap", extra=()):
         saves = ["v(ref_in)", "v(fb)"] + list(extra)
@@ -332,47 +338,54 @@ class LoopBench:
     def settle(self, band, vctrl, gain, current):
         """Settling after the phase step, with the oscillator and divider fitted to this corner's tuning runs."""
         release = 20e-9
-        controls = self.controls(band, pump_en=1, div_hold=[(release, 0)])
-        body = driven(controls, self.corner.vdd, SETTLE_BITS)
         top = SETTLE_PATH.format(
             lock_ghz=self.target_hz / 1e9, gain_ghz=gain / 1e9, vctrl=vctrl, divide=self.divide,
             load=vctrl / current, vdd=self.corner.vdd, vdd_half=self.corner.vdd / 2, half=self.divide // 2)
         ic = self.detector_reset()
         ic.update(vctrl=vctrl, vc1=vctrl, vring=vctrl)
+        controls = self.controls(band, div_hold=[(release, 0)])
         # Integrate with gear: the detector's latches stall trap at their reset, and this run
         # has no transistor oscillator whose frequency gear would bend.
-        feedback, delay = self.first_edges("settle_start", "Settling start, reference held", body, ic, release, top,
-                                           method="gear")
+        first_ref = self.aligned_reference("settle_start", "Settling start, reference held",
+                                           driven(controls, self.corner.vdd, SETTLE_BITS), ic, release, top,
+                                           PHASE_STEP, method="gear")
+        controls.update(pump_en=[(first_ref + 1e-9, 1)])
         wave, times, errors, start, stop = self.phase_run(
-            "settle", "Settling, fitted oscillator and divider", body, ic, feedback - PHASE_STEP - delay, LOOP_STOP,
-            top, step=SETTLE_STEP, method="gear")
-        figures = {"settle_first_error_ps": errors[0] * 1e12,
-                   "settle_residual_ps": measure.residual(times, errors, start, stop) * 1e12}
-        figures["peak_error_ps"] = measure.peak_error(times, errors) * 1e12
-        figures["settle_ns"] = measure.settling_time(times, errors, SETTLE_TOLERANCE, times[0]) * 1e9
-        return figures
+            "settle", "Settling, fitted oscillator and divider", driven(controls, self.corner.vdd, SETTLE_BITS), ic,
+            first_ref, LOOP_STOP, top, step=SETTLE_STEP, method="gear")
+        pumped = times > first_ref + PERIOD / 2
+        times, errors = times[pumped], errors[pumped]
+        return {
+            "settle_first_error_ps": errors[0] * 1e12,
+            "settle_residual_ps": measure.residual(times, errors, start, stop) * 1e12,
+            "peak_error_ps": measure.peak_error(times, errors) * 1e12,
+            "settle_ns": measure.settling_time(times, errors, SETTLE_TOLERANCE, times[0]) * 1e9,
+        }
 
     def hold(self, band, vctrl):
-        """Ten reference cycles of the whole core on transistors, started in lock after a small phase step."""
+        """The whole core on transistors, started at the lock point after a small phase step."""
         release = 20e-9
-        controls = self.controls(band, pump_en=1, div_hold=[(release, 0)])
-        body = driven(controls, self.corner.vdd)
+        controls = self.controls(band, div_hold=[(release, 0)])
         ic = dict(self.operating_point)
-        ic.setdefault("vring", vctrl)
         ic.update(self.detector_reset())
-        ic.update(vctrl=vctrl, vc1=vctrl)
-        feedback, delay = self.first_edges("loop_start", "Loop start, reference held", body, ic, release, CORE)
-        first_ref = feedback - HOLD_STEP - delay
-        stop = first_ref + (HOLD_CYCLES + 10) * PERIOD + PERIOD / 2
+        # Start the ring supply at the lock point: the operating point has the ring at its
+        # metastable level, where it draws far more than when it runs.
+        ic.update(vctrl=vctrl, vc1=vctrl, vring=vctrl)
+        first_ref = self.aligned_reference("loop_start", "Loop start, reference held", driven(controls, self.corner.vdd),
+                                           ic, release, CORE, HOLD_STEP)
+        controls.update(pump_en=[(first_ref + 1e-9, 1)])
+        stop = first_ref + (HOLD_CYCLES + 12) * PERIOD + PERIOD / 2
         wave, times, errors, start, stop = self.phase_run(
-            "loop", "Whole core on transistors", body, ic, first_ref, stop, CORE,
+            "loop", "Whole core on transistors", driven(controls, self.corner.vdd), ic, first_ref, stop, CORE,
             extra=["v(clk_out)", "i(vsupply)"])
         time = wave["time"]
         level = self.corner.vdd / 2
         out_edges = measure.crossings(time, wave["v(clk_out)"], level, "rise")
         fb_edges = measure.crossings(time, wave["v(fb)"], level, "rise")
-        fb_edges = fb_edges[fb_edges > release]
+        fb_edges = fb_edges[fb_edges > first_ref + PERIOD / 2]
         cycles = np.histogram(out_edges, bins=fb_edges)[0]
+        pumped = times > first_ref + PERIOD / 2
+        times, errors = times[pumped], errors[pumped]
         return {
             "residual_ps": measure.residual(times, errors, start, stop) * 1e12,
             "freq_error_ppm": measure.frequency_error_ppm(out_edges, start, stop, self.target_hz),
