@@ -16,7 +16,23 @@ Each block is one hand-written subcircuit in `spice/`, and `spice/maistep_core.s
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the loop bench (`benches/fit.py loop`) on the schematic: the transistor run of the whole core at N = 15 and its preset, search and tuning runs. The typical corner is `signoff sim signoff/maistep.toml loop --corner tt`; the slow and fast corners are the same bench run with the tool's headers for ss_hot and ff_cold. None comes from the model, which is not built yet, or from an extracted layout, which does not exist.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | 2.38 ps | 4.43 ps | not run | 10 ps or less |
+| Output frequency error, same cycles (freq_error_ppm) | 31.8 ppm | 9.1 ppm | not run | 100 ppm or less |
+| Supply power, same cycles (power_mw) | 4.89 mW | 3.94 mW | not run | 20 mW or less (tt) |
+| Ring cycles per feedback edge, minus N (count_error) | 0 | 0 | not run | 0 |
+| Error pulled in over six cycles after a 5 ps step (correction_ps) | 1.92 ps | -1.71 ps | not run | positive |
+| Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | 23.1 ns | 50.5 ns | not run | 80 ns or less |
+| Band chosen by the search (band) | 3 | 0 | not run |  |
+| Lock point (vctrl_lock_mv) | 447.00 mV | 451.36 mV | not run | 0.40 to 0.50 V |
+| Ring gain at the lock point (kvco_ghz_per_v) | 10.49 GHz/V | 8.26 GHz/V | not run |  |
+
+The settling run (`benches/fit.py settle`, detector, pump, DAC, bias, filter, preset and regulator on transistors with the ring and divider fitted at tt) is not yet the 200 ps step response that the model comparison needs, because its XSPICE divider makes its first period about four ring cycles long. It stands on the open list with its figures.
+
+Every other row of the specification (bands, ripple and divider benches, bandwidth, peaking, lock time, jitter, supply jitter, spur, duty cycle, the model's agreement and the logic's rows) is not built yet and stands on the open list in `signoff/pending`.
 
 ## Using it
 

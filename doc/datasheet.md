@@ -45,7 +45,35 @@ The default pump table (one code for each pair of bands) is 7, 7, 6, 6, 6, 6, 5,
 
 ## Performance
 
-RESULTS_TABLE
+Loop figures come from the loop bench on the schematic (transistor run of the whole core at N = 15, with its preset, search and tuning runs), at the typical corner through `signoff sim signoff/maistep.toml loop --corner tt` and at ss_hot and ff_cold through the same bench with the tool's corner headers.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | 2.38 ps | 4.43 ps | not run | 10 ps or less |
+| Output frequency error, same cycles (freq_error_ppm) | 31.8 ppm | 9.1 ppm | not run | 100 ppm or less |
+| Supply power, same cycles (power_mw) | 4.89 mW | 3.94 mW | not run | 20 mW or less (tt) |
+| Ring cycles per feedback edge, minus N (count_error) | 0 | 0 | not run | 0 |
+| Error pulled in over six cycles after a 5 ps step (correction_ps) | 1.92 ps | -1.71 ps | not run | positive |
+| Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | 23.1 ns | 50.5 ns | not run | 80 ns or less |
+| Band chosen by the search (band) | 3 | 0 | not run |  |
+| Lock point (vctrl_lock_mv) | 447.00 mV | 451.36 mV | not run | 0.40 to 0.50 V |
+| Ring gain at the lock point (kvco_ghz_per_v) | 10.49 GHz/V | 8.26 GHz/V | not run |  |
+
+Block figures below come from the block designers' testbench runs at tt, which are not part of this repository's sign-off yet. They are given so that you can size the surrounding design, and each will be replaced by a sign-off bench.
+
+| Block figure (tt unless noted) | Value |
+|---|---|
+| Ring current at 3.75 GHz, vring = 0.45 V | 6.39 mA (2.9 mW) |
+| Band 0 and band 31 at vring = 0.45 V | 4.38 GHz and 1.53 GHz |
+| Band steps at 0.45 V | 2.2 to 5.4 % |
+| Regulator tracking error at 6.7 mA | +2.3 to +2.8 mV over 0.40 to 0.50 V |
+| Regulator supply rejection at 1, 10, 30 and 100 MHz | -56, -53, -46 and -37 dB |
+| Regulator dropout at 10 mA, ss_hot, 0.665 V | about 132 mV |
+| Bias current (tt, ss_hot, ff_cold) | 9.94, 10.69 and 10.61 uA |
+| Detector reset pulse (tt, ss_hot, ff_cold) | 52, 58 and 42 ps |
+| Pump current at code 5, vctrl 0.45 V | 24.4 uA |
+| Static phase offset of detector and pump | +0.8 ps |
+| Output duty cycle into 10 fF at 3.75 GHz | 50.04 % |
 
 ## Open items
 
