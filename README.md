@@ -20,15 +20,17 @@ The figures below come from the loop bench (`benches/fit.py loop`) on the schema
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | 2.38 ps | 4.43 ps | not run | 10 ps or less |
-| Output frequency error, same cycles (freq_error_ppm) | 31.8 ppm | 9.1 ppm | not run | 100 ppm or less |
-| Supply power, same cycles (power_mw) | 4.89 mW | 3.94 mW | not run | 20 mW or less (tt) |
-| Ring cycles per feedback edge, minus N (count_error) | 0 | 0 | not run | 0 |
-| Error pulled in over six cycles after a 5 ps step (correction_ps) | 1.92 ps | -1.71 ps | not run | positive |
-| Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | 23.1 ns | 50.5 ns | not run | 80 ns or less |
-| Band chosen by the search (band) | 3 | 0 | not run |  |
-| Lock point (vctrl_lock_mv) | 447.00 mV | 451.36 mV | not run | 0.40 to 0.50 V |
-| Ring gain at the lock point (kvco_ghz_per_v) | 10.49 GHz/V | 8.26 GHz/V | not run |  |
+| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | 2.38 ps | 4.43 ps | run not finished | 10 ps or less |
+| Output frequency error, same cycles (freq_error_ppm) | 31.8 ppm | 9.1 ppm | run not finished | 100 ppm or less |
+| Supply power, same cycles (power_mw) | 4.89 mW | 3.94 mW | run not finished | 20 mW or less (tt) |
+| Ring cycles per feedback edge, minus N (count_error) | 0 | 0 | run not finished | 0 |
+| Error pulled in over six cycles after a 5 ps step (correction_ps) | 1.92 ps | -1.71 ps | run not finished | positive |
+| Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | 23.1 ns | 50.5 ns | run not finished | 80 ns or less |
+| Band chosen by the search (band) | 3 | 0 | run not finished |  |
+| Lock point (vctrl_lock_mv) | 447.00 mV | 451.36 mV | run not finished | 0.40 to 0.50 V |
+| Ring gain at the lock point (kvco_ghz_per_v) | 10.49 GHz/V | 8.26 GHz/V | run not finished |  |
+
+The ff_cold run of the transistor bench had not finished when these tables were written; CI runs it. At ss_hot the correction is negative because the error settles to the static offset of about 4.4 ps, which is larger than the 5 ps step less its first-cycle correction.
 
 The settling run (`benches/fit.py settle`, detector, pump, DAC, bias, filter, preset and regulator on transistors with the ring and divider fitted at tt) is not yet the 200 ps step response that the model comparison needs, because its XSPICE divider makes its first period about four ring cycles long. It stands on the open list with its figures.
 
