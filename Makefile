@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/maistep.toml
 CELLS := $(wildcard spice/maistep_*.sp)
 
-.PHONY: all loop settle unit signoff pending plots test clean
+.PHONY: all loop settle unit signoff pending failed plots test clean
 
 all: loop
 
@@ -23,17 +23,27 @@ unit:
 signoff:
 	signoff run $(CONFIG)
 
-# redraw the lock plot from the last typical-corner loop run
+# redraw the lock plot from the last typical-corner settle and loop runs
 plots:
-	$(PYTHON) -m benches.plots build/signoff/maistep.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+	$(PYTHON) -m benches.plots build/signoff/maistep.sim.settle/spec/settle/tt \
+	  build/signoff/maistep.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# list what failed outside the open list last, where a short log shows it
 test: unit
 	@status=0; signoff run $(CONFIG) || status=$$?; \
-	$(MAKE) --no-print-directory pending; exit $$status
+	$(MAKE) --no-print-directory pending failed; exit $$status
+
+failed:
+	@echo "Failed items not on the open list:"
+	@$(PYTHON) -c 'import json; report = json.load(open("build/signoff/maistep/report.json")); \
+	items = [(check, item) for check, result in report["checks"].items() for item in result["items"] \
+	         if item["status"] in ("fail", "error") and not item.get("pending")]; \
+	[print("%s: %s %s: %s" % (check, item["name"], item["status"], item.get("text", ""))) for check, item in items]; \
+	print("none" if not items else "%d in all" % len(items)); print("verdict:", report["verdict"])'
 
 clean:
 	rm -rf build

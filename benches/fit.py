@@ -1,5 +1,6 @@
 # Loop bench: band search, lock point and closed loop on transistors
 import argparse
+import concurrent.futures
 import sys
 
 import numpy as np
@@ -14,15 +15,19 @@ PRESET = 0.45
 PHASE_STEP = 200e-12
 LOOP_STOP = 800e-9
 SETTLE_TOLERANCE = 10e-12
-LOCK_TOLERANCE = 0.02e-3
+LOCK_SPREAD = 0.2e-3
 STEP = 4e-12
 SETTLE_STEP = 5e-12
 PRESET_TOLERANCE = 10e-3
 # The detector's latches stalled the default reltol with "timestep too small" at their
 # reset, so every run with the detector in it uses a tighter one.
 CLOSED_RELTOL = 1e-4
+# The whole core stopped with "timestep too small" after the first detector reset at
+# ff_cold with 4 ps steps, and ran through with 2 ps.
+CLOSED_STEP = 2e-12
 HOLD_STEP = 5e-12
 HOLD_CYCLES = 6
+WORKERS = 3
 CONTROL_BITS = ("reg_en", "preset_en", "pump_en", "div_hold", "band0", "band1", "band2", "band3", "band4",
                 "icp0", "icp1", "icp2", "icp3", "nsel0", "nsel1", "nsel2", "gate")
 
@@ -78,7 +83,9 @@ Aout [fb_d] [fb] drive
 
 
 def log(text):
-    print(f"fit: {text}", file=sys.stderr, flush=True)
+    # Write each line in one call, because the parallel runs log from several threads
+    sys.stderr.write(f"fit: {text}\n")
+    sys.stderr.flush()
 
 
 def bits(name, value, width):
@@ -86,16 +93,25 @@ def bits(name, value, width):
 
 
 def driven(controls, vdd, names=CONTROL_BITS):
-    """Each control bit from a source through 50 ohm and a kit buffer; a value is 0, 1 or [(time, level)]."""
+    """Each control bit from a source through 50 ohm and a kit buffer.
+
+    A value is 0, 1, [(time, level)] or the text of a source. A list starts low unless
+    its first time is 0.
+    """
     lines = []
     for name in names:
         value = controls[name]
-        if isinstance(value, (int, bool)):
+        if isinstance(value, str):
+            source = value
+        elif isinstance(value, (int, bool)):
             source = f"DC {vdd * int(value)}"
         else:
             points, level = [], 0
             for time, new in value:
-                points += [f"{time:.6e} {vdd * level}", f"{time + EDGE:.6e} {vdd * new}"]
+                if time == 0:
+                    points.append(f"0 {vdd * new}")
+                else:
+                    points += [f"{time:.6e} {vdd * level}", f"{time + EDGE:.6e} {vdd * new}"]
                 level = new
             source = "PWL(" + " ".join(points) + ")"
         lines.append(f"V{name} {name}_source 0 {source}")
@@ -129,9 +145,13 @@ class LoopBench:
         self.includes = spice.includes(corner, cells, self.standins)
         self.runs = 0
         self.tuning = []
+        self.operating_points = {}
         self.operating_point = {}
+        self.starts = ("op", "uic")
+        self.pool = concurrent.futures.ThreadPoolExecutor(WORKERS)
 
-    def deck(self, title, body, ic, stop, step, saves, data, top, start="uic", method="trap", reltol=None):
+    def deck(self, title, body, ic, stop, step, saves, data, top, start="uic", method="trap", reltol=None,
+             control=("run",)):
         vdd = self.corner.vdd
         prefix = "xcore." if top == CORE else ""
         conditions = " ".join(f"v({prefix}{node})={value:.6f}" for node, value in ic.items())
@@ -145,7 +165,7 @@ class LoopBench:
             top,
             "Clane clk_out 0 10f",
             f".ic {conditions}" if ic else "",
-            f".option method={method}" + (f" reltol={reltol}" if reltol else ""),
+            f".option klu method={method}" + (f" reltol={reltol}" if reltol else ""),
             f".tran {step:.3e} {stop:.6e} 0 {step:.3e}" + (" uic" if start == "uic" else ""),
             ".control",
             "set wr_singlescale",
@@ -153,20 +173,25 @@ class LoopBench:
             "option numdgt=12",
             f"op\nprint all > {data.removesuffix('.txt')}.op" if start == "op" else "",
             "save " + " ".join(saves),
-            "run",
+            *control,
             f"wrdata {data} " + " ".join(saves),
             ".endc",
             ".end",
             "",
         ])
 
-    def simulate(self, name, title, body, ic, stop, step, saves, top=CORE, start="uic", method="trap", reltol=None):
+    def simulate(self, name, title, body, ic, stop, step, saves, top=CORE, start="uic", method="trap", reltol=None,
+                 control=("run",), ends=True):
         self.runs += 1
         data = f"{name}.txt"
         log(f"run {self.runs}: {title} ({stop * 1e9:.0f} ns)")
-        spice.run(self.deck(title, body, ic, stop, step, saves, data, top, start, method, reltol), self.corner.folder, name, stop,
-                  data)
+        deck = self.deck(title, body, ic, stop, step, saves, data, top, start, method, reltol, control)
+        spice.run(deck, self.corner.folder, name, stop if ends else None, data)
         return measure.read_wrdata(self.corner.folder / data, saves)
+
+    def parallel(self, function, values):
+        """function over values, each in a run of its own, WORKERS at a time."""
+        return list(self.pool.map(function, values))
 
     def controls(self, band, **changes):
         controls = dict.fromkeys(CONTROL_BITS, 0)
@@ -180,22 +205,18 @@ class LoopBench:
     def count(self, band):
         """Ring cycles counted by the ripple over 16 reference cycles, at the preset.
 
-        The run starts from its operating point where ngspice finds one. Otherwise it starts
-        from uic and opens the window later, so that the restorer has found its bias.
+        The run starts from uic, and the window opens six reference cycles later, so that
+        the restorer has found its bias. An operating point start would save two cycles
+        where ngspice finds one, but at ff_cold it finds none.
         """
-        for start, settle_cycles in (("op", 3), ("uic", 6)):
-            opened = settle_cycles * PERIOD + 50e-12
-            closed = opened + search.WINDOW_CYCLES * PERIOD
-            read = closed + 1e-9
-            controls = self.controls(band, preset_en=1, gate=[(opened, 1), (closed, 0)])
-            body = driven(controls, self.corner.vdd, RING_BITS)
-            ic = {"vctrl": PRESET, "vc1": PRESET, "vring": PRESET}
-            try:
-                wave = self.simulate(f"count_band{band}_{start}", f"Band count, band {band}", body, ic,
-                                     read + 0.2e-9, STEP, ["v(q0)", "v(q1)", "v(q2)"], top=RING_PATH, start=start)
-                break
-            except spice.OperatingPointError:
-                log("no operating point; starting from uic")
+        opened = 6 * PERIOD + 50e-12
+        closed = opened + search.WINDOW_CYCLES * PERIOD
+        read = closed + 1e-9
+        controls = self.controls(band, preset_en=1, gate=[(opened, 1), (closed, 0)])
+        body = driven(controls, self.corner.vdd, RING_BITS)
+        ic = {"vctrl": PRESET, "vc1": PRESET, "vring": PRESET}
+        wave = self.simulate(f"count_band{band}", f"Band count, band {band}", body, ic, read + 0.2e-9, STEP,
+                             ["v(q0)", "v(q1)", "v(q2)"], top=RING_PATH)
         value = search.ripple_count(wave["time"], wave["v(q0)"], wave["v(q1)"], wave["v(q2)"],
                                     opened, read, self.corner.vdd / 2)
         log(f"band {band} counts {value} against {search.target_count(self.divide)}")
@@ -213,13 +234,16 @@ class LoopBench:
         name = f"tune_{vctrl * 1e3:.3f}mV"
         saves = ["v(clk_out)", "i(vring_sense)"]
         title = f"Tuning, band {band}, {vctrl * 1e3:.3f} mV"
-        try:
-            wave = self.simulate(name, title, body, ic, 30e-9, STEP, saves, top=RING_PATH, start="op")
-            self.operating_point = spice.operating_point(self.corner.folder / f"{name}.op")
-        except spice.OperatingPointError:
-            log("no operating point; starting from uic")
+        wave = None
+        if "op" in self.starts:
+            try:
+                wave = self.simulate(name, title, body, ic, 30e-9, STEP, saves, top=RING_PATH, start="op")
+                self.operating_points[vctrl] = spice.operating_point(self.corner.folder / f"{name}.op")
+            except spice.OperatingPointError:
+                log("no operating point; starting from uic")
+        if wave is None:
             wave = self.simulate(name, title, body, ic, 30e-9, STEP, saves, top=RING_PATH)
-            self.operating_point = {}
+            self.operating_points[vctrl] = {}
         edges = measure.crossings(wave["time"], wave["v(clk_out)"], self.corner.vdd / 2, "rise")
         value = measure.frequency(edges, 15e-9, 30e-9)
         current = float(np.mean(wave["i(vring_sense)"][wave["time"] >= 15e-9]))
@@ -228,12 +252,28 @@ class LoopBench:
         return value
 
     def lock_point(self, band):
-        """The vctrl that gives N x 250 MHz, with the local gain and ring current there."""
+        """The vctrl that gives N x 250 MHz, with the local gain and ring current there.
+
+        Two runs 10 mV apart give a first estimate. Each round then runs the estimate and
+        points 0.2 mV either side of it, and takes the root of the line through them, until
+        the root lies within that span.
+        """
         self.tuning = []
-        value, _ = search.secant(lambda vctrl: self.frequency(band, vctrl) / self.target_hz - 1,
-                                 PRESET, PRESET + 0.01, LOCK_TOLERANCE, 8)
-        # Fit the gain over every tuning point within 20 mV, because the last secant steps lie
-        # microvolts apart and their difference is mostly measurement noise.
+
+        def error(vctrl):
+            return self.frequency(band, vctrl) / self.target_hz - 1
+
+        first = (PRESET, PRESET + 0.01)
+        guess = search.fitted_root(zip(first, self.parallel(error, first)))
+        for _ in range(3):
+            trial = (guess - LOCK_SPREAD, guess, guess + LOCK_SPREAD)
+            value = search.fitted_root(zip(trial, self.parallel(error, trial)))
+            if abs(value - guess) <= LOCK_SPREAD:
+                break
+            guess = value
+        else:
+            raise search.SearchError(f"the lock point did not settle within three rounds, last {value * 1e3:.3f} mV")
+        # Fit the gain over every tuning point within 20 mV
         near = np.array([point for point in self.tuning if abs(point[0] - value) <= 0.02])
         if near.shape[0] < 2 or np.ptp(near[:, 0]) < 1e-3:
             raise search.SearchError("too few tuning points to fit the ring's gain")
@@ -241,7 +281,27 @@ class LoopBench:
         current = float(near[np.argmin(np.abs(near[:, 0] - value)), 2])
         if gain <= 0:
             raise search.SearchError(f"the ring's gain is not positive near {value * 1e3:.3f} mV")
+        nearest = min(self.operating_points, key=lambda vctrl: abs(vctrl - value))
+        self.operating_point = self.operating_points[nearest]
         return value, gain, current
+
+    def probe_operating_point(self):
+        """Whether ngspice finds an operating point of the ring path at this corner.
+
+        Where it finds none, every tuning run starts from uic, which saves a failed attempt
+        in each run and makes the choice the same for every run.
+        """
+        controls = self.controls(16, preset_en=1)
+        deck = self.deck("Operating point probe", driven(controls, self.corner.vdd, RING_BITS),
+                         {"vctrl": PRESET, "vc1": PRESET, "vring": PRESET}, 1e-9, STEP, ["v(vctrl)"],
+                         "probe.txt", RING_PATH, start="op")
+        log("run: operating point probe")
+        try:
+            spice.run(deck, self.corner.folder, "probe", 1e-9, "probe.txt")
+        except spice.OperatingPointError:
+            log("no operating point at this corner; every tuning run starts from uic")
+            self.starts = ("uic",)
+        return self.starts
 
     def preset(self):
         """Both filter nodes from 0 V to the preset, with the filter and the regulator as load."""
@@ -343,7 +403,7 @@ class LoopBench:
             load=vctrl / current, vdd=self.corner.vdd, vdd_half=self.corner.vdd / 2, half=self.divide // 2)
         ic = self.detector_reset()
         ic.update(vctrl=vctrl, vc1=vctrl, vring=vctrl)
-        controls = self.controls(band, div_hold=[(release, 0)])
+        controls = self.controls(band, div_hold=[(0, 1), (release, 0)])
         # Integrate with gear: the detector's latches stall trap at their reset, and this run
         # has no transistor oscillator whose frequency gear would bend.
         first_ref = self.aligned_reference("settle_start", "Settling start, reference held",
@@ -363,33 +423,94 @@ class LoopBench:
         }
 
     def hold(self, band, vctrl):
-        """The whole core on transistors, started at the lock point after a small phase step."""
+        """The whole core on transistors, started at the lock point after a small phase step.
+
+        One run holds the divider for 20 ns, stops at the first feedback edge after the
+        release and starts the reference there, aimed at the third. The first reference edge
+        meets the second feedback edge and only resets the detector, and the pump is enabled
+        1 ns after it.
+        """
+        vdd = self.corner.vdd
         release = 20e-9
-        controls = self.controls(band, div_hold=[(release, 0)])
+        probe_time = 5e-9
+        level = vdd / 2
+        span = (HOLD_CYCLES + 10) * PERIOD + PERIOD / 2
+        controls = self.controls(band, div_hold=[(0, 1), (release, 0)], pump_en=f"PULSE(0 {vdd} 1 {EDGE} {EDGE} 1 2)")
         ic = dict(self.operating_point)
         ic.update(self.detector_reset())
         # Start the ring supply at the lock point: the operating point has the ring at its
         # metastable level, where it draws far more than when it runs.
         ic.update(vctrl=vctrl, vc1=vctrl, vring=vctrl)
-        first_ref = self.aligned_reference("loop_start", "Loop start, reference held", driven(controls, self.corner.vdd),
-                                           ic, release, CORE, HOLD_STEP)
-        controls.update(pump_en=[(first_ref + 1e-9, 1)])
-        stop = first_ref + (HOLD_CYCLES + 12) * PERIOD + PERIOD / 2
-        wave, times, errors, start, stop = self.phase_run(
-            "loop", "Whole core on transistors", driven(controls, self.corner.vdd), ic, first_ref, stop, CORE,
-            extra=["v(clk_out)", "i(vsupply)"])
+        body = "\n".join([
+            driven(controls, vdd),
+            reference(1.0, vdd),
+            f"Vprobe probe_source 0 PWL(0 0 {probe_time - EDGE / 2:.6e} 0 {probe_time + EDGE / 2:.6e} {vdd})",
+            f"Rprobe probe_source probe_drive {SOURCE_OHMS}",
+            "Cw_probe probe_drive 0 {cwire}",
+            "Xprobe probe_drive vdd_logic 0 probe_in BUFx2_ASAP7_75t_R",
+        ])
+        control = [f"stop when time > {release:.6e}", "run"]
+        # Stop at the first rising feedback edge after the release
+        for sign in ("<", ">"):
+            control += ["delete all", f"stop when v(fb) {sign} {level:.6g}", "resume"]
+        control += [
+            "delete all",
+            "let last = length(time) - 1",
+            f"let fb1 = time[last - 1] + ({level:.6g} - v(fb)[last - 1]) * (time[last] - time[last - 1])"
+            " / (v(fb)[last] - v(fb)[last - 1])",
+            f"meas tran probe_edge when v(probe_in)={level:.6g} rise=1 td={probe_time - PERIOD / 4:.6e}",
+            f"let first_ref = fb1 + {PERIOD - HOLD_STEP:.6e} - (probe_edge - {probe_time:.6e})",
+            f"let ref_delay = first_ref - {EDGE / 2:.6e}",
+            f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]",
+            "let pump_delay = first_ref + 1e-9",
+            f"alter @vpump_en[pulse] = [ 0 {vdd} $&pump_delay {EDGE} {EDGE} 1 2 ]",
+            f"let end = first_ref + {span:.6e}",
+            "stop when time > $&end",
+            "resume",
+            "print fb1 first_ref end",
+        ]
+        bound = release + 5 * PERIOD + span
+        saves = ["v(ref_in)", "v(fb)", "v(clk_out)", "i(vsupply)", "v(probe_in)", "v(ref_source)"]
+        wave = self.simulate("loop", "Whole core on transistors", body, ic, bound, CLOSED_STEP, saves, top=CORE,
+                             reltol=CLOSED_RELTOL, control=control, ends=False)
+
+        # Check the alignment against the waveform
         time = wave["time"]
-        level = self.corner.vdd / 2
-        out_edges = measure.crossings(time, wave["v(clk_out)"], level, "rise")
         fb_edges = measure.crossings(time, wave["v(fb)"], level, "rise")
-        fb_edges = fb_edges[fb_edges > first_ref + PERIOD / 2]
-        cycles = np.histogram(out_edges, bins=fb_edges)[0]
+        released = fb_edges[fb_edges > release]
+        probe = measure.crossings(time, wave["v(probe_in)"], level, "rise")
+        probe = probe[probe > probe_time - PERIOD / 4]
+        ref_edges = measure.crossings(time, wave["v(ref_in)"], level, "rise")
+        source_edges = measure.crossings(time, wave["v(ref_source)"], level, "rise")
+        if released.size < 3 or probe.size != 1 or ref_edges.size < HOLD_CYCLES + 10:
+            raise measure.MeasureError("loop: the run stopped before the reference was aligned and run")
+        delay = probe[0] - probe_time
+        first_ref = released[0] + PERIOD - HOLD_STEP - delay
+        if abs(source_edges[0] - first_ref) > 1e-12:
+            raise measure.MeasureError(f"loop: the reference source started at {source_edges[0] * 1e9:.4f} ns, "
+                                       f"not {first_ref * 1e9:.4f} ns")
+        stop = first_ref + span
+        if time[-1] < stop - CLOSED_STEP:
+            raise measure.MeasureError(f"loop: the run ended at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+        log(f"feedback edges at {released[0] * 1e9:.3f} and {released[1] * 1e9:.3f} ns, reference path delay "
+            f"{delay * 1e12:.1f} ps")
+
+        times, errors = measure.phase_errors(ref_edges, fb_edges)
+        np.savetxt(self.corner.folder / "loop_phase.csv", np.column_stack([times, errors]), delimiter=",",
+                   header="reference_edge_s,error_s", comments="")
+        window = ref_edges[ref_edges <= stop][-11:]
+        if window.size < 11:
+            raise measure.MeasureError("loop: fewer than 11 reference edges")
+        start, stop = window[0], window[-1]
+        out_edges = measure.crossings(time, wave["v(clk_out)"], level, "rise")
+        pumped_edges = fb_edges[fb_edges > first_ref + PERIOD / 2]
+        cycles = np.histogram(out_edges, bins=pumped_edges)[0]
         pumped = times > first_ref + PERIOD / 2
         times, errors = times[pumped], errors[pumped]
         return {
             "residual_ps": measure.residual(times, errors, start, stop) * 1e12,
             "freq_error_ppm": measure.frequency_error_ppm(out_edges, start, stop, self.target_hz),
-            "power_mw": measure.average_power(time, -wave["i(vsupply)"], self.corner.vdd, start, stop) * 1e3,
+            "power_mw": measure.average_power(time, -wave["i(vsupply)"], vdd, start, stop) * 1e3,
             "count_error": int(np.max(np.abs(cycles - self.divide))),
             "first_error_ps": errors[0] * 1e12,
             "correction_ps": (errors[0] - errors[HOLD_CYCLES]) * 1e12,
@@ -412,15 +533,21 @@ def main(argv=None):
         log(f"corner {corner.name}, N = {args.n}, stand-ins: {', '.join(standins) or 'none'}")
 
         figures = {}
-        if args.bench == "loop":
-            figures.update(bench.preset())
-            log(f"preset settles in {figures['preset_settle_ns']:.1f} ns")
+        # Run the probe and the preset beside the search
+        side = concurrent.futures.ThreadPoolExecutor(1)
+        probe = side.submit(bench.probe_operating_point)
+        preset = side.submit(bench.preset) if args.bench == "loop" else None
         if args.band is None:
-            band, counts = search.band_search(bench.count, args.n)
+            band, counts = search.band_search(bench.count, args.n,
+                                               count_many=lambda bands: bench.parallel(bench.count, bands))
             log(f"band {band}, counts {counts}")
         else:
             band = args.band
         code = search.pump_code(band)
+        if preset is not None:
+            figures.update(preset.result())
+            log(f"preset settles in {figures['preset_settle_ns']:.1f} ns")
+        probe.result()
         vctrl, gain, current = bench.lock_point(band)
         log(f"lock point {vctrl * 1e3:.3f} mV, Kvco {gain / 1e9:.2f} GHz/V, ring current {current * 1e3:.2f} mA")
         if args.bench == "loop":

@@ -23,14 +23,19 @@ def target_count(divide):
     return WINDOW_CYCLES * divide
 
 
-def band_search(count_of, divide, bits=BAND_BITS):
+def band_search(count_of, divide, bits=BAND_BITS, count_many=None):
     """Binary search for the band, then the nearer of the two final bands.
 
     count_of(band) returns the ring cycles counted in the window at the preset.
     A bit is kept while the ring, with that much more capacitance, still counts above 16 N.
     Returns (band, counts), counts holding every band that was measured.
+
+    With count_many(bands), which counts a list of bands at once, each uncounted trial is
+    counted together with the trials that can follow it, so the search takes three rounds.
+    The rule and its result are the same either way.
     """
     target = target_count(divide)
+    last = (1 << bits) - 1
     counts = {}
 
     def measured(band):
@@ -38,12 +43,22 @@ def band_search(count_of, divide, bits=BAND_BITS):
             counts[band] = count_of(band)
         return counts[band]
 
+    def ahead(bands):
+        wanted = sorted({band for band in bands if 0 <= band <= last and band not in counts})
+        if count_many is not None and len(wanted) > 1:
+            counts.update(zip(wanted, count_many(wanted)))
+
     code = 0
     for bit in reversed(range(bits)):
         trial = code | (1 << bit)
+        if trial not in counts:
+            # Count this trial with both trials that can follow it
+            if bit > 0:
+                ahead([trial, trial | (1 << (bit - 1)), code | (1 << (bit - 1))])
+            else:
+                ahead([trial - 1, trial, trial + 1])
         if measured(trial) > target:
             code = trial
-    last = (1 << bits) - 1
     if code < last:
         slower = code + 1
         if abs(measured(slower) - target) < abs(measured(code) - target):
@@ -81,18 +96,14 @@ def ripple_count(time, q0, q1, q2, opened, read, level):
     return 8 * wraps + state
 
 
-def secant(function, first, second, tolerance, limit):
-    """Root of function by the secant method, from two guesses, in at most limit evaluations."""
-    points = [(first, function(first)), (second, function(second))]
-    for _ in range(limit - 2):
-        (x0, y0), (x1, y1) = points[-2], points[-1]
-        if abs(x1 - x0) < tolerance:
-            return x1, points
-        if y1 == y0:
-            raise SearchError("flat function: the secant cannot move")
-        x2 = x1 - y1 * (x1 - x0) / (y1 - y0)
-        points.append((x2, function(x2)))
-    (x0, _), (x1, _) = points[-2], points[-1]
-    if abs(x1 - x0) < tolerance:
-        return x1, points
-    raise SearchError(f"no convergence in {limit} evaluations: {points}")
+def fitted_root(points):
+    """Root of the straight line fitted through (x, y) points."""
+    points = np.array(list(points), dtype=float)
+    if points.ndim != 2 or points.shape[0] < 2 or points.shape[1] != 2 or not np.all(np.isfinite(points)):
+        raise SearchError("a root needs two or more finite (x, y) points")
+    if np.ptp(points[:, 0]) == 0:
+        raise SearchError("every point has the same x")
+    if np.ptp(points[:, 1]) == 0:
+        raise SearchError("flat line: no root")
+    slope, offset = np.polyfit(points[:, 0], points[:, 1], 1)
+    return float(-offset / slope)

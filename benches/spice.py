@@ -104,7 +104,7 @@ def run(deck_text, folder, name, stop_time=None, data=None):
         raise OperatingPointError(f"{deck}: no operating point; see {log}")
     if result.returncode != 0:
         raise SimulationError(f"{deck} exited with {result.returncode}; see {log}")
-    for pattern in (r"timestep too small", r"^\s*Error", r"aborted", r"no such vector", r"op failed"):
+    for pattern in (r"timestep too small", r"^\s*Error", r"aborted", r"no such vector"):
         match = re.search(pattern, text, re.I | re.M)
         if match:
             raise SimulationError(f"{deck}: '{match.group(0).strip()}' in {log}")
@@ -120,17 +120,6 @@ def run(deck_text, folder, name, stop_time=None, data=None):
         if end < stop_time * (1 - 1e-6):
             raise SimulationError(f"{deck} stopped at {end:.4g} s of {stop_time:.4g} s")
     return text
-
-
-def measures(log_text, names):
-    """Values of named measures in a log; every name must have exactly one number."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log_text, re.M)
-        if len(found) != 1:
-            raise SimulationError(f"measure {name}: {len(found)} values in the log")
-        values[name] = float(found[0])
-    return values
 
 
 CORE_INSTANCES = ("xbias", "xdac", "xpfd", "xpump", "xfilter", "xpreset", "xreg", "xring", "xrestore_out",

@@ -23,7 +23,7 @@ Severity is *blocks* where the case makes a signed-off row fail, and *risk* wher
      - With C1 = 80 pF the slow closed-loop pole was 180 to 270 ns, so a 600 ns loop run ended with 73 to 147 ps of residual, and a whole band step left by the search took up to 1.29 us to settle.
      - blocks the closed-loop rows
      - C1 = 50 pF. The loop bench starts at the lock point (within 1 mV) with the feedback edge 200 ps late and runs 800 ns. The search keeps the nearer band and the divider restarts next to a reference edge.
-     - Loop bench (lock_typical_phase, lock_typical_freq). lock_time is open.
+     - Loop bench (lock_typical_phase, lock_typical_freq, and the lock_corners rows at every corner). Its transistor run holds the divider for 20 ns and releases it. lock_time is open.
    * - R-3
      - A quarter-step calibration limit flagged targets that lie inside the extreme band (226 counts against 240 at ss_hot, N = 15), and at N = 8 the count's quantisation alone could trip it.
      - blocks lock at extreme N

@@ -30,6 +30,23 @@ def test_search_keeps_the_faster_band_when_it_is_nearer():
     assert band == 11
 
 
+def test_search_counts_ahead_in_three_rounds():
+    count = ring_counts(350, 0.03)
+    for divide in range(8, 16):
+        rounds = []
+
+        def count_many(bands):
+            rounds.append(list(bands))
+            return [count(band) for band in bands]
+
+        alone, _ = search.band_search(count, divide)
+        band, counts = search.band_search(count, divide, count_many=count_many)
+        print(f"N = {divide}: band {band} in rounds {rounds}")
+        assert band == alone
+        assert len(rounds) <= 3 and all(len(bands) <= 3 for bands in rounds)
+        assert all(counts[b] == count(b) for b in counts)
+
+
 def test_search_ends_at_the_extremes():
     band, _ = search.band_search(lambda b: 100, 15)
     assert band == 0
@@ -84,10 +101,19 @@ def test_ripple_count_fails_without_a_clear():
         search.ripple_count(time, high, high, high, opened=10.0, read=40.0, level=0.35)
 
 
-def test_secant_finds_a_root_and_gives_up():
-    root, points = search.secant(lambda x: 3.0 * (x - 0.4612), 0.45, 0.46, 1e-6, 6)
-    assert root == pytest.approx(0.4612, abs=1e-6)
+def test_fitted_root_of_a_known_line():
+    root = search.fitted_root([(0.45, 3.0 * (0.45 - 0.4612)), (0.46, 3.0 * (0.46 - 0.4612))])
+    assert root == pytest.approx(0.4612, abs=1e-9)
+    falling = search.fitted_root([(0.44, 0.02), (0.45, 0.0), (0.46, -0.02)])
+    assert falling == pytest.approx(0.45, abs=1e-9)
+
+
+def test_fitted_root_fails_on_bad_points():
     with pytest.raises(search.SearchError):
-        search.secant(lambda x: 1.0, 0.45, 0.46, 1e-6, 6)
+        search.fitted_root([(0.45, 1.0)])
     with pytest.raises(search.SearchError):
-        search.secant(lambda x: np.sign(x - 0.4), 0.45, 0.46, 1e-9, 5)
+        search.fitted_root([(0.45, 1.0), (0.45, 2.0)])
+    with pytest.raises(search.SearchError):
+        search.fitted_root([(0.45, 1.0), (0.46, 1.0)])
+    with pytest.raises(search.SearchError):
+        search.fitted_root([(0.45, float("nan")), (0.46, 1.0)])

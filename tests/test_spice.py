@@ -21,15 +21,6 @@ def test_operating_point_fails_without_vctrl(tmp_path):
         spice.operating_point(tmp_path / "missing.op")
 
 
-def test_measures_need_exactly_one_number():
-    log = "per = 2.6e-10\nfreq = 3.75e9\nfreq = 3.8e9\n"
-    assert spice.measures(log, ["per"]) == {"per": pytest.approx(2.6e-10)}
-    with pytest.raises(spice.SimulationError):
-        spice.measures(log, ["freq"])
-    with pytest.raises(spice.SimulationError):
-        spice.measures(log, ["duty"])
-
-
 def test_corner_needs_the_tool_environment(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.Corner({"SIGNOFF_HEADER": "x"})

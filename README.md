@@ -16,23 +16,26 @@ Each block is one hand-written subcircuit in `spice/`, and `spice/maistep_core.s
 
 ## Results
 
-The figures below come from the loop bench (`benches/fit.py loop`) on the schematic: the transistor run of the whole core at N = 15 and its preset, search and tuning runs. The typical corner is `signoff sim signoff/maistep.toml loop --corner tt`; the slow and fast corners are the same bench run with the tool's headers for ss_hot and ff_cold. None comes from the model, which is not built yet, or from an extracted layout, which does not exist.
+The figures below come from the loop bench (`benches/fit.py loop`) on the schematic: the transistor run of the whole core at N = 15 and its preset, search and tuning runs. Each corner was run as that bench with the sign-off tool's corner header and cell netlist, the three corners side by side on 8 cores, as `signoff run` runs them in CI. None comes from the model, which is not built yet, or from an extracted layout, which does not exist.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | 2.38 ps | 4.43 ps | run not finished | 10 ps or less |
-| Output frequency error, same cycles (freq_error_ppm) | 31.8 ppm | 9.1 ppm | run not finished | 100 ppm or less |
-| Supply power, same cycles (power_mw) | 4.89 mW | 3.94 mW | run not finished | 20 mW or less (tt) |
-| Ring cycles per feedback edge, minus N (count_error) | 0 | 0 | run not finished | 0 |
-| Error pulled in over six cycles after a 5 ps step (correction_ps) | 1.92 ps | -1.71 ps | run not finished | positive |
-| Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | 23.1 ns | 50.5 ns | run not finished | 80 ns or less |
-| Band chosen by the search (band) | 3 | 0 | run not finished |  |
-| Lock point (vctrl_lock_mv) | 447.00 mV | 451.36 mV | run not finished | 0.40 to 0.50 V |
-| Ring gain at the lock point (kvco_ghz_per_v) | 10.49 GHz/V | 8.26 GHz/V | run not finished |  |
+| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | 2.35 ps | 2.42 ps | 6.31 ps | 10 ps or less |
+| Output frequency error, same cycles (freq_error_ppm) | 48.8 ppm | 9.4 ppm | 20.3 ppm | 100 ppm or less |
+| Supply power, same cycles (power_mw) | 4.89 mW | 3.93 mW | 6.64 mW | 20 mW or less (tt) |
+| Ring cycles per feedback edge, minus N (count_error) | 0 | 0 | 0 | 0 |
+| First pumped error after the 5 ps step (first_error_ps) | 4.34 ps | 1.23 ps | 1.77 ps |  |
+| Error pulled in over the first six pumped cycles (correction_ps) | 5.36 ps | 3.30 ps | 7.17 ps | positive |
+| Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | 23.1 ns | 50.5 ns | 11.4 ns | 80 ns or less |
+| Band chosen by the search (band) | 3 | 0 | 8 |  |
+| Pump code from the table (icp_code) | 7 | 7 | 6 |  |
+| Lock point (vctrl_lock_mv) | 446.99 mV | 451.36 mV | 448.92 mV | 0.40 to 0.50 V |
+| Ring gain at the lock point (kvco_ghz_per_v) | 10.49 GHz/V | 8.27 GHz/V | 11.15 GHz/V |  |
+| Ring current at the lock point (ring_current_ma) | 6.39 mA | 5.29 mA | 8.42 mA |  |
 
-The ff_cold run of the transistor bench had not finished when these tables were written; CI runs it. At ss_hot the correction is negative because the error settles to the static offset of about 4.4 ps, which is larger than the 5 ps step less its first-cycle correction.
+The first pumped error differs from the 5 ps step because the reference is aimed from the feedback edge one period earlier, and the whole core runs a little off the ring path's tuned frequency. The error then settles to the static offset of the detector and pump (about -2.3 ps at tt), and the frequency error is read while it is still settling.
 
-The settling run (`benches/fit.py settle`, detector, pump, DAC, bias, filter, preset and regulator on transistors with the ring and divider fitted at tt) is not yet the 200 ps step response that the model comparison needs, because its XSPICE divider makes its first period about four ring cycles long. It stands on the open list with its figures.
+The settling run (`benches/fit.py settle`, with the detector, pump, DAC, bias, filter, preset and regulator on transistors and the ring and divider fitted at the corner) applies the 200 ps step at the lock point and runs 800 ns. At tt (`make settle`, schematic with the fitted oscillator) the first error was 199.8 ps. The error crossed zero near 38 ns, reached 135 ps the other way (peak_error_ps) and stayed within 10 ps after 328 ns (settle_ns). That run was made before the count runs moved to uic starts and the KLU solver, and was not repeated. Sign-off runs this bench once a row uses its figures, which the model's agreement rows will do.
 
 Every other row of the specification (bands, ripple and divider benches, bandwidth, peaking, lock time, jitter, supply jitter, spur, duty cycle, the model's agreement and the logic's rows) is not built yet and stands on the open list in `signoff/pending`.
 
@@ -45,6 +48,7 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 | `make` | runs the loop bench at the typical corner and prints its figures |
 | `make test` | runs the unit tests, then `signoff run signoff/maistep.toml` at every corner, then prints the open list (this is what CI runs) |
 | `make unit` | runs the unit tests of the measurement code alone |
+| `make failed` | lists the items of the last sign-off run that failed and are not on the open list |
 
 `signoff sim signoff/maistep.toml loop --corner tt` runs the loop bench at one corner while you work. Its decks, logs and waveforms stay in `build/signoff/`.
 
@@ -53,11 +57,11 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 `benches/fit.py` is the command bench `loop`. At each corner it runs these steps, printing progress as it goes:
 
 1. It brings both filter nodes from 0 V to the preset with the transistor bias, preset, filter and regulator, and prints the settling time to 10 mV (preset_settle_ns).
-2. It counts the ring over 16 reference cycles through the transistor regulator, ring, restorers and ripple counter, with the preset holding both filter nodes at 0.45 V, and compares the count with 16 N. Five binary-search steps and one step that keeps the nearer of the two final bands give the band.
+2. It counts the ring over 16 reference cycles through the transistor regulator, ring, restorers and ripple counter, with the preset holding both filter nodes at 0.45 V, and compares the count with 16 N. Five binary-search steps and one step that keeps the nearer of the two final bands give the band. Each count run starts from uic and opens its window six reference cycles later, once the restorer has found its bias. Each new trial is counted together with the trials that can follow it, three runs at a time, so the search takes three rounds. The rule and the band are the same as one count at a time.
 3. It sets the pump code from the band's four upper bits through the default pump table.
-4. It finds the lock point, the vctrl at which the ring gives exactly N x 250 MHz, within 0.02 mV, by a secant search on open-loop runs of the same ring path.
+4. It finds the lock point, the vctrl at which the ring gives exactly N x 250 MHz, on open-loop runs of the same ring path. Runs at 0.45 and 0.46 V give a first estimate. Each round then runs the estimate and points 0.2 mV either side of it and takes the root of the line through them, until the root lies within that span.
 5. The settling run: the detector, pump, DAC, bias, filter, preset and regulator on transistors, with the ring and divider as XSPICE models fitted to the tuning runs of step 4 (frequency, gain and ring current at this corner). It starts at the lock point with the first feedback edge 200 ps late and runs 800 ns. It gives the peak phase error after the first zero crossing (peak_error_ps) and the settling time to 10 ps (settle_ns).
-6. The transistor run: the whole core on transistors at N = 15, started at the lock point with the first feedback edge 5 ps late, for 16 reference cycles. It gives the ring cycles per feedback edge (count_error, the difference from N), the correction after six cycles (correction_ps, positive when the loop pulls the edge the right way), and over the last 10 reference cycles residual_ps (the largest reference-to-feedback edge error), freq_error_ppm (the output frequency error) and power_mw (the core's supply power, regulator and buffer included).
+6. The transistor run: the whole core on transistors at N = 15, started at the lock point with 2 ps steps. The divider is held for 20 ns and then released. ngspice stops at the first feedback edge after the release, and the control script starts the reference there, aimed 5 ps ahead of the third feedback edge. The first reference edge meets the second feedback edge and only resets the detector, and the pump is enabled 1 ns after it. The run then goes on for 16 reference cycles. It gives the ring cycles per feedback edge (count_error, the difference from N), the change in the error over the first six pumped cycles (correction_ps, positive when the first error was late and shrank), and over the last 10 reference cycles residual_ps (the largest reference-to-feedback edge error), freq_error_ppm (the output frequency error) and power_mw (the core's supply power, regulator and buffer included).
 
 The specification allows these two runs in place of one whole-loop run wherever that run would take over 30 minutes a corner. The whole core on transistors would need close to two hours a corner for 800 ns, as doc/notes/loop-run-time.md explains.
 

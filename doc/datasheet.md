@@ -45,23 +45,30 @@ The default pump table (one code for each pair of bands) is 7, 7, 6, 6, 6, 6, 5,
 
 ## Performance
 
-Loop figures come from the loop bench on the schematic (transistor run of the whole core at N = 15, with its preset, search and tuning runs), at the typical corner through `signoff sim signoff/maistep.toml loop --corner tt` and at ss_hot and ff_cold through the same bench with the tool's corner headers.
+Loop figures come from the loop bench on the schematic (transistor run of the whole core at N = 15, with its preset, search and tuning runs). Each corner was run as that bench with the sign-off tool's corner header and cell netlist, the three corners side by side on 8 cores.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | 2.38 ps | 4.43 ps | run not finished | 10 ps or less |
-| Output frequency error, same cycles (freq_error_ppm) | 31.8 ppm | 9.1 ppm | run not finished | 100 ppm or less |
-| Supply power, same cycles (power_mw) | 4.89 mW | 3.94 mW | run not finished | 20 mW or less (tt) |
-| Ring cycles per feedback edge, minus N (count_error) | 0 | 0 | run not finished | 0 |
-| Error pulled in over six cycles after a 5 ps step (correction_ps) | 1.92 ps | -1.71 ps | run not finished | positive |
-| Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | 23.1 ns | 50.5 ns | run not finished | 80 ns or less |
-| Band chosen by the search (band) | 3 | 0 | run not finished |  |
-| Lock point (vctrl_lock_mv) | 447.00 mV | 451.36 mV | run not finished | 0.40 to 0.50 V |
-| Ring gain at the lock point (kvco_ghz_per_v) | 10.49 GHz/V | 8.26 GHz/V | run not finished |  |
+| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | 2.35 ps | 2.42 ps | 6.31 ps | 10 ps or less |
+| Output frequency error, same cycles (freq_error_ppm) | 48.8 ppm | 9.4 ppm | 20.3 ppm | 100 ppm or less |
+| Supply power, same cycles (power_mw) | 4.89 mW | 3.93 mW | 6.64 mW | 20 mW or less (tt) |
+| Ring cycles per feedback edge, minus N (count_error) | 0 | 0 | 0 | 0 |
+| First pumped error after the 5 ps step (first_error_ps) | 4.34 ps | 1.23 ps | 1.77 ps |  |
+| Error pulled in over the first six pumped cycles (correction_ps) | 5.36 ps | 3.30 ps | 7.17 ps | positive |
+| Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | 23.1 ns | 50.5 ns | 11.4 ns | 80 ns or less |
+| Band chosen by the search (band) | 3 | 0 | 8 |  |
+| Pump code from the table (icp_code) | 7 | 7 | 6 |  |
+| Lock point (vctrl_lock_mv) | 446.99 mV | 451.36 mV | 448.92 mV | 0.40 to 0.50 V |
+| Ring gain at the lock point (kvco_ghz_per_v) | 10.49 GHz/V | 8.27 GHz/V | 11.15 GHz/V |  |
+| Ring current at the lock point (ring_current_ma) | 6.39 mA | 5.29 mA | 8.42 mA |  |
 
-The ff_cold run of the transistor bench had not finished when these tables were written; CI runs it. At ss_hot the correction is negative because the error settles to the static offset of about 4.4 ps, which is larger than the 5 ps step less its first-cycle correction.
+The first pumped error differs from the 5 ps step because the reference is aimed from the feedback edge one period earlier, and the whole core runs a little off the ring path's tuned frequency. The error then settles to the static offset of the detector and pump (about -2.3 ps at tt), and the frequency error is read while it is still settling.
 
-Block figures below come from the block designers' testbench runs at tt, which are not part of this repository's sign-off yet. They are given so that you can size the surrounding design, and each will be replaced by a sign-off bench.
+The plot shows the phase error of the settling run at tt (`make settle`, fitted oscillator and divider, 200 ps step) and of the transistor run at tt (the loop bench run of the table above). It was drawn by `benches/plots.py`.
+
+![Phase error after a step at tt](plots/lock_tt.png)
+
+Block figures below come from block testbench runs made while each block was designed. Those testbenches are not in this repository and are not part of its sign-off yet. The figures are given so that you can size the surrounding design, and each will be replaced by a sign-off bench.
 
 | Block figure (tt unless noted) | Value |
 |---|---|

@@ -8,3 +8,13 @@ The specification allows two runs in place of one where the whole loop takes ove
 - The transistor run has the whole core on transistors, started at the lock point with the feedback edge 5 ps late, for 16 reference cycles. It shows the count (ring cycles per feedback edge) and the sign of the correction, and the last 10 cycles give the residual, the frequency error and the power.
 
 A cut-down divider and ripple counter would shorten both the band search and the transistor run, but the cut-down counter miscounted in the loop bench and is not in place (ripple-cut-reverted.md).
+
+The first full sign-off run took 55 to 60 minutes on 8 cores, almost all of it in the loop bench at ff_cold, where ngspice finds no operating point and every run started from uic after a failed attempt. The bench was changed in these ways:
+
+- Each new band trial is counted together with the two trials that can follow it, so the search takes three rounds of three parallel runs. Every count starts from uic.
+- The lock point is found in two or three rounds of parallel tuning runs.
+- A short probe, run beside the search, finds out once whether ngspice has an operating point at the corner, and the tuning runs start from uic where it has none.
+- The reference is aligned inside the transistor run, so the separate alignment run is gone, and the transistor run covers 16 reference cycles.
+- Every run uses the KLU solver, which was 8 % faster on a count run at tt.
+
+With these changes the loop bench took 25.3 minutes at tt, 24.6 at ss_hot and 25.5 at ff_cold, with the three corners run side by side on 8 cores. The transistor run of the whole core took about 14 minutes of that, and the preset, search and tuning about 11, part of it while the settling run was running beside them.
