@@ -23,9 +23,9 @@ unit:
 signoff:
 	signoff run $(CONFIG)
 
-# redraw the lock plot from the last typical-corner settle and loop runs
+# redraw the lock plot from the last typical-corner loop run
 plots:
-	$(PYTHON) -m benches.plots build/signoff/maistep.sim.settle/spec/settle/tt \
+	$(PYTHON) -m benches.plots build/signoff/maistep.sim.loop/spec/loop/tt \
 	  build/signoff/maistep.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 
 pending:

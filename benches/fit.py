@@ -2,6 +2,7 @@
 import argparse
 import concurrent.futures
 import sys
+import threading
 
 import numpy as np
 
@@ -148,6 +149,8 @@ class LoopBench:
         self.operating_points = {}
         self.operating_point = {}
         self.starts = ("op", "uic")
+        self.reset_state = None
+        self.reset_lock = threading.Lock()
         self.pool = concurrent.futures.ThreadPoolExecutor(WORKERS)
 
     def deck(self, title, body, ic, stop, step, saves, data, top, start="uic", method="trap", reltol=None,
@@ -324,8 +327,14 @@ class LoopBench:
         """Node voltages of the detector after one reference and feedback edge pair, with both inputs low.
 
         The closed-loop runs start from uic, and a detector left in a random state would drive
-        the pump before the first edge.
+        the pump before the first edge. The state is found once and shared by both runs.
         """
+        with self.reset_lock:
+            if self.reset_state is None:
+                self.reset_state = self.detector_run()
+        return dict(self.reset_state)
+
+    def detector_run(self):
         vdd = self.corner.vdd
         deck = "\n".join([
             "* Detector reset state",
@@ -550,10 +559,11 @@ def main(argv=None):
         probe.result()
         vctrl, gain, current = bench.lock_point(band)
         log(f"lock point {vctrl * 1e3:.3f} mV, Kvco {gain / 1e9:.2f} GHz/V, ring current {current * 1e3:.2f} mA")
+        # Run the settling run beside the transistor run
+        settling = bench.pool.submit(bench.settle, band, vctrl, gain, current)
         if args.bench == "loop":
             figures.update(bench.hold(band, vctrl))
-        else:
-            figures.update(bench.settle(band, vctrl, gain, current))
+        figures.update(settling.result())
     except (spice.SimulationError, measure.MeasureError, search.SearchError) as error:
         print(f"fit: error: {error}", file=sys.stderr)
         return 1

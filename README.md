@@ -35,7 +35,16 @@ The figures below come from the loop bench (`benches/fit.py loop`) on the schema
 
 The first pumped error differs from the 5 ps step because the reference is aimed from the feedback edge one period earlier, and the whole core runs a little off the ring path's tuned frequency. The error then settles to the static offset of the detector and pump (about -2.3 ps at tt), and the frequency error is read while it is still settling.
 
-The settling run (`benches/fit.py settle`, with the detector, pump, DAC, bias, filter, preset and regulator on transistors and the ring and divider fitted at the corner) applies the 200 ps step at the lock point and runs 800 ns. At tt (`make settle`, schematic with the fitted oscillator) the first error was 199.8 ps. The error crossed zero near 38 ns, reached 135 ps the other way (peak_error_ps) and stayed within 10 ps after 328 ns (settle_ns). That run was made before the count runs moved to uic starts and the KLU solver, and was not repeated. Sign-off runs this bench once a row uses its figures, which the model's agreement rows will do.
+The settling run applies the 200 ps step at the lock point and runs 800 ns, with the ring and divider fitted at the corner. Its figures are printed for the model comparison to come, and no row judges them yet.
+
+| Settling run figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| First error (settle_first_error_ps) | 199.8 ps | 198.0 ps | 200.2 ps |
+| Peak error after the first zero crossing (peak_error_ps) | 135.2 ps | 347.3 ps | 86.8 ps |
+| Time until the error stays within 10 ps (settle_ns) | 324 ns | 568 ns | 200 ns |
+| Error over the last 10 reference cycles (settle_residual_ps) | 0.09 ps | 2.21 ps | 0.73 ps |
+
+The tt figures come from the loop bench run at tt with the band given as 3, the band that the search picks there. The ss_hot and ff_cold figures come from the settle bench (`benches/fit.py settle`) with the band given as the one that the search picked there (0 and 8), which runs the same code as the loop bench. The overshoot at ss_hot is more than the step itself, so the loop is poorly damped there, and the open list holds it until the model's peaking row judges it.
 
 Every other row of the specification (bands, ripple and divider benches, bandwidth, peaking, lock time, jitter, supply jitter, spur, duty cycle, the model's agreement and the logic's rows) is not built yet and stands on the open list in `signoff/pending`.
 
@@ -48,6 +57,7 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 | `make` | runs the loop bench at the typical corner and prints its figures |
 | `make test` | runs the unit tests, then `signoff run signoff/maistep.toml` at every corner, then prints the open list (this is what CI runs) |
 | `make unit` | runs the unit tests of the measurement code alone |
+| `make settle` | runs the settling run alone at the typical corner (the search, tuning and settling runs of the loop bench) |
 | `make failed` | lists the items of the last sign-off run that failed and are not on the open list |
 
 `signoff sim signoff/maistep.toml loop --corner tt` runs the loop bench at one corner while you work. Its decks, logs and waveforms stay in `build/signoff/`.
@@ -60,7 +70,7 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 2. It counts the ring over 16 reference cycles through the transistor regulator, ring, restorers and ripple counter, with the preset holding both filter nodes at 0.45 V, and compares the count with 16 N. Five binary-search steps and one step that keeps the nearer of the two final bands give the band. Each count run starts from uic and opens its window six reference cycles later, once the restorer has found its bias. Each new trial is counted together with the trials that can follow it, three runs at a time, so the search takes three rounds. The rule and the band are the same as one count at a time.
 3. It sets the pump code from the band's four upper bits through the default pump table.
 4. It finds the lock point, the vctrl at which the ring gives exactly N x 250 MHz, on open-loop runs of the same ring path. Runs at 0.45 and 0.46 V give a first estimate. Each round then runs the estimate and points 0.2 mV either side of it and takes the root of the line through them, until the root lies within that span.
-5. The settling run: the detector, pump, DAC, bias, filter, preset and regulator on transistors, with the ring and divider as XSPICE models fitted to the tuning runs of step 4 (frequency, gain and ring current at this corner). It starts at the lock point with the first feedback edge 200 ps late and runs 800 ns. It gives the peak phase error after the first zero crossing (peak_error_ps) and the settling time to 10 ps (settle_ns).
+5. The settling run, beside the transistor run: the detector, pump, DAC, bias, filter, preset and regulator on transistors, with the ring and divider as XSPICE models fitted to the tuning runs of step 4 (frequency, gain and ring current at this corner). It starts at the lock point with the first feedback edge 200 ps late and runs 800 ns. It gives the peak phase error after the first zero crossing (peak_error_ps) and the settling time to 10 ps (settle_ns).
 6. The transistor run: the whole core on transistors at N = 15, started at the lock point with 2 ps steps. The divider is held for 20 ns and then released. ngspice stops at the first feedback edge after the release, and the control script starts the reference there, aimed 5 ps ahead of the third feedback edge. The first reference edge meets the second feedback edge and only resets the detector, and the pump is enabled 1 ns after it. The run then goes on for 16 reference cycles. It gives the ring cycles per feedback edge (count_error, the difference from N), the change in the error over the first six pumped cycles (correction_ps, positive when the first error was late and shrank), and over the last 10 reference cycles residual_ps (the largest reference-to-feedback edge error), freq_error_ppm (the output frequency error) and power_mw (the core's supply power, regulator and buffer included).
 
 The specification allows these two runs in place of one whole-loop run wherever that run would take over 30 minutes a corner. The whole core on transistors would need close to two hours a corner for 800 ns, as doc/notes/loop-run-time.md explains.

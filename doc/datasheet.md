@@ -64,7 +64,16 @@ Loop figures come from the loop bench on the schematic (transistor run of the wh
 
 The first pumped error differs from the 5 ps step because the reference is aimed from the feedback edge one period earlier, and the whole core runs a little off the ring path's tuned frequency. The error then settles to the static offset of the detector and pump (about -2.3 ps at tt), and the frequency error is read while it is still settling.
 
-The plot shows the phase error of the settling run at tt (`make settle`, fitted oscillator and divider, 200 ps step) and of the transistor run at tt (the loop bench run of the table above). It was drawn by `benches/plots.py`.
+The settling run of the loop bench applies a 200 ps step at the lock point and runs 800 ns, with the ring and divider fitted at the corner (schematic with a fitted oscillator).
+
+| Settling run figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Peak error after the first zero crossing (peak_error_ps) | 135.2 ps | 347.3 ps | 86.8 ps |
+| Time until the error stays within 10 ps (settle_ns) | 324 ns | 568 ns | 200 ns |
+
+At ss_hot the error overshoots by more than the step, so the loop is poorly damped there. That case is on the open list until the model's peaking row judges it.
+
+The plot shows the phase error of the settling run at tt (fitted oscillator and divider, 200 ps step) and of the transistor run at tt, both from one loop bench run at tt with the band given as 3, the band that the search picks there. It was drawn by `benches/plots.py`.
 
 ![Phase error after a step at tt](plots/lock_tt.png)
 

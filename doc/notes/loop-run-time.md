@@ -17,4 +17,4 @@ The first full sign-off run took 55 to 60 minutes on 8 cores, almost all of it i
 - The reference is aligned inside the transistor run, so the separate alignment run is gone, and the transistor run covers 16 reference cycles.
 - Every run uses the KLU solver, which was 8 % faster on a count run at tt.
 
-With these changes the loop bench took 25.3 minutes at tt, 24.6 at ss_hot and 25.5 at ff_cold, with the three corners run side by side on 8 cores. The transistor run of the whole core took about 14 minutes of that, and the preset, search and tuning about 11, part of it while the settling run was running beside them.
+With these changes the loop bench took 25.3 minutes at tt, 24.6 at ss_hot and 25.5 at ff_cold, with the three corners run side by side on 8 cores. The transistor run of the whole core took about 14 minutes of that, and the preset, search and tuning about 11. The settling run now runs beside the transistor run and ends before it (10 minutes at tt).
