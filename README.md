@@ -55,7 +55,7 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 | Command | What it does |
 |---|---|
 | `make` | runs the loop bench at the typical corner and prints its figures |
-| `make test` | runs the unit tests, then `signoff run signoff/maistep.toml` at every corner, then prints the open list (this is what CI runs) |
+| `make test` | runs the unit tests, then `signoff run signoff/maistep.toml` at every corner, then prints the open list and the failed items that are not on it (this is what CI runs) |
 | `make unit` | runs the unit tests of the measurement code alone |
 | `make settle` | runs the settling run alone at the typical corner (the search, tuning and settling runs of the loop bench) |
 | `make failed` | lists the items of the last sign-off run that failed and are not on the open list |
