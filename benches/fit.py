@@ -148,7 +148,7 @@ class LoopBench:
         self.tuning = []
         self.operating_points = {}
         self.operating_point = {}
-        self.starts = ("op", "uic")
+        self.has_operating_point = True
         self.reset_state = None
         self.reset_lock = threading.Lock()
         self.pool = concurrent.futures.ThreadPoolExecutor(WORKERS)
@@ -238,7 +238,7 @@ class LoopBench:
         saves = ["v(clk_out)", "i(vring_sense)"]
         title = f"Tuning, band {band}, {vctrl * 1e3:.3f} mV"
         wave = None
-        if "op" in self.starts:
+        if self.has_operating_point:
             try:
                 wave = self.simulate(name, title, body, ic, 30e-9, STEP, saves, top=RING_PATH, start="op")
                 self.operating_points[vctrl] = spice.operating_point(self.corner.folder / f"{name}.op")
@@ -303,8 +303,7 @@ class LoopBench:
             spice.run(deck, self.corner.folder, "probe", 1e-9, "probe.txt")
         except spice.OperatingPointError:
             log("no operating point at this corner; every tuning run starts from uic")
-            self.starts = ("uic",)
-        return self.starts
+            self.has_operating_point = False
 
     def preset(self):
         """Both filter nodes from 0 V to the preset, with the filter and the regulator as load."""
@@ -396,13 +395,17 @@ class LoopBench:
         level = self.corner.vdd / 2
         ref_edges = measure.crossings(wave["time"], wave["v(ref_in)"], level, "rise")
         fb_edges = measure.crossings(wave["time"], wave["v(fb)"], level, "rise")
+        return (wave, *self.phase_record(name, ref_edges, fb_edges, stop))
+
+    def phase_record(self, name, ref_edges, fb_edges, stop):
+        """Phase errors at the reference edges, written to NAME_phase.csv, and the last 10 cycles before stop."""
         times, errors = measure.phase_errors(ref_edges, fb_edges)
         np.savetxt(self.corner.folder / f"{name}_phase.csv", np.column_stack([times, errors]), delimiter=",",
                    header="reference_edge_s,error_s", comments="")
         window = ref_edges[ref_edges <= stop][-11:]
         if window.size < 11:
             raise measure.MeasureError(f"{name}: fewer than 11 reference edges")
-        return wave, times, errors, window[0], window[-1]
+        return times, errors, window[0], window[-1]
 
     def settle(self, band, vctrl, gain, current):
         """Settling after the phase step, with the oscillator and divider fitted to this corner's tuning runs."""
@@ -453,10 +456,7 @@ class LoopBench:
         body = "\n".join([
             driven(controls, vdd),
             reference(1.0, vdd),
-            f"Vprobe probe_source 0 PWL(0 0 {probe_time - EDGE / 2:.6e} 0 {probe_time + EDGE / 2:.6e} {vdd})",
-            f"Rprobe probe_source probe_drive {SOURCE_OHMS}",
-            "Cw_probe probe_drive 0 {cwire}",
-            "Xprobe probe_drive vdd_logic 0 probe_in BUFx2_ASAP7_75t_R",
+            driven({"probe": [(probe_time - EDGE / 2, 1)]}, vdd, ("probe",)),
         ])
         control = [f"stop when time > {release:.6e}", "run"]
         # Stop at the first rising feedback edge after the release
@@ -467,7 +467,7 @@ class LoopBench:
             "let last = length(time) - 1",
             f"let fb1 = time[last - 1] + ({level:.6g} - v(fb)[last - 1]) * (time[last] - time[last - 1])"
             " / (v(fb)[last] - v(fb)[last - 1])",
-            f"meas tran probe_edge when v(probe_in)={level:.6g} rise=1 td={probe_time - PERIOD / 4:.6e}",
+            f"meas tran probe_edge when v(probe)={level:.6g} rise=1 td={probe_time - PERIOD / 4:.6e}",
             f"let first_ref = fb1 + {PERIOD - HOLD_STEP:.6e} - (probe_edge - {probe_time:.6e})",
             f"let ref_delay = first_ref - {EDGE / 2:.6e}",
             f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]",
@@ -479,7 +479,7 @@ class LoopBench:
             "print fb1 first_ref end",
         ]
         bound = release + 5 * PERIOD + span
-        saves = ["v(ref_in)", "v(fb)", "v(clk_out)", "i(vsupply)", "v(probe_in)", "v(ref_source)"]
+        saves = ["v(ref_in)", "v(fb)", "v(clk_out)", "i(vsupply)", "v(probe)", "v(ref_source)"]
         wave = self.simulate("loop", "Whole core on transistors", body, ic, bound, CLOSED_STEP, saves, top=CORE,
                              reltol=CLOSED_RELTOL, control=control, ends=False)
 
@@ -487,7 +487,7 @@ class LoopBench:
         time = wave["time"]
         fb_edges = measure.crossings(time, wave["v(fb)"], level, "rise")
         released = fb_edges[fb_edges > release]
-        probe = measure.crossings(time, wave["v(probe_in)"], level, "rise")
+        probe = measure.crossings(time, wave["v(probe)"], level, "rise")
         probe = probe[probe > probe_time - PERIOD / 4]
         ref_edges = measure.crossings(time, wave["v(ref_in)"], level, "rise")
         source_edges = measure.crossings(time, wave["v(ref_source)"], level, "rise")
@@ -504,13 +504,7 @@ class LoopBench:
         log(f"feedback edges at {released[0] * 1e9:.3f} and {released[1] * 1e9:.3f} ns, reference path delay "
             f"{delay * 1e12:.1f} ps")
 
-        times, errors = measure.phase_errors(ref_edges, fb_edges)
-        np.savetxt(self.corner.folder / "loop_phase.csv", np.column_stack([times, errors]), delimiter=",",
-                   header="reference_edge_s,error_s", comments="")
-        window = ref_edges[ref_edges <= stop][-11:]
-        if window.size < 11:
-            raise measure.MeasureError("loop: fewer than 11 reference edges")
-        start, stop = window[0], window[-1]
+        times, errors, start, stop = self.phase_record("loop", ref_edges, fb_edges, stop)
         out_edges = measure.crossings(time, wave["v(clk_out)"], level, "rise")
         pumped_edges = fb_edges[fb_edges > first_ref + PERIOD / 2]
         cycles = np.histogram(out_edges, bins=pumped_edges)[0]
