@@ -44,7 +44,7 @@ The settling run applies the 200 ps step at the lock point and runs 800 ns, with
 | Time until the error stays within 10 ps (settle_ns) | 324 ns | 568 ns | 200 ns |
 | Error over the last 10 reference cycles (settle_residual_ps) | 0.09 ps | 2.21 ps | 0.73 ps |
 
-The tt figures come from the loop bench run at tt with the band given as 3, the band that the search picks there. The ss_hot and ff_cold figures come from the settle bench (`benches/fit.py settle`) with the band given as the one that the search picked there (0 and 8), which runs the same code as the loop bench. The overshoot at ss_hot is more than the step itself, so the loop is poorly damped there, and the open list holds it until the model's peaking row judges it.
+The tt figures first came from the loop bench run at tt with the band given as 3, and the ss_hot and ff_cold figures from the settle bench (`benches/fit.py settle`) with the band given as the one that the search picked there (0 and 8). A clean-clone sign-off run (`make test`), with the settling run inside the loop bench and the band searched, printed the same figures at all three corners. The overshoot at ss_hot is more than the step itself, so the loop is poorly damped there, and the open list holds it until the model's peaking row judges it.
 
 Every other row of the specification (bands, ripple and divider benches, bandwidth, peaking, lock time, jitter, supply jitter, spur, duty cycle, the model's agreement and the logic's rows) is not built yet and stands on the open list in `signoff/pending`.
 

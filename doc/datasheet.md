@@ -64,7 +64,7 @@ Loop figures come from the loop bench on the schematic (transistor run of the wh
 
 The first pumped error differs from the 5 ps step because the reference is aimed from the feedback edge one period earlier, and the whole core runs a little off the ring path's tuned frequency. The error then settles to the static offset of the detector and pump (about -2.3 ps at tt), and the frequency error is read while it is still settling.
 
-The settling run of the loop bench applies a 200 ps step at the lock point and runs 800 ns, with the ring and divider fitted at the corner (schematic with a fitted oscillator).
+The settling run of the loop bench applies a 200 ps step at the lock point and runs 800 ns, with the ring and divider fitted at the corner (schematic with a fitted oscillator). The figures below are those that the loop bench printed in a clean-clone sign-off run (`make test`) at each corner.
 
 | Settling run figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
