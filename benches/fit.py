@@ -7,11 +7,8 @@ import threading
 import numpy as np
 
 from benches import measure, search, spice
+from benches.sources import CONTROL_BITS, EDGE, PERIOD, REFERENCE_HZ, bits, driven, log, reference
 
-REFERENCE_HZ = search.REFERENCE_HZ
-PERIOD = 1 / REFERENCE_HZ
-EDGE = 20e-12
-SOURCE_OHMS = 50
 PRESET = 0.45
 PHASE_STEP = 200e-12
 LOOP_STOP = 800e-9
@@ -29,8 +26,6 @@ CLOSED_STEP = 2e-12
 HOLD_STEP = 5e-12
 HOLD_CYCLES = 6
 WORKERS = 3
-CONTROL_BITS = ("reg_en", "preset_en", "pump_en", "div_hold", "band0", "band1", "band2", "band3", "band4",
-                "icp0", "icp1", "icp2", "icp3", "nsel0", "nsel1", "nsel2", "gate")
 
 
 CORE = "Xcore vdd 0 ref_in clk_out " + " ".join(CONTROL_BITS[:16]) + " gate q0 q1 q2 fb maistep_core"
@@ -81,56 +76,6 @@ Aout [fb_d] [fb] drive
 .model both d_and(rise_delay = 1p fall_delay = 1p)
 .model divide d_fdiv(div_factor = {divide} high_cycles = {half} i_count = 0 rise_delay = 1p fall_delay = 1p)
 .model drive dac_bridge(out_low = 0 out_high = {vdd:.6g} out_undef = {vdd_half:.6g} t_rise = 10p t_fall = 10p)"""
-
-
-def log(text):
-    # Write each line in one call, because the parallel runs log from several threads
-    sys.stderr.write(f"fit: {text}\n")
-    sys.stderr.flush()
-
-
-def bits(name, value, width):
-    return {f"{name}{k}": (value >> k) & 1 for k in range(width)}
-
-
-def driven(controls, vdd, names=CONTROL_BITS):
-    """Each control bit from a source through 50 ohm and a kit buffer.
-
-    A value is 0, 1, [(time, level)] or the text of a source. A list starts low unless
-    its first time is 0.
-    """
-    lines = []
-    for name in names:
-        value = controls[name]
-        if isinstance(value, str):
-            source = value
-        elif isinstance(value, (int, bool)):
-            source = f"DC {vdd * int(value)}"
-        else:
-            points, level = [], 0
-            for time, new in value:
-                if time == 0:
-                    points.append(f"0 {vdd * new}")
-                else:
-                    points += [f"{time:.6e} {vdd * level}", f"{time + EDGE:.6e} {vdd * new}"]
-                level = new
-            source = "PWL(" + " ".join(points) + ")"
-        lines.append(f"V{name} {name}_source 0 {source}")
-        lines.append(f"R{name} {name}_source {name}_drive {SOURCE_OHMS}")
-        lines.append(f"Cw_{name} {name}_drive 0 {{cwire}}")
-        lines.append(f"X{name} {name}_drive vdd_logic 0 {name} BUFx2_ASAP7_75t_R")
-    return "\n".join(lines)
-
-
-def reference(first_edge, vdd, name="ref"):
-    """250 MHz reference through 50 ohm and a kit buffer; the source's first rise is centred at first_edge."""
-    return "\n".join([
-        f"V{name} {name}_source 0 PULSE(0 {vdd} {first_edge - EDGE / 2:.6e} {EDGE} {EDGE} "
-        f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
-        f"R{name} {name}_source {name}_drive {SOURCE_OHMS}",
-        f"Cw_{name} {name}_drive 0 {{cwire}}",
-        f"X{name} {name}_drive vdd_logic 0 {name}_in BUFx2_ASAP7_75t_R",
-    ])
 
 
 class LoopBench:
