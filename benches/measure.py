@@ -92,6 +92,16 @@ def frequency(edges, start, stop):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
+def period(edges):
+    """Mean period of a run of edges: their span over the cycles between them."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("a period needs two or more edges")
+    if not np.all(np.diff(edges) > 0):
+        raise MeasureError("edges are not in rising order")
+    return float((edges[-1] - edges[0]) / (edges.size - 1))
+
+
 def frequency_error_ppm(edges, start, stop, target):
     """Absolute frequency error against target, in ppm."""
     if target <= 0:
@@ -122,6 +132,26 @@ def settling_time(times, errors, tolerance, start):
     if last == errors.size - 1:
         raise MeasureError("the error is still outside the tolerance at the end")
     return float(times[last + 1] - start)
+
+
+def lock_time(start, ref_edges, fb_edges, tolerance, hold):
+    """Time from start to the last exit of the phase error from tolerance.
+
+    Every reference edge of the last hold seconds must have its feedback edge within
+    tolerance, so a loop that is still slipping or pulling in fails.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    times, errors = phase_errors(ref_edges, fb_edges)
+    tail = ref_edges[ref_edges >= ref_edges[-1] - hold]
+    held = times[times >= tail[0]]
+    if tail.size < 2 or held.size != tail.size or np.any(np.abs(errors[times >= tail[0]]) > tolerance):
+        raise MeasureError(f"the phase error is not within {tolerance * 1e12:.3g} ps over the last "
+                           f"{hold * 1e9:.0f} ns")
+    outside = np.nonzero(np.abs(errors) > tolerance)[0]
+    first = outside[-1] + 1 if outside.size else 0
+    if times[first] < start:
+        raise MeasureError("the error is within tolerance before the start")
+    return float(times[first] - start)
 
 
 def average_power(time, current, voltage, start, stop):

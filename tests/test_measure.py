@@ -116,3 +116,37 @@ def test_read_wrdata(tmp_path):
     short.write_text(" time v(ref)\n 0 0\n 1e-12\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(short, ["v(ref)"])
+
+
+def test_period_of_evenly_spaced_edges():
+    edges = 1e-9 + 4.002e-9 * np.arange(5)
+    assert measure.period(edges) == pytest.approx(4.002e-9, rel=1e-9)
+    assert measure.period(edges[:2]) == pytest.approx(4.002e-9, rel=1e-9)
+
+
+def test_period_rejects_too_few_or_unordered_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.period([1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.period([5e-9, 1e-9, 9e-9])
+
+
+def test_lock_time_is_the_last_exit_after_the_start():
+    print("checking the lock time of a decaying phase error")
+    ref = 100e-9 + 4e-9 * np.arange(300)
+    error = 500e-12 * np.exp(-(ref - ref[0]) / 100e-9) * np.cos((ref - ref[0]) / 60e-9)
+    fb = ref + error
+    expected = ref[np.nonzero(np.abs(error) > 10e-12)[0][-1] + 1] - 20e-9
+    assert measure.lock_time(20e-9, ref, fb, 10e-12, 200e-9) == pytest.approx(expected)
+    late = fb.copy()
+    late[-3] += 20e-12
+    with pytest.raises(measure.MeasureError):
+        measure.lock_time(20e-9, ref, late, 10e-12, 200e-9)
+
+
+def test_lock_time_fails_on_a_missing_feedback_edge_or_an_early_start():
+    ref = 100e-9 + 4e-9 * np.arange(300)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_time(20e-9, ref, np.delete(ref, 290), 10e-12, 200e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_time(500e-9, ref, ref, 10e-12, 200e-9)
