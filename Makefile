@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/maistep.toml
 CELLS := $(wildcard spice/maistep_*.sp)
 
-.PHONY: all loop settle unit signoff pending failed plots test clean
+.PHONY: all loop model logic lint unit signoff pending failed plots test clean
 
 all: loop
 
@@ -11,9 +11,18 @@ all: loop
 loop: $(CELLS)
 	signoff sim $(CONFIG) loop --corner tt
 
-# run the settling run at the typical corner
-settle: $(CELLS)
-	signoff sim $(CONFIG) settle --corner tt
+# fit the blocks and run the model at the typical corner
+model: $(CELLS)
+	signoff sim $(CONFIG) model --corner tt
+
+# run the logic's reset test and its testbench around the models
+logic:
+	$(PYTHON) -m benches.logic
+
+# lint the logic and read it as synthesis does
+lint:
+	verilator --lint-only -Wall rtl/maistep_ctrl.sv
+	TMPDIR=/tmp yosys -q -p "read_slang rtl/maistep_ctrl.sv; hierarchy -top maistep_ctrl; proc; check -assert"
 
 # test the measurement code
 unit:
@@ -33,7 +42,7 @@ pending:
 	@cat signoff/pending
 
 # list what failed outside the open list last, where a short log shows it
-test: unit
+test: unit lint
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pending failed; exit $$status
 

@@ -15,7 +15,7 @@ module maistep_lock_tb;
   localparam logic [4:0] ICP = 5'h0E;
 
   logic clk_ref = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n = 1'b1;
   logic [4:0] reg_addr = 5'h00;
   logic [7:0] reg_wdata = 8'h00;
   logic reg_we = 1'b0;
@@ -74,7 +74,11 @@ module maistep_lock_tb;
     if (edges == 0)
       $fatal(1, "cannot write the edges file %s", plusarg_path("edges"));
 
-    // Release the reset
+    // Pulse the reset
+    // It is asserted after time zero, because a start at 0 is no edge in Icarus and the
+    // logic would stay unknown until the first clock edge.
+    #(1.0);
+    rst_n = 1'b0;
     repeat (4) @(negedge clk_ref);
     rst_n = 1'b1;
     repeat (4) @(negedge clk_ref);
