@@ -3,10 +3,11 @@ import argparse
 import concurrent.futures
 import sys
 import threading
+from dataclasses import dataclass
 
 import numpy as np
 
-from benches import measure, search, spice
+from benches import measure, modelfit, search, spice
 from benches.sources import CONTROL_BITS, EDGE, PERIOD, REFERENCE_HZ, bits, driven, log, reference
 
 PRESET = 0.45
@@ -26,6 +27,10 @@ CLOSED_STEP = 2e-12
 HOLD_STEP = 5e-12
 HOLD_CYCLES = 6
 WORKERS = 3
+# The settling run must start at N x 250 MHz. The disabled pump's leakage alone moves
+# the start by up to about 115 ppm at ss_hot, so the check is 500 ppm.
+START_TOLERANCE_PPM = 500
+START_PERIODS = 4
 
 
 CORE = "Xcore vdd 0 ref_in clk_out " + " ".join(CONTROL_BITS[:16]) + " gate q0 q1 q2 fb maistep_core"
@@ -62,8 +67,8 @@ Xpump vdd 0 pump_en up upb dn dnb isrc isnk vctrl maistep_pump
 Xfilter vctrl vc1 0 maistep_filter
 Xpreset vdd 0 preset_en ibias vctrl vc1 maistep_preset
 Xreg vdd 0 reg_en ibias vctrl vring maistep_reg
-Rring vring 0 {load:.6g}
-Bcontrol control 0 V = {lock_ghz:.9g} + {gain_ghz:.9g} * (v(vring) - {vctrl:.9g})
+Bring vring 0 I = {current:.9g} + {current_slope:.9g} * (v(vring) - {vring:.9g})
+Bcontrol control 0 V = {lock_ghz:.9g} + {gain_ghz:.9g} * (v(vring) - {vring:.9g})
 Asample [div_hold] [hold_d] sample
 Aring control ring_d oscillator
 Arun hold_d run_d invert
@@ -76,6 +81,39 @@ Aout [fb_d] [fb] drive
 .model both d_and(rise_delay = 1p fall_delay = 1p)
 .model divide d_fdiv(div_factor = {divide} high_cycles = {half} i_count = 0 rise_delay = 1p fall_delay = 1p)
 .model drive dac_bridge(out_low = 0 out_high = {vdd:.6g} out_undef = {vdd_half:.6g} t_rise = 10p t_fall = 10p)"""
+
+
+@dataclass
+class LockPoint:
+    """The ring path at the lock point, from straight lines through the tuning points within 20 mV.
+
+    The ring is fitted against the vring that the tuning runs measured, because the
+    regulator holds vring a few mV away from vctrl.
+    """
+    vctrl: float
+    gain: float
+    vring: float
+    ring_gain: float
+    current: float
+    current_slope: float
+
+    @classmethod
+    def fitted(cls, vctrl, tuning):
+        near = np.array([point for point in tuning if abs(point[0] - vctrl) <= 0.02])
+        if near.ndim != 2 or near.shape[0] < 2 or np.ptp(near[:, 0]) < 1e-3:
+            raise search.SearchError("too few tuning points to fit the ring's gain")
+        control, frequency, current, vring = near.T
+        gain = float(np.polyfit(control, frequency, 1)[0])
+        vring_lock = float(np.polyval(np.polyfit(control, vring, 1), vctrl))
+        ring_gain, _ = np.polyfit(vring, frequency, 1)
+        current_slope, current_offset = np.polyfit(vring, current, 1)
+        if gain <= 0 or ring_gain <= 0:
+            raise search.SearchError(f"the ring's gain is not positive near {vctrl * 1e3:.3f} mV")
+        return cls(vctrl, gain, vring_lock, float(ring_gain), float(current_slope * vring_lock + current_offset),
+                   float(current_slope))
+
+
+MODEL_ERRORS = (spice.SimulationError, measure.MeasureError, search.SearchError) + modelfit.ERRORS
 
 
 class LoopBench:
@@ -180,7 +218,7 @@ class LoopBench:
         body = driven(controls, self.corner.vdd, RING_BITS)
         ic = {"vctrl": vctrl, "vc1": vctrl, "vring": vctrl}
         name = f"tune_{vctrl * 1e3:.3f}mV"
-        saves = ["v(clk_out)", "i(vring_sense)"]
+        saves = ["v(clk_out)", "i(vring_sense)", "v(vring)"]
         title = f"Tuning, band {band}, {vctrl * 1e3:.3f} mV"
         wave = None
         if self.has_operating_point:
@@ -194,9 +232,12 @@ class LoopBench:
             self.operating_points[vctrl] = {}
         edges = measure.crossings(wave["time"], wave["v(clk_out)"], self.corner.vdd / 2, "rise")
         value = measure.frequency(edges, 15e-9, 30e-9)
-        current = float(np.mean(wave["i(vring_sense)"][wave["time"] >= 15e-9]))
-        log(f"vctrl {vctrl * 1e3:.3f} mV gives {value / 1e9:.5f} GHz, ring current {current * 1e3:.2f} mA")
-        self.tuning.append((vctrl, value, current))
+        settled = wave["time"] >= 15e-9
+        current = float(np.mean(wave["i(vring_sense)"][settled]))
+        vring = float(np.mean(wave["v(vring)"][settled]))
+        log(f"vctrl {vctrl * 1e3:.3f} mV gives {value / 1e9:.5f} GHz, vring {vring * 1e3:.3f} mV, "
+            f"ring current {current * 1e3:.2f} mA")
+        self.tuning.append((vctrl, value, current, vring))
         return value
 
     def lock_point(self, band):
@@ -221,17 +262,9 @@ class LoopBench:
             guess = value
         else:
             raise search.SearchError(f"the lock point did not settle within three rounds, last {value * 1e3:.3f} mV")
-        # Fit the gain over every tuning point within 20 mV
-        near = np.array([point for point in self.tuning if abs(point[0] - value) <= 0.02])
-        if near.shape[0] < 2 or np.ptp(near[:, 0]) < 1e-3:
-            raise search.SearchError("too few tuning points to fit the ring's gain")
-        gain = float(np.polyfit(near[:, 0], near[:, 1], 1)[0])
-        current = float(near[np.argmin(np.abs(near[:, 0] - value)), 2])
-        if gain <= 0:
-            raise search.SearchError(f"the ring's gain is not positive near {value * 1e3:.3f} mV")
         nearest = min(self.operating_points, key=lambda vctrl: abs(vctrl - value))
         self.operating_point = self.operating_points[nearest]
-        return value, gain, current
+        return LockPoint.fitted(value, self.tuning)
 
     def probe_operating_point(self):
         """Whether ngspice finds an operating point of the ring path at this corner.
@@ -265,7 +298,8 @@ class LoopBench:
         if outside.size and outside[-1] == time.size - 1:
             raise measure.MeasureError("the preset never brought both filter nodes within 10 mV")
         settled = time[outside[-1] + 1] if outside.size else time[0]
-        return {"preset_settle_ns": (settled - enable) * 1e9, "preset_error_mv": worst[-1] * 1e3}
+        return {"preset_settle_ns": (settled - enable) * 1e9, "preset_error_mv": worst[-1] * 1e3,
+                "preset_final_mv": 0.5 * (wave["v(vctrl)"][-1] + wave["v(vc1)"][-1]) * 1e3}
 
     def detector_reset(self):
         """Node voltages of the detector after one reference and feedback edge pair, with both inputs low.
@@ -311,27 +345,32 @@ class LoopBench:
         return state
 
     def aligned_reference(self, name, title, body, ic, release, top, step, method="trap"):
-        """First reference edge that puts the second feedback edge after release step late.
+        """First reference edge that puts the second feedback edge after release step late, and the held period.
 
         The first feedback period after a release can be a few ring cycles long, so the
         reference starts one period before the second feedback edge. The first edge pair then
         only resets the detector, with the pump still off, and the pump is enabled after it.
+        The held period is the mean feedback period from the second edge on, with the
+        reference held and the pump off.
         """
         probe_time = 5e-9
         body += "\n" + reference(1.0, self.corner.vdd) + "\n" + reference(probe_time, self.corner.vdd, "probe")
-        wave = self.simulate(name, title, body, ic, release + 3 * PERIOD, STEP, ["v(fb)", "v(probe_in)"], top=top,
+        stop = release + (START_PERIODS + 2.5) * PERIOD
+        wave = self.simulate(name, title, body, ic, stop, STEP, ["v(fb)", "v(probe_in)"], top=top,
                              method=method, reltol=CLOSED_RELTOL)
         level = self.corner.vdd / 2
         feedback = measure.crossings(wave["time"], wave["v(fb)"], level, "rise")
         feedback = feedback[feedback > release]
         probe = measure.crossings(wave["time"], wave["v(probe_in)"], level, "rise")
         probe = probe[probe > probe_time - PERIOD / 4]
-        if feedback.size < 2 or probe.size == 0:
-            raise measure.MeasureError(f"{name}: fewer than two feedback edges after the divider was released")
+        if feedback.size < START_PERIODS + 2 or probe.size == 0:
+            raise measure.MeasureError(f"{name}: fewer than {START_PERIODS + 2} feedback edges after the divider "
+                                       "was released")
         delay = probe[0] - probe_time
-        log(f"feedback edges at {feedback[0] * 1e9:.3f} and {feedback[1] * 1e9:.3f} ns, reference path delay "
-            f"{delay * 1e12:.1f} ps")
-        return feedback[1] - step - delay - PERIOD
+        held = measure.period(feedback[1:START_PERIODS + 2])
+        log(f"feedback edges at {feedback[0] * 1e9:.3f} and {feedback[1] * 1e9:.3f} ns, held period "
+            f"{held * 1e9:.5f} ns, reference path delay {delay * 1e12:.1f} ps")
+        return feedback[1] - step - delay - PERIOD, held
 
     def phase_run(self, name, title, body, ic, first_ref, stop, top, step=STEP, method="trap", extra=()):
         saves = ["v(ref_in)", "v(fb)"] + list(extra)
@@ -352,20 +391,29 @@ class LoopBench:
             raise measure.MeasureError(f"{name}: fewer than 11 reference edges")
         return times, errors, window[0], window[-1]
 
-    def settle(self, band, vctrl, gain, current):
-        """Settling after the phase step, with the oscillator and divider fitted to this corner's tuning runs."""
+    def settle(self, band, lock):
+        """Settling after the phase step, with the oscillator and divider fitted to this corner's tuning runs.
+
+        The run fails unless the held feedback period is 4 ns within START_TOLERANCE_PPM,
+        because an off-frequency start adds a frequency step to the phase step.
+        """
         release = 20e-9
         top = SETTLE_PATH.format(
-            lock_ghz=self.target_hz / 1e9, gain_ghz=gain / 1e9, vctrl=vctrl, divide=self.divide,
-            load=vctrl / current, vdd=self.corner.vdd, vdd_half=self.corner.vdd / 2, half=self.divide // 2)
+            lock_ghz=self.target_hz / 1e9, gain_ghz=lock.ring_gain / 1e9, vring=lock.vring, divide=self.divide,
+            current=lock.current, current_slope=lock.current_slope, vdd=self.corner.vdd,
+            vdd_half=self.corner.vdd / 2, half=self.divide // 2)
         ic = self.detector_reset()
-        ic.update(vctrl=vctrl, vc1=vctrl, vring=vctrl)
+        ic.update(vctrl=lock.vctrl, vc1=lock.vctrl, vring=lock.vring)
         controls = self.controls(band, div_hold=[(0, 1), (release, 0)])
         # Integrate with gear: the detector's latches stall trap at their reset, and this run
         # has no transistor oscillator whose frequency gear would bend.
-        first_ref = self.aligned_reference("settle_start", "Settling start, reference held",
-                                           driven(controls, self.corner.vdd, SETTLE_BITS), ic, release, top,
-                                           PHASE_STEP, method="gear")
+        first_ref, held = self.aligned_reference("settle_start", "Settling start, reference held",
+                                                 driven(controls, self.corner.vdd, SETTLE_BITS), ic, release, top,
+                                                 PHASE_STEP, method="gear")
+        start_ppm = (PERIOD / held - 1) * 1e6
+        if abs(start_ppm) > START_TOLERANCE_PPM:
+            raise measure.MeasureError(f"settle: the held feedback period is {held * 1e9:.5f} ns, "
+                                       f"{start_ppm:+.0f} ppm off 4 ns against {START_TOLERANCE_PPM} ppm")
         controls.update(pump_en=[(first_ref + 1e-9, 1)])
         wave, times, errors, start, stop = self.phase_run(
             "settle", "Settling, fitted oscillator and divider", driven(controls, self.corner.vdd, SETTLE_BITS), ic,
@@ -373,6 +421,7 @@ class LoopBench:
         pumped = times > first_ref + PERIOD / 2
         times, errors = times[pumped], errors[pumped]
         return {
+            "settle_start_ppm": start_ppm,
             "settle_first_error_ps": errors[0] * 1e12,
             "settle_residual_ps": measure.residual(times, errors, start, stop) * 1e12,
             "peak_error_ps": measure.peak_error(times, errors) * 1e12,
@@ -465,10 +514,31 @@ class LoopBench:
         }
 
 
+def model_comparison(bench, band, code, lock, transistor):
+    """The model's settling run from the transistor settling run's state, and the differences in %."""
+    start_ppm, times, errors = modelfit.step_response(bench, band, code, lock, 20e-9, PHASE_STEP, LOOP_STOP)
+    peak = measure.peak_error(times, errors)
+    settle = measure.settling_time(times, errors, SETTLE_TOLERANCE, times[0])
+    return {
+        "model_start_ppm": start_ppm,
+        "model_peak_error_ps": peak * 1e12,
+        "model_settle_ns": settle * 1e9,
+        "peak_error_diff_pct": abs(peak * 1e12 / transistor["peak_error_ps"] - 1) * 100,
+        "settle_diff_pct": abs(settle * 1e9 / transistor["settle_ns"] - 1) * 100,
+    }
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        for item in value if isinstance(value, list) else [value]:
+            print(f"{name} = {item:.6g}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Maistep loop bench")
-    parser.add_argument("bench", choices=["loop", "settle"],
-                        help="loop: the whole core on transistors; settle: the settling run with the fitted oscillator")
+    parser = argparse.ArgumentParser(description="Maistep loop and model bench")
+    parser.add_argument("bench", choices=["loop", "settle", "model"],
+                        help="loop: the whole core on transistors and the model's settling run beside it; "
+                             "settle: the settling runs alone; model: the block fits and the model at every N")
     parser.add_argument("--n", type=int, default=15, help="feedback division, 8 to 15")
     parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins, comma separated")
     parser.add_argument("--band", type=int, help="skip the search and use this band")
@@ -479,6 +549,11 @@ def main(argv=None):
         standins = [name for name in args.stand_in.split(",") if name]
         bench = LoopBench(corner, args.n, standins)
         log(f"corner {corner.name}, N = {args.n}, stand-ins: {', '.join(standins) or 'none'}")
+        if args.bench == "model":
+            figures, judged = modelfit.model_bench(bench)
+            print_figures(figures)
+            print_figures(judged)
+            return 0
 
         figures = {}
         # Run the probe and the preset beside the search
@@ -496,20 +571,22 @@ def main(argv=None):
             figures.update(preset.result())
             log(f"preset settles in {figures['preset_settle_ns']:.1f} ns")
         probe.result()
-        vctrl, gain, current = bench.lock_point(band)
-        log(f"lock point {vctrl * 1e3:.3f} mV, Kvco {gain / 1e9:.2f} GHz/V, ring current {current * 1e3:.2f} mA")
-        # Run the settling run beside the transistor run
-        settling = bench.pool.submit(bench.settle, band, vctrl, gain, current)
+        lock = bench.lock_point(band)
+        log(f"lock point {lock.vctrl * 1e3:.3f} mV (vring {lock.vring * 1e3:.3f} mV), Kvco {lock.gain / 1e9:.2f} "
+            f"GHz/V against vctrl and {lock.ring_gain / 1e9:.2f} GHz/V against vring, ring current "
+            f"{lock.current * 1e3:.2f} mA")
+        # Run the settling runs beside the transistor run
+        settling = bench.pool.submit(bench.settle, band, lock)
         if args.bench == "loop":
-            figures.update(bench.hold(band, vctrl))
+            figures.update(bench.hold(band, lock.vctrl))
         figures.update(settling.result())
-    except (spice.SimulationError, measure.MeasureError, search.SearchError) as error:
+        figures.update(model_comparison(bench, band, code, lock, figures))
+    except MODEL_ERRORS as error:
         print(f"fit: error: {error}", file=sys.stderr)
         return 1
-    figures.update(band=band, icp_code=code, vctrl_lock_mv=vctrl * 1e3, kvco_ghz_per_v=gain / 1e9,
-                   ring_current_ma=current * 1e3)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures.update(band=band, icp_code=code, vctrl_lock_mv=lock.vctrl * 1e3, vring_lock_mv=lock.vring * 1e3,
+                   kvco_ghz_per_v=lock.gain / 1e9, ring_current_ma=lock.current * 1e3)
+    print_figures(figures)
     return 0
 
 

@@ -8,9 +8,10 @@ REFERENCE_HZ = 250e6
 WINDOW_CYCLES = 16
 
 # Pump code by the four upper band bits; Icp = 4 uA x (code + 1)
-# Each entry holds Icp Kvco / N at the plan's 24 uA x 3.7 per volt, from the ring's
-# Kvco/f over 0.40 to 0.50 V at tt: code = round(88.8 uA / (Kvco/f) / 4 uA) - 1.
-DEFAULT_ICP_TABLE = (7, 7, 6, 6, 6, 6, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5)
+# The entries centre the model's bandwidth at the three corners. ss_hot reaches a
+# given N in faster bands than tt, so the extra current that the fast bands need at
+# tt lifted ss_hot above 20 MHz, and entries 1 and 3 to 5 are one code lower for it.
+DEFAULT_ICP_TABLE = (7, 6, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5)
 
 
 class SearchError(Exception):

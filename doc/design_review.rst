@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan was reviewed before any circuit was designed. Each reviewer had only the specification, the plan and the locked limits, and reported faults that could be shown with a concrete failing case. The plan was then changed. A second set of cases, found by reading the plan and the specification, was added later and is listed from R-10 on. No limit was eased.
+The architecture plan was reviewed before any circuit was designed. Each reviewer had only the specification, the plan and the locked limits, and reported faults that could be shown with a concrete failing case. The plan was then changed. A second set of cases, found by reading the plan and the specification, was added later and is listed from R-10 on. The first closed loop was then reviewed from its netlists, decks and waveforms, and its cases are listed from R-13 on. No limit was eased.
 
 Severity is *blocks* where the case makes a signed-off row fail, and *risk* where it can make the loop misbehave without a row failing.
 
@@ -74,3 +74,48 @@ Severity is *blocks* where the case makes a signed-off row fail, and *risk* wher
      - blocks lock at N = 15 cold
      - Every N must lie within 13 % of some band's preset frequency at every bands-bench point, and the bands bench must count an N that the logic would refuse as uncovered.
      - band_cover (bench not built yet, listed as open).
+   * - R-13
+     - The settling run's fitted oscillator was driven by vring less the lock point's vctrl, while the regulator holds vring a few mV above vctrl. The held feedback period was 3.969 ns (tt), 3.930 ns (ss_hot) and 3.985 ns (ff_cold), so the phase step came with a frequency step of 0.4 to 1.8 %, and the overshoot blamed on the loop came from the bench.
+     - blocks model_peak_error and model_settling
+     - The oscillator is fitted against the vring that the tuning runs measure, and its load on the regulator follows vring. Before the step, the settling run checks the held feedback period against 4 ns and fails outside 500 ppm.
+     - settle_start_ppm, printed by the loop bench at every corner. model_peak_error and model_settling.
+   * - R-14
+     - The loop bench printed the count and the sign of the correction of its transistor run, but no row judged them, so a divider that drops a ring edge could sign off.
+     - blocks the transistor lock rows
+     - Two rows at every corner: loop_count (count_error 0) and loop_correction (1 ps or more pulled in over the first six pumped cycles).
+     - loop_count and loop_correction.
+   * - R-15
+     - The divider cells and ripple stages are static master-slave flops, against the TSPC cells of the specification, and their 400 extra devices slow every run of the core. A TSPC rebuild counted right from an ideal clock and miscounted in the loop.
+     - departs from the specification, risk to CI time
+     - TSPC cells of lvt devices, with keepers where a state must hold, proven by ripple and divider benches driven from the transistor ring and restorer at the ring's fastest. The static flops stay, and are listed, if three recorded attempts fail.
+     - ripple_hold and divider_fast (benches not built yet, listed as open), loop_count.
+   * - R-16
+     - The regulator's closed-loop bandwidth is 41 MHz at ss_hot and 271 MHz at ff_cold against 100 to 150 MHz, and vring sits up to 11.9 mV above vctrl.
+     - risk to peaking and supply_jitter
+     - The model carries the regulator's response and offset as fitted at each corner, so the bandwidth and peaking rows judge the loop with it.
+     - bandwidth and peaking (model bench, which prints reg_bw_mhz and reg_offset_mv). supply_jitter is not built yet.
+   * - R-17
+     - A start check of 100 ppm on the settling run would trip on the disabled pump's leakage alone (11 to 15 nA at ss_hot, up to about 115 ppm).
+     - would block every loop row at ss_hot
+     - The start check is 500 ppm, which still catches the smallest off-frequency start of R-13 eight times over.
+     - settle_start_ppm.
+   * - R-18
+     - A watchdog that waits 16 feedback edges after the reference stops drains C1 by about 51 mV, so the held frequency is about 14 % low.
+     - risk to hold-over and relock
+     - The watchdog turns the pump off at the fourth feedback edge without a reference edge.
+     - Logic bench reference-stop cases, which check that vc1 moves by 15 mV or less in the model.
+   * - R-19
+     - The watchdog's registers run on fb, as fast as q2. A flow that declares only clk_ref and q2 leaves them untimed, and q2's frequency taken from the bands bench is 15 % low.
+     - risk to the logic's slack rows
+     - fb and q2 are both declared as clocks at the ring's fastest over 8, as the ripple bench measures it at band 0 and 0.55 V.
+     - logic_setup_slack and logic_hold_slack (flow not built yet, listed as open).
+   * - R-20
+     - A transistor ring run for a whole period at each supply-ripple frequency costs about 52 CPU minutes a corner, 33 of them at 1 MHz.
+     - risk to CI time
+     - At 1 and 3 MHz the regulator's rejection is measured with the ring as its fitted load. The transistor ring runs from 10 to 100 MHz.
+     - supply_jitter (bench not built yet, listed as open).
+   * - R-21
+     - A logic held in its locked state through the transistor run's start would enable the pump and run the divider before the first reference edge, and vctrl would fall from 0.447 to 0.36 V.
+     - would block every lock row
+     - The transistor run keeps its bench-driven start. Only the lock detector's window, which is the logic's part in lock, is carried onto the gate input.
+     - loop_count, loop_correction and the lock rows at every corner.

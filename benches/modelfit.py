@@ -1,0 +1,196 @@
+# Model fit and model runs
+import concurrent.futures
+import math
+import os
+
+import numpy as np
+
+from benches import blocks, icarus, measure, model, search
+from benches.sources import PERIOD, log
+from model import loop
+
+RSCALES = (0.8, 1.0, 1.2)
+CSCALES = (0.8, 1.0, 1.2)
+DIVIDES = tuple(range(8, 16))
+FILTER_R = 2.5e3
+FILTER_C1 = 50e-12
+# C2 with the regulator's input, which the filter's own 0.798 pF leaves room for
+FILTER_C2 = 0.8e-12
+GRID = np.logspace(5, 9.7, 6000)
+LOCK_TOLERANCE = 10e-12
+LOCK_HOLD = 300e-9
+LOCK_STOP = 3.5e-6
+LOCK_WORKERS = 3
+PRESET_TOLERANCE = 10e-3
+# Fixed delays in the feedback path only shift the detector's static offset, which
+# the loop cancels, so the model leaves them out.
+UNFITTED_DELAYS = {"restore_delay_s": 0.0, "divider_delay_s": 0.0}
+ERRORS = (loop.LoopError, icarus.IcarusError, model.ModelError, blocks.FitError)
+
+
+def corner_scale(name, environ=os.environ):
+    value = environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise measure.MeasureError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def pump_keys(currents, leakage):
+    values = {"pump_leak_a": leakage}
+    for code, (up_a, up_b, dn_a, dn_b) in currents.items():
+        values.update({f"pump_up_{code}_a": up_a, f"pump_up_{code}_b": up_b,
+                       f"pump_dn_{code}_a": dn_a, f"pump_dn_{code}_b": dn_b})
+    return values
+
+
+def filter_keys(rscale, cscale):
+    return {"filter_r": FILTER_R * rscale, "filter_c1": FILTER_C1 * cscale, "filter_c2": FILTER_C2 * cscale}
+
+
+def preset_keys(preset):
+    """Preset as an exponential from 0 V that reaches 10 mV of its end in the measured settling time."""
+    final = preset["preset_final_mv"] * 1e-3
+    tau = preset["preset_settle_ns"] * 1e-9 / math.log(final / PRESET_TOLERANCE)
+    return {"preset_v": final, "preset_tau_s": tau}
+
+
+def regulator_keys(regulator):
+    return {name: regulator[name] for name in ("reg_offset_v", "reg_gain", "reg_wn", "reg_zeta")}
+
+
+def ring_keys(bank):
+    return {name: bank[name] for name in ("ring_a0", "ring_a1", "ring_a2", "ring_b0", "ring_b1", "ring_b2")}
+
+
+def local_ring_keys(lock, target_hz):
+    """Bank equation that is the lock point's straight line, f = f0 + K (vring - vring0), to second order in the period."""
+    x_lock = lock.vring - loop.X_ORIGIN
+    a1_local = -lock.ring_gain / target_hz ** 2
+    a2 = lock.ring_gain ** 2 / target_hz ** 3
+    return {"ring_a0": 1 / target_hz - a1_local * x_lock + a2 * x_lock ** 2,
+            "ring_a1": a1_local - 2 * a2 * x_lock, "ring_a2": a2,
+            "ring_b0": 0.0, "ring_b1": 0.0, "ring_b2": 0.0}
+
+
+def corner_fit(bench):
+    """Every block fit of the model at the bench's corner, as fit-file values, with the pump by rscale."""
+    corner = bench.corner
+    rscale = corner_scale("rscale")
+    cscale = corner_scale("cscale")
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        detector = pool.submit(blocks.detector_reset, corner)
+        pumps = pool.submit(blocks.pump_currents, corner, RSCALES)
+        preset = pool.submit(bench.preset)
+        bank = blocks.ring_bank(corner)
+        low, middle, high = (bank["currents"][(16, vring)] for vring in (0.40, 0.45, 0.50))
+        regulator = blocks.regulator_response(corner, loop.PRESET, middle, (high - low) / 0.10)
+        by_rscale, leakage = pumps.result()
+        detector, preset = detector.result(), preset.result()
+    values = {"pfd_reset_s": detector["pfd_reset_s"]}
+    values.update(pump_keys(by_rscale[rscale], leakage))
+    values.update(filter_keys(rscale, cscale))
+    values.update(preset_keys(preset))
+    values.update(regulator_keys(regulator))
+    values.update(ring_keys(bank))
+    values.update(UNFITTED_DELAYS)
+    figures = {
+        "pfd_reset_ps": detector["pfd_reset_s"] * 1e12,
+        "preset_settle_ns": preset["preset_settle_ns"],
+        "reg_offset_mv": regulator["reg_offset_v"] * 1e3,
+        "reg_bw_mhz": regulator["bandwidth_hz"] / 1e6,
+        "ring_check_error_pct": max(abs(error) for error in bank["check_error_pct"].values()),
+    }
+    return values, by_rscale, figures
+
+
+def loop_response(values, by_rscale, divide):
+    """Bandwidth and peaking at N for every rscale and cscale, with the band and code that the logic would pick."""
+    band = loop.searched_band(values, divide)
+    code = search.pump_code(band)
+    vctrl = loop.lock_vctrl(values, band, divide)
+    kvco = loop.ring_gain(values, loop.vring_at(values, vctrl), band) * values["reg_gain"]
+    results = []
+    for rscale in RSCALES:
+        icp = loop.pump_current(by_rscale[rscale], code, vctrl)
+        for cscale in CSCALES:
+            gain = loop.open_loop(GRID, icp, kvco, divide, FILTER_R * rscale, FILTER_C1 * cscale,
+                                  FILTER_C2 * cscale, values["reg_gain"], values["reg_wn"], values["reg_zeta"],
+                                  PERIOD / 2)
+            bandwidth, peaking = loop.closed_loop_figures(GRID, gain)
+            results.append((rscale, cscale, bandwidth, peaking))
+    log(f"N = {divide}: band {band}, code {code}, lock at {vctrl * 1e3:.1f} mV, Kvco {kvco / 1e9:.2f} GHz/V, "
+        f"bandwidth {min(r[2] for r in results) / 1e6:.1f} to {max(r[2] for r in results) / 1e6:.1f} MHz, "
+        f"peaking up to {max(r[3] for r in results):.2f} dB")
+    return band, code, vctrl, results
+
+
+def lock_time(folder, fit_path, divide):
+    """Lock from enable in the model around the real logic: reg_en to the last exit from 10 ps."""
+    run = model.lock_run(folder / f"lock_n{divide}", fit_path, divide, LOCK_STOP)
+    value = measure.lock_time(run["reg_en"], run["ref"], run["fb"], LOCK_TOLERANCE, LOCK_HOLD)
+    log(f"N = {divide}: lock in {value * 1e6:.3f} us, band {run['band']}, code {run['icp']}")
+    return value
+
+
+def model_bench(bench):
+    """Fit the blocks, write the fit, and give bandwidth, peaking and lock time at every N."""
+    folder = bench.corner.folder
+    values, by_rscale, figures = corner_fit(bench)
+    fit_path = folder / "model_fit.txt"
+    model.write_fit(fit_path, values)
+    log(f"fit written to {fit_path}")
+    bandwidths, peakings = [], []
+    for divide in DIVIDES:
+        _, _, _, results = loop_response(values, by_rscale, divide)
+        bandwidths += [result[2] / 1e6 for result in results]
+        peakings += [result[3] for result in results]
+    with concurrent.futures.ThreadPoolExecutor(LOCK_WORKERS) as pool:
+        lock_times = list(pool.map(lambda divide: lock_time(folder, fit_path, divide), DIVIDES))
+    return figures, {"bw_mhz": bandwidths, "peaking_db": peakings, "lock_us": [t * 1e6 for t in lock_times]}
+
+
+def step_fit(bench, lock, code):
+    """Fit values for the model's settling run: the blocks at the corner and the lock point's ring."""
+    corner = bench.corner
+    rscale = corner_scale("rscale")
+    cscale = corner_scale("cscale")
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        detector = pool.submit(blocks.detector_reset, corner)
+        pumps = pool.submit(blocks.pump_currents, corner, (rscale,))
+        regulator = blocks.regulator_response(corner, lock.vctrl, lock.current, lock.current_slope)
+        by_rscale, leakage = pumps.result()
+        detector = detector.result()
+    values = {"pfd_reset_s": detector["pfd_reset_s"], "preset_v": loop.PRESET, "preset_tau_s": 10e-9}
+    values.update(pump_keys(by_rscale[rscale], leakage))
+    values.update(filter_keys(rscale, cscale))
+    values.update(regulator_keys(regulator))
+    # Start the model's ring at the transistor run's vring, so both start at N x 250 MHz
+    values["reg_offset_v"] = lock.vring - values["reg_gain"] * lock.vctrl
+    values.update(local_ring_keys(lock, bench.target_hz))
+    values.update(UNFITTED_DELAYS)
+    return values
+
+
+def step_response(bench, band, code, lock, release, phase_step, stop):
+    """The model's settling run, started as the transistor settling run: held reference, then the step.
+
+    Returns the start error in ppm and the pumped phase errors.
+    """
+    folder = bench.corner.folder / "model_step"
+    folder.mkdir(exist_ok=True)
+    fit_path = folder / "step_fit.txt"
+    model.write_fit(fit_path, step_fit(bench, lock, code))
+    held_stop = release + 6.5 * PERIOD
+    _, feedback, _, _ = model.step_run(folder, fit_path, bench.divide, band, code, lock.vctrl, lock.vctrl,
+                                       release, held_stop)
+    feedback = feedback[feedback > release]
+    if feedback.size < 6:
+        raise measure.MeasureError("model: fewer than six feedback edges with the reference held")
+    start_ppm = (PERIOD / measure.period(feedback[1:6]) - 1) * 1e6
+    first_ref = feedback[1] - phase_step - PERIOD
+    ref_edges, fb_edges, _, _ = model.step_run(folder, fit_path, bench.divide, band, code, lock.vctrl, lock.vctrl,
+                                               release, stop, first_ref_s=first_ref, pump_s=first_ref + 1e-9)
+    times, errors = measure.phase_errors(ref_edges, fb_edges)
+    pumped = times > first_ref + PERIOD / 2
+    log(f"model settling run: start {start_ppm:+.0f} ppm, first error {errors[pumped][0] * 1e12:.1f} ps")
+    return start_ppm, times[pumped], errors[pumped]

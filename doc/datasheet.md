@@ -32,16 +32,40 @@ All figures here come from schematic simulation (ngspice 45, ASAP7 BSIM-CMG mode
 | q0 to q2 | output | ripple counter state, counting up |
 | fb | output | feedback clock, for the reference-loss watchdog |
 
-Every input is a vdd-level CMOS signal. The control logic (sequencer, band search, pump table, lock detection and registers) is not built yet, so you drive these pins yourself and apply the band-search rule of the loop bench.
+Every input is a vdd-level CMOS signal. In the product these pins are driven by maistep_ctrl, the control logic, which runs on the reference (clk_ref = ref_in) and takes q0 to q2 and fb back from the core.
+
+## Control logic
+
+You connect maistep_ctrl's outputs to the core pins of the same names (band, icp and nsel as buses), q0 to q2 and fb back to the logic, and ref_in to clk_ref. You control the PLL through an 8-bit register port (reg_addr[4:0], reg_wdata[7:0], reg_we and reg_rdata[7:0] on clk_ref). rst_n resets the logic asynchronously and is released through a two-stage synchroniser. The lock output is high while the loop is locked.
+
+| Register | Address | Fields | Reset |
+|---|---|---|---|
+| ctrl | 0x00 | bit 0 enable, bit 1 recal (self-clearing, reads 0), bit 2 auto_recal | 0x00 |
+| n | 0x01 | N, 8 to 15 | 15 |
+| band_override | 0x02 | bits 4:0 band, bit 7 enable | 0x00 |
+| icp_override | 0x03 | bits 3:0 pump code, bit 7 enable | 0x00 |
+| icp_table | 0x04 to 0x0B | pump code for each pair of bands, entry 2k in bits 3:0 and entry 2k + 1 in bits 7:4 of address 0x04 + k | 0x67, 0x55, 0x55, 0x55, 0x55, 0x55, 0x55, 0x55 |
+| status | 0x0C | bit 0 locked, bit 1 lol, bit 2 cal_fail, bit 3 search_done, bit 4 bad_write | 0x00 |
+| band | 0x0D | band in use, read only | 16 |
+| icp | 0x0E | pump code in use, read only | 5 |
+| count_low, count_high | 0x0F, 0x10 | 9-bit ring count of the last window, read only | 0 |
+| cal_limit | 0x11 | calibration limit in percent of 16 N | 13 |
+
+A write of N outside 8 to 15 is refused, N keeps its value and bad_write is set. lol and bad_write are sticky, and you clear them by writing 1 to their bits. Writes to the read-only registers and to unused addresses change nothing.
 
 ## Start-up sequence
 
-1. Assert reg_en, then preset_en. Both filter nodes reach 0.45 V within 10 mV in the time given below.
-2. For each band-search step, set the band, wait three reference cycles, open gate for 16 reference cycles and read the count as 8 x (falling edges of q2) + q2 q1 q0. The upper count must ignore the fall of q2 that the clear makes when the gate opens.
-3. Search the five band bits from the most significant down, keeping a bit while the count stays above 16 N, then keep the nearer of the final band and the next slower one.
-4. Set the pump code from the table by the four upper band bits, release preset_en, and enable the pump with the detector in reset. Release div_hold next to a reference edge.
+You write n, then set enable. The logic then runs these steps, counted in reference cycles (4 ns) from the enable write:
 
-The default pump table (one code for each pair of bands) is 7, 7, 6, 6, 6, 6, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5.
+1. reg_en rises in cycle 1 and preset_en in cycle 2. Both filter nodes settle at 0.45 V while the logic waits until cycle 26.
+2. The band search counts the ring over 16 reference cycles for each of five band bits, from the most significant down, with 3 settle and 2 read cycles around each count. A bit is kept while the count stays above 16 N. The logic then keeps the nearer of the final band and the next slower one, and counts band 0 in a sixth step only when no bit was kept. The search ends in cycle 132, or 153 with the sixth step.
+3. When the search ends at band 0 or 31 with the count more than cal_limit percent of 16 N away, cal_fail is set and the loop is held open at the preset.
+4. Otherwise the pump code is taken from the table by the band's four upper bits (or from icp_override), preset_en falls and div_hold is released on the next reference edge. pump_en rises on the falling reference edge 1.5 cycles later, when the first feedback edge has reset the detector.
+5. The ring is counted in repeated windows of the same 21 cycles. Two windows in a row within 1 count of 16 N set locked, and one window 3 or more counts away clears it and sets lol. With auto_recal set, a loss of lock starts the sequence again.
+
+A write of n or of recal while enabled starts the sequence again. With band_override enabled, the search is skipped. When the reference stops, a watchdog on fb turns the pump off and clears lock by the fourth or fifth feedback edge, so C1 holds the frequency, and lol is set when the reference returns.
+
+The default pump table (one code for each pair of bands) is 7, 6, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5.
 
 ## Performance
 

@@ -1,0 +1,18 @@
+# Loop bandwidth above 20 MHz at ss_hot
+
+The first run of the model bench at ss_hot gave a closed-loop bandwidth of 16.3 to 20.7 MHz, with 9 of its 72 values above the 20 MHz limit (N = 8 and 12, every rscale and cscale), and peaking up to 1.86 dB. tt (13.8 to 18.2 MHz) and ff_cold (11.3 to 14.2 MHz) were inside.
+
+There were two causes. The regulator's closed-loop bandwidth at ss_hot is 35.6 MHz (fn 116 MHz, zeta 1.77), against 138.6 MHz at tt and 303.9 MHz at ff_cold, and its phase lag at the loop's crossover raises both the peaking and the -3 dB bandwidth. With an ideal regulator the same loop gave at most 17.4 MHz. The pump table also gave the fast bands more current, as the ring's lower Kvco / f there needs at tt. ss_hot reaches a given N in faster bands than tt (band 10 against band 18 at N = 8), so it got that extra current too.
+
+The regulator was tried first, at all three corners with the ring's fitted load (AC runs of the regulator alone, schematic):
+
+| Attempt | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| As built (Rgain 20 kohm, 300 uA tail) | 138.6 MHz | 35.6 MHz | 303.9 MHz |
+| Rgain 40 kohm | 183.9 MHz | 42.2 MHz | 344.2 MHz, zeta 0.40 |
+| Tail and input pair doubled | 135.9 MHz | 24.7 MHz, offset 24 mV | 393.9 MHz |
+| Both doubled and Rgain 10 kohm | 102.3 MHz | 22.1 MHz, offset 27 mV | 297.6 MHz |
+
+None brings ss_hot near 100 MHz without making ff_cold peakier or moving vring off vctrl. The pass device runs in weak inversion, so its gm follows the ring current over the thermal voltage, and the amplifier's gain falls at ss_hot. A regulator whose bandwidth holds 100 to 150 MHz at every corner needs a new bias scheme, and it stays on the open list.
+
+The pump table was then centred on the model's bandwidth at the three corners. Entries 1 and 3 to 5 are one code lower (7, 6, 5, 5, 5, 5, then 5 throughout). The model bench then gave 14.96 to 18.49 MHz at ss_hot, 11.44 to 15.94 MHz at tt and 9.85 to 14.23 MHz at ff_cold, with peaking up to 1.90, 1.65 and 1.68 dB (`signoff sim` of the model bench, one corner a run). The peaking at ss_hot is set by the regulator's lag, so it leaves only 0.1 dB of margin.
