@@ -90,35 +90,6 @@ def deck(corner, title, body, analysis, control, options="klu method=trap"):
     ])
 
 
-def read_table(path, scale, names):
-    """Columns of a wrdata file whose first column is scale, by name."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error}") from error
-    if not header or header[0] != scale:
-        raise FitError(f"{path}: no '{scale}' header line")
-    if not rows:
-        raise FitError(f"{path}: no data rows")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise FitError(f"{path}: unparsed data: {error}") from error
-    if table.ndim != 2 or table.shape[1] != len(header):
-        raise FitError(f"{path}: rows do not match the {len(header)} columns of the header")
-    if not np.all(np.isfinite(table)):
-        raise FitError(f"{path}: values that are not finite")
-    columns = {name.lower(): table[:, k] for k, name in enumerate(header)}
-    result = {scale: columns[scale]}
-    for name in names:
-        if name.lower() not in columns:
-            raise FitError(f"{path}: no column {name}")
-        result[name] = columns[name.lower()]
-    return result
-
-
 def read_print(path, names):
     """Values of an ngspice print listing of single values, by name."""
     try:
@@ -291,7 +262,7 @@ def pump_deck(corner, rscale, codes):
 
 def pump_sweep(path):
     """vctrl and the current into its source over the fitted range of one sweep."""
-    table = read_table(path, "v-sweep", ["i(vvctrl)"])
+    table = measure.read_wrdata(path, ["i(vvctrl)"], "v-sweep")
     kept = table["v-sweep"] > PUMP_FIRST - PUMP_SWEEP[2] / 2
     if np.count_nonzero(kept) != PUMP_POINTS:
         raise FitError(f"{path}: {np.count_nonzero(kept)} points from {PUMP_FIRST} V, {PUMP_POINTS} expected")
@@ -592,7 +563,7 @@ def regulator_response(corner, vctrl, load_current, load_slope):
 
     operating = read_print(local.folder / "regulator_op.txt", ["v(vring)", "v(vctrl)"])
     offset = operating["v(vring)"] - operating["v(vctrl)"]
-    table = read_table(local.folder / "regulator_ac.txt", "frequency", ["response_real", "response_imag"])
+    table = measure.read_wrdata(local.folder / "regulator_ac.txt", ["response_real", "response_imag"], "frequency")
     frequency = table["frequency"]
     response = table["response_real"] + 1j * table["response_imag"]
     expected = int(np.floor(points * np.log10(stop / start) + 1e-6)) + 1

@@ -6,16 +6,16 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, names):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, names, scale="time"):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames, whose first column is scale."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: no 'time' header line")
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: no '{scale}' header line")
     if not rows:
         raise MeasureError(f"{path}: no data rows")
     try:
@@ -24,10 +24,12 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path}: unparsed data: {error}") from error
     if table.ndim != 2 or table.shape[1] != len(header):
         raise MeasureError(f"{path}: rows do not match the {len(header)} columns of the header")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: values that are not finite")
     if not np.all(np.diff(table[:, 0]) >= 0):
-        raise MeasureError(f"{path}: time is not monotonic")
+        raise MeasureError(f"{path}: {scale} is not monotonic")
     columns = {name.lower(): table[:, k] for k, name in enumerate(header)}
-    result = {"time": columns["time"]}
+    result = {scale: columns[scale]}
     for name in names:
         if name.lower() not in columns:
             raise MeasureError(f"{path}: no column {name}")

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from benches import blocks
+from benches import blocks, measure
 
 BANK = (228e-12, -620e-12, 2.5e-9, 13.7e-12, -64e-12, 283e-12)
 VRINGS = (0.40, 0.45, 0.50)
@@ -248,20 +248,22 @@ def test_second_order_fit_rejects_bad_input():
         blocks.second_order_fit(FREQUENCY, response)
 
 
-def test_read_table_and_print_fail_on_bad_files(tmp_path):
+def test_sweep_table_and_print_fail_on_bad_files(tmp_path):
     good = tmp_path / "up_code7.txt"
     good.write_text(" v-sweep  i(vvctrl)\n 0.40 3.2e-05\n 0.45 3.2e-05\n")
-    table = blocks.read_table(good, "v-sweep", ["i(vvctrl)"])
+    table = measure.read_wrdata(good, ["i(vvctrl)"], "v-sweep")
     assert table["i(vvctrl)"] == pytest.approx([3.2e-5, 3.2e-5])
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(" v-sweep  i(vvctrl)\n 0.40 3.2e-05\n 0.45 nonsense\n")
     short = tmp_path / "short.txt"
     short.write_text(" v-sweep  i(vvctrl)\n 0.40 3.2e-05\n 0.45\n")
+    infinite = tmp_path / "infinite.txt"
+    infinite.write_text(" v-sweep  i(vvctrl)\n 0.40 3.2e-05\n 0.45 inf\n")
     for path, scale, names in ((tmp_path / "missing.txt", "v-sweep", []), (good, "time", []),
                                (good, "v-sweep", ["i(vring)"]), (garbled, "v-sweep", []),
-                               (short, "v-sweep", [])):
-        with pytest.raises(blocks.FitError):
-            blocks.read_table(path, scale, names)
+                               (short, "v-sweep", []), (infinite, "v-sweep", [])):
+        with pytest.raises(measure.MeasureError):
+            measure.read_wrdata(path, names, scale)
 
     listing = tmp_path / "regulator_op.txt"
     listing.write_text("v(vring) = 4.526e-01\nv(vctrl) = 4.500000e-01\n")
