@@ -34,8 +34,7 @@ signoff:
 
 # redraw the lock plot from the last typical-corner loop run
 plots:
-	$(PYTHON) -m benches.plots build/signoff/maistep.sim.loop/spec/loop/tt \
-	  build/signoff/maistep.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+	$(PYTHON) -m benches.plots build/signoff/maistep.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 
 pending:
 	@echo "Open items (signoff/pending):"

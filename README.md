@@ -12,52 +12,60 @@ Maistep is a 2.00 to 3.75 GHz integer-N clock PLL for the forwarded-clock transm
              └── fb ◄── divider                      control logic: sequencer, band search, lock detect, registers
 ```
 
-Each block is one hand-written subcircuit in `spice/`, and `spice/maistep_core.sp` joins them. The control logic is not built yet. Until it is, the loop bench applies the band search and pump-current rule itself.
+Each block is one hand-written subcircuit in `spice/`, and `spice/maistep_core.sp` joins them. The control logic, maistep_ctrl (`rtl/maistep_ctrl.sv`), runs the start-up sequence, the band search, the pump table, lock detection, the reference-loss watchdog and the registers. Each analog block also has a real-number SystemVerilog model in `model/`, fitted at each corner from block runs on transistors, and the models run around the real logic in Icarus.
 
 ## Results
 
-The figures below come from the loop bench (`benches/fit.py loop`) on the schematic: the transistor run of the whole core at N = 15 and its preset, search and tuning runs. Each corner was run as that bench with the sign-off tool's corner header and cell netlist, the three corners side by side on 8 cores, as `signoff run` runs them in CI. None comes from the model, which is not built yet, or from an extracted layout, which does not exist.
+The figures below come from one `signoff run signoff/maistep.toml` of commit 2eb19f5 on 8 cores, with the three corners side by side. The loop and settling figures are from the schematic (the loop bench, `benches/fit.py loop`), and the bandwidth, peaking and lock time are from the model (the model bench, `benches/fit.py model`). No figure comes from an extracted layout, which does not exist. The sign-off run of the final commit in CI printed the same figures.
 
-| Figure | tt | ss_hot | ff_cold | Limit |
+| Figure | Source | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.70 ps | 2.42 ps | 7.12 ps | 10 ps or less |
+| Output frequency error, same cycles (freq_error_ppm) | schematic | 65.4 ppm | 9.4 ppm | 36.2 ppm | 100 ppm or less |
+| Supply power, same cycles (power_mw) | schematic | 4.87 mW | 3.93 mW | 6.62 mW | 20 mW or less (tt) |
+| Ring cycles per feedback edge, minus N (count_error) | schematic | 0 | 0 | 0 | 0 |
+| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.10 ps | 3.30 ps | 7.53 ps | 1 ps or more |
+| Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | schematic | 23.1 ns | 50.5 ns | 11.4 ns | 80 ns or less |
+| Band chosen by the search (band) | schematic | 3 | 0 | 8 |  |
+| Pump code from the table (icp_code) | schematic | 6 | 7 | 5 |  |
+| Lock point (vctrl_lock_mv) | schematic | 446.99 mV | 451.36 mV | 448.92 mV | 0.40 to 0.50 V |
+| Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.49 GHz/V | 8.27 GHz/V | 11.15 GHz/V |  |
+| Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 11.44 to 15.94 MHz | 14.96 to 18.49 MHz | 9.85 to 14.23 MHz | 8 to 20 MHz |
+| Closed-loop peaking, same points (peaking_db) | model | 1.65 dB | 1.90 dB | 1.68 dB | 2 dB or less |
+| Lock from enable, band search included, every N (lock_us) | model | 0.62 to 0.98 us | 0.71 to 1.23 us | 0.73 to 0.83 us | 2 us or less |
+| Regulator bandwidth, fitted (reg_bw_mhz) | schematic | 138.6 MHz | 35.6 MHz | 303.9 MHz | 100 to 150 MHz (budget) |
+
+The settling run of the loop bench applies a 200 ps phase step at the lock point and runs 800 ns, with the ring and divider fitted at the corner. Before the step it checks the feedback period with the reference held, which must be 4 ns within 500 ppm. The model's settling run starts from the same vctrl and vc1, is aimed the same way, and is measured the same way.
+
+| Settling figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | 2.35 ps | 2.42 ps | 6.31 ps | 10 ps or less |
-| Output frequency error, same cycles (freq_error_ppm) | 48.8 ppm | 9.4 ppm | 20.3 ppm | 100 ppm or less |
-| Supply power, same cycles (power_mw) | 4.89 mW | 3.93 mW | 6.64 mW | 20 mW or less (tt) |
-| Ring cycles per feedback edge, minus N (count_error) | 0 | 0 | 0 | 0 |
-| First pumped error after the 5 ps step (first_error_ps) | 4.34 ps | 1.23 ps | 1.77 ps |  |
-| Error pulled in over the first six pumped cycles (correction_ps) | 5.36 ps | 3.30 ps | 7.17 ps | positive |
-| Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | 23.1 ns | 50.5 ns | 11.4 ns | 80 ns or less |
-| Band chosen by the search (band) | 3 | 0 | 8 |  |
-| Pump code from the table (icp_code) | 7 | 7 | 6 |  |
-| Lock point (vctrl_lock_mv) | 446.99 mV | 451.36 mV | 448.92 mV | 0.40 to 0.50 V |
-| Ring gain at the lock point (kvco_ghz_per_v) | 10.49 GHz/V | 8.27 GHz/V | 11.15 GHz/V |  |
-| Ring current at the lock point (ring_current_ma) | 6.39 mA | 5.29 mA | 8.42 mA |  |
+| Held feedback period against 4 ns (settle_start_ppm) | +25.5 ppm | -131.8 ppm | -26.9 ppm | 500 ppm or less |
+| Peak error after the first zero crossing, transistors (peak_error_ps) | 23.37 ps | 24.28 ps | 32.49 ps |  |
+| Same, model (model_peak_error_ps) | 22.64 ps | 23.03 ps | 33.40 ps |  |
+| Difference (peak_error_diff_pct) | 3.1 % | 5.1 % | 2.8 % | 20 % or less |
+| Time until the error stays within 10 ps, transistors (settle_ns) | 180 ns | 144 ns | 184 ns |  |
+| Same, model (model_settle_ns) | 188 ns | 172 ns | 184 ns |  |
+| Difference (settle_diff_pct) | 4.4 % | 19.4 % | 0.0 % | 20 % or less |
 
-The first pumped error differs from the 5 ps step because the reference is aimed from the feedback edge one period earlier, and the whole core runs a little off the ring path's tuned frequency. The error then settles to the static offset of the detector and pump (about -2.3 ps at tt), and the frequency error is read while it is still settling.
+The settling time at ss_hot agrees only just within the limit. There the transistors pull the error in about 6 ps faster than the model over the first eight cycles, and the 10 ps crossing comes late on a slow tail, so a small difference moves it by several cycles. The model's own start is +84 ppm (the disabled pump's leakage) against -132 ppm in the transistor run. Starting the model at the transistor run's frequency brought the settling times within 2.8 % but moved the peak errors 19.6 % apart, so the bench keeps the same node voltages as its starting state.
 
-The settling run applies the 200 ps step at the lock point and runs 800 ns, with the ring and divider fitted at the corner. Its figures are printed for the model comparison to come, and no row judges them yet.
+The logic's testbench passes its 28 cases (logic.failures = 0) and the reset test finds no unknown output bit (logic.unknown_outputs = 0), both from the same sign-off run.
 
-| Settling run figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| First error (settle_first_error_ps) | 199.8 ps | 198.0 ps | 200.2 ps |
-| Peak error after the first zero crossing (peak_error_ps) | 135.2 ps | 347.3 ps | 86.8 ps |
-| Time until the error stays within 10 ps (settle_ns) | 324 ns | 568 ns | 200 ns |
-| Error over the last 10 reference cycles (settle_residual_ps) | 0.09 ps | 2.21 ps | 0.73 ps |
-
-The tt figures first came from the loop bench run at tt with the band given as 3, and the ss_hot and ff_cold figures from the settle bench (`benches/fit.py settle`) with the band given as the one that the search picked there (0 and 8). A clean-clone sign-off run (`make test`), with the settling run inside the loop bench and the band searched, printed the same figures at all three corners. The overshoot at ss_hot is more than the step itself, so the loop is poorly damped there, and the open list holds it until the model's peaking row judges it.
-
-Every other row of the specification (bands, ripple and divider benches, bandwidth, peaking, lock time, jitter, supply jitter, spur, duty cycle, the model's agreement and the logic's rows) is not built yet and stands on the open list in `signoff/pending`.
+The rows of the bands, ripple, divider, spur, duty, supply and noise benches and the logic's flow are not built yet and stand on the open list in `signoff/pending`, with the budgets that the measurements missed.
 
 ## Using it
 
-You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the ASAP7 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. The tool judges every row of the specification at the typical, slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
+You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13, Verilator, Yosys with read_slang, Python 3 with NumPy, SciPy, Matplotlib and pytest, and `signoff`, the project's sign-off tool. The tool judges every row of the specification at the typical, slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the loop bench at the typical corner and prints its figures |
-| `make test` | runs the unit tests, then `signoff run signoff/maistep.toml` at every corner, then prints the open list and the failed items that are not on it (this is what CI runs) |
+| `make test` | runs the unit tests and the lint, then `signoff run signoff/maistep.toml` at every corner, then prints the open list and the failed items that are not on it (this is what CI runs) |
 | `make unit` | runs the unit tests of the measurement code alone |
-| `make settle` | runs the settling run alone at the typical corner (the search, tuning and settling runs of the loop bench) |
+| `make model` | runs the model bench at the typical corner: the block fits, bandwidth, peaking and lock time |
+| `make logic` | runs the logic's reset test and its testbench around the models |
+| `make lint` | lints the logic with Verilator and reads it with Yosys |
+| `make plots` | redraws the lock plot from the last loop bench run at the typical corner |
 | `make failed` | lists the items of the last sign-off run that failed and are not on the open list |
 
 `signoff sim signoff/maistep.toml loop --corner tt` runs the loop bench at one corner while you work. Its decks, logs and waveforms stay in `build/signoff/`.
@@ -69,13 +77,23 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 1. It brings both filter nodes from 0 V to the preset with the transistor bias, preset, filter and regulator, and prints the settling time to 10 mV (preset_settle_ns).
 2. It counts the ring over 16 reference cycles through the transistor regulator, ring, restorers and ripple counter, with the preset holding both filter nodes at 0.45 V, and compares the count with 16 N. Five binary-search steps and one step that keeps the nearer of the two final bands give the band. Each count run starts from uic and opens its window six reference cycles later, once the restorer has found its bias. Each new trial is counted together with the trials that can follow it, three runs at a time, so the search takes three rounds. The rule and the band are the same as one count at a time.
 3. It sets the pump code from the band's four upper bits through the default pump table.
-4. It finds the lock point, the vctrl at which the ring gives exactly N x 250 MHz, on open-loop runs of the same ring path. Runs at 0.45 and 0.46 V give a first estimate. Each round then runs the estimate and points 0.2 mV either side of it and takes the root of the line through them, until the root lies within that span.
-5. The settling run, beside the transistor run: the detector, pump, DAC, bias, filter, preset and regulator on transistors, with the ring and divider as XSPICE models fitted to the tuning runs of step 4 (frequency, gain and ring current at this corner). It starts at the lock point with the first feedback edge 200 ps late and runs 800 ns. It gives the peak phase error after the first zero crossing (peak_error_ps) and the settling time to 10 ps (settle_ns).
+4. It finds the lock point, the vctrl at which the ring gives exactly N x 250 MHz, on open-loop runs of the same ring path. Runs at 0.45 and 0.46 V give a first estimate. Each round then runs the estimate and points 0.2 mV either side of it and takes the root of the line through them, until the root lies within that span. Each run also records the ring's mean supply voltage (vring) and current, and straight lines through the points within 20 mV give the ring's frequency and current against vring at the lock point.
+5. The settling run, beside the transistor run: the detector, pump, DAC, bias, filter, preset and regulator on transistors, with the ring and divider as XSPICE models fitted to the tuning runs of step 4. The oscillator's frequency is the lock point's straight line in vring, and its load on the regulator is a current that follows vring. It starts at the lock point and first runs with the reference held, and fails unless the feedback period is 4 ns within 500 ppm (settle_start_ppm). It then applies the first feedback edge 200 ps late and runs 800 ns. It gives the peak phase error after the first zero crossing (peak_error_ps) and the settling time to 10 ps (settle_ns).
 6. The transistor run: the whole core on transistors at N = 15, started at the lock point with 2 ps steps. The divider is held for 20 ns and then released. ngspice stops at the first feedback edge after the release, and the control script starts the reference there, aimed 5 ps ahead of the third feedback edge. The first reference edge meets the second feedback edge and only resets the detector, and the pump is enabled 1 ns after it. The run then goes on for 16 reference cycles. It gives the ring cycles per feedback edge (count_error, the difference from N), the change in the error over the first six pumped cycles (correction_ps, positive when the first error was late and shrank), and over the last 10 reference cycles residual_ps (the largest reference-to-feedback edge error), freq_error_ppm (the output frequency error) and power_mw (the core's supply power, regulator and buffer included).
 
-The specification allows these two runs in place of one whole-loop run wherever that run would take over 30 minutes a corner. The whole core on transistors would need close to two hours a corner for 800 ns, as doc/notes/loop-run-time.md explains.
+7. The model's settling run, after the two runs: the detector, pump and regulator are fitted at the corner as in the model bench, the ring is the lock point's straight line, and the core model starts from the settling run's vctrl and vc1 in Icarus. It is aimed and measured as the settling run is, and gives model_peak_error_ps, model_settle_ns, and their differences from the transistor figures in % (peak_error_diff_pct and settle_diff_pct).
+
+The specification allows the settling and transistor runs in place of one whole-loop run wherever that run would take over 30 minutes a corner. The whole core on transistors would need close to two hours a corner for 800 ns, as doc/notes/loop-run-time.md explains.
 
 The reference and every control bit reach the circuit through 50 ohm and a kit buffer cell (BUFx2_ASAP7_75t_R). With `--stand-in ring,pfd,...` the bench replaces the named blocks with the behavioural stand-ins in `benches/standin/`, which closed the loop before the transistor blocks existed.
+
+## Model bench
+
+`benches/fit.py model` is the command bench `model`. At each corner it measures the blocks on transistors (`benches/blocks.py`): the detector's reset pulse, the pump's up and down currents at every code over vctrl 0.40 to 0.50 V at rscale 0.8, 1.0 and 1.2, the ring's period at bands 0, 6, 16 and 31 and vring 0.40, 0.45 and 0.50 V as a bank equation (with its error printed on band 21, which the fit does not use), the regulator's response from vctrl to vring with the ring's current as its load, and the preset's settling. It writes the fit into its run folder (`model_fit.txt`) and then gives, at every N from 8 to 15, the band that the search rule picks from the bank equation, the closed-loop bandwidth and peaking from the loop's equations (`model/loop.py`) with rscale and cscale each at 0.8, 1.0 and 1.2, and the lock time of the models around the real logic in Icarus, from reg_en to the last exit from 10 ps of phase error.
+
+## Control logic
+
+`rtl/README.md` gives maistep_ctrl's ports, registers and cycle timing, and `doc/datasheet.md` the register map and start-up sequence. `tb/README.md` lists the testbench's cases. `python3 -m benches.logic` is the command bench `logic`.
 
 ## Documents
 

@@ -69,37 +69,54 @@ The default pump table (one code for each pair of bands) is 7, 6, 5, 5, 5, 5, 5,
 
 ## Performance
 
-Loop figures come from the loop bench on the schematic (transistor run of the whole core at N = 15, with its preset, search and tuning runs). Each corner was run as that bench with the sign-off tool's corner header and cell netlist, the three corners side by side on 8 cores.
+Every figure in this section comes from one `signoff run signoff/maistep.toml` of commit 2eb19f5, the three corners side by side on 8 cores. Loop figures come from the loop bench on the schematic (the transistor run of the whole core at N = 15, with its preset, search and tuning runs). Bandwidth, peaking and lock time come from the model bench, whose block fits were made on the schematic at the same corner.
 
-| Figure | tt | ss_hot | ff_cold | Limit |
+| Figure | Source | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.70 ps | 2.42 ps | 7.12 ps | 10 ps or less |
+| Output frequency error, same cycles (freq_error_ppm) | schematic | 65.4 ppm | 9.4 ppm | 36.2 ppm | 100 ppm or less |
+| Supply power, same cycles (power_mw) | schematic | 4.87 mW | 3.93 mW | 6.62 mW | 20 mW or less (tt) |
+| Ring cycles per feedback edge, minus N (count_error) | schematic | 0 | 0 | 0 | 0 |
+| First pumped error after the 5 ps step (first_error_ps) | schematic | 4.35 ps | 1.23 ps | 1.76 ps |  |
+| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.10 ps | 3.30 ps | 7.53 ps | 1 ps or more |
+| Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | schematic | 23.1 ns | 50.5 ns | 11.4 ns | 80 ns or less |
+| Band chosen by the search (band) | schematic | 3 | 0 | 8 |  |
+| Pump code from the table (icp_code) | schematic | 6 | 7 | 5 |  |
+| Lock point (vctrl_lock_mv) | schematic | 446.99 mV | 451.36 mV | 448.92 mV | 0.40 to 0.50 V |
+| Ring supply at the lock point (vring_lock_mv) | schematic | 449.81 mV | 459.82 mV | 450.24 mV |  |
+| Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.49 GHz/V | 8.27 GHz/V | 11.15 GHz/V |  |
+| Ring current at the lock point (ring_current_ma) | schematic | 6.39 mA | 5.29 mA | 8.42 mA |  |
+| Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 11.44 to 15.94 MHz | 14.96 to 18.49 MHz | 9.85 to 14.23 MHz | 8 to 20 MHz |
+| Closed-loop peaking, same points (peaking_db) | model | 1.65 dB | 1.90 dB | 1.68 dB | 2 dB or less |
+| Lock from enable, band search included, every N (lock_us) | model | 0.62 to 0.98 us | 0.71 to 1.23 us | 0.73 to 0.83 us | 2 us or less |
+
+The first pumped error differs from the 5 ps step because the reference is aimed from the feedback edge one period earlier, and the whole core runs a little off the ring path's tuned frequency. The error then settles to the static offset of the detector and pump (about -2.7 ps at tt), and the frequency error is read while it is still settling.
+
+The peaking at ss_hot leaves only 0.1 dB of margin. It comes from the regulator's phase lag, whose bandwidth at ss_hot is 35.6 MHz against the 100 to 150 MHz of its budget.
+
+The settling run of the loop bench applies a 200 ps step at the lock point and runs 800 ns, with the ring and divider fitted at the corner (schematic with a fitted oscillator). The model starts from the same state in Icarus.
+
+| Settling figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | 2.35 ps | 2.42 ps | 6.31 ps | 10 ps or less |
-| Output frequency error, same cycles (freq_error_ppm) | 48.8 ppm | 9.4 ppm | 20.3 ppm | 100 ppm or less |
-| Supply power, same cycles (power_mw) | 4.89 mW | 3.93 mW | 6.64 mW | 20 mW or less (tt) |
-| Ring cycles per feedback edge, minus N (count_error) | 0 | 0 | 0 | 0 |
-| First pumped error after the 5 ps step (first_error_ps) | 4.34 ps | 1.23 ps | 1.77 ps |  |
-| Error pulled in over the first six pumped cycles (correction_ps) | 5.36 ps | 3.30 ps | 7.17 ps | positive |
-| Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | 23.1 ns | 50.5 ns | 11.4 ns | 80 ns or less |
-| Band chosen by the search (band) | 3 | 0 | 8 |  |
-| Pump code from the table (icp_code) | 7 | 7 | 6 |  |
-| Lock point (vctrl_lock_mv) | 446.99 mV | 451.36 mV | 448.92 mV | 0.40 to 0.50 V |
-| Ring gain at the lock point (kvco_ghz_per_v) | 10.49 GHz/V | 8.27 GHz/V | 11.15 GHz/V |  |
-| Ring current at the lock point (ring_current_ma) | 6.39 mA | 5.29 mA | 8.42 mA |  |
+| Held feedback period against 4 ns (settle_start_ppm) | +25.5 ppm | -131.8 ppm | -26.9 ppm | 500 ppm or less |
+| Peak error after the first zero crossing (peak_error_ps) | 23.37 ps | 24.28 ps | 32.49 ps |  |
+| Model against schematic, peak error (peak_error_diff_pct) | 3.1 % | 5.1 % | 2.8 % | 20 % or less |
+| Time until the error stays within 10 ps (settle_ns) | 180 ns | 144 ns | 184 ns |  |
+| Model against schematic, settling time (settle_diff_pct) | 4.4 % | 19.4 % | 0.0 % | 20 % or less |
 
-The first pumped error differs from the 5 ps step because the reference is aimed from the feedback edge one period earlier, and the whole core runs a little off the ring path's tuned frequency. The error then settles to the static offset of the detector and pump (about -2.3 ps at tt), and the frequency error is read while it is still settling.
-
-The settling run of the loop bench applies a 200 ps step at the lock point and runs 800 ns, with the ring and divider fitted at the corner (schematic with a fitted oscillator). The figures below are those that the loop bench printed in a clean-clone sign-off run (`make test`) at each corner.
-
-| Settling run figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Peak error after the first zero crossing (peak_error_ps) | 135.2 ps | 347.3 ps | 86.8 ps |
-| Time until the error stays within 10 ps (settle_ns) | 324 ns | 568 ns | 200 ns |
-
-At ss_hot the error overshoots by more than the step, so the loop is poorly damped there. That case is on the open list until the model's peaking row judges it.
-
-The plot shows the phase error of the settling run at tt (fitted oscillator and divider, 200 ps step) and of the transistor run at tt, both from one loop bench run at tt with the band given as 3, the band that the search picks there. It was drawn by `benches/plots.py`.
+The plot shows the phase error of the settling run at tt and of the transistor run at tt, both from the same sign-off run. It was drawn by `benches/plots.py`.
 
 ![Phase error after a step at tt](plots/lock_tt.png)
+
+The model bench's block fits, from the same sign-off run (schematic):
+
+| Block fit | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Detector reset pulse (pfd_reset_ps) | 53.6 ps | 57.5 ps | 43.2 ps |
+| Regulator bandwidth with the ring's load (reg_bw_mhz) | 138.6 MHz | 35.6 MHz | 303.9 MHz |
+| Regulator offset, vring - vctrl (reg_offset_mv) | 2.69 mV | 8.36 mV | 1.19 mV |
+| Bank equation error on band 21, which the fit leaves out (ring_check_error_pct) | 0.37 % | 0.58 % | 0.22 % |
+| Pump current at code 5, vctrl 0.45 V, up and down, at the corner's rscale | 24.5 and 24.6 uA | 25.9 and 26.0 uA | 26.4 and 26.7 uA |
 
 Block figures below come from block testbench runs made while each block was designed. Those testbenches are not in this repository and are not part of its sign-off yet. The figures are given so that you can size the surrounding design, and each will be replaced by a sign-off bench.
 
@@ -112,11 +129,9 @@ Block figures below come from block testbench runs made while each block was des
 | Regulator supply rejection at 1, 10, 30 and 100 MHz | -56, -53, -46 and -37 dB |
 | Regulator dropout at 10 mA, ss_hot, 0.665 V | about 132 mV |
 | Bias current (tt, ss_hot, ff_cold) | 9.94, 10.69 and 10.61 uA |
-| Detector reset pulse (tt, ss_hot, ff_cold) | 52, 58 and 42 ps |
-| Pump current at code 5, vctrl 0.45 V | 24.4 uA |
 | Static phase offset of detector and pump | +0.8 ps |
 | Output duty cycle into 10 fF at 3.75 GHz | 50.04 % |
 
 ## Open items
 
-Every row of the specification that is not met or not built yet is listed, with its reason, in signoff/pending. The control logic, the block models, the noise budget and the logic's flow are not built yet, and the block benches for bands, ripple, divider, spur, duty cycle and supply ripple are not built yet.
+Every row of the specification that is not met or not built yet is listed, with its reason, in signoff/pending. The noise budget and the logic's flow are not built yet, and the block benches for bands, ripple, divider, spur, duty cycle and supply ripple are not built yet.
