@@ -149,7 +149,7 @@ def model_bench(bench):
     return figures, {"bw_mhz": bandwidths, "peaking_db": peakings, "lock_us": [t * 1e6 for t in lock_times]}
 
 
-def step_fit(bench, lock, code):
+def step_fit(bench, lock):
     """Fit values for the model's settling run: the blocks at the corner and the lock point's ring."""
     corner = bench.corner
     rscale = corner_scale("rscale")
@@ -160,6 +160,7 @@ def step_fit(bench, lock, code):
         regulator = blocks.regulator_response(corner, lock.vctrl, lock.current, lock.current_slope)
         by_rscale, leakage = pumps.result()
         detector = detector.result()
+    # Give the preset its nominal values, because the settling run keeps it off
     values = {"pfd_reset_s": detector["pfd_reset_s"], "preset_v": loop.PRESET, "preset_tau_s": 10e-9}
     values.update(pump_keys(by_rscale[rscale], leakage))
     values.update(filter_keys(rscale, cscale))
@@ -179,7 +180,7 @@ def step_response(bench, band, code, lock, release, phase_step, stop):
     folder = bench.corner.folder / "model_step"
     folder.mkdir(exist_ok=True)
     fit_path = folder / "step_fit.txt"
-    model.write_fit(fit_path, step_fit(bench, lock, code))
+    model.write_fit(fit_path, step_fit(bench, lock))
     held_stop = release + 6.5 * PERIOD
     _, feedback, _, _ = model.step_run(folder, fit_path, bench.divide, band, code, lock.vctrl, lock.vctrl,
                                        release, held_stop)

@@ -20,3 +20,5 @@ The first full sign-off run took 55 to 60 minutes on 8 cores, almost all of it i
 With these changes the loop bench took 25.3 minutes at tt, 24.6 at ss_hot and 25.5 at ff_cold, with the three corners run side by side on 8 cores. The transistor run of the whole core took about 14 minutes of that, and the preset, search and tuning about 11. The settling run now runs beside the transistor run and ends before it (10 minutes at tt).
 
 A clean-clone CI run of the whole sign-off took 1801 s on 8 cores without the settling run in the loop bench, and 1997 s with it. A single count deck at tt took 3.3 minutes in the second run against 2.2 minutes in an earlier run of the same code, so part of that difference is the machine. The 30-minute aim is not met, and the open list holds it.
+
+The settle bench then went, because the loop bench runs the settling run itself, and the model and logic benches came in. A clean-clone CI run of commit 01c938f with an empty HOME took 1273 s on 8 cores, of which the sign-off's spec check took 1258 s, the loop bench being the longest of the benches that run side by side.
