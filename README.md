@@ -34,6 +34,8 @@ The figures below come from one `signoff run signoff/maistep.toml` of commit 2eb
 | Closed-loop peaking, same points (peaking_db) | model | 1.65 dB | 1.90 dB | 1.68 dB | 2 dB or less |
 | Lock from enable, band search included, every N (lock_us) | model | 0.62 to 0.98 us | 0.71 to 1.23 us | 0.73 to 0.83 us | 2 us or less |
 | Regulator bandwidth, fitted (reg_bw_mhz) | schematic | 138.6 MHz | 35.6 MHz | 303.9 MHz | 100 to 150 MHz (budget) |
+| Failed checks of the logic testbench, 28 cases (logic.failures) | logic and model | 0 | | | 0 |
+| Output bits unknown after reset (logic.unknown_outputs) | logic | 0 | | | 0 |
 
 The settling run of the loop bench applies a 200 ps phase step at the lock point and runs 800 ns, with the ring and divider fitted at the corner. Before the step it checks the feedback period with the reference held, which must be 4 ns within 500 ppm. The model's settling run starts from the same vctrl and vc1, is aimed the same way, and is measured the same way.
 
@@ -49,7 +51,7 @@ The settling run of the loop bench applies a 200 ps phase step at the lock point
 
 The settling time at ss_hot agrees only just within the limit. There the transistors pull the error in about 6 ps faster than the model over the first eight cycles, and the 10 ps crossing comes late on a slow tail, so a small difference moves it by several cycles. The model's own start is +84 ppm (the disabled pump's leakage) against -132 ppm in the transistor run. Starting the model at the transistor run's frequency brought the settling times within 2.8 % but moved the peak errors 19.6 % apart, so the bench keeps the same node voltages as its starting state.
 
-The logic's testbench passes its 28 cases (logic.failures = 0) and the reset test finds no unknown output bit (logic.unknown_outputs = 0), both from the same sign-off run.
+The logic's rows run in Icarus at no transistor corner, so their figures stand in the tt column.
 
 The rows of the bands, ripple, divider, spur, duty, supply and noise benches and the logic's flow are not built yet and stand on the open list in `signoff/pending`, with the budgets that the measurements missed.
 
