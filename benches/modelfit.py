@@ -54,8 +54,14 @@ def preset_keys(preset):
     return {"preset_v": final, "preset_tau_s": tau}
 
 
-def regulator_keys(regulator):
-    return {name: regulator[name] for name in ("reg_offset_v", "reg_gain", "reg_wn", "reg_zeta")}
+def block_keys(detector, currents, leakage, regulator):
+    """Fit values of the detector, pump, filter and regulator at the corner's own rscale and cscale."""
+    values = {"pfd_reset_s": detector["pfd_reset_s"]}
+    values.update(pump_keys(currents, leakage))
+    values.update(filter_keys(corner_scale("rscale"), corner_scale("cscale")))
+    values.update({name: regulator[name] for name in ("reg_offset_v", "reg_gain", "reg_wn", "reg_zeta")})
+    values.update(UNFITTED_DELAYS)
+    return values
 
 
 def ring_keys(bank):
@@ -75,8 +81,6 @@ def local_ring_keys(lock, target_hz):
 def corner_fit(bench):
     """Every block fit of the model at the bench's corner, as fit-file values, with the pump by rscale."""
     corner = bench.corner
-    rscale = corner_scale("rscale")
-    cscale = corner_scale("cscale")
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
         detector = pool.submit(blocks.detector_reset, corner)
         pumps = pool.submit(blocks.pump_currents, corner, RSCALES)
@@ -86,13 +90,9 @@ def corner_fit(bench):
         regulator = blocks.regulator_response(corner, loop.PRESET, middle, (high - low) / 0.10)
         by_rscale, leakage = pumps.result()
         detector, preset = detector.result(), preset.result()
-    values = {"pfd_reset_s": detector["pfd_reset_s"]}
-    values.update(pump_keys(by_rscale[rscale], leakage))
-    values.update(filter_keys(rscale, cscale))
+    values = block_keys(detector, by_rscale[corner_scale("rscale")], leakage, regulator)
     values.update(preset_keys(preset))
-    values.update(regulator_keys(regulator))
     values.update(ring_keys(bank))
-    values.update(UNFITTED_DELAYS)
     figures = {
         "pfd_reset_ps": detector["pfd_reset_s"] * 1e12,
         "preset_settle_ns": preset["preset_settle_ns"],
@@ -153,22 +153,18 @@ def step_fit(bench, lock):
     """Fit values for the model's settling run: the blocks at the corner and the lock point's ring."""
     corner = bench.corner
     rscale = corner_scale("rscale")
-    cscale = corner_scale("cscale")
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         detector = pool.submit(blocks.detector_reset, corner)
         pumps = pool.submit(blocks.pump_currents, corner, (rscale,))
         regulator = blocks.regulator_response(corner, lock.vctrl, lock.current, lock.current_slope)
         by_rscale, leakage = pumps.result()
         detector = detector.result()
+    values = block_keys(detector, by_rscale[rscale], leakage, regulator)
     # Give the preset its nominal values, because the settling run keeps it off
-    values = {"pfd_reset_s": detector["pfd_reset_s"], "preset_v": loop.PRESET, "preset_tau_s": 10e-9}
-    values.update(pump_keys(by_rscale[rscale], leakage))
-    values.update(filter_keys(rscale, cscale))
-    values.update(regulator_keys(regulator))
+    values.update(preset_v=loop.PRESET, preset_tau_s=10e-9)
     # Start the model's ring at the transistor run's vring, so both start at N x 250 MHz
     values["reg_offset_v"] = lock.vring - values["reg_gain"] * lock.vctrl
     values.update(local_ring_keys(lock, bench.target_hz))
-    values.update(UNFITTED_DELAYS)
     return values
 
 
