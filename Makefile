@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/maistep.toml
 CELLS := $(wildcard spice/maistep_*.sp)
 
-.PHONY: all loop model logic lint unit signoff pending failed plots test clean
+.PHONY: all loop model logic bands ripple divider spur duty supply budget lint unit signoff wire-loads pending failed plots test clean
 
 all: loop
 
@@ -14,6 +14,10 @@ loop: $(CELLS)
 # fit the blocks and run the model at the typical corner
 model: $(CELLS)
 	signoff sim $(CONFIG) model --corner tt
+
+# run one circuit bench at the typical corner
+bands ripple divider spur duty supply budget: $(CELLS)
+	signoff sim $(CONFIG) $@ --corner tt
 
 # run the logic's reset test and its testbench around the models
 logic:
@@ -32,7 +36,13 @@ unit:
 signoff:
 	signoff run $(CONFIG)
 
-# redraw the lock plot from the last typical-corner loop run
+# rerun every row with doubled wire loads and compare it with the last sign-off run
+wire-loads:
+	@status=0; signoff run $(CONFIG) -D cwire=0.3f --out build/signoff/wire_loads || status=$$?; \
+	$(PYTHON) -m benches.wire_loads signoff/maistep.limits.toml build/signoff/maistep/spec/values.csv \
+	    build/signoff/wire_loads/spec/values.csv > build/wire_loads.md && cat build/wire_loads.md; exit $$status
+
+# redraw the plots from the last typical-corner runs
 plots:
 	$(PYTHON) -m benches.plots build/signoff/maistep.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 

@@ -537,8 +537,10 @@ def fit_error_db(frequency, response, gain, natural, damping, limit):
 def regulator_response(corner, vctrl, load_current, load_slope):
     """Offset and closed-loop response from vctrl to vring, with a load that follows vring.
 
-    Returns reg_offset_v, reg_gain, reg_wn (rad/s), reg_zeta, bandwidth_hz (the -3 dB
-    bandwidth read from the data) and fit_error_db (the fit's worst error up to it).
+    Returns reg_offset_v (vring - vctrl at the given vctrl), reg_gain, reg_line_v (the intercept
+    of vring = reg_gain vctrl + reg_line_v through that point, which the model takes),
+    reg_wn (rad/s), reg_zeta, bandwidth_hz (the -3 dB bandwidth read from the data) and
+    fit_error_db (the fit's worst error up to it).
     """
     local = workspace(corner, "regulator")
     start, stop, points = REGULATOR_SWEEP
@@ -576,7 +578,8 @@ def regulator_response(corner, vctrl, load_current, load_slope):
     error = fit_error_db(frequency, response, gain, natural, damping, corner_frequency)
     log(f"regulator: offset {offset * 1e3:.2f} mV, gain {gain:.4f}, fn {natural / 2 / np.pi / 1e6:.1f} MHz, "
         f"zeta {damping:.3f}, bandwidth {corner_frequency / 1e6:.1f} MHz, fit within {error:.3f} dB")
-    return {"reg_offset_v": offset, "reg_gain": gain, "reg_wn": natural, "reg_zeta": damping,
+    return {"reg_offset_v": offset, "reg_gain": gain, "reg_line_v": operating["v(vring)"] - gain * operating["v(vctrl)"],
+            "reg_wn": natural, "reg_zeta": damping,
             "bandwidth_hz": corner_frequency, "fit_error_db": error}
 
 

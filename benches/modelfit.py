@@ -59,7 +59,9 @@ def block_keys(detector, currents, leakage, regulator):
     values = {"pfd_reset_s": detector["pfd_reset_s"]}
     values.update(pump_keys(currents, leakage))
     values.update(filter_keys(corner_scale("rscale"), corner_scale("cscale")))
-    values.update({name: regulator[name] for name in ("reg_offset_v", "reg_gain", "reg_wn", "reg_zeta")})
+    values.update({name: regulator[name] for name in ("reg_gain", "reg_wn", "reg_zeta")})
+    # The model's regulator is the line through the fitted point, not vctrl plus the offset there
+    values["reg_offset_v"] = regulator["reg_line_v"]
     values.update(UNFITTED_DELAYS)
     return values
 
@@ -108,7 +110,8 @@ def loop_response(values, by_rscale, divide):
     band = loop.searched_band(values, divide)
     code = search.pump_code(band)
     vctrl = loop.lock_vctrl(values, band, divide)
-    kvco = loop.ring_gain(values, loop.vring_at(values, vctrl), band) * values["reg_gain"]
+    # The ring's gain against vring, because open_loop carries the regulator's gain itself
+    kvco = loop.ring_gain(values, loop.vring_at(values, vctrl), band)
     results = []
     for rscale in RSCALES:
         icp = loop.pump_current(by_rscale[rscale], code, vctrl)
@@ -118,7 +121,7 @@ def loop_response(values, by_rscale, divide):
                                   PERIOD / 2)
             bandwidth, peaking = loop.closed_loop_figures(GRID, gain)
             results.append((rscale, cscale, bandwidth, peaking))
-    log(f"N = {divide}: band {band}, code {code}, lock at {vctrl * 1e3:.1f} mV, Kvco {kvco / 1e9:.2f} GHz/V, "
+    log(f"N = {divide}: band {band}, code {code}, lock at {vctrl * 1e3:.1f} mV, ring gain {kvco / 1e9:.2f} GHz/V, "
         f"bandwidth {min(r[2] for r in results) / 1e6:.1f} to {max(r[2] for r in results) / 1e6:.1f} MHz, "
         f"peaking up to {max(r[3] for r in results):.2f} dB")
     return band, code, vctrl, results

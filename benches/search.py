@@ -11,7 +11,7 @@ WINDOW_CYCLES = 16
 # The entries centre the model's bandwidth at the three corners. ss_hot reaches a
 # given N in faster bands than tt, so the extra current that the fast bands need at
 # tt lifted ss_hot above 20 MHz, and entries 1 and 3 to 5 are one code lower for it.
-DEFAULT_ICP_TABLE = (7, 6, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5)
+DEFAULT_ICP_TABLE = (7, 6, 6, 6, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5)
 
 
 class SearchError(Exception):

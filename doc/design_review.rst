@@ -38,12 +38,12 @@ Severity is *blocks* where the case makes a signed-off row fail, and *risk* wher
      - The ripple's TSPC state leaks while its gate is closed, so a read 8 ns later can be off by up to 7 counts at 110 C.
      - risk
      - The ripple clears as its gate opens and holds its state statically while the gate is closed.
-     - ripple_hold (bench not built yet, listed as open). The loop bench reads the ripple 8 ns after the gate closes.
+     - ripple_hold: the ripple bench reads the count 40 ns after the gate closes, with the ring at its fastest, at -20 and 110 C and both supply extremes of every corner. The loop bench reads the ripple 8 ns after the gate closes.
    * - R-6
      - At -27 dB of regulator rejection, 10 mV of ripple at 3 to 4 MHz gave 31 to 37 ps of jitter from that path alone.
      - blocks supply_jitter
      - Rejection of -30 dB from 1 to 10 MHz, falling to -8 dB at 100 MHz, with 28 ps allocated to that path.
-     - supply_jitter (bench not built yet, listed as open).
+     - supply_jitter (supply bench, which prints the regulator's rejection at each ripple frequency).
    * - R-7
      - The model swept R alone on top of the corner's rscale, which gave 22.8 to 23.9 MHz of bandwidth against 20 MHz.
      - blocks bandwidth
@@ -53,12 +53,12 @@ Severity is *blocks* where the case makes a signed-off row fail, and *risk* wher
      - The regulator's dropout was rated at 6 mA at tt, against a ring that draws 12 mA at 0.50 V, so at ss_hot the band bench would measure a clipped regulator.
      - risk
      - The ring is budgeted at 3 mW and the dropout at 150 mV or less at 10 mA, ss_hot and 0.665 V.
-     - band_cover and band_overlap at 0.665 V, supply bench at ss_hot (not built yet, listed as open).
+     - band_cover and band_overlap, whose bands bench runs the regulator with the ring's real load at 0.665 V, and the supply bench at every corner.
    * - R-9
      - At N = 15 and ss_hot a band one step fast plus the top of the window gives 4.55 to 4.59 GHz, above the divider's rating. A dropped edge makes the loop run away.
      - risk
      - The divider and ripple stay exact up to the ring's fastest (band 0 at 0.55 V) at every corner.
-     - divider_fast and ripple_hold (benches not built yet, listed as open).
+     - divider_fast (divider bench at N = 8 and 15) and ripple_hold (ripple bench), both with the ring at band 0 and vctrl 0.55 V, at -20 and 110 C and both supply extremes of every corner.
    * - R-10
      - The reference stops while the ripple gate is closed. The gate is driven from the reference clock, so q2 never toggles and a watchdog on q2 never fires. The feedback divider still runs, so the detector latches dn and the ring stops while lock stays high.
      - risk
@@ -68,12 +68,12 @@ Severity is *blocks* where the case makes a signed-off row fail, and *risk* wher
      - The ripple stages and the logic's upper counter had no agreed direction or edge. With down-counting toggles read as an up count, 241 reads as 255 and lock is declared lost.
      - risk
      - q2..q0 count up and the upper counter advances on each falling q2, held clear while the stages clear. The loop bench decodes the ripple the same way.
-     - Decode tests at 16 N - 1, 16 N and 16 N + 1 (tests/test_search.py), and the logic bench's decode cases at the same counts for N = 8 and 15. The transistor ripple is not yet decoded by the logic's rule (ripple bench, listed as open).
+     - Decode tests at 16 N - 1, 16 N and 16 N + 1 (tests/test_search.py), and the logic bench's decode cases at the same counts for N = 8 and 15. The ripple bench replays the transistor ripple's edges into maistep_ctrl in Icarus at the same counts, and ripple_hold judges each decode.
    * - R-12
      - The 13 % calibration limit uses the hot gain, so at ss and -20 C a band that reaches 3.75 GHz inside its window still counts 14.6 % short at the preset, and the logic would refuse it.
      - blocks lock at N = 15 cold
      - Every N must lie within 13 % of some band's preset frequency at every bands-bench point, and the bands bench must count an N that the logic would refuse as uncovered.
-     - band_cover (bench not built yet, listed as open).
+     - band_cover: the bands bench prints a negative margin for an N that lies more than 13 % from every band's preset frequency.
    * - R-13
      - The settling run's fitted oscillator was driven by vring less the lock point's vctrl, while the regulator holds vring a few mV above vctrl. The held feedback period was 3.969 ns (tt), 3.930 ns (ss_hot) and 3.985 ns (ff_cold), so the phase step came with a frequency step of 0.4 to 1.8 %, and the overshoot blamed on the loop came from the bench.
      - blocks model_peak_error and model_settling
@@ -87,13 +87,13 @@ Severity is *blocks* where the case makes a signed-off row fail, and *risk* wher
    * - R-15
      - The divider cells and ripple stages are static master-slave flops, against the TSPC cells of the specification, and their 400 extra devices slow every run of the core. A TSPC rebuild counted right from an ideal clock and miscounted in the loop.
      - departs from the specification, risk to CI time
-     - TSPC cells of lvt devices, with keepers where a state must hold, proven by ripple and divider benches driven from the transistor ring and restorer at the ring's fastest. The static flops stay, and are listed, if three recorded attempts fail.
-     - ripple_hold and divider_fast (benches not built yet, listed as open), loop_count.
+     - TSPC cells of lvt devices, with keepers where a state must hold, proven by ripple and divider benches driven from the transistor ring and restorer at the ring's fastest. Every TSPC stage is clocked from a full-swing static gate or inverter, because a stage whose clock lingers between the thresholds oscillates at several gigahertz. The synchronisers, clock gates and retiming flop stay static.
+     - ripple_hold and divider_fast at every corner, and loop_count and the lock rows of the loop bench, which counts and closes the loop with the TSPC cells.
    * - R-16
      - The regulator's closed-loop bandwidth is 41 MHz at ss_hot and 271 MHz at ff_cold against 100 to 150 MHz, and vring sits up to 11.9 mV above vctrl.
      - risk to peaking and supply_jitter
      - The model carries the regulator's response and offset as fitted at each corner, so the bandwidth and peaking rows judge the loop with it.
-     - bandwidth and peaking (model bench, which prints reg_bw_mhz and reg_offset_mv). supply_jitter is not built yet.
+     - bandwidth and peaking (model bench, which prints reg_bw_mhz and reg_offset_mv), and supply_jitter (supply bench).
    * - R-17
      - A start check of 100 ppm on the settling run would trip on the disabled pump's leakage alone (11 to 15 nA at ss_hot, up to about 115 ppm).
      - would block every loop row at ss_hot
@@ -113,7 +113,7 @@ Severity is *blocks* where the case makes a signed-off row fail, and *risk* wher
      - A transistor ring run for a whole period at each supply-ripple frequency costs about 52 CPU minutes a corner, 33 of them at 1 MHz.
      - risk to CI time
      - At 1 and 3 MHz the regulator's rejection is measured with the ring as its fitted load. The transistor ring runs from 10 to 100 MHz.
-     - supply_jitter (bench not built yet, listed as open).
+     - supply_jitter (supply bench, which prints its CPU time).
    * - R-21
      - A logic held in its locked state through the transistor run's start would enable the pump and run the divider before the first reference edge, and vctrl would fall from 0.447 to 0.36 V.
      - would block every lock row

@@ -1,95 +1,84 @@
-* Divide-by-2/3 cell
+* Divide-by-2/3 cell, TSPC
 .subckt maistep_div23 vdd vss clk p modin modout out
 
-* invert clock and modulus bit
-Nck_p clkb clk vdd vdd pmos_slvt nfin=2 l=20n $ local clock phase for four latches
-Nck_n clkb clk vss vss nmos_slvt nfin=2 l=20n $ local clock phase for four latches
+* invert the modulus bit
 Npb_p pb p vdd vdd pmos_lvt nfin=1 l=20n $ static control
 Npb_n pb p vss vss nmos_lvt nfin=1 l=20n $ static control
 
-* output flop master, next state NOR(out, p and modout)
-Nm1_pc m1a clk vdd vdd pmos_slvt nfin=3 l=20n $ master, open while clk is low
-Nm1_p0 m1b qb1 m1a vdd pmos_slvt nfin=3 l=20n $ master, open while clk is low
-Nm1_p1 m1d pb m1a vdd pmos_slvt nfin=3 l=20n $ master, open while clk is low
-Nm1_p2 m1b qb3 m1d vdd pmos_slvt nfin=3 l=20n $ master, open while clk is low
-Nm1_n0 m1b qb1 m1x vss nmos_slvt nfin=2 l=20n $ master, open while clk is low
-Nm1_n1 m1x pb m1c vss nmos_slvt nfin=2 l=20n $ master, open while clk is low
-Nm1_n2 m1x qb3 m1c vss nmos_slvt nfin=2 l=20n $ master, open while clk is low
-Nm1_nc m1c clkb vss vss nmos_slvt nfin=2 l=20n $ master, open while clk is low
-Nm1_fpd m1fa m1 vdd vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nm1_fpc m1b clkb m1fa vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nm1_fnc m1b clk m1fc vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nm1_fnd m1fc m1 vss vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nm1_op m1 m1b vdd vdd pmos_slvt nfin=2 l=20n $ drives the slave
-Nm1_on m1 m1b vss vss nmos_slvt nfin=2 l=20n $ drives the slave
+* output flop sample stage, x1 = out or (p and modout) while clk is low
+Nx1_po x1a outb vdd vdd pmos_lvt nfin=2 l=20n $ out high pulls x1 up
+Nx1_pp x1b pb vdd vdd pmos_lvt nfin=3 l=20n $ series pair, wider for the stack
+Nx1_pm x1a modoutb x1b vdd pmos_lvt nfin=3 l=20n $ series pair, wider for the stack
+Nx1_pc x1 clk x1a vdd pmos_lvt nfin=3 l=20n $ clocked device next to the node, no charge sharing while clk is high
+Nx1_no x1 outb x1n vss nmos_lvt nfin=2 l=20n $ series with the pair below
+Nx1_np x1n pb vss vss nmos_lvt nfin=2 l=20n $ parallel pair
+Nx1_nm x1n modoutb vss vss nmos_lvt nfin=2 l=20n $ parallel pair
 
-* output flop slave
-Ns1_pc s1a clkb vdd vdd pmos_slvt nfin=3 l=20n $ slave, open while clk is high
-Ns1_p0 qb1 m1 s1a vdd pmos_slvt nfin=3 l=20n $ slave, open while clk is high
-Ns1_n0 qb1 m1 s1c vss nmos_slvt nfin=2 l=20n $ slave, open while clk is high
-Ns1_nc s1c clk vss vss nmos_slvt nfin=2 l=20n $ slave, open while clk is high
-Ns1_fpd s1fa out vdd vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Ns1_fpc qb1 clk s1fa vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Ns1_fnc qb1 clkb s1fc vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Ns1_fnd s1fc out vss vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Ns1_op out qb1 vdd vdd pmos_slvt nfin=3 l=20n $ clocks the next cell
-Ns1_on out qb1 vss vss nmos_slvt nfin=2 l=20n $ clocks the next cell
+* output flop precharge stage, y1 falls on the rising clk when x1 is high
+Ny1_pc y1 clk vdd vdd pmos_lvt nfin=2 l=20n $ precharge while clk is low
+Ny1_nx y1 x1 y1n vss nmos_lvt nfin=3 l=20n $ fast discharge, sets the cell's clock-to-out
+Ny1_nc y1n clk vss vss nmos_lvt nfin=3 l=20n $ fast discharge, sets the cell's clock-to-out
 
-* end-of-cycle flop master, next state modin and out
-Nm3_pc m3a clk vdd vdd pmos_slvt nfin=2 l=20n $ master, open while clk is low
-Nm3_p0 m3b modin m3a vdd pmos_slvt nfin=2 l=20n $ master, open while clk is low
-Nm3_p1 m3b out m3a vdd pmos_slvt nfin=2 l=20n $ master, open while clk is low
-Nm3_n0 m3b modin m3x vss nmos_slvt nfin=2 l=20n $ master, open while clk is low
-Nm3_n1 m3x out m3c vss nmos_slvt nfin=2 l=20n $ master, open while clk is low
-Nm3_nc m3c clkb vss vss nmos_slvt nfin=2 l=20n $ master, open while clk is low
-Nm3_fpd m3fa m3 vdd vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nm3_fpc m3b clkb m3fa vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nm3_fnc m3b clk m3fc vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nm3_fnd m3fc m3 vss vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nm3_op m3 m3b vdd vdd pmos_slvt nfin=1 l=20n $ drives the slave
-Nm3_on m3 m3b vss vss nmos_slvt nfin=1 l=20n $ drives the slave
+* output flop output stage, outb = not y1 while clk is high
+Nq1_p outb y1 vdd vdd pmos_lvt nfin=3 l=20n $ fast rise of outb
+Nq1_nc outb clk q1n vss nmos_lvt nfin=3 l=20n $ clocked device next to the node, no charge sharing while clk is low
+Nq1_ny q1n y1 vss vss nmos_lvt nfin=3 l=20n $ series pair with the clocked device
 
-* end-of-cycle flop slave
-Ns3_pc s3a clkb vdd vdd pmos_slvt nfin=2 l=20n $ slave, open while clk is high
-Ns3_p0 qb3 m3 s3a vdd pmos_slvt nfin=2 l=20n $ slave, open while clk is high
-Ns3_n0 qb3 m3 s3c vss nmos_slvt nfin=2 l=20n $ slave, open while clk is high
-Ns3_nc s3c clk vss vss nmos_slvt nfin=2 l=20n $ slave, open while clk is high
-Ns3_fpd s3fa modout vdd vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Ns3_fpc qb3 clk s3fa vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Ns3_fnc qb3 clkb s3fc vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Ns3_fnd s3fc modout vss vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Ns3_op modout qb3 vdd vdd pmos_slvt nfin=2 l=20n $ drives the previous cell or the stop logic
-Ns3_on modout qb3 vss vss nmos_slvt nfin=2 l=20n $ drives the previous cell or the stop logic
+* keep outb while clk is low, so that a stopped clock holds the state
+Nk1_pc k1 clk vdd vdd pmos_lvt nfin=1 l=20n $ keeper, off while clk is high, so it never fights the stage
+Nk1_po outb out k1 vdd pmos_lvt nfin=1 l=20n $ keeper, off while clk is high, so it never fights the stage
+Nk1_no outb out q1n vss nmos_lvt nfin=1 l=20n $ keeper through the y1 device, which is on while clk is low
+
+* output buffer
+No1_p out outb vdd vdd pmos_lvt nfin=4 l=20n $ clocks the next cell and the stop logic
+No1_n out outb vss vss nmos_lvt nfin=3 l=20n $ clocks the next cell and the stop logic
+
+* end-of-cycle flop sample stage, x3 = not (modin and out) while clk is low
+Nx3_pi x3a modin vdd vdd pmos_lvt nfin=2 l=20n $ NAND
+Nx3_po x3a out vdd vdd pmos_lvt nfin=2 l=20n $ NAND
+Nx3_pc x3 clk x3a vdd pmos_lvt nfin=2 l=20n $ clocked device next to the node, no charge sharing while clk is high
+Nx3_ni x3 modin x3n vss nmos_lvt nfin=2 l=20n $ NAND series pair
+Nx3_no x3n out vss vss nmos_lvt nfin=2 l=20n $ NAND series pair
+
+* end-of-cycle flop precharge stage
+Ny3_pc y3 clk vdd vdd pmos_lvt nfin=2 l=20n $ precharge while clk is low
+Ny3_nx y3 x3 y3n vss nmos_lvt nfin=2 l=20n $ discharge while clk is high
+Ny3_nc y3n clk vss vss nmos_lvt nfin=2 l=20n $ discharge while clk is high
+
+* end-of-cycle flop output stage
+Nq3_p modoutb y3 vdd vdd pmos_lvt nfin=2 l=20n $ rise of modoutb
+Nq3_nc modoutb clk q3n vss nmos_lvt nfin=2 l=20n $ clocked device next to the node, no charge sharing while clk is low
+Nq3_ny q3n y3 vss vss nmos_lvt nfin=2 l=20n $ series pair with the clocked device
+
+* keep modoutb while clk is low
+Nk3_pc k3 clk vdd vdd pmos_lvt nfin=1 l=20n $ keeper, off while clk is high, so it never fights the stage
+Nk3_po modoutb modout k3 vdd pmos_lvt nfin=1 l=20n $ keeper, off while clk is high, so it never fights the stage
+Nk3_no modoutb modout q3n vss nmos_lvt nfin=1 l=20n $ keeper through the y3 device, which is on while clk is low
+
+* end-of-cycle buffer
+No3_p modout modoutb vdd vdd pmos_lvt nfin=2 l=20n $ drives the previous cell or the stop logic
+No3_n modout modoutb vss vss nmos_lvt nfin=2 l=20n $ drives the previous cell or the stop logic
 
 * wire load
-Cw_clkb clkb vss {cwire}
 Cw_pb pb vss {cwire}
-Cw_m1a m1a vss {cwire}
-Cw_m1c m1c vss {cwire}
-Cw_m1fa m1fa vss {cwire}
-Cw_m1fc m1fc vss {cwire}
-Cw_m1b m1b vss {cwire}
-Cw_m1 m1 vss {cwire}
-Cw_m1d m1d vss {cwire}
-Cw_m1x m1x vss {cwire}
-Cw_s1a s1a vss {cwire}
-Cw_s1c s1c vss {cwire}
-Cw_s1fa s1fa vss {cwire}
-Cw_s1fc s1fc vss {cwire}
-Cw_qb1 qb1 vss {cwire}
+Cw_x1a x1a vss {cwire}
+Cw_x1b x1b vss {cwire}
+Cw_x1 x1 vss {cwire}
+Cw_x1n x1n vss {cwire}
+Cw_y1 y1 vss {cwire}
+Cw_y1n y1n vss {cwire}
+Cw_outb outb vss {cwire}
+Cw_q1n q1n vss {cwire}
+Cw_k1 k1 vss {cwire}
 Cw_out out vss {cwire}
-Cw_m3a m3a vss {cwire}
-Cw_m3c m3c vss {cwire}
-Cw_m3fa m3fa vss {cwire}
-Cw_m3fc m3fc vss {cwire}
-Cw_m3b m3b vss {cwire}
-Cw_m3 m3 vss {cwire}
-Cw_m3x m3x vss {cwire}
-Cw_s3a s3a vss {cwire}
-Cw_s3c s3c vss {cwire}
-Cw_s3fa s3fa vss {cwire}
-Cw_s3fc s3fc vss {cwire}
-Cw_qb3 qb3 vss {cwire}
+Cw_x3a x3a vss {cwire}
+Cw_x3 x3 vss {cwire}
+Cw_x3n x3n vss {cwire}
+Cw_y3 y3 vss {cwire}
+Cw_y3n y3n vss {cwire}
+Cw_modoutb modoutb vss {cwire}
+Cw_q3n q3n vss {cwire}
+Cw_k3 k3 vss {cwire}
 Cw_modout modout vss {cwire}
 
 .ends maistep_div23

@@ -11,6 +11,9 @@ Nck_p clkb clk vdd vdd pmos_slvt nfin=2 l=20n $ local clock phase for nine latch
 Nck_n clkb clk vss vss nmos_slvt nfin=2 l=20n $ local clock phase for nine latches
 
 * synchronise hold, two flops
+* The flops and the enable latch below stay static C2MOS, so that they hold their state
+* with no keeper when the ring is stopped. The synchronisers also need the regenerative
+* loop to resolve the asynchronous hold.
 Nhs1m_pc hs1ma clk vdd vdd pmos_slvt nfin=1 l=20n $ master, open while clk is low
 Nhs1m_p0 hs1mb hold hs1ma vdd pmos_slvt nfin=1 l=20n $ master, open while clk is low
 Nhs1m_n0 hs1mb hold hs1mc vss nmos_slvt nfin=1 l=20n $ master, open while clk is low
@@ -112,6 +115,7 @@ Nlt_op enl enlb vdd vdd pmos_slvt nfin=1 l=20n $ drives the clock gate
 Nlt_on enl enlb vss vss nmos_slvt nfin=2 l=20n $ drives the clock gate
 
 * gate the clock of cell 0
+* The gate's two stages also square the restorer's edges for the TSPC cells.
 Ngb_pc gclkb clk vdd vdd pmos_slvt nfin=2 l=20n $ NAND
 Ngb_pe gclkb enl vdd vdd pmos_slvt nfin=2 l=20n $ NAND
 Ngb_nc gclkb clk gbm vss nmos_slvt nfin=3 l=20n $ NAND, fast falling edge

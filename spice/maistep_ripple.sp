@@ -1,4 +1,4 @@
-* Gated three-bit ripple counter
+* Gated three-bit TSPC ripple counter
 .subckt maistep_ripple vdd vss clk gate q0 q1 q2
 
 * invert clk for the flops and the enable latch
@@ -6,6 +6,9 @@ Nck_p clkb clk vdd vdd pmos_slvt nfin=2 l=20n $ local clock phase for five latch
 Nck_n clkb clk vss vss nmos_slvt nfin=2 l=20n $ local clock phase for five latches
 
 * synchronise gate, two flops
+* The synchroniser, the clear and the clock gate stay static C2MOS, because gate arrives at
+* any phase of clk and a regenerative latch resolves a near miss, where a dynamic node would
+* hold a mid-rail level into the clock gate.
 Ngs1m_pc gs1ma clk vdd vdd pmos_slvt nfin=1 l=20n $ master, open while clk is low
 Ngs1m_p0 gs1mb gate gs1ma vdd pmos_slvt nfin=1 l=20n $ master, open while clk is low
 Ngs1m_n0 gs1mb gate gs1mc vss nmos_slvt nfin=1 l=20n $ master, open while clk is low
@@ -51,8 +54,8 @@ Ngs2s_on gate2 gate2b vss vss nmos_slvt nfin=1 l=20n $ drives the enable latch a
 * clear for the one cycle between the two synchroniser stages
 Ncl_pa clearb gate1 vdd vdd pmos_slvt nfin=1 l=20n $ NAND
 Ncl_pb clearb gate2b vdd vdd pmos_slvt nfin=1 l=20n $ NAND
-Ncl_na clearb gate1 clm vss nmos_slvt nfin=3 l=20n $ NAND, drives five clear gates
-Ncl_nb clm gate2b vss vss nmos_slvt nfin=3 l=20n $ NAND, drives five clear gates
+Ncl_na clearb gate1 clm vss nmos_slvt nfin=3 l=20n $ NAND, drives three clear gates and the clear inverter
+Ncl_nb clm gate2b vss vss nmos_slvt nfin=3 l=20n $ NAND, drives three clear gates and the clear inverter
 
 * latch the enable while clk is low
 Nlt_pc lta clk vdd vdd pmos_slvt nfin=2 l=20n $ enable latch, open while clk is low
@@ -71,161 +74,153 @@ Ngb_pc cclkb clk vdd vdd pmos_slvt nfin=2 l=20n $ NAND
 Ngb_pe cclkb enl vdd vdd pmos_slvt nfin=2 l=20n $ NAND
 Ngb_nc cclkb clk gbm vss nmos_slvt nfin=3 l=20n $ NAND, fast falling edge
 Ngb_ne gbm enl vss vss nmos_slvt nfin=3 l=20n $ NAND, fast falling edge
-Ngc_p cclk cclkb vdd vdd pmos_slvt nfin=3 l=20n $ drives stage 0 and its local inverter
-Ngc_n cclk cclkb vss vss nmos_slvt nfin=2 l=20n $ drives stage 0 and its local inverter
-Ncn_p cclkn cclk vdd vdd pmos_slvt nfin=1 l=20n $ local clock phase for stage 0
-Ncn_n cclkn cclk vss vss nmos_slvt nfin=1 l=20n $ local clock phase for stage 0
+Ngc_p cclk cclkb vdd vdd pmos_slvt nfin=3 l=20n $ drives the four clock gates of stage 0
+Ngc_n cclk cclkb vss vss nmos_slvt nfin=2 l=20n $ drives the four clock gates of stage 0
 
-* stage 0, toggles on each counted clk edge
-Nt0m_pc t0ma cclk vdd vdd pmos_slvt nfin=1 l=20n $ master, open while cclk is low
-Nt0m_p0 t0mb t0qb t0ma vdd pmos_slvt nfin=1 l=20n $ master, open while cclk is low
-Nt0m_n0 t0mb t0qb t0mc vss nmos_slvt nfin=1 l=20n $ master, open while cclk is low
-Nt0m_nc t0mc cclkn vss vss nmos_slvt nfin=1 l=20n $ master, open while cclk is low
-Nt0m_fpd t0mfa t0m vdd vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt0m_fpc t0mb cclkn t0mfa vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt0m_fnc t0mb cclk t0mfc vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt0m_fnd t0mfc t0m vss vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt0m_op t0m t0mb vdd vdd pmos_slvt nfin=1 l=20n $ drives the slave
-Nt0m_on t0m t0mb vss vss nmos_slvt nfin=1 l=20n $ drives the slave
-Nt0s_pc t0sa cclkn vdd vdd pmos_slvt nfin=1 l=20n $ slave, open while cclk is high
-Nt0s_p0 t0qb t0m t0sa vdd pmos_slvt nfin=1 l=20n $ slave, open while cclk is high
-Nt0s_n0 t0qb t0m t0sc vss nmos_slvt nfin=1 l=20n $ slave, open while cclk is high
-Nt0s_nc t0sc cclk vss vss nmos_slvt nfin=1 l=20n $ slave, open while cclk is high
-Nt0s_fpd t0sfa q0 vdd vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt0s_fpc t0qb cclk t0sfa vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt0s_fnc t0qb cclkn t0sfc vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt0s_fnd t0sfc q0 vss vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt0s_op q0 t0qb vdd vdd pmos_slvt nfin=2 l=20n $ drives stage 1 and the logic
-Nt0s_on q0 t0qb vss vss nmos_slvt nfin=2 l=20n $ drives stage 1 and the logic
-Nt0_rs t0qb clearb vdd vdd pmos_slvt nfin=3 l=20n $ clears q0 while cclk is low, outdrives the slave feedback
+* invert the clear for the b nodes
+Ncr_p clear clearb vdd vdd pmos_lvt nfin=2 l=20n $ drives two clear gates
+Ncr_n clear clearb vss vss nmos_lvt nfin=2 l=20n $ drives two clear gates
 
-* stage 1, toggles on each falling q0
-Nq0n_p q0n q0 vdd vdd pmos_slvt nfin=1 l=20n $ local clock phase
-Nq0n_n q0n q0 vss vss nmos_slvt nfin=1 l=20n $ local clock phase
-Nt1m_pc t1ma q0n vdd vdd pmos_slvt nfin=1 l=20n $ master, open while q0 is high
-Nt1m_p0 t1mb t1qb t1ma vdd pmos_slvt nfin=1 l=20n $ master, open while q0 is high
-Nt1m_n0 t1mb t1qb t1mc vss nmos_slvt nfin=1 l=20n $ master, open while q0 is high
-Nt1m_nc t1mc q0 vss vss nmos_slvt nfin=1 l=20n $ master, open while q0 is high
-Nt1m_fpd t1mfa t1m vdd vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt1m_fpc t1mb q0 t1mfa vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt1m_fnc t1mb q0n t1mfc vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt1m_fnd t1mfc t1m vss vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt1m_op t1m t1mb vdd vdd pmos_slvt nfin=1 l=20n $ drives the slave
-Nt1m_on t1m t1mb vss vss nmos_slvt nfin=1 l=20n $ drives the slave
-Nt1s_pc t1sa q0 vdd vdd pmos_slvt nfin=1 l=20n $ slave, open while q0 is low
-Nt1s_p0 t1qb t1m t1sa vdd pmos_slvt nfin=1 l=20n $ slave, open while q0 is low
-Nt1s_n0 t1qb t1m t1sc vss nmos_slvt nfin=1 l=20n $ slave, open while q0 is low
-Nt1s_nc t1sc q0n vss vss nmos_slvt nfin=1 l=20n $ slave, open while q0 is low
-Nt1s_fpd t1sfa q1 vdd vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt1s_fpc t1qb q0n t1sfa vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt1s_fnc t1qb q0 t1sfc vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt1s_fnd t1sfc q1 vss vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt1s_op q1 t1qb vdd vdd pmos_slvt nfin=2 l=20n $ drives stage 2 and the logic
-Nt1s_on q1 t1qb vss vss nmos_slvt nfin=2 l=20n $ drives stage 2 and the logic
-Nt1_rm t1mb clearb vdd vdd pmos_slvt nfin=2 l=20n $ clears the master, outdrives its feedback
-Nt1_rs t1qb clearb vdd vdd pmos_slvt nfin=3 l=20n $ clears q1, agrees with the open slave once q0 is low
+* stage 0, toggles on each rising cclk
+* A stage toggles twice when b rises while its clock is still high enough to hold n4 on,
+* so every stage is clocked by a local inverter with sharp edges and p3 is kept small.
+Nt0_p1 t0x t0qb vdd vdd pmos_lvt nfin=1 l=20n $ first stage, follows qb while cclk is low
+Nt0_p2 t0a cclk t0x vdd pmos_lvt nfin=1 l=20n $ first stage, follows qb while cclk is low
+Nt0_n1 t0a t0qb vss vss nmos_lvt nfin=1 l=20n $ first stage, follows qb while cclk is low
+Nt0_p3 t0b cclk vdd vdd pmos_lvt nfin=1 l=20n $ precharge, small so that b rises after cclk has fallen
+Nt0_n2 t0b cclk t0y vss nmos_lvt nfin=2 l=20n $ evaluates on the rising edge
+Nt0_n3 t0y t0a vss vss nmos_lvt nfin=2 l=20n $ evaluates on the rising edge
+Nt0_p4 t0qb t0b vdd vdd pmos_lvt nfin=2 l=20n $ state node, outdrives its keeper
+Nt0_n4 t0qb cclk t0z vss nmos_lvt nfin=2 l=20n $ state node, outdrives its keeper
+Nt0_n5 t0z t0b vss vss nmos_lvt nfin=2 l=20n $ state node, outdrives its keeper
+Nt0_op q0 t0qb vdd vdd pmos_lvt nfin=2 l=20n $ drives the next stage and the logic
+Nt0_on q0 t0qb vss vss nmos_lvt nfin=2 l=20n $ drives the next stage and the logic
+Nt0_kp t0qb q0 vdd vdd pmos_lvt nfin=1 l=100n $ keeper, holds qb while cclk is low
+Nt0_kn t0qb q0 vss vss nmos_lvt nfin=1 l=100n $ keeper, holds qb while cclk is low
+Nt0_rq t0qb clearb vdd vdd pmos_lvt nfin=2 l=20n $ clears q0
+Nt0_cp ck1 q0 vdd vdd pmos_lvt nfin=2 l=20n $ sharp clock for stage 1
+Nt0_cn ck1 q0 vss vss nmos_lvt nfin=2 l=20n $ sharp clock for stage 1
 
-* stage 2, toggles on each falling q1
-Nq1n_p q1n q1 vdd vdd pmos_slvt nfin=1 l=20n $ local clock phase
-Nq1n_n q1n q1 vss vss nmos_slvt nfin=1 l=20n $ local clock phase
-Nt2m_pc t2ma q1n vdd vdd pmos_slvt nfin=1 l=20n $ master, open while q1 is high
-Nt2m_p0 t2mb t2qb t2ma vdd pmos_slvt nfin=1 l=20n $ master, open while q1 is high
-Nt2m_n0 t2mb t2qb t2mc vss nmos_slvt nfin=1 l=20n $ master, open while q1 is high
-Nt2m_nc t2mc q1 vss vss nmos_slvt nfin=1 l=20n $ master, open while q1 is high
-Nt2m_fpd t2mfa t2m vdd vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt2m_fpc t2mb q1 t2mfa vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt2m_fnc t2mb q1n t2mfc vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt2m_fnd t2mfc t2m vss vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt2m_op t2m t2mb vdd vdd pmos_slvt nfin=1 l=20n $ drives the slave
-Nt2m_on t2m t2mb vss vss nmos_slvt nfin=1 l=20n $ drives the slave
-Nt2s_pc t2sa q1 vdd vdd pmos_slvt nfin=1 l=20n $ slave, open while q1 is low
-Nt2s_p0 t2qb t2m t2sa vdd pmos_slvt nfin=1 l=20n $ slave, open while q1 is low
-Nt2s_n0 t2qb t2m t2sc vss nmos_slvt nfin=1 l=20n $ slave, open while q1 is low
-Nt2s_nc t2sc q1n vss vss nmos_slvt nfin=1 l=20n $ slave, open while q1 is low
-Nt2s_fpd t2sfa q2 vdd vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt2s_fpc t2qb q1n t2sfa vdd pmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt2s_fnc t2qb q1 t2sfc vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt2s_fnd t2sfc q2 vss vss nmos_slvt nfin=1 l=20n $ feedback, holds the node while the latch is closed
-Nt2s_op q2 t2qb vdd vdd pmos_slvt nfin=2 l=20n $ clocks the logic's upper counter
-Nt2s_on q2 t2qb vss vss nmos_slvt nfin=2 l=20n $ clocks the logic's upper counter
-Nt2_rm t2mb clearb vdd vdd pmos_slvt nfin=2 l=20n $ clears the master, outdrives its feedback
-Nt2_rs t2qb clearb vdd vdd pmos_slvt nfin=3 l=20n $ clears q2, agrees with the open slave once q1 is low
+* stage 1, toggles on each rising ck1
+* A closed gate can leave this clock high for as long as it is closed, so a and b have
+* keepers as well as qb.
+Nt1_p1 t1x t1qb vdd vdd pmos_lvt nfin=1 l=20n $ first stage, follows qb while ck1 is low
+Nt1_p2 t1a ck1 t1x vdd pmos_lvt nfin=1 l=20n $ first stage, follows qb while ck1 is low
+Nt1_n1 t1a t1qb vss vss nmos_lvt nfin=1 l=20n $ first stage, follows qb while ck1 is low
+Nt1_p3 t1b ck1 vdd vdd pmos_lvt nfin=1 l=20n $ precharge, small so that b rises after ck1 has fallen
+Nt1_n2 t1b ck1 t1y vss nmos_lvt nfin=2 l=20n $ evaluates on the rising edge
+Nt1_n3 t1y t1a vss vss nmos_lvt nfin=2 l=20n $ evaluates on the rising edge
+Nt1_p4 t1qb t1b vdd vdd pmos_lvt nfin=2 l=20n $ state node, outdrives its keeper
+Nt1_n4 t1qb ck1 t1z vss nmos_lvt nfin=2 l=20n $ state node, outdrives its keeper
+Nt1_n5 t1z t1b vss vss nmos_lvt nfin=2 l=20n $ state node, outdrives its keeper
+Nt1_op q1 t1qb vdd vdd pmos_lvt nfin=2 l=20n $ drives the next stage and the logic
+Nt1_on q1 t1qb vss vss nmos_lvt nfin=2 l=20n $ drives the next stage and the logic
+Nt1_kp t1qb q1 vdd vdd pmos_lvt nfin=1 l=100n $ keeper, holds qb while ck1 is low
+Nt1_kn t1qb q1 vss vss nmos_lvt nfin=1 l=100n $ keeper, holds qb while ck1 is low
+Nt1_aip t1an t1a vdd vdd pmos_lvt nfin=1 l=20n $ senses a for its keeper
+Nt1_ain t1an t1a vss vss nmos_lvt nfin=1 l=20n $ senses a for its keeper
+Nt1_kan t1a t1an t1ak vss nmos_lvt nfin=1 l=20n $ keeper, holds a low while ck1 is high, never fights
+Nt1_kac t1ak ck1 vss vss nmos_lvt nfin=1 l=20n $ keeper, off while ck1 is low so that a can rise
+Nt1_bip t1bn t1b vdd vdd pmos_lvt nfin=1 l=20n $ senses b for its keeper
+Nt1_bin t1bn t1b vss vss nmos_lvt nfin=1 l=20n $ senses b for its keeper
+Nt1_bkp t1b t1bn vdd vdd pmos_lvt nfin=1 l=100n $ keeper, holds b while ck1 is high
+Nt1_bkn t1b t1bn vss vss nmos_lvt nfin=1 l=100n $ keeper, holds b while ck1 is high
+Nt1_rb t1b clear vss vss nmos_lvt nfin=2 l=20n $ clears b, outdrives the precharge until ck1 rises
+Nt1_rq t1qb clearb vdd vdd pmos_lvt nfin=2 l=20n $ clears q1
+Nt1_cp ck2 q1 vdd vdd pmos_lvt nfin=2 l=20n $ sharp clock for stage 2
+Nt1_cn ck2 q1 vss vss nmos_lvt nfin=2 l=20n $ sharp clock for stage 2
+
+* stage 2, toggles on each rising ck2
+Nt2_p1 t2x t2qb vdd vdd pmos_lvt nfin=1 l=20n $ first stage, follows qb while ck2 is low
+Nt2_p2 t2a ck2 t2x vdd pmos_lvt nfin=1 l=20n $ first stage, follows qb while ck2 is low
+Nt2_n1 t2a t2qb vss vss nmos_lvt nfin=1 l=20n $ first stage, follows qb while ck2 is low
+Nt2_p3 t2b ck2 vdd vdd pmos_lvt nfin=1 l=20n $ precharge, small so that b rises after ck2 has fallen
+Nt2_n2 t2b ck2 t2y vss nmos_lvt nfin=2 l=20n $ evaluates on the rising edge
+Nt2_n3 t2y t2a vss vss nmos_lvt nfin=2 l=20n $ evaluates on the rising edge
+Nt2_p4 t2qb t2b vdd vdd pmos_lvt nfin=2 l=20n $ state node, outdrives its keeper
+Nt2_n4 t2qb ck2 t2z vss nmos_lvt nfin=2 l=20n $ state node, outdrives its keeper
+Nt2_n5 t2z t2b vss vss nmos_lvt nfin=2 l=20n $ state node, outdrives its keeper
+Nt2_op q2 t2qb vdd vdd pmos_lvt nfin=2 l=20n $ clocks the logic's upper counter
+Nt2_on q2 t2qb vss vss nmos_lvt nfin=2 l=20n $ clocks the logic's upper counter
+Nt2_kp t2qb q2 vdd vdd pmos_lvt nfin=1 l=100n $ keeper, holds qb while ck2 is low
+Nt2_kn t2qb q2 vss vss nmos_lvt nfin=1 l=100n $ keeper, holds qb while ck2 is low
+Nt2_aip t2an t2a vdd vdd pmos_lvt nfin=1 l=20n $ senses a for its keeper
+Nt2_ain t2an t2a vss vss nmos_lvt nfin=1 l=20n $ senses a for its keeper
+Nt2_kan t2a t2an t2ak vss nmos_lvt nfin=1 l=20n $ keeper, holds a low while ck2 is high, never fights
+Nt2_kac t2ak ck2 vss vss nmos_lvt nfin=1 l=20n $ keeper, off while ck2 is low so that a can rise
+Nt2_bip t2bn t2b vdd vdd pmos_lvt nfin=1 l=20n $ senses b for its keeper
+Nt2_bin t2bn t2b vss vss nmos_lvt nfin=1 l=20n $ senses b for its keeper
+Nt2_bkp t2b t2bn vdd vdd pmos_lvt nfin=1 l=100n $ keeper, holds b while ck2 is high
+Nt2_bkn t2b t2bn vss vss nmos_lvt nfin=1 l=100n $ keeper, holds b while ck2 is high
+Nt2_rb t2b clear vss vss nmos_lvt nfin=2 l=20n $ clears b, outdrives the precharge until ck2 rises
+Nt2_rq t2qb clearb vdd vdd pmos_lvt nfin=2 l=20n $ clears q2
 
 * wire load
 Cw_clkb clkb vss {cwire}
 Cw_gs1ma gs1ma vss {cwire}
+Cw_gs1mb gs1mb vss {cwire}
 Cw_gs1mc gs1mc vss {cwire}
 Cw_gs1mfa gs1mfa vss {cwire}
-Cw_gs1mfc gs1mfc vss {cwire}
-Cw_gs1mb gs1mb vss {cwire}
 Cw_gs1m gs1m vss {cwire}
+Cw_gs1mfc gs1mfc vss {cwire}
 Cw_gs1sa gs1sa vss {cwire}
+Cw_gate1b gate1b vss {cwire}
 Cw_gs1sc gs1sc vss {cwire}
 Cw_gs1sfa gs1sfa vss {cwire}
-Cw_gs1sfc gs1sfc vss {cwire}
-Cw_gate1b gate1b vss {cwire}
 Cw_gate1 gate1 vss {cwire}
+Cw_gs1sfc gs1sfc vss {cwire}
 Cw_gs2ma gs2ma vss {cwire}
+Cw_gs2mb gs2mb vss {cwire}
 Cw_gs2mc gs2mc vss {cwire}
 Cw_gs2mfa gs2mfa vss {cwire}
-Cw_gs2mfc gs2mfc vss {cwire}
-Cw_gs2mb gs2mb vss {cwire}
 Cw_gs2m gs2m vss {cwire}
+Cw_gs2mfc gs2mfc vss {cwire}
 Cw_gs2sa gs2sa vss {cwire}
+Cw_gate2b gate2b vss {cwire}
 Cw_gs2sc gs2sc vss {cwire}
 Cw_gs2sfa gs2sfa vss {cwire}
-Cw_gs2sfc gs2sfc vss {cwire}
-Cw_gate2b gate2b vss {cwire}
 Cw_gate2 gate2 vss {cwire}
+Cw_gs2sfc gs2sfc vss {cwire}
 Cw_clearb clearb vss {cwire}
 Cw_clm clm vss {cwire}
 Cw_lta lta vss {cwire}
+Cw_enlb enlb vss {cwire}
 Cw_ltc ltc vss {cwire}
 Cw_ltfa ltfa vss {cwire}
-Cw_ltfc ltfc vss {cwire}
-Cw_enlb enlb vss {cwire}
 Cw_enl enl vss {cwire}
+Cw_ltfc ltfc vss {cwire}
 Cw_cclkb cclkb vss {cwire}
 Cw_gbm gbm vss {cwire}
 Cw_cclk cclk vss {cwire}
-Cw_cclkn cclkn vss {cwire}
-Cw_t0ma t0ma vss {cwire}
-Cw_t0mc t0mc vss {cwire}
-Cw_t0mfa t0mfa vss {cwire}
-Cw_t0mfc t0mfc vss {cwire}
-Cw_t0mb t0mb vss {cwire}
-Cw_t0m t0m vss {cwire}
-Cw_t0sa t0sa vss {cwire}
-Cw_t0sc t0sc vss {cwire}
-Cw_t0sfa t0sfa vss {cwire}
-Cw_t0sfc t0sfc vss {cwire}
+Cw_clear clear vss {cwire}
+Cw_t0x t0x vss {cwire}
 Cw_t0qb t0qb vss {cwire}
-Cw_q0 q0 vss {cwire}
-Cw_t1ma t1ma vss {cwire}
-Cw_t1mc t1mc vss {cwire}
-Cw_t1mfa t1mfa vss {cwire}
-Cw_t1mfc t1mfc vss {cwire}
-Cw_t1mb t1mb vss {cwire}
-Cw_t1m t1m vss {cwire}
-Cw_t1sa t1sa vss {cwire}
-Cw_t1sc t1sc vss {cwire}
-Cw_t1sfa t1sfa vss {cwire}
-Cw_t1sfc t1sfc vss {cwire}
+Cw_t0a t0a vss {cwire}
+Cw_t0b t0b vss {cwire}
+Cw_t0y t0y vss {cwire}
+Cw_t0z t0z vss {cwire}
+Cw_ck1 ck1 vss {cwire}
+Cw_t1x t1x vss {cwire}
 Cw_t1qb t1qb vss {cwire}
-Cw_q1 q1 vss {cwire}
-Cw_q0n q0n vss {cwire}
-Cw_t2ma t2ma vss {cwire}
-Cw_t2mc t2mc vss {cwire}
-Cw_t2mfa t2mfa vss {cwire}
-Cw_t2mfc t2mfc vss {cwire}
-Cw_t2mb t2mb vss {cwire}
-Cw_t2m t2m vss {cwire}
-Cw_t2sa t2sa vss {cwire}
-Cw_t2sc t2sc vss {cwire}
-Cw_t2sfa t2sfa vss {cwire}
-Cw_t2sfc t2sfc vss {cwire}
+Cw_t1a t1a vss {cwire}
+Cw_t1b t1b vss {cwire}
+Cw_t1y t1y vss {cwire}
+Cw_t1z t1z vss {cwire}
+Cw_t1bn t1bn vss {cwire}
+Cw_t1an t1an vss {cwire}
+Cw_t1ak t1ak vss {cwire}
+Cw_ck2 ck2 vss {cwire}
+Cw_t2x t2x vss {cwire}
 Cw_t2qb t2qb vss {cwire}
+Cw_t2a t2a vss {cwire}
+Cw_t2b t2b vss {cwire}
+Cw_t2y t2y vss {cwire}
+Cw_t2z t2z vss {cwire}
+Cw_t2bn t2bn vss {cwire}
+Cw_t2an t2an vss {cwire}
+Cw_t2ak t2ak vss {cwire}
+Cw_q0 q0 vss {cwire}
+Cw_q1 q1 vss {cwire}
 Cw_q2 q2 vss {cwire}
-Cw_q1n q1n vss {cwire}
 
 .ends maistep_ripple

@@ -1,0 +1,341 @@
+# Reference spur bench
+import pathlib
+import sys
+import threading
+
+import numpy as np
+
+from benches import blocks, measure, search, spice
+from benches.sources import EDGE, PERIOD, REFERENCE_HZ, bits, driven, reference
+from model import loop
+
+DIVIDE = 15
+# The ring must run this close to N x 250 MHz at the lock point, after at most LOCK_STEPS
+# corrections of vring
+LOCK_TOLERANCE = 0.001
+LOCK_STEPS = 3
+STEP = 2e-12
+# The detector's latches stall the default reltol at their reset, as in the loop bench
+RELTOL = 1e-4
+# Reference cycles of the run: start-up with the pump off, two trial phases, then the
+# settling and the measured cycles at the phase that holds vctrl steady
+FIRST_EDGE = 1e-9
+PUMP_ON_CYCLE = 3
+TRIAL_A = (6, 8)
+TRIAL_B = (9, 11)
+MEASURED = (15, 19)
+TRIAL_PHASES = (-4e-12, 4e-12)
+POINTS_PER_PERIOD = 2000
+# Every sideband below the carrier
+HARMONICS = range(1, DIVIDE)
+# The phase must hold the net charge a cycle within that of this much phase error
+PHASE_TOLERANCE = 0.5e-12
+# Each harmonic of a single measured cycle must agree with the whole window within this
+# fraction of the largest harmonic. Changes under the floor are ignored, because the slow
+# regulator at ss_hot still settles by a fraction of a uV a cycle, and 1 uV on vring is a
+# sideband near -92 dBc at 12 GHz/V.
+REPEAT_TOLERANCE = 0.05
+REPEAT_FLOOR = 1e-6
+
+
+class SpurError(Exception):
+    pass
+
+
+def log(text):
+    sys.stderr.write(f"spur: {text}\n")
+    sys.stderr.flush()
+
+
+def one_run_at_a_time():
+    # Hold the block fits to one ngspice run at once
+    blocks.RUNS = threading.BoundedSemaphore(1)
+
+
+# Lock point
+
+def ring_load(bank, band, vring):
+    """Ring supply current and its slope against vring at a band, fitted to the bank runs.
+
+    The current is interpolated between the measured bands at each vring of the runs, then
+    taken from a quadratic in vring.
+    """
+    currents = bank["currents"]
+    vrings = sorted({key[1] for key in currents})
+    bands = sorted({key[0] for key in currents})
+    if len(vrings) < 3 or len(bands) < 2:
+        raise SpurError("the bank runs hold too few points for the ring current")
+    at_band = [np.interp(band, bands, [currents[(measured, level)] for measured in bands]) for level in vrings]
+    fitted = np.polyfit(vrings, at_band, 2)
+    return float(np.polyval(fitted, vring)), float(np.polyval(np.polyder(fitted), vring))
+
+
+def ring_run(corner, band, vring, name):
+    """Frequency and supply current of the ring, loaded as in the core, from one bank run at band and vring."""
+    local = blocks.workspace(corner, name)
+    blocks.simulate(blocks.ring_deck(local, vring, (band,)), local.folder, "ring")
+    wave = measure.read_wrdata(local.folder / f"band{band}.txt", ["v(ring_out)", "i(vring)"])
+    if wave["time"][-1] < blocks.ring_stop(vring, band) * (1 - 1e-6):
+        raise SpurError(f"{name}: the ring run stopped at {wave['time'][-1] * 1e9:.3f} ns")
+    try:
+        period, start, stop = blocks.ring_period(wave["time"], wave["v(ring_out)"], vring / 2, blocks.RING_SKIP)
+    except blocks.FitError as error:
+        raise SpurError(f"{name}: {error}") from error
+    return 1 / period, -blocks.mean_current(wave["time"], wave["i(vring)"], start, stop)
+
+
+def lock_point(corner, divide=DIVIDE):
+    """Band, vctrl, vring, Kvco (Hz/V of vring) and ring load at N x 250 MHz.
+
+    The band is the one that the search rule picks from the bank equation at the preset,
+    with the regulator's fitted offset and gain between vctrl and vring. The bank equation
+    gives vring in that band, and the ring run there corrects it by the bank's Kvco until
+    the ring runs within LOCK_TOLERANCE of N x 250 MHz.
+    """
+    bank = blocks.ring_bank(corner)
+    low, middle, high = (bank["currents"][(16, vring)] for vring in (0.40, 0.45, 0.50))
+    regulator = blocks.regulator_response(corner, loop.PRESET, middle, (high - low) / 0.10)
+    fit = {name: bank[name] for name in ("ring_a0", "ring_a1", "ring_a2", "ring_b0", "ring_b1", "ring_b2")}
+    intercept = regulator["reg_line_v"]
+    fit.update(reg_gain=regulator["reg_gain"], reg_offset_v=intercept)
+    band = loop.searched_band(fit, divide)
+    vring = loop.vring_at(fit, loop.lock_vctrl(fit, band, divide))
+    check = max(abs(error) for error in bank["check_error_pct"].values())
+    log(f"bank equation: band {band}, vring {vring * 1e3:.3f} mV, check band within {check:.2f} %")
+
+    # Check the frequency on the ring itself
+    target = divide * search.REFERENCE_HZ
+    for step in range(LOCK_STEPS + 1):
+        frequency, current = ring_run(corner, band, vring, f"lock_ring{step}")
+        error = frequency / target - 1
+        log(f"ring run {step}: {frequency / 1e9:.5f} GHz at vring {vring * 1e3:.3f} mV ({100 * error:+.3f} %)")
+        if abs(error) <= LOCK_TOLERANCE:
+            break
+        if step == LOCK_STEPS:
+            raise SpurError(f"the ring is still {100 * error:+.3f} % off {target / 1e9:.2f} GHz after "
+                            f"{LOCK_STEPS} corrections")
+        vring -= error * target / loop.ring_gain(fit, vring, band)
+
+    vctrl = (vring - intercept) / regulator["reg_gain"]
+    kvco = loop.ring_gain(fit, vring, band)
+    _, slope = ring_load(bank, band, vring)
+    log(f"lock point: band {band}, vctrl {vctrl * 1e3:.3f} mV, vring {vring * 1e3:.3f} mV, "
+        f"Kvco {kvco / 1e9:.3f} GHz/V, ring load {current * 1e3:.3f} mA and {slope * 1e3:.2f} mA/V")
+    return {"band": band, "vctrl": vctrl, "vring": vring, "kvco": kvco, "current": current,
+            "current_slope": slope, "divide": divide}
+
+
+# Sidebands
+
+def harmonic_amplitudes(time, value, start, cycles, harmonics, period=PERIOD, points=POINTS_PER_PERIOD):
+    """Peak amplitude of each harmonic of 1 / period over whole cycles from start, by FFT.
+
+    The mean drift from the first to the last cycle is removed first, because a slow ramp
+    would leak into every harmonic.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise SpurError("time and value must be equal arrays of two or more points")
+    if cycles < 1 or start < time[0] or start + cycles * period > time[-1] * (1 + 1e-9):
+        raise SpurError(f"{cycles} cycles from {start * 1e9:.3f} ns are not inside the run")
+    if not np.all(np.isfinite(value)):
+        raise SpurError("values that are not finite")
+    if max(harmonics) >= points / 2:
+        raise SpurError(f"harmonic {max(harmonics)} is above the grid's Nyquist frequency")
+    grid = start + np.arange(cycles * points) * (period / points)
+    sampled = np.interp(grid, time, value)
+    if cycles > 1:
+        means = sampled.reshape(cycles, points).mean(axis=1)
+        drift = (means[-1] - means[0]) / ((cycles - 1) * period)
+        sampled = sampled - drift * (grid - grid.mean())
+    spectrum = np.fft.rfft(sampled) / sampled.size
+    return np.array([2 * abs(spectrum[k * cycles]) for k in harmonics])
+
+
+def sidebands_dbc(amplitudes, harmonics, kvco, reference_hz=REFERENCE_HZ):
+    """Narrow-band FM sideband of each harmonic: beta = Kvco A / f_m, 20 log10(beta / 2) dBc."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    offsets = np.asarray(list(harmonics), dtype=float) * reference_hz
+    if amplitudes.shape != offsets.shape or amplitudes.size == 0:
+        raise SpurError("one amplitude is needed for each harmonic")
+    if not kvco > 0 or np.any(offsets <= 0):
+        raise SpurError("the ring's gain and every offset must be positive")
+    if np.any(amplitudes < 0) or not np.all(np.isfinite(amplitudes)):
+        raise SpurError("amplitudes must be finite and not negative")
+    beta = kvco * amplitudes / offsets
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(beta / 2)
+
+
+def worst_sideband(levels, harmonics):
+    """Largest sideband and its harmonic."""
+    levels = np.asarray(levels, dtype=float)
+    harmonics = list(harmonics)
+    if levels.size == 0 or levels.size != len(harmonics):
+        raise SpurError("one level is needed for each harmonic")
+    if np.any(np.isnan(levels)):
+        raise SpurError("a sideband level is not a number")
+    k = int(np.argmax(levels))
+    return float(levels[k]), harmonics[k]
+
+
+def repeat_error(time, value, start, cycles, harmonics, floor=REPEAT_FLOOR):
+    """Largest change of a harmonic between a single cycle and the whole window, as a fraction of the largest.
+
+    Changes below floor count as none.
+    """
+    whole = harmonic_amplitudes(time, value, start, cycles, harmonics)
+    largest = max(float(np.max(whole)), floor)
+    worst = 0.0
+    for k in range(cycles):
+        single = harmonic_amplitudes(time, value, start + k * PERIOD, 1, harmonics)
+        change = np.abs(single - whole)
+        worst = max(worst, float(np.max(np.where(change > floor, change, 0.0))) / largest)
+    return worst
+
+
+# Transistor run
+
+def anchor(cycle):
+    """A quarter period ahead of a reference edge, where ref and fb are both low."""
+    return FIRST_EDGE + cycle * PERIOD - PERIOD / 4
+
+
+def charge_meas(name, window):
+    start, stop = anchor(window[0]), anchor(window[1])
+    return [f"meas tran {name}_ctrl integ i(vsense_ctrl) from={start:.6e} to={stop:.6e}",
+            f"meas tran {name}_c1 integ i(vsense_c1) from={start:.6e} to={stop:.6e}",
+            f"let {name} = ({name}_ctrl + {name}_c1) / {window[1] - window[0]}"]
+
+
+def spur_deck(corner, lock):
+    vdd = corner.vdd
+    code = search.pump_code(lock["band"])
+    controls = {"reg_en": 1, "preset_en": 0, "pump_en": [(anchor(PUMP_ON_CYCLE), 1)], **bits("icp", code, 4)}
+    phase_a, phase_b = TRIAL_PHASES
+    body = "\n".join([
+        driven(controls, vdd, tuple(controls)),
+        reference(FIRST_EDGE, vdd),
+        reference(FIRST_EDGE + phase_a, vdd, "fb"),
+        "Xbias vdd 0 reg_en ibias maistep_bias",
+        "Xdac vdd 0 pump_en ibias icp0 icp1 icp2 icp3 isrc isnk maistep_dac",
+        "Xpfd vdd 0 ref_in fb_in up upb dn dnb maistep_pfd",
+        "Xpump vdd 0 pump_en up upb dn dnb isrc isnk vctrl maistep_pump",
+        "Xpreset vdd 0 preset_en ibias vctrl vc1 maistep_preset",
+        # Sense the filter's charge
+        "Vsense_ctrl vctrl filter_ctrl 0",
+        "Vsense_c1 vc1 filter_c1 0",
+        "Xfilter filter_ctrl filter_c1 0 maistep_filter",
+        "Xreg vdd 0 reg_en ibias vctrl vring maistep_reg",
+        # The ring is the regulator's load: its current in the lock point's ring run, following
+        # vring with the slope of the bank runs, as in the loop bench's settling run
+        f"Bring vring 0 I = {lock['current']:.9g} + {lock['current_slope']:.9g} * (v(vring) - {lock['vring']:.9g})",
+        f".ic v(vctrl)={lock['vctrl']:.6f} v(vc1)={lock['vctrl']:.6f} v(filter_ctrl)={lock['vctrl']:.6f} "
+        f"v(filter_c1)={lock['vctrl']:.6f} v(vring)={lock['vring']:.6f}",
+    ])
+
+    def fb_pulse(delay):
+        return f"alter @vfb[pulse] = [ 0 {vdd} $&{delay} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]"
+
+    # Place fb where the filter takes no net charge a cycle. The sense sources carry the
+    # pump's mismatch and leakage and the preset's off current alike; the charge over two
+    # cycles at each trial phase gives a line, and fb moves to its root for the rest of the run.
+    stop = anchor(MEASURED[1]) + PERIOD / 8
+    control = [
+        "save v(vctrl) v(vc1) v(vring) i(vsense_ctrl) i(vsense_c1) v(ref_in) v(fb_in) v(up) v(dn)",
+        f"stop when time > {anchor(TRIAL_A[1]):.6e}",
+        "run",
+        *charge_meas("charge_a", TRIAL_A),
+        "delete all",
+        f"let delay_b = {FIRST_EDGE + phase_b - EDGE / 2:.6e}",
+        fb_pulse("delay_b"),
+        f"stop when time > {anchor(TRIAL_B[1]):.6e}",
+        "resume",
+        *charge_meas("charge_b", TRIAL_B),
+        "delete all",
+        f"let slope = (charge_b - charge_a) / {phase_b - phase_a:.6e}",
+        f"let phase = {phase_a:.6e} - charge_a / slope",
+        f"let delay_final = {FIRST_EDGE - EDGE / 2:.6e} + phase",
+        fb_pulse("delay_final"),
+        "resume",
+        *charge_meas("charge_final", MEASURED),
+        "print charge_a charge_b slope phase charge_final > spur_phase.txt",
+        "wrdata spur.txt v(vctrl) v(vc1) v(vring) i(vsense_ctrl) i(vsense_c1) v(ref_in) v(fb_in)",
+    ]
+    analysis = f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e} uic"
+    return blocks.deck(corner, f"Reference spur, band {lock['band']}, code {code}", body, analysis, control,
+                       options=f"klu method=trap reltol={RELTOL}"), stop
+
+
+def spur_run(corner, lock):
+    local = blocks.workspace(corner, "spur")
+    text, stop = spur_deck(local, lock)
+    log(f"run: detector, pump and regulator in lock, {stop * 1e9:.1f} ns, code {search.pump_code(lock['band'])}")
+    blocks.simulate(text, local.folder, "spur", stop, "spur.txt")
+    return read_run(local.folder)
+
+
+def read_run(folder):
+    """The trial charges and placed phase, and the waveforms, of a spur run."""
+    phase = blocks.read_print(pathlib.Path(folder) / "spur_phase.txt",
+                              ["charge_a", "charge_b", "slope", "phase", "charge_final"])
+    wave = measure.read_wrdata(pathlib.Path(folder) / "spur.txt", ["v(vctrl)", "v(vc1)", "v(vring)"])
+    return phase, wave
+
+
+def spur_figures(phase, wave, lock):
+    if not phase["slope"] > 0:
+        raise SpurError(f"the net charge a cycle does not rise as fb moves late (slope {phase['slope']:.4g} C/s)")
+    residual = phase["charge_final"] / phase["slope"]
+    log(f"static phase: {phase['charge_a'] * 1e18:+.1f} aC a cycle at {TRIAL_PHASES[0] * 1e12:+.0f} ps, "
+        f"{phase['charge_b'] * 1e18:+.1f} aC at {TRIAL_PHASES[1] * 1e12:+.0f} ps, fb placed "
+        f"{phase['phase'] * 1e12:+.2f} ps from ref, leaving {phase['charge_final'] * 1e18:+.2f} aC a cycle "
+        f"({residual * 1e12:+.3f} ps)")
+    if abs(residual) > PHASE_TOLERANCE:
+        raise SpurError(f"the placed fb still nets {residual * 1e12:+.2f} ps of charge a cycle")
+
+    start, cycles = anchor(MEASURED[0]), MEASURED[1] - MEASURED[0]
+    time = wave["time"]
+    for name in ("v(vctrl)", "v(vring)"):
+        error = repeat_error(time, wave[name], start, cycles, HARMONICS)
+        log(f"{name}: single cycles within {100 * error:.1f} % of the whole window")
+        if error > REPEAT_TOLERANCE:
+            raise SpurError(f"the ripple on {name} still changes {100 * error:.0f} % from cycle to cycle")
+    chosen = (time >= start) & (time <= start + cycles * PERIOD)
+    log(f"vctrl {np.mean(wave['v(vctrl)'][chosen]) * 1e3:.3f} mV, vring {np.mean(wave['v(vring)'][chosen]) * 1e3:.3f}"
+        f" mV over the measured cycles")
+
+    ripple = {name: harmonic_amplitudes(time, wave[name], start, cycles, HARMONICS) for name in ("v(vctrl)", "v(vring)")}
+    levels = sidebands_dbc(ripple["v(vring)"], HARMONICS, lock["kvco"])
+    for k, control, supply, level in zip(HARMONICS, ripple["v(vctrl)"], ripple["v(vring)"], levels):
+        log(f"harmonic {k:2d}: vctrl {control * 1e6:8.3f} uV, vring {supply * 1e6:8.3f} uV, sideband {level:7.1f} dBc")
+    worst, harmonic = worst_sideband(levels, HARMONICS)
+    log(f"largest sideband {worst:.1f} dBc at harmonic {harmonic} ({harmonic * REFERENCE_HZ / 1e6:.0f} MHz), "
+        f"Kvco {lock['kvco'] / 1e9:.3f} GHz/V of vring")
+    return worst
+
+
+def main():
+    try:
+        one_run_at_a_time()
+        corner = spice.Corner()
+        log(f"corner {corner.name}, N = {DIVIDE}")
+        started = blocks.child_seconds()
+        lock = lock_point(corner)
+        log(f"lock point: {blocks.child_seconds() - started:.1f} s of CPU")
+        started = blocks.child_seconds()
+        phase, wave = spur_run(corner, lock)
+        log(f"spur run: {blocks.child_seconds() - started:.1f} s of CPU")
+        worst = spur_figures(phase, wave, lock)
+    except (spice.SimulationError, measure.MeasureError, blocks.FitError, loop.LoopError, search.SearchError,
+            SpurError) as error:
+        print(f"spur: error: {error}", file=sys.stderr)
+        return 1
+    log(f"{blocks.child_seconds():.1f} s of CPU in ngspice")
+    print(f"spur_dbc = {worst:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -85,7 +85,7 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 
 7. The model's settling run, after the two runs: the detector, pump and regulator are fitted at the corner as in the model bench, the ring is the lock point's straight line, and the core model starts from the settling run's vctrl and vc1 in Icarus. It is aimed and measured as the settling run is, and gives model_peak_error_ps, model_settle_ns, and their differences from the transistor figures in % (peak_error_diff_pct and settle_diff_pct).
 
-The specification allows the settling and transistor runs in place of one whole-loop run wherever that run would take over 30 minutes a corner. The whole core on transistors would need close to two hours a corner for 800 ns, as doc/notes/loop-run-time.md explains.
+The specification allows the settling and transistor runs in place of one whole-loop run wherever that run would take over 30 minutes a corner. The whole core on transistors would need close to two hours a corner for 800 ns, as the note "The whole loop on transistors is too slow for one run" in doc/notes explains.
 
 The reference and every control bit reach the circuit through 50 ohm and a kit buffer cell (BUFx2_ASAP7_75t_R). With `--stand-in ring,pfd,...` the bench replaces the named blocks with the behavioural stand-ins in `benches/standin/`, which closed the loop before the transistor blocks existed.
 

@@ -65,7 +65,7 @@ You write n, then set enable. The logic then runs these steps, counted in refere
 
 A write of n or of recal while enabled starts the sequence again. With band_override enabled, the search is skipped. When the reference stops, a watchdog on fb turns the pump off and clears lock by the fourth or fifth feedback edge, so C1 holds the frequency, and lol is set when the reference returns.
 
-The default pump table (one code for each pair of bands) is 7, 6, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5.
+The default pump table (one code for each pair of bands) is 7, 6, 6, 6, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5.
 
 ## Performance
 

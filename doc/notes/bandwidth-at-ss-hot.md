@@ -16,3 +16,5 @@ The regulator was tried first, at all three corners with the ring's fitted load 
 None brings ss_hot near 100 MHz without making ff_cold peakier or moving vring off vctrl. The pass device runs in weak inversion, so its gm follows the ring current over the thermal voltage, and the amplifier's gain falls at ss_hot. A regulator whose bandwidth holds 100 to 150 MHz at every corner needs a new bias scheme, and it stays on the open list.
 
 The pump table was then centred on the model's bandwidth at the three corners. Entries 1 and 3 to 5 are one code lower (7, 6, 5, 5, 5, 5, then 5 throughout). The model bench then gave 14.96 to 18.49 MHz at ss_hot, 11.44 to 15.94 MHz at tt and 9.85 to 14.23 MHz at ff_cold, with peaking up to 1.90, 1.65 and 1.68 dB (`signoff sim` of the model bench, one corner a run). The peaking at ss_hot is set by the regulator's lag, so it leaves only 0.1 dB of margin.
+
+Two faults in the model bench were then mended (the note on the regulator's gain counted twice, and the regulator's line taken through the fitted point rather than vctrl plus its offset there). The model's vring at the preset moved 12 to 18 mV up, the search picked slower bands for some N, and the peaking at ss_hot rose to 1.97 dB at N = 12 (band 4, code 5), where the loop gain was lowest. The peaking rises as the gain falls, because the crossover then moves towards the filter's zero. Entries 2 and 3 of the table (bands 4 to 7) were raised to 6, giving 7, 6, 6, 6, then 5 throughout. From the block fits of one run at each corner (the model bench's fit, schematic, loop equations evaluated on those fits), the bandwidth is then 12.50 to 15.60 MHz at tt, 15.71 to 19.33 MHz at ss_hot and 9.75 to 14.75 MHz at ff_cold, with peaking up to 1.58, 1.87 and 1.69 dB.

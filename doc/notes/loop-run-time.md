@@ -7,7 +7,7 @@ The specification allows two runs in place of one where the whole loop takes ove
 - The settling run has the detector, pump, DAC, bias, filter, preset and regulator on transistors. The ring and divider are XSPICE models whose frequency and gain are fitted at the same corner from the tuning runs on transistors, and whose load on the regulator is the measured ring current. It starts 200 ps late and runs 800 ns.
 - The transistor run has the whole core on transistors, started at the lock point with the feedback edge 5 ps late, for 16 reference cycles. It shows the count (ring cycles per feedback edge) and the sign of the correction, and the last 10 cycles give the residual, the frequency error and the power.
 
-A cut-down divider and ripple counter would shorten both the band search and the transistor run, but the cut-down counter miscounted in the loop bench and is not in place (ripple-cut-reverted.md).
+A cut-down divider and ripple counter would shorten both the band search and the transistor run, but the cut-down counter miscounted in the loop bench and is not in place (the note "Cut-down ripple counter miscounted in the band search").
 
 The first full sign-off run took 55 to 60 minutes on 8 cores, almost all of it in the loop bench at ff_cold, where ngspice finds no operating point and every run started from uic after a failed attempt. The bench was changed in these ways:
 

@@ -4,4 +4,4 @@ The settling run's fitted oscillator was controlled by v(vring) less the lock po
 
 The tuning runs now save v(vring), and the lock point is fitted against it: the oscillator's frequency is a straight line in the measured vring through the lock point, and its load is a current that follows vring along the ring current's line. Before the step, the settling run measures the held feedback period over four periods and fails when it is more than 500 ppm from 4 ns (settle_start_ppm). The limit is not tighter because the disabled pump's leakage alone moves the start by up to about 115 ppm at ss_hot.
 
-In the sign-off run of commit 2eb19f5 (schematic, the pump table of doc/notes/bandwidth-at-ss-hot.md), the held period was +25.5 ppm at tt, -131.8 ppm at ss_hot and -26.9 ppm at ff_cold from 4 ns. The peak error after the first zero crossing was 23.4, 24.3 and 32.5 ps, and the error stayed within 10 ps after 180, 144 and 184 ns. The loop is well damped at every corner, and the overshoot of more than the step at ss_hot is gone.
+In the sign-off run of commit 2eb19f5 (schematic, the pump table of the note "Loop bandwidth above 20 MHz at ss_hot"), the held period was +25.5 ppm at tt, -131.8 ppm at ss_hot and -26.9 ppm at ff_cold from 4 ns. The peak error after the first zero crossing was 23.4, 24.3 and 32.5 ps, and the error stayed within 10 ps after 180, 144 and 184 ns. The loop is well damped at every corner, and the overshoot of more than the step at ss_hot is gone.

@@ -1,0 +1,37 @@
+# Noise budget at the typical corner
+
+The noise budget (bench budget, `python3 -m benches.budget`) estimates the integrated jitter at 3.75 GHz (N = 15) from 100 kHz to 125 MHz at tt. ngspice has no periodic noise analysis, so every figure below is an estimate from simulated sensitivities and device noise on the schematic, not a measured jitter. The method follows "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), its sections on the impulse sensitivity function and on cyclostationary noise sources.
+
+The bench finds the lock point as the model bench does (band 2, pump code 6, vctrl 443.8 mV, vring 433.0 mV, ring gain 12.0 GHz/V). Three rings at that vring share one transient of 35.8 ns at 1 ps steps. One takes 30 kicks of 4 fC into out at spread phases, one takes the same kicks negated, and one runs still. The phase shift of each kick is read from the second to fourth edges after it against the still ring, and half the difference of the two kicked rings gives the sensitivity. The ring is then held at 8 instants of one cycle of the still ring, and .noise of each DC operating point gives each device's white and flicker current into its node. n2 and n3 take out's sensitivity delayed by their measured lag (0.667 and 0.333 of a cycle). The pump with its DAC and bias (both switches on, weighted by the reset pulse of 53.6 ps in 4 ns), the regulator (at vring, loaded like the ring) and the filter (at vctrl) each get their own .noise, without KLU. Each source goes through the loop equations at tt, with Icp 28.5 uA, the regulator's fit and the T/2 sampling delay.
+
+## Results
+
+The run is build/dev_budget/spec/budget/tt, and it took 170 s of CPU.
+
+| Source | Allocation (ps) | Estimate (ps) |
+|---|---|---|
+| Ring devices, white and flicker | 1.8 | 0.33 (white 0.32, flicker 0.07) |
+| Regulator amplifier and pass device | 1.8 | 1.34 |
+| Filter resistor | 1.8 | 1.50 |
+| Pump, DAC and bias | 0.6 | 0.44 |
+| PFD, divider, restorer and buffer | 0.6 | not estimated |
+| Root sum of squares | 3.2 | 2.08 |
+
+The specification's limit is 4 ps and its stretch is 3.5 ps. With the allocation of 0.6 ps for the blocks that were not estimated added, the total is 2.17 ps. The free-running ring gives about -98 dBc/Hz at 1 MHz, and its flicker corner lies near 200 kHz. The loop suppresses it below about 14 MHz, so its share is small. The filter resistor and the regulator set the total, both near the loop's bandwidth, as the phase noise plot of the typical corner shows.
+
+## Checks of the method
+
+These checks were run once outside the bench.
+
+| Check | Result |
+|---|---|
+| Paired kicks of 8 fC against 4 fC | sensitivity rms 1.94 against 1.95 rad/pC, cycle mean 0.20 against 0.19 rad/pC |
+| One sign alone, 4 fC | cycle mean 0.12 (push) and 0.26 (pull) rad/pC, rms within 1 %, so the paired kicks are needed for the mean |
+| 16 and 32 bias points against 8 | ring share changes by less than 0.1 % |
+| Kicks into n2 against out's sensitivity delayed by 0.667 of a cycle | rms 1.97 against 1.95 rad/pC, cycle mean 0.22 against 0.19 rad/pC, curves within 0.04 rad/pC rms |
+
+The cycle mean of the sensitivity sets the ring's flicker share, and it is the least certain figure, to about 15 %. The ring's flicker share is 0.07 ps, so the total moves by much less than 0.01 ps. The kick phases are spread from a nominal 3.75 GHz while the ring runs at 3.749 GHz, so the widest gap between kicks is 0.059 of a cycle instead of 0.033. Every mean over the cycle is taken on the interpolated sensitivity for that reason.
+
+## What is not covered
+
+The PFD, divider, restorers and buffer are not estimated, and neither is the reference. The regulator's noise is taken with an ideal vctrl, and the pump's with vctrl held. Only tt was run, as the specification asks.
