@@ -25,6 +25,9 @@ CLOSED_RELTOL = 1e-4
 # ff_cold with 4 ps steps, and ran through with 2 ps.
 CLOSED_STEP = 2e-12
 HOLD_STEP = 5e-12
+# The band count at ff_cold, band 8, stopped with "timestep too small" 5 ns into its window with
+# 4 ps steps once the ripple stages were TSPC, so every count runs at 2 ps.
+COUNT_STEP = 2e-12
 HOLD_CYCLES = 6
 WORKERS = 3
 # The settling run must start at N x 250 MHz. The disabled pump's leakage alone moves
@@ -201,7 +204,7 @@ class LoopBench:
         controls = self.controls(band, preset_en=1, gate=[(opened, 1), (closed, 0)])
         body = driven(controls, self.corner.vdd, RING_BITS)
         ic = {"vctrl": PRESET, "vc1": PRESET, "vring": PRESET}
-        wave = self.simulate(f"count_band{band}", f"Band count, band {band}", body, ic, read + 0.2e-9, STEP,
+        wave = self.simulate(f"count_band{band}", f"Band count, band {band}", body, ic, read + 0.2e-9, COUNT_STEP,
                              ["v(q0)", "v(q1)", "v(q2)"], top=RING_PATH)
         value = search.ripple_count(wave["time"], wave["v(q0)"], wave["v(q1)"], wave["v(q2)"],
                                     opened, read, self.corner.vdd / 2)

@@ -3,7 +3,7 @@
 
 * coupling and self-bias
 Cc in bias {100f*cscale} $ large against the gate, keeps kT/C noise low
-Rf bias mid {200k*rscale} $ bias settles in about 8 ns after the ring starts, still far below 2 GHz
+Rf bias mid {200k*rscale} $ far below 2 GHz; the first edges toggle within about 8 ns, the duty cycle settles in about 70 ns
 
 * slicing inverter
 Nmn1 mid bias vss vss nmos_slvt nfin=3 l=20n $ trips at the mean of the ring swing

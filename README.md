@@ -16,23 +16,32 @@ Each block is one hand-written subcircuit in `spice/`, and `spice/maistep_core.s
 
 ## Results
 
-The figures below come from one `signoff run signoff/maistep.toml` of commit 2eb19f5 on 8 cores, with the three corners side by side. The loop and settling figures are from the schematic (the loop bench, `benches/fit.py loop`), and the bandwidth, peaking and lock time are from the model (the model bench, `benches/fit.py model`). No figure comes from an extracted layout, which does not exist. The sign-off run of the final commit in CI printed the same figures.
+The figures below come from one `signoff run signoff/maistep.toml` of commit 6ad3ae9 on 8 cores, except the loop bench's figures at ff_cold. In that run the loop bench stopped at ff_cold on a band count (the note "The band count stopped at ff_cold"), and its ff_cold figures come from `signoff sim signoff/maistep.toml loop --corner ff_cold` after the fix, which the clean-clone CI run then repeats. The loop, settling, bands, ripple, divider, spur, duty and power figures are from the schematic. The bandwidth, peaking, lock time and supply jitter are from the model, fed by block runs on the schematic at the same corner, and the integrated jitter is an estimate from the noise budget. No figure comes from an extracted layout, which does not exist.
 
 | Figure | Source | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.70 ps | 2.42 ps | 7.12 ps | 10 ps or less |
-| Output frequency error, same cycles (freq_error_ppm) | schematic | 65.4 ppm | 9.4 ppm | 36.2 ppm | 100 ppm or less |
+| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.62 ps | 2.42 ps | 7.12 ps | 10 ps or less |
+| Output frequency error, same cycles (freq_error_ppm) | schematic | 64.7 ppm | 9.3 ppm | 36.2 ppm | 100 ppm or less |
 | Supply power, same cycles (power_mw) | schematic | 4.87 mW | 3.93 mW | 6.62 mW | 20 mW or less (tt) |
 | Ring cycles per feedback edge, minus N (count_error) | schematic | 0 | 0 | 0 | 0 |
-| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.10 ps | 3.30 ps | 7.53 ps | 1 ps or more |
+| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.06 ps | 3.31 ps | 7.53 ps | 1 ps or more |
 | Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | schematic | 23.1 ns | 50.5 ns | 11.4 ns | 80 ns or less |
 | Band chosen by the search (band) | schematic | 3 | 0 | 8 |  |
 | Pump code from the table (icp_code) | schematic | 6 | 7 | 5 |  |
 | Lock point (vctrl_lock_mv) | schematic | 446.99 mV | 451.36 mV | 448.92 mV | 0.40 to 0.50 V |
-| Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.49 GHz/V | 8.27 GHz/V | 11.15 GHz/V |  |
-| Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 11.44 to 15.94 MHz | 14.96 to 18.49 MHz | 9.85 to 14.23 MHz | 8 to 20 MHz |
-| Closed-loop peaking, same points (peaking_db) | model | 1.65 dB | 1.90 dB | 1.68 dB | 2 dB or less |
-| Lock from enable, band search included, every N (lock_us) | model | 0.62 to 0.98 us | 0.71 to 1.23 us | 0.73 to 0.83 us | 2 us or less |
+| Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.50 GHz/V | 8.27 GHz/V | 11.15 GHz/V |  |
+| Worst margin of N = 8 to 15 inside a band, 4 points (cover_margin_pct) | schematic | 42.1 % | 40.7 % | 30.1 % | 0 % or more |
+| Least overlap of adjacent bands, 4 points (overlap_pct) | schematic | 77.3 % | 73.3 % | 82.1 % | 25 % or more |
+| Ripple count and logic decode error, ring at its fastest, 4 points (ripple count_error) | schematic | 0 | 0 | 0 | 0 |
+| Ring at its fastest, band 0 and vctrl 0.55 V, 4 points (ring_ghz) | schematic | 4.90 to 5.68 GHz | 4.45 to 5.16 GHz | 5.15 to 5.97 GHz |  |
+| Divider count error at N = 8 and 15, 4 points (divider count_error) | schematic | 0 | 0 | 0 | 0 |
+| Reference spur (spur_dbc) | schematic | -87.0 dBc | -102.0 dBc | -71.9 dBc | -35 dBc or less |
+| Output duty cycle, 30 mismatch seeds (duty_pct) | schematic | 50.22 to 51.70 % | 50.31 to 51.83 % | 50.17 to 51.63 % | 45 to 55 % |
+| Supply-induced jitter, 10 mV peak-to-peak, worst of 1 to 100 MHz (jitter_pp_ps) | model | 2.67 ps (3 MHz) | 1.83 ps (3 MHz) | 0.69 ps (10 MHz) | 40 ps or less (stretch 25) |
+| Integrated jitter, 100 kHz to 125 MHz at 3.75 GHz (jitter_ps) | estimate | 2.03 ps |  |  | 4 ps or less (stretch 3.5) |
+| Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 12.50 to 15.60 MHz | 15.71 to 19.33 MHz | 9.75 to 14.75 MHz | 8 to 20 MHz |
+| Closed-loop peaking, same points (peaking_db) | model | 1.58 dB | 1.87 dB | 1.69 dB | 2 dB or less |
+| Lock from enable, band search included, every N (lock_us) | model | 0.88 to 0.97 us | 0.84 to 1.29 us | 0.74 to 0.86 us | 2 us or less |
 | Regulator bandwidth, fitted (reg_bw_mhz) | schematic | 138.6 MHz | 35.6 MHz | 303.9 MHz | 100 to 150 MHz (budget) |
 | Failed checks of the logic testbench, 28 cases (logic.failures) | logic and model | 0 | | | 0 |
 | Output bits unknown after reset (logic.unknown_outputs) | logic | 0 | | | 0 |
@@ -41,19 +50,17 @@ The settling run of the loop bench applies a 200 ps phase step at the lock point
 
 | Settling figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Held feedback period against 4 ns (settle_start_ppm) | +25.5 ppm | -131.8 ppm | -26.9 ppm | 500 ppm or less |
-| Peak error after the first zero crossing, transistors (peak_error_ps) | 23.37 ps | 24.28 ps | 32.49 ps |  |
+| Held feedback period against 4 ns (settle_start_ppm) | +25.2 ppm | -131.8 ppm | -26.9 ppm | 500 ppm or less |
+| Peak error after the first zero crossing, transistors (peak_error_ps) | 23.28 ps | 24.28 ps | 32.40 ps |  |
 | Same, model (model_peak_error_ps) | 22.64 ps | 23.03 ps | 33.40 ps |  |
-| Difference (peak_error_diff_pct) | 3.1 % | 5.1 % | 2.8 % | 20 % or less |
+| Difference (peak_error_diff_pct) | 2.8 % | 5.1 % | 3.1 % | 20 % or less |
 | Time until the error stays within 10 ps, transistors (settle_ns) | 180 ns | 144 ns | 184 ns |  |
 | Same, model (model_settle_ns) | 188 ns | 172 ns | 184 ns |  |
 | Difference (settle_diff_pct) | 4.4 % | 19.4 % | 0.0 % | 20 % or less |
 
-The settling time at ss_hot agrees only just within the limit. There the transistors pull the error in about 6 ps faster than the model over the first eight cycles, and the 10 ps crossing comes late on a slow tail, so a small difference moves it by several cycles. The model's own start is +84 ppm (the disabled pump's leakage) against -132 ppm in the transistor run. Starting the model at the transistor run's frequency brought the settling times within 2.8 % but moved the peak errors 19.6 % apart, so the bench keeps the same node voltages as its starting state.
+The settling time at ss_hot agrees only just within the limit. There the transistors pull the error in about 6 ps faster than the model over the first eight cycles, and the 10 ps crossing comes late on a slow tail, so a small difference moves it by several cycles. With doubled wire loads the same comparison reads 34.4 % (doc/wire_loads.md). The peaking at ss_hot (1.87 dB) comes from the regulator's lag, whose bandwidth at ss_hot is 35.6 MHz against the 100 to 150 MHz of its budget.
 
-The logic's rows run in Icarus at no transistor corner, so their figures stand in the tt column.
-
-The rows of the bands, ripple, divider, spur, duty, supply and noise benches and the logic's flow are not built yet and stand on the open list in `signoff/pending`, with the budgets that the measurements missed.
+The logic's rows run in Icarus at no transistor corner, so their figures stand in the tt column. The logic's flow is not built yet and its rows stand on the open list in `signoff/pending`, with the budgets that the measurements missed.
 
 ## Using it
 
@@ -67,7 +74,10 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 | `make model` | runs the model bench at the typical corner: the block fits, bandwidth, peaking and lock time |
 | `make logic` | runs the logic's reset test and its testbench around the models |
 | `make lint` | lints the logic with Verilator and reads it with Yosys |
-| `make plots` | redraws the lock plot from the last loop bench run at the typical corner |
+| `make bands`, `make ripple`, `make divider`, `make spur`, `make duty`, `make supply`, `make budget` | runs one circuit bench at the typical corner |
+| `make tuning` | runs the bands bench at tt, 25 C and 0.70 V for the tuning plot |
+| `make plots` | redraws the lock, tuning and phase noise plots from the last runs at the typical corner |
+| `make wire-loads` | reruns every row with doubled wire loads (`-D cwire=0.3f`) and compares it with the last sign-off run (doc/wire_loads.md) |
 | `make failed` | lists the items of the last sign-off run that failed and are not on the open list |
 
 `signoff sim signoff/maistep.toml loop --corner tt` runs the loop bench at one corner while you work. Its decks, logs and waveforms stay in `build/signoff/`.
@@ -93,6 +103,22 @@ The reference and every control bit reach the circuit through 50 ohm and a kit b
 
 `benches/fit.py model` is the command bench `model`. At each corner it measures the blocks on transistors (`benches/blocks.py`): the detector's reset pulse, the pump's up and down currents at every code over vctrl 0.40 to 0.50 V at rscale 0.8, 1.0 and 1.2, the ring's period at bands 0, 6, 16 and 31 and vring 0.40, 0.45 and 0.50 V as a bank equation (with its error printed on band 21, which the fit does not use), the regulator's response from vctrl to vring with the ring's current as its load, and the preset's settling. It writes the fit into its run folder (`model_fit.txt`) and then gives, at every N from 8 to 15, the band that the search rule picks from the bank equation, the closed-loop bandwidth and peaking from the loop's equations (`model/loop.py`) with rscale and cscale each at 0.8, 1.0 and 1.2, and the lock time of the models around the real logic in Icarus, from reg_en to the last exit from 10 ps of phase error.
 
+## Circuit benches
+
+Each circuit row of the specification has its own bench, which carries only the blocks that its figure needs. The deck benches (bands, ripple, divider) run at the four points of each corner (-20 and 110 C, 0.665 and 0.735 V), and the command benches once a corner.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| bands (`benches/bands.sp`, `benches/bands.py`) | bias, regulator, ring and both restorers, every band at vctrl 0.40, 0.45 and 0.50 V, one transient a voltage with the band bits stepped in Gray order | cover_margin_pct for each N from 8 to 15 (the margin to the nearer edge of the best band as a % of its span, negative for an N that lies more than 13 % from every band's preset frequency), overlap_pct for each adjacent pair of bands |
+| ripple (`benches/ripple.sp`, `benches/ripple_decode.py`) | the ring at band 0 and vctrl 0.55 V into the count restorer, the held divider and the ripple, a 64 ns gate window read 40 ns after it closes, then the ripple's edges replayed into maistep_ctrl in Icarus | count_error of the window and of the logic's decode at 16 N - 1, 16 N and 16 N + 1 for N = 8 and 15, ring_ghz |
+| divider (`benches/divider.sp`) | the same ring into the divider at N = 8 and then 15, released from its hold | count_error at each N |
+| spur (`benches/spur.py`) | detector, pump, DAC, bias, filter, preset and regulator in lock at N = 15, fb placed at the static phase offset that holds vctrl, the regulator loaded by the ring's fitted current | spur_dbc, the largest sideband of the vring ripple through the ring's gain as narrow-band FM |
+| duty (`benches/duty.py`) | ring, output restorer and buffer into 10 fF at 3.75 GHz, 30 fixed seeds of delvtrand (sigma_vt1 / sqrt(nfin)) on every device | duty_pct for every seed |
+| supply (`benches/supply.py`, `model/supply.py`) | regulator and ring with 10 mV peak-to-peak on vdd at 10 to 100 MHz, the regulator with the ring's fitted load at 1 and 3 MHz, the delay and pump paths from supply steps, then the paths through the loop's response | jitter_pp_ps at the worst ripple frequency (model fed by the bench) |
+| budget (`benches/budget.py`, `model/budget.py`, tt only) | the ring's impulse sensitivity from 30 paired charge kicks, .noise at 8 points of the cycle, and .noise of the pump, regulator and filter, carried through the loop's transfer functions | jitter_ps, an estimate, with each source's share |
+
+The spur, duty, supply and budget benches find the lock point for N = 15 from a bank equation fitted to short ring runs at the corner, and the spur and duty benches then correct vring on the ring itself until it runs within 0.1 % of 3.75 GHz. `make bands` (and ripple, divider, spur, duty, supply, budget) runs one bench at the typical corner.
+
 ## Control logic
 
 `rtl/README.md` gives maistep_ctrl's ports, registers and cycle timing, and `doc/datasheet.md` the register map and start-up sequence. `tb/README.md` lists the testbench's cases. `python3 -m benches.logic` is the command bench `logic`.
@@ -100,5 +126,6 @@ The reference and every control bit reach the circuit through 50 ohm and a kit b
 ## Documents
 
 - `doc/design_review.rst`: the failing cases found in the plan, with their fixes and the runs that cover them.
+- `doc/wire_loads.md`: every row at the specification's wire load and at twice it, with the change in each margin.
 - `doc/notes/`: design failures met on the way, each with its cause and fix.
 - `signoff/pending`: every row, block bench, part and fault that is not met or not built yet, with its reason.

@@ -44,7 +44,7 @@ You connect maistep_ctrl's outputs to the core pins of the same names (band, icp
 | n | 0x01 | N, 8 to 15 | 15 |
 | band_override | 0x02 | bits 4:0 band, bit 7 enable | 0x00 |
 | icp_override | 0x03 | bits 3:0 pump code, bit 7 enable | 0x00 |
-| icp_table | 0x04 to 0x0B | pump code for each pair of bands, entry 2k in bits 3:0 and entry 2k + 1 in bits 7:4 of address 0x04 + k | 0x67, 0x55, 0x55, 0x55, 0x55, 0x55, 0x55, 0x55 |
+| icp_table | 0x04 to 0x0B | pump code for each pair of bands, entry 2k in bits 3:0 and entry 2k + 1 in bits 7:4 of address 0x04 + k | 0x67, 0x66, 0x55, 0x55, 0x55, 0x55, 0x55, 0x55 |
 | status | 0x0C | bit 0 locked, bit 1 lol, bit 2 cal_fail, bit 3 search_done, bit 4 bad_write | 0x00 |
 | band | 0x0D | band in use, read only | 16 |
 | icp | 0x0E | pump code in use, read only | 5 |
@@ -69,42 +69,93 @@ The default pump table (one code for each pair of bands) is 7, 6, 6, 6, 5, 5, 5,
 
 ## Performance
 
-Every figure in this section comes from one `signoff run signoff/maistep.toml` of commit 2eb19f5, the three corners side by side on 8 cores. Loop figures come from the loop bench on the schematic (the transistor run of the whole core at N = 15, with its preset, search and tuning runs). Bandwidth, peaking and lock time come from the model bench, whose block fits were made on the schematic at the same corner.
+Every figure in this section comes from one `signoff run signoff/maistep.toml` of commit 6ad3ae9 on 8 cores, except the loop bench's figures at ff_cold, which come from `signoff sim signoff/maistep.toml loop --corner ff_cold` after the band count's time step was mended (the note "The band count stopped at ff_cold"). Loop figures come from the loop bench on the schematic (the transistor run of the whole core at N = 15, with its preset, search and tuning runs). Bandwidth, peaking and lock time come from the model bench, whose block fits were made on the schematic at the same corner. The supply-induced jitter is the model fed by the supply bench's schematic runs, and the integrated jitter is an estimate from the noise budget.
 
 | Figure | Source | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.70 ps | 2.42 ps | 7.12 ps | 10 ps or less |
-| Output frequency error, same cycles (freq_error_ppm) | schematic | 65.4 ppm | 9.4 ppm | 36.2 ppm | 100 ppm or less |
+| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.62 ps | 2.42 ps | 7.12 ps | 10 ps or less |
+| Output frequency error, same cycles (freq_error_ppm) | schematic | 64.7 ppm | 9.3 ppm | 36.2 ppm | 100 ppm or less |
 | Supply power, same cycles (power_mw) | schematic | 4.87 mW | 3.93 mW | 6.62 mW | 20 mW or less (tt) |
 | Ring cycles per feedback edge, minus N (count_error) | schematic | 0 | 0 | 0 | 0 |
-| First pumped error after the 5 ps step (first_error_ps) | schematic | 4.35 ps | 1.23 ps | 1.76 ps |  |
-| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.10 ps | 3.30 ps | 7.53 ps | 1 ps or more |
+| First pumped error after the 5 ps step (first_error_ps) | schematic | 4.35 ps | 1.24 ps | 1.76 ps |  |
+| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.06 ps | 3.31 ps | 7.53 ps | 1 ps or more |
 | Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | schematic | 23.1 ns | 50.5 ns | 11.4 ns | 80 ns or less |
 | Band chosen by the search (band) | schematic | 3 | 0 | 8 |  |
 | Pump code from the table (icp_code) | schematic | 6 | 7 | 5 |  |
 | Lock point (vctrl_lock_mv) | schematic | 446.99 mV | 451.36 mV | 448.92 mV | 0.40 to 0.50 V |
 | Ring supply at the lock point (vring_lock_mv) | schematic | 449.81 mV | 459.82 mV | 450.24 mV |  |
-| Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.49 GHz/V | 8.27 GHz/V | 11.15 GHz/V |  |
+| Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.50 GHz/V | 8.27 GHz/V | 11.15 GHz/V |  |
 | Ring current at the lock point (ring_current_ma) | schematic | 6.39 mA | 5.29 mA | 8.42 mA |  |
-| Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 11.44 to 15.94 MHz | 14.96 to 18.49 MHz | 9.85 to 14.23 MHz | 8 to 20 MHz |
-| Closed-loop peaking, same points (peaking_db) | model | 1.65 dB | 1.90 dB | 1.68 dB | 2 dB or less |
-| Lock from enable, band search included, every N (lock_us) | model | 0.62 to 0.98 us | 0.71 to 1.23 us | 0.73 to 0.83 us | 2 us or less |
+| Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 12.50 to 15.60 MHz | 15.71 to 19.33 MHz | 9.75 to 14.75 MHz | 8 to 20 MHz |
+| Closed-loop peaking, same points (peaking_db) | model | 1.58 dB | 1.87 dB | 1.69 dB | 2 dB or less |
+| Lock from enable, band search included, every N (lock_us) | model | 0.88 to 0.97 us | 0.84 to 1.29 us | 0.74 to 0.86 us | 2 us or less |
+| Reference spur (spur_dbc) | schematic | -87.0 dBc | -102.0 dBc | -71.9 dBc | -35 dBc or less |
+| Output duty cycle at 3.75 GHz into 10 fF, 30 mismatch seeds (duty_pct) | schematic | 50.22 to 51.70 % | 50.31 to 51.83 % | 50.17 to 51.63 % | 45 to 55 % |
+| Supply-induced jitter, 10 mV peak-to-peak, worst of 1 to 100 MHz (jitter_pp_ps) | model | 2.67 ps at 3 MHz | 1.83 ps at 3 MHz | 0.69 ps at 10 MHz | 40 ps or less (stretch 25) |
+| Integrated jitter, 100 kHz to 125 MHz at 3.75 GHz (jitter_ps) | estimate | 2.03 ps |  |  | 4 ps or less (stretch 3.5) |
 
 The first pumped error differs from the 5 ps step because the reference is aimed from the feedback edge one period earlier, and the whole core runs a little off the ring path's tuned frequency. The error then settles to the static offset of the detector and pump (about -2.7 ps at tt), and the frequency error is read while it is still settling.
 
-The peaking at ss_hot leaves only 0.1 dB of margin. It comes from the regulator's phase lag, whose bandwidth at ss_hot is 35.6 MHz against the 100 to 150 MHz of its budget.
+The peaking at ss_hot leaves 0.13 dB of margin. It comes from the regulator's phase lag, whose bandwidth at ss_hot is 35.6 MHz against the 100 to 150 MHz of its budget. The bandwidth at ss_hot reaches 19.33 MHz at N = 14 (band 1, code 7), 0.67 MHz inside the limit.
+
+### Bands, counters and the output clock
+
+The bands, ripple and divider benches run at -20 and 110 C and at 0.665 and 0.735 V at each corner (four points), on the schematic. You can expect every N from 8 to 15 to lie well inside a band, with at least 30 % of the band's span to spare.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Worst margin of any N inside its best band, as % of the band's span (cover_margin_pct) | 42.1 % (N = 13) | 40.7 % (N = 12) | 30.1 % (N = 8, band 31) | 0 % or more |
+| Least overlap of adjacent bands, as % of the narrower span (overlap_pct) | 77.3 % | 73.3 % | 82.1 % | 25 % or more |
+| Ring at its fastest, band 0 and vctrl 0.55 V (ring_ghz) | 4.90 to 5.68 GHz | 4.45 to 5.16 GHz | 5.15 to 5.97 GHz |  |
+| Ripple count error over a 64 ns window read after 40 ns of closed gate, and the logic's decode at 127 to 129 and 239 to 241 | 0 | 0 | 0 | 0 |
+| Divider count error at N = 8 and 15, ring at its fastest | 0 | 0 | 0 | 0 |
+
+The least overlap is always between bands 0 and 1. The feedback divider and the ring counter see the ring at up to 5.97 GHz (ff_cold, -20 C, 0.735 V), so fb and q2 reach 746 MHz at N = 8.
+
+![Tuning curves at tt](plots/tuning_tt.png)
+
+The tuning curves come from `signoff sim signoff/maistep.toml bands --corner tt --at temp=25 --at vdd=0.70` (schematic), drawn by `benches/tuning_plot.py`.
+
+### Jitter and supply rejection
+
+The noise budget (bench budget, tt only) carries each source through the loop's transfer functions and integrates from 100 kHz to 125 MHz at 3.75 GHz. Its figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
+
+| Source | Allocation | Estimate |
+|---|---|---|
+| Ring devices, white and flicker | 1.8 ps | 0.31 ps |
+| Regulator amplifier and pass device | 1.8 ps | 1.31 ps |
+| Filter resistor | 1.8 ps | 1.45 ps |
+| Pump, DAC and bias | 0.6 ps | 0.43 ps |
+| PFD, divider, restorer and buffer | 0.6 ps | not estimated |
+| Root sum of squares | 3.2 ps | 2.03 ps |
+
+![Phase noise by source at tt](plots/phase_noise_tt.png)
+
+The plot is drawn by `benches/noise_plot.py` from the budget bench's output in the same sign-off run.
+
+The supply bench measures the regulator's rejection from vdd to vring with the transistor ring from 10 to 100 MHz and with the ring's fitted load at 1 and 3 MHz (schematic, same run):
+
+| Rejection | 1 MHz | 3 MHz | 10 MHz | 20 MHz | 30 MHz | 50 MHz | 100 MHz |
+|---|---|---|---|---|---|---|---|
+| tt | -58.9 dB | -58.1 dB | -53.5 dB | -48.5 dB | -45.4 dB | -41.5 dB | -37.2 dB |
+| ss_hot | -45.2 dB | -45.3 dB | -44.8 dB | -43.5 dB | -42.7 dB | -41.9 dB | -41.7 dB |
+| ff_cold | -51.1 dB | -51.0 dB | -50.1 dB | -48.2 dB | -46.1 dB | -42.7 dB | -37.3 dB |
+
+Note that most of the ring's response to vdd ripple does not pass through vring. The band switches' gates sit on the logic supply, so vdd ripple changes their on-resistance and the ring's load. If you drive the band bits from a quieter supply, the supply-induced jitter falls further.
+
+### Settling after a phase step
 
 The settling run of the loop bench applies a 200 ps step at the lock point and runs 800 ns, with the ring and divider fitted at the corner (schematic with a fitted oscillator). The model starts from the same state in Icarus.
 
 | Settling figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Held feedback period against 4 ns (settle_start_ppm) | +25.5 ppm | -131.8 ppm | -26.9 ppm | 500 ppm or less |
-| Peak error after the first zero crossing (peak_error_ps) | 23.37 ps | 24.28 ps | 32.49 ps |  |
-| Model against schematic, peak error (peak_error_diff_pct) | 3.1 % | 5.1 % | 2.8 % | 20 % or less |
+| Held feedback period against 4 ns (settle_start_ppm) | +25.2 ppm | -131.8 ppm | -26.9 ppm | 500 ppm or less |
+| Peak error after the first zero crossing (peak_error_ps) | 23.28 ps | 24.28 ps | 32.40 ps |  |
+| Model against schematic, peak error (peak_error_diff_pct) | 2.8 % | 5.1 % | 3.1 % | 20 % or less |
 | Time until the error stays within 10 ps (settle_ns) | 180 ns | 144 ns | 184 ns |  |
 | Model against schematic, settling time (settle_diff_pct) | 4.4 % | 19.4 % | 0.0 % | 20 % or less |
 
-The plot shows the phase error of the settling run at tt and of the transistor run at tt, both from the same sign-off run. It was drawn by `benches/plots.py`.
+The plot shows the phase error of the settling run at tt and of the transistor run at tt, from the sign-off run of commit 2eb19f5, whose figures at tt the newer run repeats within 0.1 ps. It was drawn by `benches/plots.py`.
 
 ![Phase error after a step at tt](plots/lock_tt.png)
 
@@ -116,22 +167,19 @@ The model bench's block fits, from the same sign-off run (schematic):
 | Regulator bandwidth with the ring's load (reg_bw_mhz) | 138.6 MHz | 35.6 MHz | 303.9 MHz |
 | Regulator offset, vring - vctrl (reg_offset_mv) | 2.69 mV | 8.36 mV | 1.19 mV |
 | Bank equation error on band 21, which the fit leaves out (ring_check_error_pct) | 0.37 % | 0.58 % | 0.22 % |
-| Pump current at code 5, vctrl 0.45 V, up and down, at the corner's rscale | 24.5 and 24.6 uA | 25.9 and 26.0 uA | 26.4 and 26.7 uA |
 
-Block figures below come from block testbench runs made while each block was designed. Those testbenches are not in this repository and are not part of its sign-off yet. The figures are given so that you can size the surrounding design, and each will be replaced by a sign-off bench.
+Block figures below come from block testbench runs made while each block was designed. Those testbenches are not in this repository and are not part of its sign-off. The figures are given so that you can size the surrounding design.
 
 | Block figure (tt unless noted) | Value |
 |---|---|
-| Ring current at 3.75 GHz, vring = 0.45 V | 6.39 mA (2.9 mW) |
-| Band 0 and band 31 at vring = 0.45 V | 4.38 GHz and 1.53 GHz |
 | Band steps at 0.45 V | 2.2 to 5.4 % |
 | Regulator tracking error at 6.7 mA | +2.3 to +2.8 mV over 0.40 to 0.50 V |
-| Regulator supply rejection at 1, 10, 30 and 100 MHz | -56, -53, -46 and -37 dB |
 | Regulator dropout at 10 mA, ss_hot, 0.665 V | about 132 mV |
 | Bias current (tt, ss_hot, ff_cold) | 9.94, 10.69 and 10.61 uA |
 | Static phase offset of detector and pump | +0.8 ps |
-| Output duty cycle into 10 fF at 3.75 GHz | 50.04 % |
+
+With the wire load on every local net doubled (0.3 fF), every row keeps its margin within a few percent except the model's settling-time agreement at ss_hot, which reads 34.4 % against 20 %. doc/wire_loads.md gives each row at both loads.
 
 ## Open items
 
-Every row of the specification that is not met or not built yet is listed, with its reason, in signoff/pending. The noise budget and the logic's flow are not built yet, and the block benches for bands, ripple, divider, spur, duty cycle and supply ripple are not built yet.
+Every row of the specification that is not met or not built yet is listed, with its reason, in signoff/pending. The logic's flow, the planted faults, the corner crossings and the area figure are not built yet.

@@ -22,3 +22,5 @@ With these changes the loop bench took 25.3 minutes at tt, 24.6 at ss_hot and 25
 A clean-clone CI run of the whole sign-off took 1801 s on 8 cores without the settling run in the loop bench, and 1997 s with it. A single count deck at tt took 3.3 minutes in the second run against 2.2 minutes in an earlier run of the same code, so part of that difference is the machine. The 30-minute aim is not met, and the open list holds it.
 
 The settle bench then went, because the loop bench runs the settling run itself, and the model and logic benches came in. A clean-clone CI run of commit 01c938f with an empty HOME took 1273 s on 8 cores, of which the sign-off's spec check took 1258 s. Its benches run side by side, and by the times of their logs the loop bench took 1204 to 1258 s at the three corners, the model bench 170 to 197 s and the logic bench 73 s.
+
+The divider cells and ripple stages then became TSPC stages (36 devices a divider cell against 50, and 128 devices in the ripple counter against 133, whose synchroniser and clock gate stay static). A loop bench run at tt (`signoff sim signoff/maistep.toml loop --corner tt -j 3`, with other benches running on the machine) took 891 s, against 919 s for the loop bench at tt in the clean-clone CI run of commit 344a606. The band counts still take about 2 minutes each, because the ring path around the counter, not the counter, sets their cost.
