@@ -12,7 +12,6 @@ from model import budget, loop
 
 DIVIDE = 15
 CARRIER_HZ = DIVIDE * loop.REFERENCE_HZ
-PRESET = loop.PRESET
 
 # Kicks: 30 phases, one every 4 cycles, each 4 fC (about 1 % of a node's swing charge)
 KICKS = 30
@@ -60,28 +59,6 @@ def cell_devices(netlist, cell):
     if not names:
         raise budget.BudgetError(f"no transistor in {cell}")
     return names
-
-
-# Lock point
-
-def lock_point(corner):
-    """Band, pump code, vctrl, vring, ring gain and the fit values at N = 15, as the model bench finds them."""
-    bank = blocks.ring_bank(corner)
-    low, middle, high = (bank["currents"][(16, vring)] for vring in (0.40, 0.45, 0.50))
-    regulator = blocks.regulator_response(corner, PRESET, middle, (high - low) / 0.10)
-    values = modelfit.ring_keys(bank)
-    values.update({name: regulator[name] for name in ("reg_gain", "reg_wn", "reg_zeta")})
-    values["reg_offset_v"] = regulator["reg_line_v"]
-    band = loop.searched_band(values, DIVIDE)
-    vctrl = loop.lock_vctrl(values, band, DIVIDE)
-    vring = loop.vring_at(values, vctrl)
-    point = {"band": band, "code": search.pump_code(band), "vctrl": vctrl, "vring": vring,
-             "ring_gain": loop.ring_gain(values, vring, band), "values": values,
-             "current": bank["currents"][(0, 0.45)],
-             "current_slope": (bank["currents"][(0, 0.50)] - bank["currents"][(0, 0.40)]) / 0.10}
-    log(f"lock point: band {band}, code {point['code']}, vctrl {vctrl * 1e3:.1f} mV, vring {vring * 1e3:.1f} mV, "
-        f"ring gain {point['ring_gain'] / 1e9:.3f} GHz/V")
-    return point
 
 
 # Impulse sensitivity
@@ -320,7 +297,7 @@ def main():
         cscale = modelfit.corner_scale("cscale")
         cpu = blocks.child_seconds()
 
-        point = lock_point(corner)
+        point = modelfit.lock_point(corner, DIVIDE)
         fits, _ = blocks.pump_currents(corner, (rscale,))
         icp = loop.pump_current(fits[rscale], point["code"], point["vctrl"])
         detector = blocks.detector_reset(corner)
@@ -330,8 +307,8 @@ def main():
         sources = loop_block_noise(corner, point)
 
         # Carry each source to the output phase
-        values = point["values"]
-        regulator = (values["reg_gain"], values["reg_wn"], values["reg_zeta"])
+        fit = point["fit"]
+        regulator = (fit["reg_gain"], fit["reg_wn"], fit["reg_zeta"])
         open_gain = loop.open_loop(GRID, icp, point["ring_gain"], DIVIDE, modelfit.FILTER_R * rscale,
                                    modelfit.FILTER_C1 * cscale, modelfit.FILTER_C2 * cscale, *regulator, PERIOD / 2)
         gains = budget.transfers(GRID, open_gain, DIVIDE, icp, point["ring_gain"], regulator)

@@ -80,6 +80,56 @@ def local_ring_keys(lock, target_hz):
             "ring_b0": 0.0, "ring_b1": 0.0, "ring_b2": 0.0}
 
 
+def ring_load(bank, band, vring):
+    """Ring supply current (A) and its slope against vring (A/V) at a band and vring inside the bank runs.
+
+    The current is interpolated between the measured bands at each vring of the runs, then
+    taken from a quadratic in vring.
+    """
+    currents = bank["currents"]
+    bands = sorted({key[0] for key in currents})
+    vrings = sorted({key[1] for key in currents})
+    if len(bands) < 2 or len(vrings) < 3:
+        raise blocks.FitError("the bank runs hold too few bands or vrings for the ring current")
+    if len(currents) != len(bands) * len(vrings) or not np.all(np.isfinite(list(currents.values()))):
+        raise blocks.FitError("the bank runs lack a current or hold one that is not finite")
+    if not bands[0] <= band <= bands[-1]:
+        raise blocks.FitError(f"band {band} is outside the bank runs' bands {bands[0]} to {bands[-1]}")
+    if not vrings[0] <= vring <= vrings[-1]:
+        raise blocks.FitError(f"vring {vring:.4f} V is outside the bank runs' {vrings[0]:.3f} to {vrings[-1]:.3f} V")
+    at_band = [np.interp(band, bands, [currents[(measured, level)] for measured in bands]) for level in vrings]
+    coefficients = np.polyfit(vrings, at_band, 2)
+    return float(np.polyval(coefficients, vring)), float(np.polyval(np.polyder(coefficients), vring))
+
+
+def lock_point(corner, divide, **bank_runs):
+    """Lock point at N from the bank equation and the regulator's fit, as the logic's search finds it.
+
+    Returns the bank, the regulator fit, the fit values, band, pump code, vctrl, vring, the
+    ring gain (Hz/V of vring) and the ring load (current and slope) at that band and vring.
+    """
+    bank = blocks.ring_bank(corner, **bank_runs)
+    low, middle, high = (bank["currents"][(16, vring)] for vring in (0.40, 0.45, 0.50))
+    regulator = blocks.regulator_response(corner, loop.PRESET, middle, (high - low) / 0.10)
+    fit = ring_keys(bank)
+    fit.update({name: regulator[name] for name in ("reg_gain", "reg_wn", "reg_zeta")})
+    fit["reg_offset_v"] = regulator["reg_line_v"]
+
+    # Search the band and solve for vring in it
+    band = loop.searched_band(fit, divide)
+    vctrl = loop.lock_vctrl(fit, band, divide)
+    vring = loop.vring_at(fit, vctrl)
+    current, slope = ring_load(bank, band, vring)
+    lock = {"bank": bank, "regulator": regulator, "fit": fit, "divide": divide, "band": band,
+            "code": search.pump_code(band), "vctrl": vctrl, "vring": vring,
+            "ring_gain": loop.ring_gain(fit, vring, band), "current": current, "current_slope": slope}
+    check = max(abs(error) for error in bank["check_error_pct"].values())
+    log(f"lock point at N = {divide}: band {band}, code {lock['code']}, vctrl {vctrl * 1e3:.3f} mV, "
+        f"vring {vring * 1e3:.3f} mV, ring gain {lock['ring_gain'] / 1e9:.3f} GHz/V, ring load "
+        f"{current * 1e3:.3f} mA and {slope * 1e3:.2f} mA/V, bank equation within {check:.2f} % at the check band")
+    return lock
+
+
 def corner_fit(bench):
     """Every block fit of the model at the bench's corner, as fit-file values, with the pump by rscale."""
     corner = bench.corner

@@ -7,10 +7,9 @@ BAND_BITS = 5
 REFERENCE_HZ = 250e6
 WINDOW_CYCLES = 16
 
-# Pump code by the four upper band bits; Icp = 4 uA x (code + 1)
-# The entries centre the model's bandwidth at the three corners. ss_hot reaches a
-# given N in faster bands than tt, so the extra current that the fast bands need at
-# tt lifted ss_hot above 20 MHz, and entries 1 and 3 to 5 are one code lower for it.
+# Pump code by the four upper band bits, for Icp = 4 uA x (code + 1). The entries were set
+# from the model's bandwidth and peaking at the three corners after the regulator's gain
+# and intercept were mended.
 DEFAULT_ICP_TABLE = (7, 6, 6, 6, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5)
 
 

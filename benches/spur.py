@@ -5,7 +5,7 @@ import threading
 
 import numpy as np
 
-from benches import blocks, measure, search, spice
+from benches import blocks, measure, modelfit, search, spice
 from benches.sources import EDGE, PERIOD, REFERENCE_HZ, bits, driven, reference
 from model import loop
 
@@ -54,22 +54,6 @@ def one_run_at_a_time():
 
 # Lock point
 
-def ring_load(bank, band, vring):
-    """Ring supply current and its slope against vring at a band, fitted to the bank runs.
-
-    The current is interpolated between the measured bands at each vring of the runs, then
-    taken from a quadratic in vring.
-    """
-    currents = bank["currents"]
-    vrings = sorted({key[1] for key in currents})
-    bands = sorted({key[0] for key in currents})
-    if len(vrings) < 3 or len(bands) < 2:
-        raise SpurError("the bank runs hold too few points for the ring current")
-    at_band = [np.interp(band, bands, [currents[(measured, level)] for measured in bands]) for level in vrings]
-    fitted = np.polyfit(vrings, at_band, 2)
-    return float(np.polyval(fitted, vring)), float(np.polyval(np.polyder(fitted), vring))
-
-
 def ring_run(corner, band, vring, name):
     """Frequency and supply current of the ring, loaded as in the core, from one bank run at band and vring."""
     local = blocks.workspace(corner, name)
@@ -87,21 +71,12 @@ def ring_run(corner, band, vring, name):
 def lock_point(corner, divide=DIVIDE):
     """Band, vctrl, vring, Kvco (Hz/V of vring) and ring load at N x 250 MHz.
 
-    The band is the one that the search rule picks from the bank equation at the preset,
-    with the regulator's fitted offset and gain between vctrl and vring. The bank equation
-    gives vring in that band, and the ring run there corrects it by the bank's Kvco until
-    the ring runs within LOCK_TOLERANCE of N x 250 MHz.
+    The shared lock point gives the band and a first vring from the bank equation. The ring
+    run there corrects vring by the bank's Kvco until the ring runs within LOCK_TOLERANCE of
+    N x 250 MHz.
     """
-    bank = blocks.ring_bank(corner)
-    low, middle, high = (bank["currents"][(16, vring)] for vring in (0.40, 0.45, 0.50))
-    regulator = blocks.regulator_response(corner, loop.PRESET, middle, (high - low) / 0.10)
-    fit = {name: bank[name] for name in ("ring_a0", "ring_a1", "ring_a2", "ring_b0", "ring_b1", "ring_b2")}
-    intercept = regulator["reg_line_v"]
-    fit.update(reg_gain=regulator["reg_gain"], reg_offset_v=intercept)
-    band = loop.searched_band(fit, divide)
-    vring = loop.vring_at(fit, loop.lock_vctrl(fit, band, divide))
-    check = max(abs(error) for error in bank["check_error_pct"].values())
-    log(f"bank equation: band {band}, vring {vring * 1e3:.3f} mV, check band within {check:.2f} %")
+    lock = modelfit.lock_point(corner, divide)
+    fit, band, vring = lock["fit"], lock["band"], lock["vring"]
 
     # Check the frequency on the ring itself
     target = divide * search.REFERENCE_HZ
@@ -116,9 +91,9 @@ def lock_point(corner, divide=DIVIDE):
                             f"{LOCK_STEPS} corrections")
         vring -= error * target / loop.ring_gain(fit, vring, band)
 
-    vctrl = (vring - intercept) / regulator["reg_gain"]
+    vctrl = (vring - fit["reg_offset_v"]) / fit["reg_gain"]
     kvco = loop.ring_gain(fit, vring, band)
-    _, slope = ring_load(bank, band, vring)
+    _, slope = modelfit.ring_load(lock["bank"], band, vring)
     log(f"lock point: band {band}, vctrl {vctrl * 1e3:.3f} mV, vring {vring * 1e3:.3f} mV, "
         f"Kvco {kvco / 1e9:.3f} GHz/V, ring load {current * 1e3:.3f} mA and {slope * 1e3:.2f} mA/V")
     return {"band": band, "vctrl": vctrl, "vring": vring, "kvco": kvco, "current": current,

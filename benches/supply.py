@@ -10,6 +10,7 @@ from benches.sources import EDGE, PERIOD, SOURCE_OHMS, bits, driven, log
 from model import loop, supply
 
 DIVIDE = 15
+# Bands above 16 only steer the search far from N = 15, so the bank stops there
 BANK_BANDS = (0, 6, 16)
 BANK_CHECK = 3
 RIPPLE_PP = 10e-3
@@ -288,41 +289,6 @@ def detector_deck(corner, code, vctrl, levels, first, stop):
 
 # Runs
 
-def lock_point(corner):
-    """Band, vctrl, vring and ring load at N = 15 from the bank equation and the regulator's fit."""
-    # Bands above 16 only steer the search far from N = 15, so the bank stops there
-    bank = blocks.ring_bank(corner, bands=BANK_BANDS, check=BANK_CHECK)
-    currents = bank["currents"]
-    low, middle, high = (currents[(16, vring)] for vring in (0.40, 0.45, 0.50))
-    regulator = blocks.regulator_response(corner, loop.PRESET, middle, (high - low) / 0.10)
-    fit = modelfit.ring_keys(bank)
-    fit.update({name: regulator[name] for name in ("reg_gain", "reg_wn", "reg_zeta")})
-    fit["reg_offset_v"] = regulator["reg_line_v"]
-    band = loop.searched_band(fit, DIVIDE)
-    vctrl = loop.lock_vctrl(fit, band, DIVIDE)
-    vring = loop.vring_at(fit, vctrl)
-    current, slope = ring_load(currents, band, vring)
-    lock = {"band": band, "code": search.pump_code(band), "vctrl": vctrl, "vring": vring,
-            "ring_gain": loop.ring_gain(fit, vring, band), "current": current, "current_slope": slope,
-            "fit": fit}
-    log(f"supply: N = {DIVIDE} in band {band}, code {lock['code']}, vctrl {vctrl * 1e3:.2f} mV, "
-        f"vring {vring * 1e3:.2f} mV, ring gain {lock['ring_gain'] / 1e9:.3f} GHz/V, "
-        f"load {current * 1e3:.3f} mA and {slope * 1e3:.2f} mA/V")
-    return lock
-
-
-def ring_load(currents, band, vring):
-    """Ring current and its slope against vring at a band, from the bank runs' mean currents."""
-    bands = sorted({key[0] for key in currents})
-    vrings = sorted({key[1] for key in currents})
-    below = max((b for b in bands if b <= band), default=bands[0])
-    above = min((b for b in bands if b >= band), default=bands[-1])
-    weight = 0.0 if above == below else (band - below) / (above - below)
-    at_band = [(1 - weight) * currents[(below, v)] + weight * currents[(above, v)] for v in vrings]
-    coefficients = np.polyfit(vrings, at_band, 2)
-    return (float(np.polyval(coefficients, vring)), float(np.polyval(np.polyder(coefficients), vring)))
-
-
 def ring_ripple(corner, lock, frequency):
     """vdd and vring phasors, the ring's carrier and deviation, and the output and count delay phasors."""
     local = blocks.workspace(corner, f"ripple_{frequency / 1e6:.0f}mhz")
@@ -494,7 +460,7 @@ def main():
         # Find the lock point and the pump current
         with concurrent.futures.ThreadPoolExecutor(2) as pool:
             pumps = pool.submit(blocks.pump_currents, corner, (rscale,))
-            lock = lock_point(corner)
+            lock = modelfit.lock_point(corner, DIVIDE, bands=BANK_BANDS, check=BANK_CHECK)
             by_rscale, _ = pumps.result()
         icp = loop.pump_current(by_rscale[rscale], lock["code"], lock["vctrl"])
         filters = modelfit.filter_keys(rscale, cscale)

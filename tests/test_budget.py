@@ -1,7 +1,10 @@
 # Noise budget tests
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
+from benches import budget as bench
 from model import budget
 
 CARRIER = 3.75e9
@@ -195,3 +198,15 @@ def test_cycle_statistics_ignore_uneven_phases():
     mean, rms = budget.cycle_statistics(phases, values)
     assert mean == pytest.approx(0, abs=0.01)
     assert rms == pytest.approx(1 / np.sqrt(2), rel=0.02)
+
+
+def test_regulator_noise_run_carries_the_lock_point_load(tmp_path):
+    print("block noise deck with the ring's load at band 3 and 450.1 mV")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\nN1 a b b b nfet nfin=2\n.ends\n"
+                               for cell in ("maistep_bias", "maistep_dac", "maistep_pump")))
+    corner = SimpleNamespace(vdd=0.7, header=tmp_path / "header.spice", netlist=netlist, folder=tmp_path)
+    point = {"code": 6, "vctrl": 0.4473, "vring": 0.4501, "current": 6.377e-3, "current_slope": 40.66e-3}
+    text, _ = bench.blocks_noise_deck(corner, point, netlist)
+    load = [line for line in text.splitlines() if line.startswith("Bload")]
+    assert load == ["Bload vring 0 I = 6.377000e-03 + 4.066000e-02 * (v(vring) - 0.450100)"]

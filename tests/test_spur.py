@@ -84,16 +84,44 @@ def test_repeat_error_catches_a_growing_ripple():
     assert spur.repeat_error(time, growing, 0.0, 4, range(1, 4)) > 0.3
 
 
-def test_ring_load_from_the_bank_runs():
-    print("ring current 6.4 mA + 40 mA/V (vring - 0.45) + 100 mA/V^2 (vring - 0.45)^2, flat over bands")
-    currents = {}
-    for band in (0, 6, 16, 21, 31):
-        for vring in (0.40, 0.45, 0.50):
-            x = vring - 0.45
-            currents[(band, vring)] = 6.4e-3 + 40e-3 * x + 100e-3 * x ** 2 + 1e-6 * band
-    current, slope = spur.ring_load({"currents": currents}, 3, 0.46)
-    assert current == pytest.approx(6.4e-3 + 40e-3 * 0.01 + 100e-3 * 1e-4 + 3e-6, rel=1e-9)
-    assert slope == pytest.approx(40e-3 + 2 * 100e-3 * 0.01, rel=1e-9)
+def shared_lock(monkeypatch, ring_hz_at):
+    """Shared lock point of a straight bank, and ring runs that give ring_hz_at(vring)."""
+    fit = {"ring_a0": 1 / 3.75e9, "ring_a1": -1e-12 / 1.4e-3, "ring_a2": 0.0, "ring_b0": 0.0, "ring_b1": 0.0,
+           "ring_b2": 0.0, "reg_gain": 0.98, "reg_offset_v": 0.010}
+    currents = {(band, vring): 6e-3 + 40e-3 * (vring - 0.45) + 0.1e-3 * band
+                for band in (0, 6, 16, 21, 31) for vring in (0.40, 0.45, 0.50)}
+    lock = {"bank": {"currents": currents}, "fit": fit, "band": 3, "vring": 0.45, "vctrl": 0.44 / 0.98}
+    monkeypatch.setattr(spur.modelfit, "lock_point", lambda corner, divide: lock)
+    runs = []
+
+    def ring_run(corner, band, vring, name):
+        runs.append(vring)
+        return ring_hz_at(vring), 6.2e-3
+
+    monkeypatch.setattr(spur, "ring_run", ring_run)
+    return runs
+
+
+def test_lock_point_corrects_vring_on_the_ring(monkeypatch):
+    print("ring 0.5 % slow of the bank equation at 0.45 V, 11 GHz/V")
+    runs = shared_lock(monkeypatch, lambda vring: 3.75e9 * 0.995 + 11e9 * (vring - 0.45))
+    lock = spur.lock_point(None)
+    assert len(runs) >= 2 and runs[0] == 0.45
+    assert 3.75e9 * 0.995 + 11e9 * (lock["vring"] - 0.45) == pytest.approx(3.75e9, rel=spur.LOCK_TOLERANCE)
+    assert lock["vring"] > 0.45
+    assert lock["vctrl"] == pytest.approx((lock["vring"] - 0.010) / 0.98, rel=1e-12)
+
+    # Take the current from the ring run and its slope from the bank
+    assert lock["current"] == 6.2e-3
+    assert lock["current_slope"] == pytest.approx(40e-3, rel=1e-9)
+    assert lock["band"] == 3 and lock["divide"] == spur.DIVIDE
+
+
+def test_lock_point_fails_when_the_ring_does_not_follow(monkeypatch):
+    print("ring stuck 2 % slow")
+    shared_lock(monkeypatch, lambda vring: 3.75e9 * 0.98)
+    with pytest.raises(spur.SpurError):
+        spur.lock_point(None)
 
 
 def write_run(folder, phase_text=None, wave_text=None):

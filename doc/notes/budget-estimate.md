@@ -2,26 +2,28 @@
 
 The noise budget (bench budget, `python3 -m benches.budget`) estimates the integrated jitter at 3.75 GHz (N = 15) from 100 kHz to 125 MHz at tt. ngspice has no periodic noise analysis, so every figure below is an estimate from simulated sensitivities and device noise on the schematic, not a measured jitter. The method follows "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), its sections on the impulse sensitivity function and on cyclostationary noise sources.
 
-The bench finds the lock point as the model bench does (band 2, pump code 6, vctrl 443.8 mV, vring 433.0 mV, ring gain 12.0 GHz/V). Three rings at that vring share one transient of 35.8 ns at 1 ps steps. One takes 30 kicks of 4 fC into out at spread phases, one takes the same kicks negated, and one runs still. The phase shift of each kick is read from the second to fourth edges after it against the still ring, and half the difference of the two kicked rings gives the sensitivity. The ring is then held at 8 instants of one cycle of the still ring, and .noise of each DC operating point gives each device's white and flicker current into its node. n2 and n3 take out's sensitivity delayed by their measured lag (0.667 and 0.333 of a cycle). The pump with its DAC and bias (both switches on, weighted by the reset pulse of 53.6 ps in 4 ns), the regulator (at vring, loaded like the ring) and the filter (at vctrl) each get their own .noise, without KLU. Each source goes through the loop equations at tt, with Icp 28.5 uA, the regulator's fit and the T/2 sampling delay.
+The bench finds the lock point as the model bench does, from the bank equation and the regulator's fit (band 3, pump code 6, vctrl 447.3 mV, vring 450.1 mV, ring gain 11.4 GHz/V). Three rings at that vring share one transient of 35.8 ns at 1 ps steps. One takes 30 kicks of 4 fC into out at spread phases, one takes the same kicks negated, and one runs still. The phase shift of each kick is read from the second to fourth edges after it against the still ring, and half the difference of the two kicked rings gives the sensitivity. The ring is then held at 8 instants of one cycle of the still ring, and .noise of each DC operating point gives each device's white and flicker current into its node. n2 and n3 take out's sensitivity delayed by their measured lag (0.667 and 0.333 of a cycle). The pump with its DAC and bias (both switches on, weighted by the reset pulse of 53.6 ps in 4 ns), the regulator (at vring, loaded like the ring) and the filter (at vctrl) each get their own .noise, without KLU. Each source goes through the loop equations at tt, with Icp 28.5 uA, the regulator's fit and the T/2 sampling delay.
+
+The regulator's load in its noise run is the ring's supply current in the searched band at the lock point's vring (6.381 mA and 40.71 mA/V at band 3 and 450.1 mV), interpolated from the bank runs. Earlier runs loaded it with band 0's current at 0.45 V (6.345 mA and 40.19 mA/V), which is not where the ring runs in lock. The two loads differ by 0.6 %, so the regulator's share moves by less than 0.001 ps (1.3078 ps with the old load in an earlier run of the same bench at the same lock point, 1.3073 ps now). The rounded figures are unchanged.
 
 ## Results
 
-The run is build/dev_budget/spec/budget/tt, and it took 170 s of CPU.
+The run is build/dev_lockpoint_budget_tt/spec/budget/tt (`signoff sim signoff/maistep.toml budget --corner tt -j 1`), and it took 184 s of CPU.
 
 | Source | Allocation (ps) | Estimate (ps) |
 |---|---|---|
-| Ring devices, white and flicker | 1.8 | 0.33 (white 0.32, flicker 0.07) |
-| Regulator amplifier and pass device | 1.8 | 1.34 |
-| Filter resistor | 1.8 | 1.50 |
-| Pump, DAC and bias | 0.6 | 0.44 |
+| Ring devices, white and flicker | 1.8 | 0.31 (white 0.30, flicker 0.07) |
+| Regulator amplifier and pass device | 1.8 | 1.31 |
+| Filter resistor | 1.8 | 1.45 |
+| Pump, DAC and bias | 0.6 | 0.43 |
 | PFD, divider, restorer and buffer | 0.6 | not estimated |
-| Root sum of squares | 3.2 | 2.08 |
+| Root sum of squares | 3.2 | 2.03 |
 
-The specification's limit is 4 ps and its stretch is 3.5 ps. With the allocation of 0.6 ps for the blocks that were not estimated added, the total is 2.17 ps. The free-running ring gives about -98 dBc/Hz at 1 MHz, and its flicker corner lies near 200 kHz. The loop suppresses it below about 14 MHz, so its share is small. The filter resistor and the regulator set the total, both near the loop's bandwidth, as the phase noise plot of the typical corner shows.
+The specification's limit is 4 ps and its stretch is 3.5 ps. With the allocation of 0.6 ps for the blocks that were not estimated added, the total is 2.11 ps. The free-running ring gives about -99 dBc/Hz at 1 MHz, and its flicker corner lies near 320 kHz (both read from the same run's kick and noise files). The loop suppresses it below about 14 MHz, so its share is small. The filter resistor and the regulator set the total, both near the loop's bandwidth, as the phase noise plot of the typical corner shows.
 
 ## Checks of the method
 
-These checks were run once outside the bench.
+These checks were run once outside the bench, at the lock point of an earlier regulator fit (band 2, vring 433.0 mV). They were not repeated at band 3.
 
 | Check | Result |
 |---|---|
@@ -30,7 +32,7 @@ These checks were run once outside the bench.
 | 16 and 32 bias points against 8 | ring share changes by less than 0.1 % |
 | Kicks into n2 against out's sensitivity delayed by 0.667 of a cycle | rms 1.97 against 1.95 rad/pC, cycle mean 0.22 against 0.19 rad/pC, curves within 0.04 rad/pC rms |
 
-The cycle mean of the sensitivity sets the ring's flicker share, and it is the least certain figure, to about 15 %. The ring's flicker share is 0.07 ps, so the total moves by much less than 0.01 ps. The kick phases are spread from a nominal 3.75 GHz while the ring runs at 3.749 GHz, so the widest gap between kicks is 0.059 of a cycle instead of 0.033. Every mean over the cycle is taken on the interpolated sensitivity for that reason.
+The cycle mean of the sensitivity sets the ring's flicker share, and it is the least certain figure, to about 15 %. The ring's flicker share is 0.07 ps, so the total moves by much less than 0.01 ps. The kick phases are spread from a nominal 3.75 GHz while the ring runs at 3.754 GHz, so the widest gap between kicks is 0.039 of a cycle instead of 0.033. Every mean over the cycle is taken on the interpolated sensitivity for that reason.
 
 ## What is not covered
 
