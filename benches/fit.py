@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from benches import measure, modelfit, search, spice
+from benches import measure, modelfit, search, spice, window
 from benches.sources import CONTROL_BITS, EDGE, PERIOD, REFERENCE_HZ, bits, driven, log, reference
 
 PRESET = 0.45
@@ -116,7 +116,7 @@ class LockPoint:
                    float(current_slope))
 
 
-MODEL_ERRORS = (spice.SimulationError, measure.MeasureError, search.SearchError) + modelfit.ERRORS
+MODEL_ERRORS = (spice.SimulationError, measure.MeasureError, search.SearchError, window.WindowError) + modelfit.ERRORS
 
 
 class LoopBench:
@@ -431,20 +431,22 @@ class LoopBench:
             "settle_ns": measure.settling_time(times, errors, SETTLE_TOLERANCE, times[0]) * 1e9,
         }
 
-    def hold(self, band, vctrl):
+    def hold(self, band, vctrl, gating):
         """The whole core on transistors, started at the lock point after a small phase step.
 
         One run holds the divider for 20 ns, stops at the first feedback edge after the
         release and starts the reference there, aimed at the third. The first reference edge
         meets the second feedback edge and only resets the detector, and the pump is enabled
-        1 ns after it.
+        1 ns after it. The ripple's gate then follows the lock detector's window, timed from
+        that reference edge as the logic times it from the edge that enables its pump.
         """
         vdd = self.corner.vdd
         release = 20e-9
         probe_time = 5e-9
         level = vdd / 2
         span = (HOLD_CYCLES + 10) * PERIOD + PERIOD / 2
-        controls = self.controls(band, div_hold=[(0, 1), (release, 0)], pump_en=f"PULSE(0 {vdd} 1 {EDGE} {EDGE} 1 2)")
+        idle = f"PULSE(0 {vdd} 1 {EDGE} {EDGE} 1 2)"
+        controls = self.controls(band, div_hold=[(0, 1), (release, 0)], pump_en=idle, gate=idle)
         ic = dict(self.operating_point)
         ic.update(self.detector_reset())
         # Start the ring supply at the lock point: the operating point has the ring at its
@@ -470,13 +472,16 @@ class LoopBench:
             f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]",
             "let pump_delay = first_ref + 1e-9",
             f"alter @vpump_en[pulse] = [ 0 {vdd} $&pump_delay {EDGE} {EDGE} 1 2 ]",
+            f"let gate_delay = first_ref + {gating.rise_s - EDGE / 2:.6e}",
+            f"alter @vgate[pulse] = [ 0 {vdd} $&gate_delay {EDGE} {EDGE} {gating.high_s - EDGE:.6e} "
+            f"{gating.period_s:.6e} ]",
             f"let end = first_ref + {span:.6e}",
             "stop when time > $&end",
             "resume",
             "print fb1 first_ref end",
         ]
         bound = release + 5 * PERIOD + span
-        saves = ["v(ref_in)", "v(fb)", "v(clk_out)", "i(vsupply)", "v(probe)", "v(ref_source)"]
+        saves = ["v(ref_in)", "v(fb)", "v(clk_out)", "i(vsupply)", "v(probe)", "v(ref_source)", "v(gate_source)"]
         wave = self.simulate("loop", "Whole core on transistors", body, ic, bound, CLOSED_STEP, saves, top=CORE,
                              reltol=CLOSED_RELTOL, control=control, ends=False)
 
@@ -495,11 +500,15 @@ class LoopBench:
         if abs(source_edges[0] - first_ref) > 1e-12:
             raise measure.MeasureError(f"loop: the reference source started at {source_edges[0] * 1e9:.4f} ns, "
                                        f"not {first_ref * 1e9:.4f} ns")
+        gate_edges = measure.crossings(time, wave["v(gate_source)"], level, "rise")
+        if gate_edges.size != 1 or abs(gate_edges[0] - first_ref - gating.rise_s) > 1e-12:
+            raise measure.MeasureError(f"loop: the gate source rose at {gate_edges * 1e9} ns, not once at "
+                                       f"{(first_ref + gating.rise_s) * 1e9:.4f} ns")
         stop = first_ref + span
         if time[-1] < stop - CLOSED_STEP:
             raise measure.MeasureError(f"loop: the run ended at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
         log(f"feedback edges at {released[0] * 1e9:.3f} and {released[1] * 1e9:.3f} ns, reference path delay "
-            f"{delay * 1e12:.1f} ps")
+            f"{delay * 1e12:.1f} ps, gate opened at {gate_edges[0] * 1e9:.3f} ns")
 
         times, errors, start, stop = self.phase_record("loop", ref_edges, fb_edges, stop)
         out_edges = measure.crossings(time, wave["v(clk_out)"], level, "rise")
@@ -559,6 +568,7 @@ def main(argv=None):
             return 0
 
         figures = {}
+        gating = window.window(corner.folder / "window", args.n) if args.bench == "loop" else None
         # Run the probe and the preset beside the search
         side = concurrent.futures.ThreadPoolExecutor(1)
         probe = side.submit(bench.probe_operating_point)
@@ -581,7 +591,7 @@ def main(argv=None):
         # Run the settling runs beside the transistor run
         settling = bench.pool.submit(bench.settle, band, lock)
         if args.bench == "loop":
-            figures.update(bench.hold(band, lock.vctrl))
+            figures.update(bench.hold(band, lock.vctrl, gating))
         figures.update(settling.result())
         figures.update(model_comparison(bench, band, code, lock, figures))
     except MODEL_ERRORS as error:

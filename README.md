@@ -91,7 +91,7 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 3. It sets the pump code from the band's four upper bits through the default pump table.
 4. It finds the lock point, the vctrl at which the ring gives exactly N x 250 MHz, on open-loop runs of the same ring path. Runs at 0.45 and 0.46 V give a first estimate. Each round then runs the estimate and points 0.2 mV either side of it and takes the root of the line through them, until the root lies within that span. Each run also records the ring's mean supply voltage (vring) and current, and straight lines through the points within 20 mV give the ring's frequency and current against vring at the lock point.
 5. The settling run, beside the transistor run: the detector, pump, DAC, bias, filter, preset and regulator on transistors, with the ring and divider as XSPICE models fitted to the tuning runs of step 4. The oscillator's frequency is the lock point's straight line in vring, and its load on the regulator is a current that follows vring. It starts at the lock point and first runs with the reference held, and fails unless the feedback period is 4 ns within 500 ppm (settle_start_ppm). It then applies the first feedback edge 200 ps late and runs 800 ns. It gives the peak phase error after the first zero crossing (peak_error_ps) and the settling time to 10 ps (settle_ns).
-6. The transistor run: the whole core on transistors at N = 15, started at the lock point with 2 ps steps. The divider is held for 20 ns and then released. ngspice stops at the first feedback edge after the release, and the control script starts the reference there, aimed 5 ps ahead of the third feedback edge. The first reference edge meets the second feedback edge and only resets the detector, and the pump is enabled 1 ns after it. The run then goes on for 16 reference cycles. It gives the ring cycles per feedback edge (count_error, the difference from N), the change in the error over the first six pumped cycles (correction_ps, positive when the first error was late and shrank), and over the last 10 reference cycles residual_ps (the largest reference-to-feedback edge error), freq_error_ppm (the output frequency error) and power_mw (the core's supply power, regulator and buffer included).
+6. The transistor run: the whole core on transistors at N = 15, started at the lock point with 2 ps steps. The divider is held for 20 ns and then released. ngspice stops at the first feedback edge after the release, and the control script starts the reference there, aimed 5 ps ahead of the third feedback edge. The first reference edge meets the second feedback edge and only resets the detector, and the pump is enabled 1 ns after it. The ripple's gate then follows the lock detector's window, as the logic drives it in lock: a short Icarus run of maistep_ctrl (tb/maistep_window_tb.sv) gives its timing, 3 reference cycles after the edge that enables the pump, open for 16 cycles of every 21, so the ripple counts during the run as it does in the product. The run then goes on for 16 reference cycles, shorter than one whole window, so no count is judged there. It gives the ring cycles per feedback edge (count_error, the difference from N), the change in the error over the first six pumped cycles (correction_ps, positive when the first error was late and shrank), and over the last 10 reference cycles residual_ps (the largest reference-to-feedback edge error), freq_error_ppm (the output frequency error) and power_mw (the core's supply power, regulator and buffer included).
 
 7. The model's settling run, after the two runs: the detector, pump and regulator are fitted at the corner as in the model bench, the ring is the lock point's straight line, and the core model starts from the settling run's vctrl and vc1 in Icarus. It is aimed and measured as the settling run is, and gives model_peak_error_ps, model_settle_ns, and their differences from the transistor figures in % (peak_error_diff_pct and settle_diff_pct).
 

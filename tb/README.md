@@ -8,6 +8,7 @@ The testbenches run in Icarus Verilog 13 (`iverilog -g2012`). `python3 -m benche
 | maistep_logic_tb.sv | maistep_ctrl closing the loop around the core model, one case a run | benches/logicbench.py |
 | maistep_lock_tb.sv | maistep_ctrl around the core model, lock from the enable write, for the lock time at every N | benches/model.py, from the model bench |
 | maistep_step_tb.sv | the core model alone, started as the loop bench's settling run, for the comparison with the transistors | benches/model.py, from the loop bench |
+| maistep_window_tb.sv | maistep_ctrl closed through the band override with fb following clk_ref, printing the clk_ref rises, the pump enable and the gate's edges of three lock-detector windows | benches/window.py, from the loop bench, which times the ripple's gate in its transistor run from them |
 | maistep_ripple_replay_tb.sv | maistep_ctrl started by register writes, with the q0..q2 edges of the transistor ripple replayed from its own gate rise and cut after 16 N - 1, 16 N or 16 N + 1 counted cycles, for the decode of ripple_hold | benches/ripple_decode.py, from the ripple bench |
 
 ## Logic cases
