@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/maistep.toml
 CELLS := $(wildcard spice/maistep_*.sp)
 
-.PHONY: all loop model logic bands ripple divider spur duty supply budget lint unit signoff wire-loads pending failed plots tuning test clean
+.PHONY: all loop model logic bands ripple divider spur duty supply budget lint unit signoff wire-loads pending failed plots tuning area test clean
 
 all: loop
 
@@ -42,15 +42,20 @@ wire-loads:
 	$(PYTHON) -m benches.wire_loads signoff/maistep.limits.toml build/signoff/maistep/spec/values.csv \
 	    build/signoff/wire_loads/spec/values.csv > build/wire_loads.md && cat build/wire_loads.md; exit $$status
 
-# redraw the plots from the last typical-corner runs of the loop, bands (25 C, 0.70 V) and budget benches
+# redraw the plots from the last typical-corner runs of the loop, bands (25 C, 0.70 V), budget and model benches
 plots:
 	$(PYTHON) -m benches.plots build/signoff/maistep.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 	$(PYTHON) -m benches.tuning_plot build/signoff/maistep.sim.bands/spec/bands/tt_temp_25.0_vdd_0.7 doc/plots/tuning_tt.png
 	$(PYTHON) -m benches.noise_plot build/signoff/maistep.sim.budget/spec/budget/tt doc/plots/phase_noise_tt.png
+	$(PYTHON) -m benches.lock_plot build/signoff/maistep.sim.model/spec/model/tt doc/plots/lock_model_tt.png
 
 # run the bands bench at 25 C and 0.70 V for the tuning plot
 tuning:
 	signoff sim $(CONFIG) bands --corner tt --at temp=25 --at vdd=0.70
+
+# estimate the area from the schematic cells and the logic's routed core area (LOGIC_UM2, LOGIC_RUN)
+area:
+	$(PYTHON) -m benches.area doc/area.md --logic-um2 "$(LOGIC_UM2)" --logic-run "$(LOGIC_RUN)"
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -33,6 +33,7 @@ NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 EDGE_KINDS = ("ref", "fb", "lock")
 SCALAR_KINDS = {"enable": float, "reg_en": float, "band": int, "icp": int, "status": int, "vc1": float}
 SCALAR_FIELDS = {"vc1": 2}
+STEP_KINDS = ("search",)
 
 _images = {}
 _images_lock = threading.Lock()
@@ -96,18 +97,24 @@ def read_fit(path):
 def read_edges(path):
     """Edge times as arrays by kind (ref, fb, lock) and the single-value lines as numbers.
 
-    vc1 gives the pair (start, end).
+    vc1 gives the pair (start, end). search gives the band steps as (times, bands).
     """
     path = pathlib.Path(path)
     if not path.is_file():
         raise ModelError(f"missing edges file {path}")
     edges = {kind: [] for kind in EDGE_KINDS}
+    steps = {kind: [] for kind in STEP_KINDS}
     result = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
         kind, texts = fields[0], fields[1:]
+        if kind in steps:
+            if len(texts) != 2 or not NUMBER.fullmatch(texts[0]) or not re.fullmatch(r"[0-9]+", texts[1]):
+                raise ModelError(f"{path} line {number}: garbled line {line!r}")
+            steps[kind].append((float(texts[0]), int(texts[1])))
+            continue
         count = SCALAR_FIELDS.get(kind, 1)
         if (kind not in edges and kind not in SCALAR_KINDS) or len(texts) != count \
                 or not all(NUMBER.fullmatch(text) for text in texts):
@@ -123,13 +130,18 @@ def read_edges(path):
         except ValueError:
             raise ModelError(f"{path} line {number}: garbled line {line!r}") from None
         result[kind] = values if count > 1 else values[0]
-    if not result and not any(edges.values()):
+    if not result and not any(edges.values()) and not any(steps.values()):
         raise ModelError(f"{path} is empty")
     for kind, times in edges.items():
         times = np.array(times, dtype=float)
         if np.any(np.diff(times) <= 0):
             raise ModelError(f"{path}: the {kind} edges are not in time order")
         result[kind] = times
+    for kind, pairs in steps.items():
+        times = np.array([pair[0] for pair in pairs], dtype=float)
+        if np.any(np.diff(times) <= 0):
+            raise ModelError(f"{path}: the {kind} steps are not in time order")
+        result[kind] = (times, np.array([pair[1] for pair in pairs], dtype=int))
     return result
 
 

@@ -122,6 +122,12 @@ module maistep_lock_tb;
   always @(posedge fb)
     $fdisplay(edges, "fb %.15g", $realtime * 1.0e-12);
 
+  // Log each band the search sets
+  // X is skipped, because band is unknown until the reset reaches the logic.
+  always @(band)
+    if (edges != 0 && !$isunknown(band))
+      $fdisplay(edges, "search %.15g %0d", $realtime * 1.0e-12, band);
+
   always @(posedge lock) begin
     $fdisplay(edges, "lock %.15g", $realtime * 1.0e-12);
     $display("lock run: lock at %.3f ns", $realtime * 1.0e-3);

@@ -472,6 +472,52 @@ def test_read_edges_refuses_a_bad_file(tmp_path, text, message):
         model.read_edges(path)
 
 
+def test_read_edges_gives_the_band_steps(tmp_path):
+    path = tmp_path / "edges.txt"
+    path.write_text("search 1e-12 16\nref 4e-09\nsearch 2.5e-07 24\nsearch 5e-07 20\nband 20\n")
+    edges = model.read_edges(path)
+    times, bands = edges["search"]
+    assert times == pytest.approx([1e-12, 2.5e-7, 5e-7])
+    assert bands.tolist() == [16, 24, 20]
+    assert edges["band"] == 20
+    assert edges["ref"] == pytest.approx([4e-9])
+
+    # A file without steps gives none
+    path.write_text("ref 1e-09\n")
+    times, bands = model.read_edges(path)["search"]
+    assert times.size == 0 and bands.size == 0
+
+
+@pytest.mark.parametrize("text, message", [
+    ("search 1e-09\n", "garbled"),
+    ("search 1e-09 16 17\n", "garbled"),
+    ("search 1e-09 16.5\n", "garbled"),
+    ("search 1e-09 x\n", "garbled"),
+    ("search soon 16\n", "garbled"),
+    ("search 2e-09 16\nsearch 1e-09 8\n", "not in time order"),
+    ("search 1e-09 16\nsearch 1e-09 8\n", "not in time order"),
+])
+def test_read_edges_refuses_bad_band_steps(tmp_path, text, message):
+    path = tmp_path / "edges.txt"
+    path.write_text(text)
+    with pytest.raises(model.ModelError, match=message):
+        model.read_edges(path)
+
+
+def test_lock_run_logs_the_band_search(folder, tmp_path):
+    print("lock from enable at N = 12, reading the band steps of the search")
+    values = fit_values(**{f"pump_dn_{code}_a": 4e-6 * (code + 1) for code in range(16)})
+    run = model.lock_run(folder, write(tmp_path, values), 12, 2e-6, name="search")
+    times, bands = model.read_edges(folder / "search.edges")["search"]
+
+    # The logic's reset band first, then the search after the enable, ending at the band read back
+    assert bands[0] == 16 and times[0] < run["enable"]
+    assert np.all(times[1:] > run["enable"])
+    assert np.all(np.diff(bands) != 0)
+    assert bands[-1] == run["band"]
+    assert times[-1] < run["lock"][0]
+
+
 def test_step_run_refuses_bad_settings(folder, tmp_path):
     path = write(tmp_path, fit_values())
     with pytest.raises(model.ModelError, match="N must be"):
