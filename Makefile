@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/maistep.toml
 CELLS := $(wildcard spice/maistep_*.sp)
 
-.PHONY: all loop model logic bands ripple divider spur duty supply budget lint unit signoff wire-loads pending failed plots tuning area test clean
+.PHONY: all loop model logic bands ripple divider detector spur duty supply budget lint unit signoff wire-loads pending failed plots tuning area test clean
 
 all: loop
 
@@ -16,7 +16,7 @@ model: $(CELLS)
 	signoff sim $(CONFIG) model --corner tt
 
 # run one circuit bench at the typical corner
-bands ripple divider spur duty supply budget: $(CELLS)
+bands ripple divider detector spur duty supply budget: $(CELLS)
 	signoff sim $(CONFIG) $@ --corner tt
 
 # run the logic's reset test and its testbench around the models

@@ -1,0 +1,141 @@
+* Detector and pump gain near zero phase error
+
+* copy the kit buffer BUFx2_ASAP7_75t_R from its schematic view
+* It is renamed, because sign-off swaps the kit's extracted view in for the kit name, and that
+* view's attofarad parasitics shrink the time step (and its ports come in another order).
+.subckt kit_buffer A VDD VSS Y
+Nmm3 Y AN VSS VSS nmos_rvt l=20n nfin=6
+Nmm2 AN A VSS VSS nmos_rvt l=20n nfin=2
+Nmm0 Y AN VDD VDD pmos_rvt l=20n nfin=6
+Nmm1 AN A VDD VDD pmos_rvt l=20n nfin=2
+.ends kit_buffer
+
+* edge schedule
+* Three cycles at zero phase let the bias and the pump settle from uic. Each later cycle has
+* its own fb lag, and the last repeats zero to show any drift over the run. The fb source
+* below is written out for warm = 3 and the twelve lags in this order.
+.param period=4n first=1n edge=20p warm=3
+.param lag1=0 lag2=1p lag3=-1p lag4=2p lag5=-2p lag6=4p lag7=-4p lag8=10p lag9=-10p lag10=20p lag11=-20p lag12=0
+.func rise(cycle, lag) {first+cycle*period+lag}
+.func fall(cycle) {first+cycle*period+period/2}
+.param stop={first+(warm+12)*period-period/4}
+
+* limit the time step
+* Steps of 1 ps moved a cycle's charge by up to 7 aC (0.3 ps of phase) from its value at
+* 0.5 ps, and 0.25 ps moved it by under 0.6 aC, so 0.5 ps resolves the 1 ps lags. At tt both
+* 2 ps and 0.25 ps steps stopped with "timestep too small", the latter in its last cycle.
+.param tmax=0.5p
+.csparam period_s={period} first_s={first} warm_cycles={warm} stop_s={stop} tmax_s={tmax}
+.csparam lag1_s={lag1} lag2_s={lag2} lag3_s={lag3} lag4_s={lag4} lag5_s={lag5} lag6_s={lag6}
+.csparam lag7_s={lag7} lag8_s={lag8} lag9_s={lag9} lag10_s={lag10} lag11_s={lag11} lag12_s={lag12}
+
+Vsupply vdd 0 {vdd}
+Vlogic vdd_logic 0 {vdd}
+
+* drive the control bits through 50 ohm and kit buffers
+* Pump code 5 is the default table's entry for band 16, the middle of the bank. The enables
+* and icp0 and icp2 are high, so one buffer drives them, and one more drives icp1 and icp3 low.
+Vhigh high_source 0 {vdd}
+Rhigh high_source high_drive 50
+Xhigh high_drive vdd_logic 0 high kit_buffer
+Vlow low_source 0 0
+Rlow low_source low_drive 50
+Xlow low_drive vdd_logic 0 low kit_buffer
+
+* drive ref at 250 MHz
+Vref ref_source 0 PULSE(0 {vdd} {first-edge/2} {edge} {edge} {period/2-edge} {period})
+Rref ref_source ref_drive 50
+Xref ref_drive vdd_logic 0 ref kit_buffer
+
+* drive fb with its lags
+Vfb fb_source 0 PWL(0 0
++ {rise(0,0)-edge/2} 0 {rise(0,0)+edge/2} {vdd} {fall(0)-edge/2} {vdd} {fall(0)+edge/2} 0
++ {rise(1,0)-edge/2} 0 {rise(1,0)+edge/2} {vdd} {fall(1)-edge/2} {vdd} {fall(1)+edge/2} 0
++ {rise(2,0)-edge/2} 0 {rise(2,0)+edge/2} {vdd} {fall(2)-edge/2} {vdd} {fall(2)+edge/2} 0
++ {rise(3,lag1)-edge/2} 0 {rise(3,lag1)+edge/2} {vdd} {fall(3)-edge/2} {vdd} {fall(3)+edge/2} 0
++ {rise(4,lag2)-edge/2} 0 {rise(4,lag2)+edge/2} {vdd} {fall(4)-edge/2} {vdd} {fall(4)+edge/2} 0
++ {rise(5,lag3)-edge/2} 0 {rise(5,lag3)+edge/2} {vdd} {fall(5)-edge/2} {vdd} {fall(5)+edge/2} 0
++ {rise(6,lag4)-edge/2} 0 {rise(6,lag4)+edge/2} {vdd} {fall(6)-edge/2} {vdd} {fall(6)+edge/2} 0
++ {rise(7,lag5)-edge/2} 0 {rise(7,lag5)+edge/2} {vdd} {fall(7)-edge/2} {vdd} {fall(7)+edge/2} 0
++ {rise(8,lag6)-edge/2} 0 {rise(8,lag6)+edge/2} {vdd} {fall(8)-edge/2} {vdd} {fall(8)+edge/2} 0
++ {rise(9,lag7)-edge/2} 0 {rise(9,lag7)+edge/2} {vdd} {fall(9)-edge/2} {vdd} {fall(9)+edge/2} 0
++ {rise(10,lag8)-edge/2} 0 {rise(10,lag8)+edge/2} {vdd} {fall(10)-edge/2} {vdd} {fall(10)+edge/2} 0
++ {rise(11,lag9)-edge/2} 0 {rise(11,lag9)+edge/2} {vdd} {fall(11)-edge/2} {vdd} {fall(11)+edge/2} 0
++ {rise(12,lag10)-edge/2} 0 {rise(12,lag10)+edge/2} {vdd} {fall(12)-edge/2} {vdd} {fall(12)+edge/2} 0
++ {rise(13,lag11)-edge/2} 0 {rise(13,lag11)+edge/2} {vdd} {fall(13)-edge/2} {vdd} {fall(13)+edge/2} 0
++ {rise(14,lag12)-edge/2} 0 {rise(14,lag12)+edge/2} {vdd} {fall(14)-edge/2} {vdd} {fall(14)+edge/2} 0)
+Rfb fb_source fb_drive 50
+Xfb fb_drive vdd_logic 0 fb kit_buffer
+
+* detector, DAC, bias and pump as in the core
+Xbias vdd 0 high ibias maistep_bias
+Xdac vdd 0 high ibias high low high low isrc isnk maistep_dac
+Xpfd vdd 0 ref fb up upb dn dnb maistep_pfd
+Xpump vdd 0 high up upb dn dnb isrc isnk vctrl maistep_pump
+
+* hold vctrl at the preset
+Vvctrl vctrl 0 0.45
+
+* wire load
+Cw_high_drive high_drive 0 {cwire}
+Cw_low_drive low_drive 0 {cwire}
+Cw_ref_drive ref_drive 0 {cwire}
+Cw_fb_drive fb_drive 0 {cwire}
+Cw_high high 0 {cwire}
+Cw_low low 0 {cwire}
+Cw_ref ref 0 {cwire}
+Cw_fb fb 0 {cwire}
+Cw_ibias ibias 0 {cwire}
+Cw_isrc isrc 0 {cwire}
+Cw_isnk isnk 0 {cwire}
+Cw_up up 0 {cwire}
+Cw_upb upb 0 {cwire}
+Cw_dn dn 0 {cwire}
+Cw_dnb dnb 0 {cwire}
+
+* Start from uic, because ngspice finds no operating point of the detector at ff_cold.
+* The detector's latches stall the default reltol at their reset, as in the loop bench.
+.option klu method=trap reltol=1e-4
+
+.control
+set num_threads=1
+save i(vvctrl) v(ref) v(fb) v(up) v(dn)
+echo "detector: transient to $&stop_s s, steps up to $&tmax_s s"
+tran $&tmax_s $&stop_s 0 $&tmax_s uic
+let ran = time[length(time) - 1]
+echo "detector: transient done at $&ran s"
+
+* list the lags
+* They are set one at a time, because compose reads "1p -1p" as a difference.
+let lags = vector(12)
+let lags[0] = lag1_s
+let lags[1] = lag2_s
+let lags[2] = lag3_s
+let lags[3] = lag4_s
+let lags[4] = lag5_s
+let lags[5] = lag6_s
+let lags[6] = lag7_s
+let lags[7] = lag8_s
+let lags[8] = lag9_s
+let lags[9] = lag10_s
+let lags[10] = lag11_s
+let lags[11] = lag12_s
+
+* integrate the pump current over each measured cycle
+echo "cycle lag_s start_s stop_s ran_s charge_c" > detector_raw.txt
+echo "* charge measurements of the detector run" > detector_meas.log
+let k = 0
+while k < 12
+  let cycle = warm_cycles + k
+  let lag = lags[k]
+  let start = first_s + cycle * period_s - period_s / 4
+  let finish = start + period_s
+  * A failed meas keeps the old value, so start from a charge no cycle can carry
+  let charge = 1
+  meas tran charge integ i(vvctrl) from=$&start to=$&finish >> detector_meas.log
+  echo "$&cycle $&lag $&start $&finish $&ran $&charge" >> detector_raw.txt
+  let k = k + 1
+end
+echo "detector: 12 cycles measured"
+.endc
+.end

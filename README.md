@@ -74,7 +74,7 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 | `make model` | runs the model bench at the typical corner: the block fits, bandwidth, peaking and lock time |
 | `make logic` | runs the logic's reset test and its testbench around the models |
 | `make lint` | lints the logic with Verilator and reads it with Yosys |
-| `make bands`, `make ripple`, `make divider`, `make spur`, `make duty`, `make supply`, `make budget` | runs one circuit bench at the typical corner |
+| `make bands`, `make ripple`, `make divider`, `make detector`, `make spur`, `make duty`, `make supply`, `make budget` | runs one circuit bench at the typical corner |
 | `make tuning` | runs the bands bench at tt, 25 C and 0.70 V for the tuning plot |
 | `make plots` | redraws the lock, tuning and phase noise plots from the last runs at the typical corner |
 | `make wire-loads` | reruns every row with doubled wire loads (`-D cwire=0.3f`) and compares it with the last sign-off run (doc/wire_loads.md) |
@@ -112,12 +112,13 @@ Each circuit row of the specification has its own bench, which carries only the 
 | bands (`benches/bands.sp`, `benches/bands.py`) | bias, regulator, ring and both restorers, every band at vctrl 0.40, 0.45 and 0.50 V, one transient a voltage with the band bits stepped in Gray order | cover_margin_pct for each N from 8 to 15 (the margin to the nearer edge of the best band as a % of its span, negative for an N that lies more than 13 % from every band's preset frequency), overlap_pct for each adjacent pair of bands |
 | ripple (`benches/ripple.sp`, `benches/ripple_decode.py`) | the ring at band 0 and vctrl 0.55 V into the count restorer, the held divider and the ripple, a 64 ns gate window read 40 ns after it closes, then the ripple's edges replayed into maistep_ctrl in Icarus | count_error of the window and of the logic's decode at 16 N - 1, 16 N and 16 N + 1 for N = 8 and 15, ring_ghz |
 | divider (`benches/divider.sp`) | the same ring into the divider at N = 8 and then 15, released from its hold | count_error at each N |
+| detector (`benches/detector.sp`, `benches/detector.py`) | detector, DAC, bias and pump at code 5 into vctrl held at 0.45 V, fb lagging ref by 0, ±1, ±2, ±4, ±10 and ±20 ps in turn, the charge of each cycle integrated | gain_near_zero_pct (the slope of charge against lag within 2 ps as a % of the slope at 10 to 20 ps, the lower side), up_gain_ua and dn_gain_ua; the row detector_gain (85 % or more) is the project's own, against a dead zone |
 | spur (`benches/spur.py`) | detector, pump, DAC, bias, filter, preset and regulator in lock at N = 15, fb placed at the static phase offset that holds vctrl, the regulator loaded by the ring's fitted current | spur_dbc, the largest sideband of the vring ripple through the ring's gain as narrow-band FM |
 | duty (`benches/duty.py`) | ring, output restorer and buffer into 10 fF at 3.75 GHz, 30 fixed seeds of delvtrand (sigma_vt1 / sqrt(nfin)) on every device | duty_pct for every seed |
 | supply (`benches/supply.py`, `model/supply.py`) | regulator and ring with 10 mV peak-to-peak on vdd at 10 to 100 MHz, the regulator with the ring's fitted load at 1 and 3 MHz, the delay and pump paths from supply steps, then the paths through the loop's response | jitter_pp_ps at the worst ripple frequency (model fed by the bench) |
 | budget (`benches/budget.py`, `model/budget.py`, tt only) | the ring's impulse sensitivity from 30 paired charge kicks, .noise at 8 points of the cycle, and .noise of the pump, regulator and filter, carried through the loop's transfer functions | jitter_ps, an estimate, with each source's share |
 
-The spur, duty, supply and budget benches find the lock point for N = 15 from a bank equation fitted to short ring runs at the corner, and the spur and duty benches then correct vring on the ring itself until it runs within 0.1 % of 3.75 GHz. `make bands` (and ripple, divider, spur, duty, supply, budget) runs one bench at the typical corner.
+The spur, duty, supply and budget benches find the lock point for N = 15 in one way (`benches/modelfit.py`), from a bank equation fitted to short ring runs at the corner, and the spur and duty benches then correct vring on the ring itself until it runs within 0.1 % of 3.75 GHz. `make bands` (and ripple, divider, detector, spur, duty, supply, budget) runs one bench at the typical corner.
 
 ## Control logic
 
