@@ -9,7 +9,7 @@ import threading
 import numpy as np
 import scipy.optimize
 
-from benches import measure, search, spice
+from benches import detector, measure, search, spice
 from benches.sources import EDGE, PERIOD, bits, driven, log
 
 WORKERS = 3
@@ -176,6 +176,31 @@ def detector_reset(corner):
     simulate(text, local.folder, "detector", stop, "detector.txt")
     wave = measure.read_wrdata(local.folder / "detector.txt", saves)
     return detector_figures(wave, vdd / 2, second - PERIOD / 4)
+
+
+DETECTOR_DECK = pathlib.Path(__file__).resolve().parent / "detector.sp"
+
+
+def detector_gain(corner):
+    """Detector-and-pump gain within 2 ps of zero phase error over its gain at 10 to 20 ps, both sides together.
+
+    The detector bench's own deck is run, so that the model's loop gain near lock and the
+    detector_gain row come from the same circuit and the same lags.
+    """
+    local = workspace(corner, "detector_gain")
+    (local.folder / detector.RAW).unlink(missing_ok=True)
+    try:
+        title, body = DETECTOR_DECK.read_text().split("\n", 1)
+    except (OSError, ValueError) as error:
+        raise FitError(f"cannot read the detector deck {DETECTOR_DECK}: {error}") from error
+    simulate("\n".join([title, spice.includes(local, local.netlist), body]), local.folder, "detector_gain")
+    try:
+        offsets, charges = detector.read_raw(local.folder / detector.RAW)
+        ratio = detector.near_ratio(detector.gains(offsets, charges))
+    except detector.DetectorError as error:
+        raise FitError(f"detector gain: {error}") from error
+    log(f"detector: gain near zero {ratio * 100:.1f} % of the gain at 10 to 20 ps")
+    return ratio
 
 
 def detector_figures(wave, level, after):

@@ -97,6 +97,15 @@ def gains(offsets, charges, near=NEAR, far=FAR):
     return result
 
 
+def near_ratio(side_gains):
+    """Near gain over far gain with both sides taken together, the small-signal gain in lock over the DC gain."""
+    near = side_gains["up"][0] + side_gains["dn"][0]
+    far = side_gains["up"][1] + side_gains["dn"][1]
+    if not near > 0:
+        raise DetectorError(f"no gain within {NEAR * 1e12:.0f} ps of zero ({near * 1e6:.3g} uA on both sides)")
+    return near / far
+
+
 def lower_side(side_gains):
     """The side with the lower near gain as % of its own far gain; returns (percent, side)."""
     worst = None

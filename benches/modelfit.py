@@ -133,30 +133,36 @@ def lock_point(corner, divide, **bank_runs):
 def corner_fit(bench):
     """Every block fit of the model at the bench's corner, as fit-file values, with the pump by rscale."""
     corner = bench.corner
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
         detector = pool.submit(blocks.detector_reset, corner)
         pumps = pool.submit(blocks.pump_currents, corner, RSCALES)
         preset = pool.submit(bench.preset)
+        near_gain = pool.submit(blocks.detector_gain, corner)
         bank = blocks.ring_bank(corner)
         low, middle, high = (bank["currents"][(16, vring)] for vring in (0.40, 0.45, 0.50))
         regulator = blocks.regulator_response(corner, loop.PRESET, middle, (high - low) / 0.10)
         by_rscale, leakage = pumps.result()
-        detector, preset = detector.result(), preset.result()
+        detector, preset, near_gain = detector.result(), preset.result(), near_gain.result()
     values = block_keys(detector, by_rscale[corner_scale("rscale")], leakage, regulator)
     values.update(preset_keys(preset))
     values.update(ring_keys(bank))
     figures = {
         "pfd_reset_ps": detector["pfd_reset_s"] * 1e12,
+        "near_gain_pct": near_gain * 100,
         "preset_settle_ns": preset["preset_settle_ns"],
         "reg_offset_mv": regulator["reg_offset_v"] * 1e3,
         "reg_bw_mhz": regulator["bandwidth_hz"] / 1e6,
         "ring_check_error_pct": max(abs(error) for error in bank["check_error_pct"].values()),
     }
-    return values, by_rscale, figures
+    return values, by_rscale, near_gain, figures
 
 
-def loop_response(values, by_rscale, divide):
-    """Bandwidth and peaking at N for every rscale and cscale, with the band and code that the logic would pick."""
+def loop_response(values, by_rscale, divide, near_gain=1.0):
+    """Bandwidth and peaking at N for every rscale and cscale, with the band and code that the logic would pick.
+
+    The pump's DC current is scaled by near_gain, the detector-and-pump gain near zero phase
+    error over its gain far from it, because that gain sets the loop in lock.
+    """
     band = loop.searched_band(values, divide)
     code = search.pump_code(band)
     vctrl = loop.lock_vctrl(values, band, divide)
@@ -164,7 +170,7 @@ def loop_response(values, by_rscale, divide):
     kvco = loop.ring_gain(values, loop.vring_at(values, vctrl), band)
     results = []
     for rscale in RSCALES:
-        icp = loop.pump_current(by_rscale[rscale], code, vctrl)
+        icp = loop.pump_current(by_rscale[rscale], code, vctrl) * near_gain
         for cscale in CSCALES:
             gain = loop.open_loop(GRID, icp, kvco, divide, FILTER_R * rscale, FILTER_C1 * cscale,
                                   FILTER_C2 * cscale, values["reg_gain"], values["reg_wn"], values["reg_zeta"],
@@ -188,13 +194,13 @@ def lock_time(folder, fit_path, divide):
 def model_bench(bench):
     """Fit the blocks, write the fit, and give bandwidth, peaking and lock time at every N."""
     folder = bench.corner.folder
-    values, by_rscale, figures = corner_fit(bench)
+    values, by_rscale, near_gain, figures = corner_fit(bench)
     fit_path = folder / "model_fit.txt"
     model.write_fit(fit_path, values)
     log(f"fit written to {fit_path}")
     bandwidths, peakings = [], []
     for divide in DIVIDES:
-        _, _, _, results = loop_response(values, by_rscale, divide)
+        _, _, _, results = loop_response(values, by_rscale, divide, near_gain)
         bandwidths += [result[2] / 1e6 for result in results]
         peakings += [result[3] for result in results]
     with concurrent.futures.ThreadPoolExecutor(LOCK_WORKERS) as pool:

@@ -8,9 +8,9 @@ REFERENCE_HZ = 250e6
 WINDOW_CYCLES = 16
 
 # Pump code by the four upper band bits, for Icp = 4 uA x (code + 1). The entries were set
-# from the model's bandwidth and peaking at the three corners after the regulator's gain
-# and intercept were mended.
-DEFAULT_ICP_TABLE = (7, 6, 6, 6, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5)
+# from the model's bandwidth and peaking at the three corners, with the detector's gain near
+# zero phase error, which is 8 to 10 % above the pump's DC current.
+DEFAULT_ICP_TABLE = (6, 6, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5)
 
 
 class SearchError(Exception):

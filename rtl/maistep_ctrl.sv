@@ -37,7 +37,7 @@ module maistep_ctrl (
   localparam logic [4:0] ADDR_CAL_LIMIT = 5'h11;
 
   // Reset values
-  localparam logic [63:0] TABLE_RESET = 64'h5555_5555_5555_6667;
+  localparam logic [63:0] TABLE_RESET = 64'h5555_5555_5555_5566;
   localparam logic [4:0] BAND_RESET = 5'd16;
   localparam logic [3:0] ICP_RESET = TABLE_RESET[4 * (BAND_RESET >> 1) +: 4];
   localparam logic [2:0] NSEL_RESET = 3'd7;

@@ -45,7 +45,7 @@ module maistep_logic_tb;
   localparam int HOLD_LOW = 2;
 
   // Default pump table, entry 0 in the low nibble
-  localparam logic [63:0] DEFAULT_TABLE = 64'h5555_5555_5555_6667;
+  localparam logic [63:0] DEFAULT_TABLE = 64'h5555_5555_5555_5566;
 
   logic clk_ref = 1'b0;
   logic rst_n = 1'b1;

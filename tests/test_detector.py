@@ -75,6 +75,21 @@ def test_the_lower_side_is_taken_in_either_order():
     assert detector.lower_side({"up": (18.0, 24.0), "dn": (12.0, 24.0)}) == (50.0, "dn")
 
 
+def test_near_ratio_takes_both_sides_together():
+    charges = linear_charges(up=25e-6, dn=23e-6)
+    near = np.abs(OFFSETS) <= 2 * PS
+    charges[near] = -20e-18 + np.where(OFFSETS[near] > 0, 27.5e-6, 25.3e-6) * OFFSETS[near]
+    ratio = detector.near_ratio(detector.gains(OFFSETS, charges))
+    print(f"near ratio {ratio:.4f}")
+    assert ratio == pytest.approx(1.1)
+    assert detector.near_ratio({"up": (12.0, 24.0), "dn": (36.0, 24.0)}) == pytest.approx(1.0)
+
+
+def test_near_ratio_of_a_dead_zone_fails():
+    with pytest.raises(detector.DetectorError, match="no gain within"):
+        detector.near_ratio(detector.gains(OFFSETS, dead_charges(width=5 * PS)))
+
+
 def test_a_swapped_sign_fails():
     with pytest.raises(detector.DetectorError, match="does not rise"):
         detector.gains(OFFSETS, -linear_charges())

@@ -95,3 +95,27 @@ def test_lock_point_loads_the_ring_at_its_band_and_vring(monkeypatch):
     assert lock["current_slope"] == pytest.approx(40e-3, rel=1e-9)
     assert lock["current"] != pytest.approx(bank["currents"][(0, 0.45)], rel=1e-3)
     assert lock["fit"]["reg_offset_v"] == 0.005 and lock["fit"]["reg_wn"] == 1e9
+
+
+def test_loop_response_scales_the_pump_by_the_near_gain(monkeypatch):
+    currents = []
+    monkeypatch.setattr(modelfit.loop, "searched_band", lambda values, divide: 3)
+    monkeypatch.setattr(modelfit.loop, "lock_vctrl", lambda values, band, divide: 0.45)
+    monkeypatch.setattr(modelfit.loop, "vring_at", lambda values, vctrl: 0.452)
+    monkeypatch.setattr(modelfit.loop, "ring_gain", lambda values, vring, band: 10e9)
+    monkeypatch.setattr(modelfit.loop, "pump_current", lambda table, code, vctrl: table)
+
+    def open_loop(frequency, icp, *rest):
+        currents.append(icp)
+        return rest
+
+    monkeypatch.setattr(modelfit.loop, "open_loop", open_loop)
+    monkeypatch.setattr(modelfit.loop, "closed_loop_figures", lambda frequency, gain: (15e6, 1.0))
+    values = {"reg_gain": 1.0, "reg_wn": 1e9, "reg_zeta": 0.7}
+    by_rscale = {0.8: 30e-6, 1.0: 24e-6, 1.2: 20e-6}
+    modelfit.loop_response(values, by_rscale, 15, near_gain=1.1)
+    print(f"pump currents into the loop: {currents}")
+    assert currents == pytest.approx([33e-6] * 3 + [26.4e-6] * 3 + [22e-6] * 3)
+    currents.clear()
+    modelfit.loop_response(values, by_rscale, 15)
+    assert currents == pytest.approx([30e-6] * 3 + [24e-6] * 3 + [20e-6] * 3)

@@ -44,7 +44,7 @@ You connect maistep_ctrl's outputs to the core pins of the same names (band, icp
 | n | 0x01 | N, 8 to 15 | 15 |
 | band_override | 0x02 | bits 4:0 band, bit 7 enable | 0x00 |
 | icp_override | 0x03 | bits 3:0 pump code, bit 7 enable | 0x00 |
-| icp_table | 0x04 to 0x0B | pump code for each pair of bands, entry 2k in bits 3:0 and entry 2k + 1 in bits 7:4 of address 0x04 + k | 0x67, 0x66, 0x55, 0x55, 0x55, 0x55, 0x55, 0x55 |
+| icp_table | 0x04 to 0x0B | pump code for each pair of bands, entry 2k in bits 3:0 and entry 2k + 1 in bits 7:4 of address 0x04 + k | 0x66, 0x55, 0x55, 0x55, 0x55, 0x55, 0x55, 0x55 |
 | status | 0x0C | bit 0 locked, bit 1 lol, bit 2 cal_fail, bit 3 search_done, bit 4 bad_write | 0x00 |
 | band | 0x0D | band in use, read only | 16 |
 | icp | 0x0E | pump code in use, read only | 5 |
@@ -65,7 +65,7 @@ You write n, then set enable. The logic then runs these steps, counted in refere
 
 A write of n or of recal while enabled starts the sequence again. With band_override enabled, the search is skipped. When the reference stops, a watchdog on fb turns the pump off and clears lock by the fourth or fifth feedback edge, so C1 holds the frequency, and lol is set when the reference returns.
 
-The default pump table (one code for each pair of bands) is 7, 6, 6, 6, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5.
+The default pump table (one code for each pair of bands) is 6, 6, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5.
 
 ## Performance
 

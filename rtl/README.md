@@ -34,7 +34,7 @@ Every output except reg_rdata, pump_en and lock comes straight from a flip-flop.
 | n | 0x01 | N, 8 to 15 | 15 |
 | band_override | 0x02 | bits 4:0 band, bit 7 enable | 0x00 |
 | icp_override | 0x03 | bits 3:0 code, bit 7 enable | 0x00 |
-| icp_table | 0x04 to 0x0B | entry 2k in bits 3:0 and entry 2k + 1 in bits 7:4 of address 0x04 + k | 0x67, 0x66, 0x55, 0x55, 0x55, 0x55, 0x55, 0x55 |
+| icp_table | 0x04 to 0x0B | entry 2k in bits 3:0 and entry 2k + 1 in bits 7:4 of address 0x04 + k | 0x66, 0x55, 0x55, 0x55, 0x55, 0x55, 0x55, 0x55 |
 | status | 0x0C | bit 0 locked, bit 1 lol, bit 2 cal_fail, bit 3 search_done, bit 4 bad_write | 0x00 |
 | band | 0x0D | bits 4:0, read only | 16 |
 | icp | 0x0E | bits 3:0, read only | 5 |

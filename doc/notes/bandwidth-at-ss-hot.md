@@ -18,3 +18,5 @@ None brings ss_hot near 100 MHz without making ff_cold peakier or moving vring o
 The pump table was then centred on the model's bandwidth at the three corners. Entries 1 and 3 to 5 are one code lower (7, 6, 5, 5, 5, 5, then 5 throughout). The model bench then gave 14.96 to 18.49 MHz at ss_hot, 11.44 to 15.94 MHz at tt and 9.85 to 14.23 MHz at ff_cold, with peaking up to 1.90, 1.65 and 1.68 dB (`signoff sim` of the model bench, one corner a run). The peaking at ss_hot is set by the regulator's lag, so it leaves only 0.1 dB of margin.
 
 Two faults in the model bench were then mended (the note on the regulator's gain counted twice, and the regulator's line taken through the fitted point rather than vctrl plus its offset there). The model's vring at the preset moved 12 to 18 mV up, the search picked slower bands for some N, and the peaking at ss_hot rose to 1.97 dB at N = 12 (band 4, code 5), where the loop gain was lowest. The peaking rises as the gain falls, because the crossover then moves towards the filter's zero. Entries 2 and 3 of the table (bands 4 to 7) were raised to 6, giving 7, 6, 6, 6, then 5 throughout. From the block fits of one run at each corner (the model bench's fit, schematic, loop equations evaluated on those fits), the bandwidth is then 12.50 to 15.60 MHz at tt, 15.71 to 19.33 MHz at ss_hot and 9.75 to 14.75 MHz at ff_cold, with peaking up to 1.58, 1.87 and 1.69 dB.
+
+The detector bench then showed that the gain of detector and pump within 2 ps of zero phase error is 108 to 110 % of the DC pump current at every corner (the note "Detector gain near zero phase error"). That gain sets the loop in lock, and with it the table above gave up to 21.2 MHz at ss_hot. The model bench now runs the detector bench's deck at each corner and scales the pump current in the loop's equations by the measured ratio (near_gain_pct). The table was lowered to 6, 6, 5, then 5 throughout, so bands 0 and 1 go from code 7 to 6 and bands 4 to 7 from 6 to 5. With `signoff sim` of the model bench at each corner on the schematic (the working tree before the commit that made this change), the bandwidth is 12.20 to 17.38 MHz at tt, 15.07 to 19.53 MHz at ss_hot and 10.64 to 16.39 MHz at ff_cold, with peaking up to 1.60, 1.90 and 1.60 dB. The loop bench at ss_hot, which locks in band 0, then read 2.53 ps of residual, 3.1 ppm, a correction of 3.23 ps and 14.3 % between the model's settling time and the transistors'.
