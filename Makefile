@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/maistep.toml
 CELLS := $(wildcard spice/maistep_*.sp)
 
-.PHONY: all loop model logic bands ripple divider detector spur duty supply budget lint unit signoff wire-loads pending failed plots tuning area test clean
+.PHONY: all loop model logic bands ripple divider detector spur duty supply budget lint unit signoff wire-loads pending failed plots tuning area crossings test clean
 
 all: loop
 
@@ -56,6 +56,19 @@ tuning:
 # estimate the area from the schematic cells and the logic's routed core area (LOGIC_UM2, LOGIC_RUN)
 area:
 	$(PYTHON) -m benches.area doc/area.md --logic-um2 "$(LOGIC_UM2)" --logic-run "$(LOGIC_RUN)"
+
+# run each block's shortest bench once at the corner crossings, outside CI (doc/crossings.md)
+CROSSING_BENCHES := model bands divider spur duty ripple supply
+crossings: $(CELLS)
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  echo "crossings: $$bench at slow and cold, and fast and hot at low supply"; \
+	  signoff sim $(CONFIG) $$bench --corner ss_hot --at temp=-20 --out build/crossings/slow_cold/$$bench || status=1; \
+	  signoff sim $(CONFIG) $$bench --corner ff_cold --at temp=110 --at vdd=0.665 \
+	      --out build/crossings/fast_hot_low_supply/$$bench || status=1; \
+	  echo "crossings: $$bench with the passives against the transistors"; \
+	  signoff sim benches/crossings.toml $$bench --corner ss_passives_low --out build/crossings/ss_passives_low/$$bench || status=1; \
+	  signoff sim benches/crossings.toml $$bench --corner ff_passives_high --out build/crossings/ff_passives_high/$$bench || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -119,3 +119,23 @@ Severity is *blocks* where the case makes a signed-off row fail, and *risk* wher
      - would block every lock row
      - The transistor run keeps its bench-driven start. Only the lock detector's window, which is the logic's part in lock, is carried onto the gate input.
      - loop_count, loop_correction and the lock rows at every corner.
+   * - R-22
+     - The gain of detector and pump within 2 ps of zero phase error is 108 to 110 % of the DC pump current at every corner, because the reset NOR slows whichever latch falls second. The model took the DC current, so with the pump table of the time the locked loop's bandwidth at ss_hot was up to 21.2 MHz (loop equations on the bench's fit) while the model printed 19.3 MHz.
+     - blocks bandwidth
+     - The model bench runs the detector bench's deck at each corner and scales the pump current in the loop's equations by the measured ratio. The pump table is lowered to 6, 6, 5, then 5 throughout.
+     - bandwidth and peaking (model bench, which prints near_gain_pct), and detector_gain.
+   * - R-23
+     - A detector without its reset delay pumps no charge within 2 ps of zero phase error (4 ps at ss_hot), so the locked loop's gain collapses, and no row judged the detector's gain near lock.
+     - risk
+     - A detector bench measures the gain near zero against the gain at 10 to 20 ps, and a row of the project's own holds it to 85 % or more, which keeps the lowest bandwidth above 8 MHz.
+     - detector_gain, and the planted fault that removes the reset delay.
+   * - R-24
+     - The kit draws gates of 20 nm only (ASAP7 Design Rule Manual, rule GATE.W.1), while the ring, ripple, pump, DAC, bias, preset and regulator use l = 30 to 300 nm for matching, output resistance and flicker noise.
+     - risk to layout
+     - None yet. A layout must build each long device as a stack of 20 nm gates, whose model differs from the single long device that the schematic simulates.
+     - Listed on the open list (layout_gate_length).
+   * - R-25
+     - The regulator's 1.8 nF output capacitor is an ideal capacitor in every run. As a thin-oxide MOS capacitor of about 0.18 mm2 it would leak through its gate oxide, which loads vring and is in no figure.
+     - risk to power and the regulator's offset
+     - None yet.
+     - Listed on the open list (regulator_cap_leakage).
