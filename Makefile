@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/maistep.toml
 CELLS := $(wildcard spice/maistep_*.sp)
 
-.PHONY: all loop model logic bands ripple divider detector spur duty supply budget lint unit signoff wire-loads pending failed plots tuning area crossings test clean
+.PHONY: all loop model logic bands ripple divider detector spur duty supply budget lint unit signoff wire-loads pending failed plots tuning area crossings flow logic-layout test clean
 
 all: loop
 
@@ -22,6 +22,15 @@ bands ripple divider detector spur duty supply budget: $(CELLS)
 # run the logic's reset test and its testbench around the models
 logic:
 	$(PYTHON) -m benches.logic
+
+# take the logic through the stock OpenROAD flow and time it at the slow and fast libraries
+flow:
+	$(PYTHON) -m benches.flow
+
+# draw the routed logic from the last flow run in build/flow
+PYTHON_EXE ?= /opt/eda/bin/python3
+logic-layout:
+	$(PYTHON_EXE) flow/layout_plot.py --run "build/flow run on $$(git rev-parse --short HEAD)"
 
 # lint the logic and read it as synthesis does
 lint:

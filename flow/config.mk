@@ -1,0 +1,26 @@
+# Maistep control logic on ASAP7
+export PLATFORM = asap7
+export DESIGN_NAME = maistep_ctrl
+export DESIGN_NICKNAME = maistep_ctrl
+
+# Sources
+# MAISTEP_ROOT is set by benches/flow.py to the project's root, so that a copy of the project runs its own files.
+export VERILOG_FILES = $(MAISTEP_ROOT)/rtl/maistep_ctrl.sv
+export SDC_FILE = $(MAISTEP_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Synthesise at the slow corner, since the platform would map at the fast one
+export CORNER = WC
+
+# Repair at both corners, margins in ps
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+export SETUP_SLACK_MARGIN = 20
+export HOLD_SLACK_MARGIN = 20
+
+# Floorplan
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.60

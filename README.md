@@ -16,18 +16,18 @@ Each block is one hand-written subcircuit in `spice/`, and `spice/maistep_core.s
 
 ## Results
 
-The figures below come from one `signoff run signoff/maistep.toml` of commit 6ad3ae9 on 8 cores, except the loop bench's figures at ff_cold. In that run the loop bench stopped at ff_cold on a band count (the note "The band count stopped at ff_cold"), and its ff_cold figures come from `signoff sim signoff/maistep.toml loop --corner ff_cold` after the fix, which the clean-clone CI run then repeats. The loop, settling, bands, ripple, divider, spur, duty and power figures are from the schematic. The bandwidth, peaking, lock time and supply jitter are from the model, fed by block runs on the schematic at the same corner, and the integrated jitter is an estimate from the noise budget. No figure comes from an extracted layout, which does not exist.
+The figures below come from `signoff sim` runs of each bench at each corner, on the code that each bench runs in this revision. doc/datasheet.md lists every run under Runs behind the figures. The loop, settling, bands, ripple, divider, detector, spur, duty and power figures are from the schematic. The bandwidth, peaking, lock time and supply jitter are from the model, fed by block runs on the schematic at the same corner, and the integrated jitter is an estimate from the noise budget. The logic's slack and routing figures are from the routed layout of the stock flow. No analog figure comes from an extracted layout, which does not exist.
 
 | Figure | Source | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.62 ps | 2.42 ps | 7.12 ps | 10 ps or less |
-| Output frequency error, same cycles (freq_error_ppm) | schematic | 64.7 ppm | 9.3 ppm | 36.2 ppm | 100 ppm or less |
-| Supply power, same cycles (power_mw) | schematic | 4.87 mW | 3.93 mW | 6.62 mW | 20 mW or less (tt) |
+| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.63 ps | 2.53 ps | 7.12 ps | 10 ps or less |
+| Output frequency error, same cycles (freq_error_ppm) | schematic | 66.4 ppm | 3.1 ppm | 37.2 ppm | 100 ppm or less |
+| Supply power, same cycles (power_mw) | schematic | 4.88 mW | 3.92 mW | 6.63 mW | 20 mW or less (tt) |
 | Ring cycles per feedback edge, minus N (count_error) | schematic | 0 | 0 | 0 | 0 |
-| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.06 ps | 3.31 ps | 7.53 ps | 1 ps or more |
+| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.02 ps | 3.23 ps | 7.50 ps | 1 ps or more |
 | Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | schematic | 23.1 ns | 50.5 ns | 11.4 ns | 80 ns or less |
 | Band chosen by the search (band) | schematic | 3 | 0 | 8 |  |
-| Pump code from the table (icp_code) | schematic | 6 | 7 | 5 |  |
+| Pump code from the table (icp_code) | schematic | 6 | 6 | 5 |  |
 | Lock point (vctrl_lock_mv) | schematic | 446.99 mV | 451.36 mV | 448.92 mV | 0.40 to 0.50 V |
 | Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.50 GHz/V | 8.27 GHz/V | 11.15 GHz/V |  |
 | Worst margin of N = 8 to 15 inside a band, 4 points (cover_margin_pct) | schematic | 42.1 % | 40.7 % | 30.1 % | 0 % or more |
@@ -35,32 +35,36 @@ The figures below come from one `signoff run signoff/maistep.toml` of commit 6ad
 | Ripple count and logic decode error, ring at its fastest, 4 points (ripple count_error) | schematic | 0 | 0 | 0 | 0 |
 | Ring at its fastest, band 0 and vctrl 0.55 V, 4 points (ring_ghz) | schematic | 4.90 to 5.68 GHz | 4.45 to 5.16 GHz | 5.15 to 5.97 GHz |  |
 | Divider count error at N = 8 and 15, 4 points (divider count_error) | schematic | 0 | 0 | 0 | 0 |
-| Reference spur (spur_dbc) | schematic | -87.0 dBc | -102.0 dBc | -71.9 dBc | -35 dBc or less |
+| Reference spur (spur_dbc) | schematic | -87.0 dBc | -102.1 dBc | -71.9 dBc | -35 dBc or less |
 | Output duty cycle, 30 mismatch seeds (duty_pct) | schematic | 50.22 to 51.70 % | 50.31 to 51.83 % | 50.17 to 51.63 % | 45 to 55 % |
-| Supply-induced jitter, 10 mV peak-to-peak, worst of 1 to 100 MHz (jitter_pp_ps) | model | 2.67 ps (3 MHz) | 1.83 ps (3 MHz) | 0.69 ps (10 MHz) | 40 ps or less (stretch 25) |
+| Supply-induced jitter, 10 mV peak-to-peak, worst of 1 to 100 MHz (jitter_pp_ps) | model | 2.67 ps (3 MHz) | 2.08 ps (3 MHz) | 0.69 ps (10 MHz) | 40 ps or less (stretch 25) |
 | Integrated jitter, 100 kHz to 125 MHz at 3.75 GHz (jitter_ps) | estimate | 2.03 ps |  |  | 4 ps or less (stretch 3.5) |
-| Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 12.50 to 15.60 MHz | 15.71 to 19.33 MHz | 9.75 to 14.75 MHz | 8 to 20 MHz |
-| Closed-loop peaking, same points (peaking_db) | model | 1.58 dB | 1.87 dB | 1.69 dB | 2 dB or less |
-| Lock from enable, band search included, every N (lock_us) | model | 0.88 to 0.97 us | 0.84 to 1.29 us | 0.74 to 0.86 us | 2 us or less |
+| Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 12.20 to 17.38 MHz | 15.07 to 19.53 MHz | 10.64 to 16.39 MHz | 8 to 20 MHz |
+| Closed-loop peaking, same points (peaking_db) | model | 1.60 dB | 1.90 dB | 1.60 dB | 2 dB or less |
+| Lock from enable, band search included, every N (lock_us) | model | 0.88 to 0.97 us | 0.86 to 1.30 us | 0.74 to 0.86 us | 2 us or less |
 | Regulator bandwidth, fitted (reg_bw_mhz) | schematic | 138.6 MHz | 35.6 MHz | 303.9 MHz | 100 to 150 MHz (budget) |
+| Detector-and-pump gain within 2 ps of zero, as % of the gain at 10 to 20 ps (gain_near_zero_pct) | schematic | 107.2 % | 109.7 % | 107.0 % | 85 % or more (the project's own row) |
 | Failed checks of the logic testbench, 28 cases (logic.failures) | logic and model | 0 | | | 0 |
 | Output bits unknown after reset (logic.unknown_outputs) | logic | 0 | | | 0 |
+| Worst setup slack of the routed logic, slow and fast libraries, 5 % derate (flow.setup_slack_ns) | routed layout | 0.445 ns | | | 0 or more |
+| Worst hold slack, same (flow.hold_slack_ns) | routed layout | 0.022 ns | | | 0 or more |
+| Routing violations (flow.violations) | routed layout | 0 | | | 0 |
 
 The settling run of the loop bench applies a 200 ps phase step at the lock point and runs 800 ns, with the ring and divider fitted at the corner. Before the step it checks the feedback period with the reference held, which must be 4 ns within 500 ppm. The model's settling run starts from the same vctrl and vc1, is aimed the same way, and is measured the same way.
 
 | Settling figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Held feedback period against 4 ns (settle_start_ppm) | +25.2 ppm | -131.8 ppm | -26.9 ppm | 500 ppm or less |
-| Peak error after the first zero crossing, transistors (peak_error_ps) | 23.28 ps | 24.28 ps | 32.40 ps |  |
-| Same, model (model_peak_error_ps) | 22.64 ps | 23.03 ps | 33.40 ps |  |
-| Difference (peak_error_diff_pct) | 2.8 % | 5.1 % | 3.1 % | 20 % or less |
-| Time until the error stays within 10 ps, transistors (settle_ns) | 180 ns | 144 ns | 184 ns |  |
-| Same, model (model_settle_ns) | 188 ns | 172 ns | 184 ns |  |
-| Difference (settle_diff_pct) | 4.4 % | 19.4 % | 0.0 % | 20 % or less |
+| Peak error after the first zero crossing, transistors (peak_error_ps) | 23.28 ps | 23.06 ps | 32.40 ps |  |
+| Same, model (model_peak_error_ps) | 22.64 ps | 21.79 ps | 33.40 ps |  |
+| Difference (peak_error_diff_pct) | 2.8 % | 5.5 % | 3.1 % | 20 % or less |
+| Time until the error stays within 10 ps, transistors (settle_ns) | 180 ns | 168 ns | 184 ns |  |
+| Same, model (model_settle_ns) | 188 ns | 192 ns | 184 ns |  |
+| Difference (settle_diff_pct) | 4.4 % | 14.3 % | 0.0 % | 20 % or less |
 
-The settling time at ss_hot agrees only just within the limit. There the transistors pull the error in about 6 ps faster than the model over the first eight cycles, and the 10 ps crossing comes late on a slow tail, so a small difference moves it by several cycles. With doubled wire loads the same comparison reads 34.4 % (doc/wire_loads.md). The peaking at ss_hot (1.87 dB) comes from the regulator's lag, whose bandwidth at ss_hot is 35.6 MHz against the 100 to 150 MHz of its budget.
+The settling time at ss_hot is the thinnest of the model's agreements. Its 10 ps crossing comes late on a slow tail, so a small difference moves it by several cycles. With doubled wire loads the same comparison read 34.4 % with the pump table of the time (doc/wire_loads.md). The peaking at ss_hot (1.90 dB, N = 12) comes from the regulator's lag, whose bandwidth at ss_hot is 35.6 MHz against the 100 to 150 MHz of its budget. The model takes the pump current in its loop equations times the detector's measured gain near zero phase error (near_gain_pct, 108 to 110 %), because that gain sets the loop in lock.
 
-The logic's rows run in Icarus at no transistor corner, so their figures stand in the tt column. The logic's flow is not built yet and its rows stand on the open list in `signoff/pending`, with the budgets that the measurements missed.
+The logic's rows run in Icarus or in the flow at no transistor corner, so their figures stand in the tt column. The flow's figures come from `python3 -m benches.flow` on the logic of commit 1caa952, which differs from this revision's only in the pump table's reset value. The open list in `signoff/pending` holds the budgets that the measurements missed and the cases of the corner crossings.
 
 ## Using it
 
@@ -76,7 +80,11 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 | `make lint` | lints the logic with Verilator and reads it with Yosys |
 | `make bands`, `make ripple`, `make divider`, `make detector`, `make spur`, `make duty`, `make supply`, `make budget` | runs one circuit bench at the typical corner |
 | `make tuning` | runs the bands bench at tt, 25 C and 0.70 V for the tuning plot |
-| `make plots` | redraws the lock, tuning and phase noise plots from the last runs at the typical corner |
+| `make plots` | redraws the lock, tuning, phase noise and lock-from-enable plots from the last runs at the typical corner |
+| `make flow` | takes the logic through the stock OpenROAD flow and prints its slack, violations and area (flow/README.md) |
+| `make logic-layout` | draws the routed logic from the last flow run |
+| `make crossings` | runs each block's shortest bench at the corner crossings, outside CI (doc/crossings.md) |
+| `make area` | writes the area estimate (doc/area.md) from the cells and the logic's core area (LOGIC_UM2, LOGIC_RUN) |
 | `make wire-loads` | reruns every row with doubled wire loads (`-D cwire=0.3f`) and compares it with the last sign-off run (doc/wire_loads.md) |
 | `make failed` | lists the items of the last sign-off run that failed and are not on the open list |
 
@@ -124,9 +132,23 @@ The spur, duty, supply and budget benches find the lock point for N = 15 in one 
 
 `rtl/README.md` gives maistep_ctrl's ports, registers and cycle timing, and `doc/datasheet.md` the register map and start-up sequence. `tb/README.md` lists the testbench's cases. `python3 -m benches.logic` is the command bench `logic`.
 
+## Planted faults
+
+Four slips that a designer could make are kept as patches in `tests/faults/`. signoff's faults check applies each to a copy of the project and reruns the row that must catch it at every corner.
+
+| Patch | Slip | Row that fails |
+|---|---|---|
+| pump_mirror_ratio.patch | the pump's output mirrors drawn at 8 fins against their diodes' 16, so Icp halves | bandwidth (model bench) |
+| pfd_no_reset_delay.patch | the detector's reset NOR drives the latches directly, without the delay, so the detector has a dead zone | detector_gain (detector bench) |
+| logic_search_wrong_bit.patch | the band search keeps the trial bit when the count is below 16 N instead of above it | logic_bench (logic bench) |
+| flow_period_ns.patch | q2's period written in ns (1.34) in the ps constraints | logic_setup_slack (flow bench) |
+
 ## Documents
 
 - `doc/design_review.rst`: the failing cases found in the plan, with their fixes and the runs that cover them.
 - `doc/wire_loads.md`: every row at the specification's wire load and at twice it, with the change in each margin.
+- `doc/crossings.md`: each block's shortest bench at the corner crossings, failures included.
+- `doc/area.md`: the area estimate by block, generated by `benches/area.py`.
+- `flow/README.md`: the logic's flow, its constraints and their reasons.
 - `doc/notes/`: design failures met on the way, each with its cause and fix.
 - `signoff/pending`: every row, block bench, part and fault that is not met or not built yet, with its reason.

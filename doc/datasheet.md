@@ -2,7 +2,7 @@
 
 Maistep is an integer-N clock PLL that multiplies a 250 MHz reference by N = 8 to 15, giving 2.00 to 3.75 GHz in 250 MHz steps, for the forwarded-clock lane of a die-to-die transmitter. Its three-stage inverter ring runs from a PMOS-pass regulator that copies the loop filter voltage onto the ring supply. A band search counts the ring against the reference and picks one of 32 capacitor-bank settings. The four upper band bits then set the pump current through a table, so the loop gain stays near its design value in every band.
 
-All figures here come from schematic simulation (ngspice 45, ASAP7 BSIM-CMG models, ideal resistors and capacitors with 0.15 fF on every local net). No layout has been drawn. Each figure names the run that made it.
+The analog figures here come from schematic simulation (ngspice 45, ASAP7 BSIM-CMG models, ideal resistors and capacitors with 0.15 fF on every local net), and no analog layout has been drawn. The control logic is placed and routed by the kit's stock OpenROAD flow. Each figure names the run that made it.
 
 ## Operating conditions
 
@@ -63,40 +63,45 @@ You write n, then set enable. The logic then runs these steps, counted in refere
 4. Otherwise the pump code is taken from the table by the band's four upper bits (or from icp_override), preset_en falls and div_hold is released on the next reference edge. pump_en rises on the falling reference edge 1.5 cycles later, when the first feedback edge has reset the detector.
 5. The ring is counted in repeated windows of the same 21 cycles. Two windows in a row within 1 count of 16 N set locked, and one window 3 or more counts away clears it and sets lol. With auto_recal set, a loss of lock starts the sequence again.
 
+The lock output reports the count, not the phase, so it can rise before the phase error has settled. In the model at N = 15 and tt, lock rose 0.79 us after enable, and the phase error stayed within 10 ps from 0.94 us on. The plot shows that run: the band search's steps (16, 8, 4, 2, then 3), the output frequency and the phase error from enable. It was drawn by `benches/lock_plot.py` from the model (not transistors), with the fit of a model bench run at tt (build/dev_area_model_tt_search).
+
+![Lock from enable at N = 15, tt, model](plots/lock_model_tt.png)
+
 A write of n or of recal while enabled starts the sequence again. With band_override enabled, the search is skipped. When the reference stops, a watchdog on fb turns the pump off and clears lock by the fourth or fifth feedback edge, so C1 holds the frequency, and lol is set when the reference returns.
 
 The default pump table (one code for each pair of bands) is 6, 6, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5.
 
 ## Performance
 
-Every figure in this section comes from one `signoff run signoff/maistep.toml` of commit 6ad3ae9 on 8 cores, except the loop bench's figures at ff_cold, which come from `signoff sim signoff/maistep.toml loop --corner ff_cold` after the band count's time step was mended (the note "The band count stopped at ff_cold"). Loop figures come from the loop bench on the schematic (the transistor run of the whole core at N = 15, with its preset, search and tuning runs). Bandwidth, peaking and lock time come from the model bench, whose block fits were made on the schematic at the same corner. The supply-induced jitter is the model fed by the supply bench's schematic runs, and the integrated jitter is an estimate from the noise budget.
+Every figure in this section comes from a `signoff sim` run of its bench at its corner, listed under Runs behind the figures. Loop figures come from the loop bench on the schematic (the transistor run of the whole core at N = 15, with its preset, search and tuning runs). Bandwidth, peaking and lock time come from the model bench, whose block fits were made on the schematic at the same corner. The supply-induced jitter is the model fed by the supply bench's schematic runs, and the integrated jitter is an estimate from the noise budget.
 
 | Figure | Source | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.62 ps | 2.42 ps | 7.12 ps | 10 ps or less |
-| Output frequency error, same cycles (freq_error_ppm) | schematic | 64.7 ppm | 9.3 ppm | 36.2 ppm | 100 ppm or less |
-| Supply power, same cycles (power_mw) | schematic | 4.87 mW | 3.93 mW | 6.62 mW | 20 mW or less (tt) |
+| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.63 ps | 2.53 ps | 7.12 ps | 10 ps or less |
+| Output frequency error, same cycles (freq_error_ppm) | schematic | 66.4 ppm | 3.1 ppm | 37.2 ppm | 100 ppm or less |
+| Supply power, same cycles (power_mw) | schematic | 4.88 mW | 3.92 mW | 6.63 mW | 20 mW or less (tt) |
 | Ring cycles per feedback edge, minus N (count_error) | schematic | 0 | 0 | 0 | 0 |
 | First pumped error after the 5 ps step (first_error_ps) | schematic | 4.35 ps | 1.24 ps | 1.76 ps |  |
-| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.06 ps | 3.31 ps | 7.53 ps | 1 ps or more |
+| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.02 ps | 3.23 ps | 7.50 ps | 1 ps or more |
 | Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | schematic | 23.1 ns | 50.5 ns | 11.4 ns | 80 ns or less |
 | Band chosen by the search (band) | schematic | 3 | 0 | 8 |  |
-| Pump code from the table (icp_code) | schematic | 6 | 7 | 5 |  |
+| Pump code from the table (icp_code) | schematic | 6 | 6 | 5 |  |
 | Lock point (vctrl_lock_mv) | schematic | 446.99 mV | 451.36 mV | 448.92 mV | 0.40 to 0.50 V |
 | Ring supply at the lock point (vring_lock_mv) | schematic | 449.81 mV | 459.82 mV | 450.24 mV |  |
 | Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.50 GHz/V | 8.27 GHz/V | 11.15 GHz/V |  |
 | Ring current at the lock point (ring_current_ma) | schematic | 6.39 mA | 5.29 mA | 8.42 mA |  |
-| Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 12.50 to 15.60 MHz | 15.71 to 19.33 MHz | 9.75 to 14.75 MHz | 8 to 20 MHz |
-| Closed-loop peaking, same points (peaking_db) | model | 1.58 dB | 1.87 dB | 1.69 dB | 2 dB or less |
-| Lock from enable, band search included, every N (lock_us) | model | 0.88 to 0.97 us | 0.84 to 1.29 us | 0.74 to 0.86 us | 2 us or less |
-| Reference spur (spur_dbc) | schematic | -87.0 dBc | -102.0 dBc | -71.9 dBc | -35 dBc or less |
+| Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 12.20 to 17.38 MHz | 15.07 to 19.53 MHz | 10.64 to 16.39 MHz | 8 to 20 MHz |
+| Closed-loop peaking, same points (peaking_db) | model | 1.60 dB | 1.90 dB | 1.60 dB | 2 dB or less |
+| Lock from enable, band search included, every N (lock_us) | model | 0.88 to 0.97 us | 0.86 to 1.30 us | 0.74 to 0.86 us | 2 us or less |
+| Reference spur (spur_dbc) | schematic | -87.0 dBc | -102.1 dBc | -71.9 dBc | -35 dBc or less |
+| Detector-and-pump gain within 2 ps of zero, as % of the gain at 10 to 20 ps (gain_near_zero_pct) | schematic | 107.2 % | 109.7 % | 107.0 % | 85 % or more (the project's own row) |
 | Output duty cycle at 3.75 GHz into 10 fF, 30 mismatch seeds (duty_pct) | schematic | 50.22 to 51.70 % | 50.31 to 51.83 % | 50.17 to 51.63 % | 45 to 55 % |
-| Supply-induced jitter, 10 mV peak-to-peak, worst of 1 to 100 MHz (jitter_pp_ps) | model | 2.67 ps at 3 MHz | 1.83 ps at 3 MHz | 0.69 ps at 10 MHz | 40 ps or less (stretch 25) |
+| Supply-induced jitter, 10 mV peak-to-peak, worst of 1 to 100 MHz (jitter_pp_ps) | model | 2.67 ps at 3 MHz | 2.08 ps at 3 MHz | 0.69 ps at 10 MHz | 40 ps or less (stretch 25) |
 | Integrated jitter, 100 kHz to 125 MHz at 3.75 GHz (jitter_ps) | estimate | 2.03 ps |  |  | 4 ps or less (stretch 3.5) |
 
 The first pumped error differs from the 5 ps step because the reference is aimed from the feedback edge one period earlier, and the whole core runs a little off the ring path's tuned frequency. The error then settles to the static offset of the detector and pump (about -2.7 ps at tt), and the frequency error is read while it is still settling.
 
-The peaking at ss_hot leaves 0.13 dB of margin. It comes from the regulator's phase lag, whose bandwidth at ss_hot is 35.6 MHz against the 100 to 150 MHz of its budget. The bandwidth at ss_hot reaches 19.33 MHz at N = 14 (band 1, code 7), 0.67 MHz inside the limit.
+The peaking at ss_hot leaves 0.10 dB of margin (1.90 dB at N = 12, band 4, code 5). It comes from the regulator's phase lag, whose bandwidth at ss_hot is 35.6 MHz against the 100 to 150 MHz of its budget. The bandwidth at ss_hot reaches 19.53 MHz at N = 13 (band 2, code 6), 0.47 MHz inside the limit. Both are taken with the detector's gain near zero phase error, which is 108 to 110 % of the DC pump current (near_gain_pct), because that gain sets the loop in lock.
 
 ### Bands, counters and the output clock
 
@@ -150,20 +155,21 @@ The settling run of the loop bench applies a 200 ps step at the lock point and r
 | Settling figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Held feedback period against 4 ns (settle_start_ppm) | +25.2 ppm | -131.8 ppm | -26.9 ppm | 500 ppm or less |
-| Peak error after the first zero crossing (peak_error_ps) | 23.28 ps | 24.28 ps | 32.40 ps |  |
-| Model against schematic, peak error (peak_error_diff_pct) | 2.8 % | 5.1 % | 3.1 % | 20 % or less |
-| Time until the error stays within 10 ps (settle_ns) | 180 ns | 144 ns | 184 ns |  |
-| Model against schematic, settling time (settle_diff_pct) | 4.4 % | 19.4 % | 0.0 % | 20 % or less |
+| Peak error after the first zero crossing (peak_error_ps) | 23.28 ps | 23.06 ps | 32.40 ps |  |
+| Model against schematic, peak error (peak_error_diff_pct) | 2.8 % | 5.5 % | 3.1 % | 20 % or less |
+| Time until the error stays within 10 ps (settle_ns) | 180 ns | 168 ns | 184 ns |  |
+| Model against schematic, settling time (settle_diff_pct) | 4.4 % | 14.3 % | 0.0 % | 20 % or less |
 
-The plot shows the phase error of the settling run at tt and of the transistor run at tt, from the sign-off run of commit 2eb19f5, whose figures at tt the newer run repeats within 0.1 ps. It was drawn by `benches/plots.py`.
+The plot shows the phase error of the settling run at tt and of the transistor run at tt, from the loop bench's run at tt listed under Runs behind the figures. It was drawn by `benches/plots.py`.
 
 ![Phase error after a step at tt](plots/lock_tt.png)
 
-The model bench's block fits, from the same sign-off run (schematic):
+The model bench's block fits (schematic):
 
 | Block fit | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Detector reset pulse (pfd_reset_ps) | 53.6 ps | 57.5 ps | 43.2 ps |
+| Detector gain near zero phase error, both sides (near_gain_pct) | 108.1 % | 109.9 % | 108.1 % |
 | Regulator bandwidth with the ring's load (reg_bw_mhz) | 138.6 MHz | 35.6 MHz | 303.9 MHz |
 | Regulator offset, vring - vctrl (reg_offset_mv) | 2.69 mV | 8.36 mV | 1.19 mV |
 | Bank equation error on band 21, which the fit leaves out (ring_check_error_pct) | 0.37 % | 0.58 % | 0.22 % |
@@ -180,6 +186,67 @@ Block figures below come from block testbench runs made while each block was des
 
 With the wire load on every local net doubled (0.3 fF), every row keeps its margin within a few percent except the model's settling-time agreement at ss_hot, which reads 34.4 % against 20 %. doc/wire_loads.md gives each row at both loads.
 
+### Corner crossings
+
+Each block's shortest bench was also run once, outside CI, at the crossings that the ranges allow: ss transistors at -20 C, ff transistors at 110 C and 0.665 V, and each process with its passives moved the other way (rscale and cscale at 0.8 with ss, 1.2 with ff). doc/crossings.md gives every row at every crossing with its run. Every row that was measured holds there. You should know of three cases, which stand on the open list:
+
+- With ff transistors at 110 C and 0.665 V, and at -20 C and 0.735 V with passives 20 % high, the preset settles 14 mV below 0.45 V. The model bench then stops at its 10 mV check, although its loop rows hold with the check widened to 20 mV.
+- With ss transistors at -20 C the detector's reset pulse is 119 ps against its 40 to 60 ps target. The loop rows and the spur still hold.
+- At ff with passives 20 % high the spur bench does not place fb within its 0.5 ps tolerance, so the spur is not measured there (-80.3 dBc in a diagnostic run).
+
+## Control logic implementation
+
+maistep_ctrl goes through the kit's stock OpenROAD flow for ASAP7 by one script (`python3 -m benches.flow`, flow/README.md), which synthesises at the slow library corner, repairs at the slow and fast corners and times the routed, extracted layout at each corner alone with a 5 % derate. clk_ref is constrained at 250 MHz, and q2 and fb at 1340 ps, the ring's fastest over 8 (5.97 GHz in the ripple bench at ff_cold, -20 C and 0.735 V). The count's read and the loss flag cross to clk_ref as static reads and through a synchroniser, and their constraints give the reasons.
+
+| Figure (routed layout, flow bench on the logic of commit 1caa952) | Slow corner | Fast corner | Limit |
+|---|---|---|---|
+| Worst setup slack (setup_slack_ns) | 0.445 ns | 0.552 ns | 0 or more |
+| Worst hold slack (hold_slack_ns) | 0.031 ns | 0.022 ns | 0 or more |
+| Routing violations (violations) | 0 | | 0 |
+| Core area, cells | 480.66 um2, 243.79 um2 (2127 cells, 183 registers) | | |
+
+The logic of the final revision differs from that run only in the pump table's reset value. The worst setup path is the upper count on q2.
+
+![Routed control logic](plots/logic_layout.png)
+
+The picture is drawn by `flow/layout_plot.py` with the klayout module from the same run's GDS.
+
+## Area
+
+No analog layout has been drawn, so the area is an estimate from the schematic (doc/area.md, generated by `benches/area.py`). It comes to 0.210 mm2 with the logic. The regulator's 1.8 nF output capacitor dominates, with 0.180 mm2 (86 %) as a thin-oxide MOS capacitor at an assumed 10 fF/um2. The loop filter's 50.8 pF takes 0.025 mm2 as a MOM capacitor at an assumed 2 fF/um2.
+
+| Block | Area (um2) |
+|---|---|
+| Regulator, output capacitor included | 180,009 |
+| Loop filter | 25,399 |
+| Ring with its capacitor bank | 3,587 |
+| Control logic, routed core (flow bench on the logic of commit 1caa952) | 481 |
+| Restorers (two) | 116 |
+| Pump | 51 |
+| Bias, DAC, detector, preset, divider, ripple and buffer | 13 |
+| Total | 209,656 |
+
+Transistor footprints take the kit's 27 nm fin pitch and 54 nm gate pitch, with a diffusion break beside each device, and come to 231 um2 in all. Wells, taps, guard rings and routing are not included. Note that the kit draws 20 nm gates only, so the longer devices of the schematic (30 to 300 nm) would be stacks of 20 nm gates in a layout.
+
+## Runs behind the figures
+
+The figures of this datasheet come from these runs, each a `signoff sim signoff/maistep.toml BENCH --corner CORNER` on the schematic unless noted. A bench's code is that of the commit named or of a later one whose changes do not reach that bench at that corner.
+
+| Bench | Corners | Code | Run folder |
+|---|---|---|---|
+| loop | tt, ff_cold | 8313d01 (the ripple's gate in the transistor run) | build/dev_loop_tt, build/dev_loop_ff_cold |
+| loop | ss_hot | 981a918 (pump code 6 in band 0) | build/dev_loop_ss_hot of a copy |
+| model | tt, ss_hot, ff_cold | 981a918 | build/dev_model2_CORNER of a copy |
+| detector | tt, ss_hot, ff_cold | 6023a11 | build/dev_detector_CORNER |
+| spur, duty, supply | tt, ff_cold (spur, supply), every corner (duty) | 794f2ca | build/dev_lockpoint_BENCH_CORNER |
+| spur, supply | ss_hot | 149cf29 | build/dev_final_BENCH_ss_hot |
+| budget | tt | 794f2ca | build/dev_lockpoint_budget_tt |
+| bands, ripple, divider | tt, ss_hot, ff_cold, four points each | 1caa952 | clean-clone CI run of 1caa952 |
+| logic | none | 981a918 | `python3 -m benches.logic` |
+| flow | none | 1caa952 | `python3 -m benches.flow` (build/flow) |
+
+The bands, ripple and divider cells and benches have not changed since 1caa952. The loop bench at tt and ff_cold locks in bands 3 and 8, whose pump codes the table change left alone.
+
 ## Open items
 
-Every row of the specification that is not met or not built yet is listed, with its reason, in signoff/pending. The logic's flow, the planted faults, the corner crossings and the area figure are not built yet.
+Every row of the specification that is not met, and every budget of the plan that a measurement missed, is listed with its reason in signoff/pending. Every row of the specification is built. Four planted faults (a pump mirror of half its ratio, a detector without its reset delay, a band search that keeps the wrong bit, and a clock period written in ns in the logic's constraints) are each caught by a row of the sign-off run.
