@@ -134,7 +134,7 @@ The spur, duty, supply and budget benches find the lock point for N = 15 in one 
 
 ## Planted faults
 
-Four slips that a designer could make are kept as patches in `tests/faults/`. signoff's faults check applies each to a copy of the project and reruns the row that must catch it at every corner.
+Four slips that a designer could make are kept as patches in `tests/faults/`. signoff's faults check applies each to a copy of the project and reruns the row that must catch it at every corner. The flow's fault is judged only by `signoff run signoff/maistep.toml --release`, not in CI, because the whole flow then reruns and took 43 minutes on 2 threads.
 
 | Patch | Slip | Row that fails |
 |---|---|---|
