@@ -24,3 +24,9 @@ export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
+
+# Clock trees
+# Trees are built for clk_ref and fb only. q2 also drives the count compare as data, and CTS takes
+# every gate behind a clock root for a clock gate, so it would buffer the compare's nets as clock
+# trees. q2 drives its seven registers directly.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {clk_ref fb}
