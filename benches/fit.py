@@ -1,20 +1,27 @@
 # Loop bench: band search, lock point and closed loop on transistors
 import argparse
 import concurrent.futures
+import copy
 import sys
 import threading
 from dataclasses import dataclass
 
 import numpy as np
 
-from benches import measure, modelfit, search, spice, window
+from benches import blocks, measure, modelfit, search, spice, window
 from benches.sources import CONTROL_BITS, EDGE, PERIOD, REFERENCE_HZ, bits, driven, log, reference
+from model import loop
 
 PRESET = 0.45
 PHASE_STEP = 200e-12
-LOOP_STOP = 800e-9
+# The settling runs settle by about 190 ns at every corner, and their last 10 reference
+# cycles, which must come after the settling time, are 360 to 400 ns.
+LOOP_STOP = 400e-9
 SETTLE_TOLERANCE = 10e-12
-LOCK_SPREAD = 0.2e-3
+# A line through two tuning runs 2 mV apart puts the root within a few uV of the ring's
+# curve, about 4 ppm of frequency.
+LOCK_SPREAD = 1e-3
+LOCK_ROUNDS = 3
 STEP = 4e-12
 SETTLE_STEP = 5e-12
 PRESET_TOLERANCE = 10e-3
@@ -25,11 +32,9 @@ CLOSED_RELTOL = 1e-4
 # ff_cold with 4 ps steps, and ran through with 2 ps.
 CLOSED_STEP = 2e-12
 HOLD_STEP = 5e-12
-# The band count at ff_cold, band 8, stopped with "timestep too small" 5 ns into its window with
-# 4 ps steps once the ripple stages were TSPC, so every count runs at 2 ps.
-COUNT_STEP = 2e-12
 HOLD_CYCLES = 6
-WORKERS = 3
+# ngspice and Icarus runs at once, one a core
+WORKERS = 2
 # The settling run must start at N x 250 MHz. The disabled pump's leakage alone moves
 # the start by up to about 115 ppm at ss_hot, so the check is 500 ppm.
 START_TOLERANCE_PPM = 500
@@ -38,8 +43,8 @@ START_PERIODS = 4
 
 CORE = "Xcore vdd 0 ref_in clk_out " + " ".join(CONTROL_BITS[:16]) + " gate q0 q1 q2 fb maistep_core"
 
-# Ring path of the core alone, for the counts and the tuning runs: the pump side
-# and the divider do not load the ring, and leaving them out shortens the runs.
+# Ring path of the core alone, for the tuning runs: the pump side and the divider do
+# not load the ring, and leaving them out shortens the runs.
 RING_BITS = ("reg_en", "preset_en", "band0", "band1", "band2", "band3", "band4", "gate")
 RING_PATH = """Xbias vdd 0 reg_en ibias maistep_bias
 Xpreset vdd 0 preset_en ibias vctrl vc1 maistep_preset
@@ -129,6 +134,7 @@ class LoopBench:
         cells = corner.netlist
         if standins:
             cells = spice.cells_with_standins(cells, corner.folder, standins)
+        self.cells = cells
         self.includes = spice.includes(corner, cells, self.standins)
         self.runs = 0
         self.tuning = []
@@ -175,7 +181,7 @@ class LoopBench:
         data = f"{name}.txt"
         log(f"run {self.runs}: {title} ({stop * 1e9:.0f} ns)")
         deck = self.deck(title, body, ic, stop, step, saves, data, top, start, method, reltol, control)
-        spice.run(deck, self.corner.folder, name, stop if ends else None, data)
+        blocks.simulate(deck, self.corner.folder, name, stop if ends else None, data)
         return measure.read_wrdata(self.corner.folder / data, saves)
 
     def parallel(self, function, values):
@@ -191,25 +197,20 @@ class LoopBench:
         controls.update(changes)
         return controls
 
-    def count(self, band):
-        """Ring cycles counted by the ripple over 16 reference cycles, at the preset.
+    def bank_point(self, band=None):
+        """Band and a first vctrl of the lock point from the bank equation, as the spur and duty benches find them.
 
-        The run starts from uic, and the window opens six reference cycles later, so that
-        the restorer has found its bias. An operating point start would save two cycles
-        where ngspice finds one, but at ff_cold it finds none.
+        The band is the one that the logic's search rule picks from counts of the bank
+        equation at the preset. A band given instead keeps its own root of the equation.
         """
-        opened = 6 * PERIOD + 50e-12
-        closed = opened + search.WINDOW_CYCLES * PERIOD
-        read = closed + 1e-9
-        controls = self.controls(band, preset_en=1, gate=[(opened, 1), (closed, 0)])
-        body = driven(controls, self.corner.vdd, RING_BITS)
-        ic = {"vctrl": PRESET, "vc1": PRESET, "vring": PRESET}
-        wave = self.simulate(f"count_band{band}", f"Band count, band {band}", body, ic, read + 0.2e-9, COUNT_STEP,
-                             ["v(q0)", "v(q1)", "v(q2)"], top=RING_PATH)
-        value = search.ripple_count(wave["time"], wave["v(q0)"], wave["v(q1)"], wave["v(q2)"],
-                                    opened, read, self.corner.vdd / 2)
-        log(f"band {band} counts {value} against {search.target_count(self.divide)}")
-        return value
+        corner = self.corner
+        if self.standins:
+            corner = copy.copy(corner)
+            corner.netlist = self.cells
+        lock = modelfit.lock_point(corner, self.divide)
+        if band is None or band == lock["band"]:
+            return lock["band"], lock["vctrl"]
+        return band, loop.lock_vctrl(lock["fit"], band, self.divide)
 
     def frequency(self, band, vctrl):
         """Output frequency and ring current with the loop open and the filter charged to vctrl.
@@ -243,31 +244,27 @@ class LoopBench:
         self.tuning.append((vctrl, value, current, vring))
         return value
 
-    def lock_point(self, band):
+    def lock_point(self, band, guess):
         """The vctrl that gives N x 250 MHz, with the local gain and ring current there.
 
-        Two runs 10 mV apart give a first estimate. Each round then runs the estimate and
-        points 0.2 mV either side of it, and takes the root of the line through them, until
-        the root lies within that span.
+        Each round runs two points LOCK_SPREAD either side of the estimate, the bank
+        equation's vctrl at first, and takes the root of the line through them, until the
+        root lies within that span.
         """
         self.tuning = []
 
         def error(vctrl):
             return self.frequency(band, vctrl) / self.target_hz - 1
 
-        first = (PRESET, PRESET + 0.01)
-        guess = search.fitted_root(zip(first, self.parallel(error, first)))
-        for _ in range(3):
-            trial = (guess - LOCK_SPREAD, guess, guess + LOCK_SPREAD)
-            value = search.fitted_root(zip(trial, self.parallel(error, trial)))
-            if abs(value - guess) <= LOCK_SPREAD:
-                break
-            guess = value
-        else:
-            raise search.SearchError(f"the lock point did not settle within three rounds, last {value * 1e3:.3f} mV")
+        value, _ = search.lock_root(error, guess, LOCK_SPREAD, LOCK_ROUNDS, self.parallel)
         nearest = min(self.operating_points, key=lambda vctrl: abs(vctrl - value))
         self.operating_point = self.operating_points[nearest]
         return LockPoint.fitted(value, self.tuning)
+
+    def gating(self):
+        # Keep the Icarus run inside the bench's share of the cores
+        with blocks.RUNS:
+            return window.window(self.corner.folder / "window", self.divide)
 
     def probe_operating_point(self):
         """Whether ngspice finds an operating point of the ring path at this corner.
@@ -281,7 +278,7 @@ class LoopBench:
                          "probe.txt", RING_PATH, start="op")
         log("run: operating point probe")
         try:
-            spice.run(deck, self.corner.folder, "probe", 1e-9, "probe.txt")
+            blocks.simulate(deck, self.corner.folder, "probe", 1e-9, "probe.txt")
         except spice.OperatingPointError:
             log("no operating point at this corner; every tuning run starts from uic")
             self.has_operating_point = False
@@ -337,7 +334,7 @@ class LoopBench:
             "",
         ])
         log("run: detector reset state (3 ns)")
-        spice.run(deck, self.corner.folder, "detector", 3e-9, "detector.txt")
+        blocks.simulate(deck, self.corner.folder, "detector", 3e-9, "detector.txt")
         header = (self.corner.folder / "detector.txt").read_text().split("\n", 1)[0].split()
         names = [name for name in header[1:] if "#" not in name and
                  (name.startswith("xpfd.") or name in ("up", "upb", "dn", "dnb"))]
@@ -428,7 +425,7 @@ class LoopBench:
             "settle_first_error_ps": errors[0] * 1e12,
             "settle_residual_ps": measure.residual(times, errors, start, stop) * 1e12,
             "peak_error_ps": measure.peak_error(times, errors) * 1e12,
-            "settle_ns": measure.settling_time(times, errors, SETTLE_TOLERANCE, times[0]) * 1e9,
+            "settle_ns": settled(times, errors, start, "settle") * 1e9,
         }
 
     def hold(self, band, vctrl, gating):
@@ -526,11 +523,27 @@ class LoopBench:
         }
 
 
+def settled(times, errors, window_start, name):
+    """Time from the first pumped edge until the error stays within SETTLE_TOLERANCE.
+
+    The error must settle by window_start, the first reference edge of the last 10 cycles,
+    so that those cycles are measured in lock.
+    """
+    value = measure.settling_time(times, errors, SETTLE_TOLERANCE, times[0])
+    if times[0] + value > window_start:
+        raise measure.MeasureError(f"{name}: the error settles at {(times[0] + value) * 1e9:.1f} ns, inside the "
+                                   f"last 10 reference cycles from {window_start * 1e9:.1f} ns")
+    return value
+
+
 def model_comparison(bench, band, code, lock, transistor):
     """The model's settling run from the transistor settling run's state, and the differences in %."""
     start_ppm, times, errors = modelfit.step_response(bench, band, code, lock, 20e-9, PHASE_STEP, LOOP_STOP)
     peak = measure.peak_error(times, errors)
-    settle = measure.settling_time(times, errors, SETTLE_TOLERANCE, times[0])
+    last = times[times <= LOOP_STOP][-11:]
+    if last.size < 11:
+        raise measure.MeasureError("model: fewer than 11 paired reference edges")
+    settle = settled(times, errors, last[0], "model")
     return {
         "model_start_ppm": start_ppm,
         "model_peak_error_ps": peak * 1e12,
@@ -538,6 +551,13 @@ def model_comparison(bench, band, code, lock, transistor):
         "peak_error_diff_pct": abs(peak * 1e12 / transistor["peak_error_ps"] - 1) * 100,
         "settle_diff_pct": abs(settle * 1e9 / transistor["settle_ns"] - 1) * 100,
     }
+
+
+def settle_and_compare(bench, band, code, lock):
+    figures = bench.settle(band, lock)
+    log(f"settling run: peak error {figures['peak_error_ps']:.2f} ps, settled in {figures['settle_ns']:.0f} ns")
+    figures.update(model_comparison(bench, band, code, lock, figures))
+    return figures
 
 
 def print_figures(figures):
@@ -553,8 +573,9 @@ def main(argv=None):
                              "settle: the settling runs alone; model: the block fits and the model at every N")
     parser.add_argument("--n", type=int, default=15, help="feedback division, 8 to 15")
     parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins, comma separated")
-    parser.add_argument("--band", type=int, help="skip the search and use this band")
+    parser.add_argument("--band", type=int, help="use this band in place of the searched one")
     args = parser.parse_args(argv)
+    blocks.RUNS = threading.BoundedSemaphore(WORKERS)
     try:
         search.target_count(args.n)
         corner = spice.Corner()
@@ -567,38 +588,35 @@ def main(argv=None):
             print_figures(judged)
             return 0
 
+        # Run the window and the probe beside the bank runs
         figures = {}
-        gating = window.window(corner.folder / "window", args.n) if args.bench == "loop" else None
-        # Run the probe and the preset beside the search
         side = concurrent.futures.ThreadPoolExecutor(1)
         probe = side.submit(bench.probe_operating_point)
-        preset = side.submit(bench.preset) if args.bench == "loop" else None
-        if args.band is None:
-            band, counts = search.band_search(bench.count, args.n,
-                                               count_many=lambda bands: bench.parallel(bench.count, bands))
-            log(f"band {band}, counts {counts}")
-        else:
-            band = args.band
+        gating = side.submit(bench.gating) if args.bench == "loop" else None
+        band, guess = bench.bank_point(args.band)
         code = search.pump_code(band)
-        if preset is not None:
-            figures.update(preset.result())
-            log(f"preset settles in {figures['preset_settle_ns']:.1f} ns")
+        log(f"band {band}, code {code}, bank equation's lock point {guess * 1e3:.3f} mV; "
+            f"{blocks.child_seconds():.0f} s of CPU so far")
         probe.result()
-        lock = bench.lock_point(band)
+        lock = bench.lock_point(band, guess)
         log(f"lock point {lock.vctrl * 1e3:.3f} mV (vring {lock.vring * 1e3:.3f} mV), Kvco {lock.gain / 1e9:.2f} "
             f"GHz/V against vctrl and {lock.ring_gain / 1e9:.2f} GHz/V against vring, ring current "
-            f"{lock.current * 1e3:.2f} mA")
+            f"{lock.current * 1e3:.2f} mA, {len(bench.tuning)} tuning runs; "
+            f"{blocks.child_seconds():.0f} s of CPU so far")
+
         # Run the settling runs beside the transistor run
-        settling = bench.pool.submit(bench.settle, band, lock)
+        settling = bench.pool.submit(settle_and_compare, bench, band, code, lock)
         if args.bench == "loop":
-            figures.update(bench.hold(band, lock.vctrl, gating))
+            figures.update(bench.hold(band, lock.vctrl, gating.result()))
+            log(f"transistor run done; {blocks.child_seconds():.0f} s of CPU so far")
         figures.update(settling.result())
-        figures.update(model_comparison(bench, band, code, lock, figures))
     except MODEL_ERRORS as error:
         print(f"fit: error: {error}", file=sys.stderr)
         return 1
-    figures.update(band=band, icp_code=code, vctrl_lock_mv=lock.vctrl * 1e3, vring_lock_mv=lock.vring * 1e3,
-                   kvco_ghz_per_v=lock.gain / 1e9, ring_current_ma=lock.current * 1e3)
+    log(f"{blocks.child_seconds():.0f} s of CPU in all")
+    figures.update(band=band, icp_code=code, bank_vctrl_mv=guess * 1e3, vctrl_lock_mv=lock.vctrl * 1e3,
+                   vring_lock_mv=lock.vring * 1e3, kvco_ghz_per_v=lock.gain / 1e9, ring_current_ma=lock.current * 1e3,
+                   tuning_runs=len(bench.tuning))
     print_figures(figures)
     return 0
 

@@ -20,7 +20,7 @@ GRID = np.logspace(5, 9.7, 6000)
 LOCK_TOLERANCE = 10e-12
 LOCK_HOLD = 300e-9
 LOCK_STOP = 3.5e-6
-LOCK_WORKERS = 3
+LOCK_WORKERS = 2
 PRESET_TOLERANCE = 10e-3
 # Fixed delays in the feedback path only shift the detector's static offset, which
 # the loop cancels, so the model leaves them out.

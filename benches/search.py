@@ -1,7 +1,5 @@
-# Band search rule and ripple decode
+# Band search and lock search rules
 import numpy as np
-
-from benches import measure
 
 BAND_BITS = 5
 REFERENCE_HZ = 250e6
@@ -23,16 +21,12 @@ def target_count(divide):
     return WINDOW_CYCLES * divide
 
 
-def band_search(count_of, divide, bits=BAND_BITS, count_many=None):
+def band_search(count_of, divide, bits=BAND_BITS):
     """Binary search for the band, then the nearer of the two final bands.
 
     count_of(band) returns the ring cycles counted in the window at the preset.
     A bit is kept while the ring, with that much more capacitance, still counts above 16 N.
     Returns (band, counts), counts holding every band that was measured.
-
-    With count_many(bands), which counts a list of bands at once, each uncounted trial is
-    counted together with the trials that can follow it, so the search takes three rounds.
-    The rule and its result are the same either way.
     """
     target = target_count(divide)
     last = (1 << bits) - 1
@@ -43,20 +37,9 @@ def band_search(count_of, divide, bits=BAND_BITS, count_many=None):
             counts[band] = count_of(band)
         return counts[band]
 
-    def ahead(bands):
-        wanted = sorted({band for band in bands if 0 <= band <= last and band not in counts})
-        if count_many is not None and len(wanted) > 1:
-            counts.update(zip(wanted, count_many(wanted)))
-
     code = 0
     for bit in reversed(range(bits)):
         trial = code | (1 << bit)
-        if trial not in counts:
-            # Count this trial with both trials that can follow it
-            if bit > 0:
-                ahead([trial, trial | (1 << (bit - 1)), code | (1 << (bit - 1))])
-            else:
-                ahead([trial - 1, trial, trial + 1])
         if measured(trial) > target:
             code = trial
     if code < last:
@@ -76,26 +59,6 @@ def pump_code(band, table=DEFAULT_ICP_TABLE):
     return table[band >> 1]
 
 
-def ripple_count(time, q0, q1, q2, opened, read, level):
-    """Cycles counted by the ripple: 8 per falling q2 after the clear, plus q2 q1 q0 at the read."""
-    time = np.asarray(time)
-    bits = [np.asarray(q) > level for q in (q0, q1, q2)]
-    after = time > opened
-    cleared = np.nonzero(after & ~bits[0] & ~bits[1] & ~bits[2])[0]
-    if cleared.size == 0:
-        raise SearchError("the ripple never cleared after the gate opened")
-    start = time[cleared[0]]
-    if start >= read:
-        raise SearchError("the ripple cleared only after the read")
-    falls = measure.crossings(time, q2, level, "fall")
-    wraps = int(np.count_nonzero((falls > start) & (falls <= read)))
-    at_read = int(np.searchsorted(time, read))
-    if at_read >= time.size:
-        raise SearchError("the read lies after the end of the run")
-    state = sum(int(bits[k][at_read]) << k for k in range(3))
-    return 8 * wraps + state
-
-
 def fitted_root(points):
     """Root of the straight line fitted through (x, y) points."""
     points = np.array(list(points), dtype=float)
@@ -107,3 +70,25 @@ def fitted_root(points):
         raise SearchError("flat line: no root")
     slope, offset = np.polyfit(points[:, 0], points[:, 1], 1)
     return float(-offset / slope)
+
+
+def lock_root(error_of, guess, spread, rounds, evaluate=map):
+    """Root of error_of near guess from pairs of runs spread either side of it.
+
+    Each round runs guess - spread and guess + spread and takes the root of the line
+    through them, until the root lies within that span. evaluate(error_of, points) may
+    run the pair side by side. Returns the root and every (point, error) that was run.
+    """
+    if not spread > 0 or rounds < 1:
+        raise SearchError("the lock search needs a positive spread and one or more rounds")
+    runs = []
+    for _ in range(rounds):
+        trial = (guess - spread, guess + spread)
+        points = list(zip(trial, evaluate(error_of, trial)))
+        runs += points
+        value = fitted_root(points)
+        if abs(value - guess) <= spread:
+            return value, runs
+        guess = value
+    raise SearchError(f"the root did not fall within {spread * 1e3:.2f} mV of its estimate in {rounds} rounds, "
+                      f"last {value * 1e3:.3f} mV")

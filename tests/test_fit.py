@@ -1,4 +1,8 @@
 # Lock point fit tests
+import concurrent.futures
+import types
+
+import numpy as np
 import pytest
 
 from benches import fit, search
@@ -38,3 +42,94 @@ def test_lock_point_needs_spread_and_a_rising_gain():
     falling = [(vctrl, 7.5e9 - frequency, current, vring) for vctrl, frequency, current, vring in tuning_points()]
     with pytest.raises(search.SearchError):
         fit.LockPoint.fitted(0.45, falling)
+
+
+class RingPath(fit.LoopBench):
+    """Tuning runs of a ring path on known lines, root at vctrl 0.4471 V."""
+
+    def __init__(self):
+        self.divide = 15
+        self.target_hz = 3.75e9
+        self.tuning = []
+        self.operating_points = {}
+        self.operating_point = {}
+        self.pool = concurrent.futures.ThreadPoolExecutor(fit.WORKERS)
+
+    def frequency(self, band, vctrl):
+        vring = vctrl + 0.006
+        frequency = 3.75e9 + 10e9 * (vring - 0.4531) + 20e9 * (vring - 0.4531) ** 2
+        self.tuning.append((vctrl, frequency, 6.4e-3 + 30e-3 * (vring - 0.4531), vring))
+        self.operating_points[vctrl] = {"vctrl": vctrl}
+        return frequency
+
+
+@pytest.mark.parametrize("guess, runs", [(0.4468, 2), (0.4430, 4), (0.4520, 4)])
+def test_lock_point_starts_from_the_bank_estimate(guess, runs):
+    print(f"estimate {guess * 1e3:.1f} mV, root 447.1 mV")
+    bench = RingPath()
+    lock = bench.lock_point(3, guess)
+    assert lock.vctrl == pytest.approx(0.4471, abs=3e-6)
+    assert lock.vring == pytest.approx(0.4531, abs=3e-6)
+    assert lock.ring_gain == pytest.approx(10e9, rel=0.01)
+    assert len(bench.tuning) == runs
+    assert abs(bench.operating_point["vctrl"] - lock.vctrl) <= fit.LOCK_SPREAD
+
+
+def test_lock_point_fails_far_from_the_estimate():
+    with pytest.raises(search.SearchError):
+        RingPath().lock_point(3, 0.30)
+
+
+def bank_lock(corner, divide):
+    return {"band": 3, "vctrl": 0.4465, "fit": {"name": "bank"}, "corner": corner}
+
+
+def bank_bench(standins=()):
+    bench = fit.LoopBench.__new__(fit.LoopBench)
+    bench.corner = types.SimpleNamespace(netlist="cells.spice", folder="run")
+    bench.divide = 15
+    bench.standins = standins
+    bench.cells = "cells_standin.sp" if standins else "cells.spice"
+    return bench
+
+
+def test_bank_point_takes_the_searched_band(monkeypatch):
+    corners = []
+    monkeypatch.setattr(fit.modelfit, "lock_point", lambda corner, divide: corners.append(corner) or
+                        bank_lock(corner, divide))
+    monkeypatch.setattr(fit.loop, "lock_vctrl", lambda values, band, divide: 0.4 + 0.001 * band)
+    bench = bank_bench()
+    assert bench.bank_point() == (3, 0.4465)
+    assert bench.bank_point(3) == (3, 0.4465)
+    assert bench.bank_point(7) == (7, pytest.approx(0.407))
+    assert corners[0] is bench.corner
+
+    # Run the bank on the stand-ins where there are any, and leave the corner alone
+    bench = bank_bench(("ring",))
+    bench.bank_point()
+    assert corners[-1].netlist == "cells_standin.sp" and bench.corner.netlist == "cells.spice"
+
+
+def settling_errors(last_outside):
+    """Errors at 4 ns reference edges from 20 to 400 ns: 30 ps up to last_outside, 2 ps after it."""
+    times = np.arange(20e-9, 400.5e-9, 4e-9)
+    errors = np.where(times <= last_outside, 30e-12, 2e-12)
+    return times, errors
+
+
+def test_settled_time_of_a_known_step():
+    times, errors = settling_errors(180e-9)
+    value = fit.settled(times, errors, 360e-9, "test")
+    print(f"settled {value * 1e9:.1f} ns after the first edge")
+    assert value == pytest.approx(184e-9 - 20e-9, abs=1e-15)
+    errors[times == 100e-9] = -30e-12
+    assert fit.settled(times, errors, 360e-9, "test") == pytest.approx(164e-9, abs=1e-15)
+
+
+def test_settled_time_inside_the_last_cycles_fails():
+    times, errors = settling_errors(364e-9)
+    with pytest.raises(fit.measure.MeasureError, match="last 10 reference cycles"):
+        fit.settled(times, errors, 360e-9, "test")
+    times, errors = settling_errors(500e-9)
+    with pytest.raises(fit.measure.MeasureError):
+        fit.settled(times, errors, 360e-9, "test")

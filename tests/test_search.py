@@ -1,5 +1,4 @@
-# Band search and ripple decode tests
-import numpy as np
+# Band search and lock search tests
 import pytest
 
 from benches import search
@@ -30,23 +29,6 @@ def test_search_keeps_the_faster_band_when_it_is_nearer():
     assert band == 11
 
 
-def test_search_counts_ahead_in_three_rounds():
-    count = ring_counts(350, 0.03)
-    for divide in range(8, 16):
-        rounds = []
-
-        def count_many(bands):
-            rounds.append(list(bands))
-            return [count(band) for band in bands]
-
-        alone, _ = search.band_search(count, divide)
-        band, counts = search.band_search(count, divide, count_many=count_many)
-        print(f"N = {divide}: band {band} in rounds {rounds}")
-        assert band == alone
-        assert len(rounds) <= 3 and all(len(bands) <= 3 for bands in rounds)
-        assert all(counts[b] == count(b) for b in counts)
-
-
 def test_search_ends_at_the_extremes():
     band, _ = search.band_search(lambda b: 100, 15)
     assert band == 0
@@ -72,35 +54,6 @@ def test_pump_code_uses_the_upper_band_bits():
         search.pump_code(3, (5,) * 15)
 
 
-def ripple_waves(edges, before=5, opened=10.0, period=1.0, step=0.01):
-    """q0 q1 q2 of an up-counter: 'before' counts, a clear at opened, then 'edges' counted edges."""
-    time = np.arange(0, opened + (edges + 20) * period, step)
-    value = np.where(time < opened, before, 0)
-    counted = np.floor((time - opened - 0.5 * period) / period) + 1
-    value = np.where(time >= opened + 0.5 * period, np.minimum(counted, edges), value).astype(int)
-    bits = [0.7 * ((value >> k) & 1) for k in range(3)]
-    return time, bits, opened + (edges + 5) * period
-
-
-@pytest.mark.parametrize("edges", [240, 241, 239, 7, 8])
-def test_ripple_count_decodes_an_up_counter(edges):
-    print(f"decoding {edges} edges")
-    time, bits, read = ripple_waves(edges)
-    assert search.ripple_count(time, *bits, opened=10.0, read=read, level=0.35) == edges
-
-
-def test_ripple_count_ignores_the_fall_made_by_the_clear():
-    time, bits, read = ripple_waves(241, before=6)
-    assert search.ripple_count(time, *bits, opened=10.0, read=read, level=0.35) == 241
-
-
-def test_ripple_count_fails_without_a_clear():
-    time = np.arange(0, 50, 0.01)
-    high = np.full(time.size, 0.7)
-    with pytest.raises(search.SearchError):
-        search.ripple_count(time, high, high, high, opened=10.0, read=40.0, level=0.35)
-
-
 def test_fitted_root_of_a_known_line():
     root = search.fitted_root([(0.45, 3.0 * (0.45 - 0.4612)), (0.46, 3.0 * (0.46 - 0.4612))])
     assert root == pytest.approx(0.4612, abs=1e-9)
@@ -117,3 +70,54 @@ def test_fitted_root_fails_on_bad_points():
         search.fitted_root([(0.45, 1.0), (0.46, 1.0)])
     with pytest.raises(search.SearchError):
         search.fitted_root([(0.45, float("nan")), (0.46, 1.0)])
+
+
+def ring_error(root, gain=3.0, bend=0.0):
+    """Frequency error of a ring with its root at root, gain per volt and a bend in 1 / V."""
+    return lambda vctrl: gain * (vctrl - root) * (1 + bend * (vctrl - root))
+
+
+def test_lock_root_inside_the_first_span():
+    print("root 0.4473 V, estimate 0.4470 V, spread 1 mV")
+    value, runs = search.lock_root(ring_error(0.4473), 0.4470, 1e-3, 3)
+    assert value == pytest.approx(0.4473, abs=1e-9)
+    assert [point for point, _ in runs] == pytest.approx([0.4460, 0.4480])
+
+
+def test_lock_root_moves_the_span_to_a_far_root():
+    print("root 0.4512 V, estimate 0.4450 V, bent line")
+    calls = []
+
+    def pairs(function, points):
+        calls.append(tuple(points))
+        return [function(point) for point in points]
+
+    value, runs = search.lock_root(ring_error(0.4512, bend=2.0), 0.4450, 1e-3, 3, pairs)
+    print(f"rounds {calls}, root {value * 1e3:.4f} mV")
+    assert len(calls) == 2 and len(runs) == 4
+    assert calls[0] == pytest.approx((0.4440, 0.4460))
+    assert abs(calls[1][0] + 1e-3 - value) <= 1e-3
+    # The bend leaves the root of the last chord within 2 uV
+    assert value == pytest.approx(0.4512, abs=2e-6)
+
+
+def test_lock_root_follows_a_falling_error():
+    value, _ = search.lock_root(ring_error(0.4531, gain=-3.0), 0.4525, 1e-3, 3)
+    assert value == pytest.approx(0.4531, abs=1e-9)
+
+
+def test_lock_root_fails_when_it_never_settles():
+    # A root that moves with each round never falls inside the span
+    shift = iter(range(100))
+
+    def error(vctrl):
+        return vctrl - 0.40 - 0.01 * next(shift)
+
+    with pytest.raises(search.SearchError, match="did not fall within"):
+        search.lock_root(error, 0.45, 1e-3, 3)
+    with pytest.raises(search.SearchError):
+        search.lock_root(ring_error(0.45), 0.45, 0.0, 3)
+    with pytest.raises(search.SearchError):
+        search.lock_root(lambda vctrl: 1.0, 0.45, 1e-3, 3)
+    with pytest.raises(search.SearchError):
+        search.lock_root(lambda vctrl: float("nan"), 0.45, 1e-3, 3)
