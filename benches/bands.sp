@@ -37,50 +37,18 @@ Nclock_n 0 count_clk 0 0 nmos_slvt nfin=25 l=20n
 Nclock_p vdd count_clk vdd vdd pmos_slvt nfin=25 l=20n
 
 * band schedule
-* Each band holds for 8 periods of a ring a little slower than any corner at 0.40 V (0.32 ns
-* plus 29 ps a band, against 0.303 ns for band 0 at ss and 110 C and 1.144 ns for band 31 at ss
-* and -20 C), scaled down at the higher control voltages. The bands run in Gray order, so that
-* one switch moves at a time and the bank settles within a few cycles. The first band also
-* waits for the regulator, which starts from an operating point with the ring held. One
-* transient at each control voltage takes all 32 bands, because a run of its own from an
-* operating point would spend 10 to 45 ns on the regulator before each band.
-.param slot_scale=1 start=30n edge=20p
-.param cycles=8 period_first=0.32n period_step=29p
-.func slot(band) {slot_scale*cycles*(period_first+period_step*band)}
-.param t1={start+slot(0)}
-.param t2={t1+slot(1)}
-.param t3={t2+slot(3)}
-.param t4={t3+slot(2)}
-.param t5={t4+slot(6)}
-.param t6={t5+slot(7)}
-.param t7={t6+slot(5)}
-.param t8={t7+slot(4)}
-.param t9={t8+slot(12)}
-.param t10={t9+slot(13)}
-.param t11={t10+slot(15)}
-.param t12={t11+slot(14)}
-.param t13={t12+slot(10)}
-.param t14={t13+slot(11)}
-.param t15={t14+slot(9)}
-.param t16={t15+slot(8)}
-.param t17={t16+slot(24)}
-.param t18={t17+slot(25)}
-.param t19={t18+slot(27)}
-.param t20={t19+slot(26)}
-.param t21={t20+slot(30)}
-.param t22={t21+slot(31)}
-.param t23={t22+slot(29)}
-.param t24={t23+slot(28)}
-.param t25={t24+slot(20)}
-.param t26={t25+slot(21)}
-.param t27={t26+slot(23)}
-.param t28={t27+slot(22)}
-.param t29={t28+slot(18)}
-.param t30={t29+slot(19)}
-.param t31={t30+slot(17)}
-.param t32={t31+slot(16)}
-.csparam start_s={start} slot_scale_now={slot_scale} cycles_now={cycles}
-.csparam period_first_s={period_first} period_step_s={period_step} vdd_level={vdd}
+* The control script sets the switching times t1 to t31 before each run. Each slot waits for
+* the ring to settle after its band change and then holds a window of 5.5 ring periods, which
+* gives four whole cycles to time wherever the window opens. The periods are those of a ring a
+* little slower than any corner at 0.40 V (0.32 ns plus 29 ps a band), and at 0.45 and 0.50 V
+* those measured at the lower voltage. The bands run in Gray order, so one switch moves at a
+* time. A switch that turns off leaves its plate floating, and the plate then charges up over
+* tens of ns, so the wait after a switch turns off grows with its capacitor.
+.param edge=20p
+.param t1=1n t2=2n t3=3n t4=4n t5=5n t6=6n t7=7n t8=8n t9=9n t10=10n t11=11n t12=12n t13=13n
+.param t14=14n t15=15n t16=16n t17=17n t18=18n t19=19n t20=20n t21=21n t22=22n t23=23n t24=24n
+.param t25=25n t26=26n t27=27n t28=28n t29=29n t30=30n t31=31n
+.csparam vdd_level={vdd}
 
 * band bits, logic levels through the source impedance
 Vband0 band0_source 0 PWL(0 0 {t1} 0 {t1+edge} {vdd} {t3} {vdd} {t3+edge} 0 {t5} 0 {t5+edge} {vdd}
@@ -117,33 +85,60 @@ Cw_band4 band4 0 {cwire}
 .control
 set num_threads=1
 compose vctrl_values values 0.40 0.45 0.50
-compose scale_values values 1 0.9 0.8
 compose band_order values 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8 24 25 27 26 30 31 29 28 20 21 23 22 18 19 17 16
-let measure_fraction = 0.7
+
+* set the waits and the window
+* Each wait is 1.2 to 1.3 times the longest time that the ring took to come within 0.02 % of
+* its settled frequency at ss_hot and vctrl 0.50 V, at -20 and 110 C and 0.665 V (the note
+* "Band changes settle slowly after a switch turns off"). The wait after a switch turns off
+* is indexed by its weight.
+let start = 25n
+let wait_on = 1.75n
+compose wait_off values 0 1.5n 1.75n 0 3n 0 0 0 5.25n
+let window_periods = 5.5
+let period = 0.32n + 29p * vector(32)
+
+* set the time steps
+* Trapezoidal steps read the ring slow, by about 0.1 % at 50 steps a cycle, so each control
+* voltage takes the longest step that kept every band within 0.1 % of a 1 ps run at ff_cold,
+* -20 C and 0.735 V, where the ring is fastest (the note "Time steps of the bands bench").
+compose step_values values 5p 4p 3.5p
+
 echo "vctrl_v band cycles frequency_hz first_hz second_hz vring_first_v vring_second_v bits_ok spare_s ran_s stop_s" > bands_raw.txt
 echo "* measurements of the bands run" > bands_meas.log
 
 let run = 0
 while run < 3
-  * set the control voltage and the schedule's scale
+  * set the control voltage and the switching times
   let vctrl_now = vctrl_values[run]
-  let scale_now = scale_values[run]
+  let step = step_values[run]
   alterparam vctrl_level = $&vctrl_now
-  alterparam slot_scale = $&scale_now
-  reset
-  echo "bands: vctrl $&vctrl_now V, schedule scale $&scale_now"
-
-  * run every band in one transient
-  let slot_end = start_s
-  let k = 0
+  let slot_begin = vector(33)
+  let window_begin = vector(32)
+  let window_begin[0] = start
+  let slot_begin[1] = start + window_periods * period[band_order[0]]
+  let k = 1
   while k < 32
+    let band_old = band_order[k - 1]
     let band_now = band_order[k]
-    let slot_end = slot_end + slot_scale_now * cycles_now * (period_first_s + period_step_s * band_now)
+    if band_now > band_old
+      let wait = wait_on
+    else
+      let wait = wait_off[band_old - band_now]
+    end
+    let window_begin[k] = slot_begin[k] + wait
+    let slot_begin[k + 1] = window_begin[k] + window_periods * period[band_now]
+    let switch_time = slot_begin[k]
+    alterparam t$&k = $&switch_time
     let k = k + 1
   end
-  let stop_time = slot_end
+  let stop_time = slot_begin[32]
+  reset
+  echo "bands: vctrl $&vctrl_now V, $&stop_time s in steps of $&step s"
+
+  * run every band in one transient
   save v(ring_out) v(vring) v(band0) v(band1) v(band2) v(band3) v(band4)
-  tran 2p $&stop_time 0 2p
+  tran $&step $&stop_time 0 $&step
   let ran = time[length(time) - 1]
 
   * decode the band bits, and mark any bit between 10 and 90 % of vdd
@@ -159,21 +154,12 @@ while run < 3
     let bit = bit + 1
   end
 
-  * measure each band over whole cycles in the last 70 % of its slot
-  let slot_begin = start_s
+  * measure each band over whole cycles in its window
   let k = 0
   while k < 32
     let band_now = band_order[k]
-    let slot_length = slot_scale_now * cycles_now * (period_first_s + period_step_s * band_now)
-    if k = 0
-      let slot_begin = 0
-      let slot_length = start_s + slot_length
-    end
-    let slot_end = slot_begin + slot_length
-    let window = slot_end - measure_fraction * slot_length
-    if k = 0
-      let window = slot_end - measure_fraction * (slot_length - start_s)
-    end
+    let window = window_begin[k]
+    let slot_end = slot_begin[k + 1]
 
     * check the band bits at their rails and decode them
     let code_low = -1
@@ -213,7 +199,8 @@ while run < 3
     let spare = slot_end - t_last
     echo "$&vctrl_now $&band_read $&cycles $&frequency $&first $&second $&vring_first $&vring_second $&bits_ok $&spare $&ran $&stop_time" >> bands_raw.txt
 
-    let slot_begin = slot_end
+    * keep the period for the next control voltage
+    let period[band_now] = 1 / frequency
     let k = k + 1
   end
   echo "bands: vctrl $&vctrl_now V done, last band at $&frequency Hz"

@@ -1,4 +1,7 @@
 # Band coverage and overlap tests
+import pathlib
+import re
+
 import numpy as np
 import pytest
 
@@ -175,3 +178,46 @@ def test_the_post_script_fails_without_its_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bands.main() == 1
     assert capsys.readouterr().out == ""
+
+
+def deck_values(name):
+    """Numbers of a `let` or `compose ... values` line of the bands deck, SI suffixes read."""
+    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+    text = (pathlib.Path(__file__).resolve().parents[1] / "benches" / "bands.sp").read_text()
+    match = re.search(rf"^\s*(?:let {name} =|compose {name} values)\s+(.+)$", text, re.M)
+    assert match, f"no {name} in the bands deck"
+    values = []
+    for word in match.group(1).split():
+        number = re.fullmatch(r"([-+0-9.e]+)([pnu]?)", word)
+        assert number, f"{name}: unread value {word}"
+        values.append(float(number.group(1)) * scale.get(number.group(2), 1))
+    return values
+
+
+def test_the_deck_window_holds_enough_whole_cycles():
+    # The first edge can come up to a period after the window opens, and the deck drops a quarter
+    periods = deck_values("window_periods")[0]
+    print(f"window of {periods} periods")
+    assert np.floor(periods - 1 - 0.25) >= bands.MIN_CYCLES
+
+
+def test_every_band_change_of_the_deck_is_one_switch_with_a_wait():
+    order = [int(value) for value in deck_values("band_order")]
+    wait_on = deck_values("wait_on")[0]
+    wait_off = deck_values("wait_off")
+    print(f"order {order}, waits {wait_on} s on and {wait_off} s off")
+    assert sorted(order) == list(range(32))
+    for old, new in zip(order[:-1], order[1:]):
+        change = old ^ new
+        assert change & (change - 1) == 0, f"band {old} to {new} moves more than one switch"
+        if new > old:
+            assert wait_on > 0
+        else:
+            assert old - new < len(wait_off) and wait_off[old - new] > 0, f"no wait after band {old} to {new}"
+
+
+def test_the_deck_steps_one_run_per_control_voltage():
+    assert deck_values("vctrl_values") == pytest.approx(list(bands.WINDOW))
+    steps = deck_values("step_values")
+    assert len(steps) == len(bands.WINDOW)
+    assert all(0 < step <= 5e-12 for step in steps)
