@@ -11,24 +11,27 @@ Nmm0 Y AN VDD VDD pmos_rvt l=20n nfin=6
 Nmm1 AN A VDD VDD pmos_rvt l=20n nfin=2
 .ends kit_buffer
 
-* set the pump's limit and time the holds and releases
-* Each window must close before the next hold and before the stop at the slowest point
-* (ss_hot, 110 C, 0.665 V), where the windows end at about 12 and 32 ns.
+* time the first release and the steps after each count
+* The control script holds the chain after the fifth feedback edge at N = 8, sets N = 15 while
+* it is held and releases it, then stops at the fourth feedback edge after that release.
 .param vctrl_fast = 0.55
-.param release8 = 2.5n
-.param hold8 = 14n
-.param switch15 = 17n
-.param release15 = 17.5n
-.param stop = 34.5n
+.param release8 = 1.5n
+.param settle = 3n
+.param tstep = 2p
+.param longest = 40n
 .csparam release8 = {release8}
-.csparam release15 = {release15}
+.csparam settle = {settle}
+.csparam tstep = {tstep}
+.csparam longest = {longest}
+.csparam vdd_half = {vdd/2}
 
 Vsupply vdd 0 {vdd}
 Vlogic vdd_logic 0 {vdd}
 
 * drive the control bits through 50 ohm and kit buffers
-* The band bits and the ripple's gate are all low, so one buffer drives them, and the three
-* nsel bits step together from N = 8 to N = 15, so one buffer drives those.
+* The band bits are all low, so one buffer drives them. The three nsel bits step together from
+* N = 8 to N = 15, so one buffer drives those. Hold and nsel are pulses, which the control
+* script moves once the first count is done.
 Vreg_en reg_en_source 0 {vdd}
 Rreg_en reg_en_source reg_en_drive 50
 Cw_reg_en_drive reg_en_drive 0 {cwire}
@@ -37,12 +40,11 @@ Vlow low_source 0 0
 Rlow low_source low_drive 50
 Cw_low_drive low_drive 0 {cwire}
 Xlow low_drive vdd_logic 0 low kit_buffer
-Vhold hold_source 0 PWL(0 {vdd} {release8} {vdd} {release8+20p} 0 {hold8} 0 {hold8+20p} {vdd}
-+ {release15} {vdd} {release15+20p} 0)
+Vhold hold_source 0 PULSE({vdd} 0 {release8} 20p 20p 1 2)
 Rhold hold_source hold_drive 50
 Cw_hold_drive hold_drive 0 {cwire}
 Xhold hold_drive vdd_logic 0 hold kit_buffer
-Vnsel nsel_source 0 PWL(0 0 {switch15} 0 {switch15+20p} {vdd})
+Vnsel nsel_source 0 PULSE(0 {vdd} 1 20p 20p 1 2)
 Rnsel nsel_source nsel_drive 50
 Cw_nsel_drive nsel_drive 0 {cwire}
 Xnsel nsel_drive vdd_logic 0 nsel kit_buffer
@@ -62,11 +64,28 @@ Xrestore_out vdd 0 ring_out clk_full maistep_restore
 Xbuffer vdd 0 clk_full clk_out maistep_buffer
 Clane clk_out 0 10f
 
-* clock the divider, the ripple (gate low) and the detector's fb input from the count restorer
+* clock the divider from the count restorer
 Xrestore_count vdd 0 ring_out count_clk maistep_restore
 Xdivider vdd 0 count_clk nsel nsel nsel hold fb maistep_divider
-Xripple vdd 0 count_clk low q0 q1 q2 maistep_ripple
-Xpfd vdd 0 low fb up upb dn dnb maistep_pfd
+
+* load count_clk with the clock input of the ripple counter, its gate low
+* With the gate low the ripple's clock gate stays shut, so only its clock inverter and the
+* clocked devices of its synchronisers, enable latch and clock gate load count_clk. Those
+* devices are lumped by type (all slvt) as gates whose drain and source sit at their own rail,
+* because their drains barely move while the gate is low: 8 fins of each type on clk, and
+* 5 PMOS and 6 NMOS fins on the ripple's own clkb.
+Nrip_ck_p rip_clkb count_clk vdd vdd pmos_slvt nfin=2 l=20n $ the ripple's clock inverter
+Nrip_ck_n rip_clkb count_clk 0 0 nmos_slvt nfin=2 l=20n $ the ripple's clock inverter
+Nrip_clk_p vdd count_clk vdd vdd pmos_slvt nfin=8 l=20n $ 8 clocked PMOS fins
+Nrip_clk_n 0 count_clk 0 0 nmos_slvt nfin=8 l=20n $ 8 clocked NMOS fins
+Nrip_clkb_p vdd rip_clkb vdd vdd pmos_slvt nfin=5 l=20n $ 5 clocked PMOS fins
+Nrip_clkb_n 0 rip_clkb 0 0 nmos_slvt nfin=6 l=20n $ 6 clocked NMOS fins
+
+* load fb with the detector's fb input, its inverter and the first device of its fb latch (lvt)
+Npfd_fb_p pfd_fbb fb vdd vdd pmos_lvt nfin=2 l=20n $ the detector's fb inverter
+Npfd_fb_n pfd_fbb fb 0 0 nmos_lvt nfin=2 l=20n $ the detector's fb inverter
+Npfd_latch_p vdd fb vdd vdd pmos_lvt nfin=4 l=20n $ first PMOS of the fb latch
+Npfd_latch_n 0 fb 0 0 nmos_lvt nfin=4 l=20n $ first NMOS of the fb latch
 
 * wire load
 Cw_reg_en reg_en 0 {cwire}
@@ -79,13 +98,8 @@ Cw_ring_out ring_out 0 {cwire}
 Cw_clk_full clk_full 0 {cwire}
 Cw_count_clk count_clk 0 {cwire}
 Cw_fb fb 0 {cwire}
-Cw_q0 q0 0 {cwire}
-Cw_q1 q1 0 {cwire}
-Cw_q2 q2 0 {cwire}
-Cw_up up 0 {cwire}
-Cw_upb upb 0 {cwire}
-Cw_dn dn 0 {cwire}
-Cw_dnb dnb 0 {cwire}
+Cw_rip_clkb rip_clkb 0 {cwire}
+Cw_pfd_fbb pfd_fbb 0 {cwire}
 
 * Start from uic, because the divider's static flops have no operating point at -20 C.
 * The ring is kicked, the restorers' bias starts near their trip point and the filter
@@ -95,16 +109,71 @@ Cw_dnb dnb 0 {cwire}
 .ic v(xrestore_count.bias)={vdd/2} v(xrestore_count.mid)={vdd/2}
 .ic v(xrestore_out.bias)={vdd/2} v(xrestore_out.mid)={vdd/2}
 .option klu method=trap
-.tran 2p {stop} 0 2p uic
+.tran {tstep} {longest} 0 {tstep} uic
 
 .control
 set num_threads=1
-save v(vdd) v(ring_out) v(count_clk) v(fb)
+save v(vdd) v(ring_out) v(count_clk) v(fb) v(hold) v(nsel)
+let half = vdd_half
+
+* run to the release at N = 8, then to its fifth feedback edge
+echo "divider: release at N = 8"
+stop when time > $&release8
 run
-echo "divider: transient done"
-let half = mean(v(vdd)) / 2
+let release = release8
+let edges = 5
+let found = 0
+while found < edges
+  delete all
+  stop when v(fb) < $&half
+  resume
+  delete all
+  stop when v(fb) > $&half
+  resume
+  let found = found + 1
+  if time[length(time) - 1] ge longest - tstep
+    break
+  end
+end
+let last_n8 = time[length(time) - 1]
+
+* hold the chain, set N = 15 while it is held, and release it
+let hold8 = last_n8 + 0.1n
+let switch15 = hold8 + settle
+let release15 = switch15 + 0.5n
+let high = vdd_half * 2
+let held = release15 - hold8 - 20p
+alter @vhold[pulse] = [ 0 $&high $&hold8 20p 20p $&held 1 ]
+alter @vnsel[pulse] = [ 0 $&high $&switch15 20p 20p 1 2 ]
+echo "divider: hold at $&hold8 s, N = 15 at $&switch15 s, release at $&release15 s"
+delete all
+stop when time > $&release15
+resume
+
+* run to the fourth feedback edge after the release at N = 15
+let found = 0
+while found < 4
+  delete all
+  stop when v(fb) < $&half
+  resume
+  delete all
+  stop when v(fb) > $&half
+  resume
+  let found = found + 1
+  if time[length(time) - 1] ge longest - tstep
+    break
+  end
+end
+delete all
+let stopped = time[length(time) - 1]
+echo "divider: stopped at $&stopped s"
 
 * count ring cycles between feedback edges after each release
+* A run that ends short of an edge prints the number of edges missing as its error.
+let last = length(time) - 1
+let fb_high = v(fb) gt half
+let fb_rise = fb_high[1,last] * (1 - fb_high[0,last-1])
+let stamp = time[1,last]
 foreach divide 8 15
   if $divide = 8
     let release = release8
@@ -114,26 +183,27 @@ foreach divide 8 15
     let edges = 3
   end
   let last_edge = edges + 1
-  let edge_first = -1
-  let edge_last = -1
-  meas tran edge_first when v(fb)=$&half rise=1 td=$&release
-  meas tran edge_last when v(fb)=$&half rise=$&last_edge td=$&release
-  if edge_first < 0 or edge_last < 0
-    echo "divider: N $divide gave fewer than $&last_edge feedback edges after the release"
+  let fb_found = floor(mean(fb_rise * (stamp gt release)) * length(stamp) + 0.5)
+  if fb_found < last_edge
+    let count_error = last_edge - fb_found
+    echo "divider: N $divide gave $&fb_found of $&last_edge feedback edges after the release"
+    print count_error
   else
+    let edge_first = -1
+    let edge_last = -1
+    meas tran edge_first when v(fb)=$&half rise=1 td=$&release
+    meas tran edge_last when v(fb)=$&half rise=$&last_edge td=$&release
     meas tran ring_top max v(ring_out) from=$&edge_first to=$&edge_last
     meas tran ring_bottom min v(ring_out) from=$&edge_first to=$&edge_last
     let level = (ring_top + ring_bottom) / 2
     let above = v(ring_out) gt level
-    let last = length(above) - 1
     let now = above[1,last]
     let before = above[0,last-1]
-    let stamp = time[1,last]
     let inside = (stamp gt edge_first) and (stamp le edge_last)
     let cycles = floor(mean(now * (1 - before) * inside) * length(now) + 0.5)
     let count_error = abs(edges - cycles / $divide)
     let ring_ghz = cycles / (edge_last - edge_first) / 1e9
-    echo "divider: N $divide, $&edges feedback edges from $&edge_first s against $&cycles ring cycles"
+    echo "divider: N $divide, $&edges feedback periods from $&edge_first s against $&cycles ring cycles"
     print count_error
     print ring_ghz
 
@@ -157,5 +227,10 @@ foreach divide 8 15
     end
   end
 end
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata divider.txt v(vdd) v(ring_out) v(count_clk) v(fb) v(hold) v(nsel)
+rusage all
 .endc
 .end

@@ -1,9 +1,12 @@
 * Ripple counter at the ring's fastest
-.include $ROOT/spice/maistep_divider.sp
 
-.param opened=8n
+.param opened=4n
 .param window=64n
+.param hold=40n
 .param vctrl_fast=0.55
+.param tstep=2p
+.csparam tstep={tstep}
+.csparam stop={opened+window+hold+0.2n}
 
 Vsupply vdd 0 {vdd}
 Vlogic vdd_logic 0 {vdd}
@@ -21,11 +24,23 @@ Xrestore_out vdd 0 ring_out clk_full maistep_restore
 Xbuffer vdd 0 clk_full clk_out maistep_buffer
 Clane clk_out 0 10f
 
-* counting branch, the divider held as in the band search, N = 15
+* counting branch
 Xrestore_count vdd 0 ring_out count_clk maistep_restore
-Xdivider vdd 0 count_clk vdd vdd vdd vdd fb maistep_divider
-Cw_fb fb 0 {cwire}
 Xripple vdd 0 count_clk gate q0 q1 q2 maistep_ripple
+
+* load count_clk with the clock input of the held divider
+* A held divider stops its gated clock, so only its clock inverter and the clocked devices of
+* its synchronisers, enable latch, clock gate and retiming flop load count_clk. Those devices
+* are lumped by type (all slvt) as gates whose drain and source sit at their own rail, because
+* their drains barely move while the divider is held: 13 fins of each type on clk and 11 on
+* the divider's own clkb. Six devices stand in for the divider's 228.
+Ndiv_ck_p div_clkb count_clk vdd vdd pmos_slvt nfin=2 l=20n $ the divider's clock inverter
+Ndiv_ck_n div_clkb count_clk 0 0 nmos_slvt nfin=2 l=20n $ the divider's clock inverter
+Ndiv_clk_p vdd count_clk vdd vdd pmos_slvt nfin=13 l=20n $ 13 clocked PMOS fins
+Ndiv_clk_n 0 count_clk 0 0 nmos_slvt nfin=13 l=20n $ 13 clocked NMOS fins
+Ndiv_clkb_p vdd div_clkb vdd vdd pmos_slvt nfin=11 l=20n $ 11 clocked PMOS fins
+Ndiv_clkb_n 0 div_clkb 0 0 nmos_slvt nfin=11 l=20n $ 11 clocked NMOS fins
+Cw_div_clkb div_clkb 0 {cwire}
 
 * gate from the logic's output stage
 Vgate gate_source 0 PULSE(0 {vdd} {opened} 20p 20p {window-20p} 1)
@@ -63,9 +78,13 @@ Cw_gate_source gate_source 0 {cwire}
 
 * start from preset nodes
 * ngspice finds no operating point of the ring path. q2 starts high, so that the record
-* holds the clear's fall of q2, which the logic must not count.
+* holds the clear's fall of q2, which the logic must not count. The synchroniser, enable latch
+* and clear start in their idle state and q0 and q1 high, because from 0 V the clear fired and
+* the clock gate passed edges in the first nanosecond, and q2 fell long before the gate opened.
 .ic v(vctrl)={vctrl_fast} v(vc1)={vctrl_fast} v(vring)={vctrl_fast} v(ring_out)={vctrl_fast}
-+ v(xrestore_count.bias)={vdd/2} v(xrestore_out.bias)={vdd/2} v(q2)={vdd}
++ v(xrestore_count.bias)={vdd/2} v(xrestore_out.bias)={vdd/2} v(q0)={vdd} v(q1)={vdd} v(q2)={vdd}
++ v(xripple.gs1mb)={vdd} v(xripple.gate1b)={vdd} v(xripple.gs2mb)={vdd} v(xripple.gate2b)={vdd}
++ v(xripple.enlb)={vdd} v(xripple.clearb)={vdd}
 
 .option klu method=trap
 .control
@@ -76,8 +95,9 @@ option numdgt=12
 save v(vdd) v(count_clk) v(gate) v(q0) v(q1) v(q2) v(xripple.gate1) v(xripple.cclk) v(vring) v(ring_out)
 
 * run until 40 ns after the gate closes, where the post script reads the count
-echo "ripple: transient to 112.2 ns"
-tran 2p 112.2n 0 2p uic
+echo "ripple: transient to $&stop s at steps of $&tstep s"
+tran $&tstep $&stop 0 $&tstep uic
+rusage all
 wrdata ripple.txt v(vdd) v(count_clk) v(gate) v(q0) v(q1) v(q2) v(xripple.gate1) v(xripple.cclk) v(vring) v(ring_out)
 echo "ripple: done"
 .endc
