@@ -11,21 +11,25 @@ Nmm1 AN A VDD VDD pmos_rvt l=20n nfin=2
 .ends kit_buffer
 
 * edge schedule
-* Three cycles at zero phase let the bias and the pump settle from uic. Each later cycle has
-* its own fb lag, and the last repeats zero to show any drift over the run. The fb source
-* below is written out for warm = 3 and the twelve lags in this order.
-.param period=4n first=1n edge=20p warm=3
+* One cycle at zero phase puts the latches in reset and lets the bias and the pump settle
+* from uic. Each later cycle has its own fb lag, and the last repeats zero to show any drift
+* over the run. The fb source below is written out for warm = 1 and the twelve lags in this order.
+.param period=4n first=1n edge=20p warm=1
 .param lag1=0 lag2=1p lag3=-1p lag4=2p lag5=-2p lag6=4p lag7=-4p lag8=10p lag9=-10p lag10=20p lag11=-20p lag12=0
 .func rise(cycle, lag) {first+cycle*period+lag}
 .func fall(cycle) {first+cycle*period+period/2}
 .param stop={first+(warm+12)*period-period/4}
 
-* limit the time step
-* Steps of 1 ps moved a cycle's charge by up to 7 aC (0.3 ps of phase) from its value at
-* 0.5 ps, and 0.25 ps moved it by under 0.6 aC, so 0.5 ps resolves the 1 ps lags. At tt both
-* 2 ps and 0.25 ps steps stopped with "timestep too small", the latter in its last cycle.
-.param tmax=0.5p
+* set the time step
+* The truncation error sets the step, with chgtol at 1 aC and trtol at 1 (see the options),
+* so the step stays short through the edges and grows to tmax between them. At tt every
+* cycle came within 0.4 aC of a run at a fixed 0.5 ps, and at ff_cold a quarter of that
+* chgtol moved none by more than 0.1 aC. Fixed steps of 1 ps had moved a cycle's charge by
+* up to 7 aC (0.3 ps of phase). With the default chgtol of 10 fC the step never shrinks,
+* and the charges were off by up to 140 aC.
+.param tmax=20p tstep=0.5p
 .csparam period_s={period} first_s={first} warm_cycles={warm} stop_s={stop} tmax_s={tmax}
+.csparam tstep_s={tstep}
 .csparam lag1_s={lag1} lag2_s={lag2} lag3_s={lag3} lag4_s={lag4} lag5_s={lag5} lag6_s={lag6}
 .csparam lag7_s={lag7} lag8_s={lag8} lag9_s={lag9} lag10_s={lag10} lag11_s={lag11} lag12_s={lag12}
 
@@ -50,20 +54,18 @@ Xref ref_drive vdd_logic 0 ref kit_buffer
 * drive fb with its lags
 Vfb fb_source 0 PWL(0 0
 + {rise(0,0)-edge/2} 0 {rise(0,0)+edge/2} {vdd} {fall(0)-edge/2} {vdd} {fall(0)+edge/2} 0
-+ {rise(1,0)-edge/2} 0 {rise(1,0)+edge/2} {vdd} {fall(1)-edge/2} {vdd} {fall(1)+edge/2} 0
-+ {rise(2,0)-edge/2} 0 {rise(2,0)+edge/2} {vdd} {fall(2)-edge/2} {vdd} {fall(2)+edge/2} 0
-+ {rise(3,lag1)-edge/2} 0 {rise(3,lag1)+edge/2} {vdd} {fall(3)-edge/2} {vdd} {fall(3)+edge/2} 0
-+ {rise(4,lag2)-edge/2} 0 {rise(4,lag2)+edge/2} {vdd} {fall(4)-edge/2} {vdd} {fall(4)+edge/2} 0
-+ {rise(5,lag3)-edge/2} 0 {rise(5,lag3)+edge/2} {vdd} {fall(5)-edge/2} {vdd} {fall(5)+edge/2} 0
-+ {rise(6,lag4)-edge/2} 0 {rise(6,lag4)+edge/2} {vdd} {fall(6)-edge/2} {vdd} {fall(6)+edge/2} 0
-+ {rise(7,lag5)-edge/2} 0 {rise(7,lag5)+edge/2} {vdd} {fall(7)-edge/2} {vdd} {fall(7)+edge/2} 0
-+ {rise(8,lag6)-edge/2} 0 {rise(8,lag6)+edge/2} {vdd} {fall(8)-edge/2} {vdd} {fall(8)+edge/2} 0
-+ {rise(9,lag7)-edge/2} 0 {rise(9,lag7)+edge/2} {vdd} {fall(9)-edge/2} {vdd} {fall(9)+edge/2} 0
-+ {rise(10,lag8)-edge/2} 0 {rise(10,lag8)+edge/2} {vdd} {fall(10)-edge/2} {vdd} {fall(10)+edge/2} 0
-+ {rise(11,lag9)-edge/2} 0 {rise(11,lag9)+edge/2} {vdd} {fall(11)-edge/2} {vdd} {fall(11)+edge/2} 0
-+ {rise(12,lag10)-edge/2} 0 {rise(12,lag10)+edge/2} {vdd} {fall(12)-edge/2} {vdd} {fall(12)+edge/2} 0
-+ {rise(13,lag11)-edge/2} 0 {rise(13,lag11)+edge/2} {vdd} {fall(13)-edge/2} {vdd} {fall(13)+edge/2} 0
-+ {rise(14,lag12)-edge/2} 0 {rise(14,lag12)+edge/2} {vdd} {fall(14)-edge/2} {vdd} {fall(14)+edge/2} 0)
++ {rise(1,lag1)-edge/2} 0 {rise(1,lag1)+edge/2} {vdd} {fall(1)-edge/2} {vdd} {fall(1)+edge/2} 0
++ {rise(2,lag2)-edge/2} 0 {rise(2,lag2)+edge/2} {vdd} {fall(2)-edge/2} {vdd} {fall(2)+edge/2} 0
++ {rise(3,lag3)-edge/2} 0 {rise(3,lag3)+edge/2} {vdd} {fall(3)-edge/2} {vdd} {fall(3)+edge/2} 0
++ {rise(4,lag4)-edge/2} 0 {rise(4,lag4)+edge/2} {vdd} {fall(4)-edge/2} {vdd} {fall(4)+edge/2} 0
++ {rise(5,lag5)-edge/2} 0 {rise(5,lag5)+edge/2} {vdd} {fall(5)-edge/2} {vdd} {fall(5)+edge/2} 0
++ {rise(6,lag6)-edge/2} 0 {rise(6,lag6)+edge/2} {vdd} {fall(6)-edge/2} {vdd} {fall(6)+edge/2} 0
++ {rise(7,lag7)-edge/2} 0 {rise(7,lag7)+edge/2} {vdd} {fall(7)-edge/2} {vdd} {fall(7)+edge/2} 0
++ {rise(8,lag8)-edge/2} 0 {rise(8,lag8)+edge/2} {vdd} {fall(8)-edge/2} {vdd} {fall(8)+edge/2} 0
++ {rise(9,lag9)-edge/2} 0 {rise(9,lag9)+edge/2} {vdd} {fall(9)-edge/2} {vdd} {fall(9)+edge/2} 0
++ {rise(10,lag10)-edge/2} 0 {rise(10,lag10)+edge/2} {vdd} {fall(10)-edge/2} {vdd} {fall(10)+edge/2} 0
++ {rise(11,lag11)-edge/2} 0 {rise(11,lag11)+edge/2} {vdd} {fall(11)-edge/2} {vdd} {fall(11)+edge/2} 0
++ {rise(12,lag12)-edge/2} 0 {rise(12,lag12)+edge/2} {vdd} {fall(12)-edge/2} {vdd} {fall(12)+edge/2} 0)
 Rfb fb_source fb_drive 50
 Xfb fb_drive vdd_logic 0 fb kit_buffer
 
@@ -95,13 +97,15 @@ Cw_dnb dnb 0 {cwire}
 
 * Start from uic, because ngspice finds no operating point of the detector at ff_cold.
 * The detector's latches stall the default reltol at their reset, as in the loop bench.
-.option klu method=trap reltol=1e-4
+* Plain trap stalled with "timestep too small" at the kit buffer inputs once steps grew to
+* 5 ps, so trap is damped with xmu = 0.45.
+.option klu method=trap reltol=1e-4 chgtol=1e-18 trtol=1 xmu=0.45
 
 .control
 set num_threads=1
 save i(vvctrl) v(ref) v(fb) v(up) v(dn)
 echo "detector: transient to $&stop_s s, steps up to $&tmax_s s"
-tran $&tmax_s $&stop_s 0 $&tmax_s uic
+tran $&tstep_s $&stop_s 0 $&tmax_s uic
 let ran = time[length(time) - 1]
 echo "detector: transient done at $&ran s"
 

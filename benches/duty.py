@@ -20,7 +20,9 @@ MISMATCH_INSTANCES = (("xring", "maistep_ring"), ("xrestore_out", "maistep_resto
 CHECK_DEVICE = "n.xbuffer.nmn1"
 CHECK_OFFSET = 0.1
 CHECK_MOVE_PCT = 0.2
-STEP = 2e-12
+# Steps of 4 ps stalled with "timestep too small" at a band bit's kit buffer input at ff_cold,
+# with trap, damped trap (xmu = 0.45) and gear alike, so the step is 3 ps
+STEP = 3e-12
 LOAD = 10e-15
 # Tie the bank's floating plates to ground through 1 Tohm, because one seed at ff_cold found
 # no operating point without it; the duty cycles of the other runs moved by 1e-5 %

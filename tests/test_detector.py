@@ -1,5 +1,6 @@
 # Detector gain tests
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -171,3 +172,40 @@ def test_recorded_runs(name, low, high):
     percent, side = detector.lower_side(detector.gains(offsets, charges))
     print(f"{name}: {percent:.2f} % on the {side} side")
     assert low <= percent <= high
+
+
+DECK = pathlib.Path(detector.__file__).resolve().parent / "detector.sp"
+
+
+def check_schedule(text):
+    """The deck's warm-up count, after checking that its fb source rises at lag 0 in every
+    warm-up cycle and then at lag1 to lag12 in turn, one cycle each."""
+    warm = re.search(r"^\.param\s.*\bwarm=(\d+)", text, re.M)
+    source = re.search(r"^Vfb fb_source 0 PWL\((.*?)\)\s*$", text, re.M | re.S)
+    if warm is None or source is None:
+        raise ValueError("no warm parameter or fb source in the deck")
+    warm = int(warm.group(1))
+    rises = [(int(cycle), lag) for cycle, lag in re.findall(r"\{rise\((\d+),(\w+)\)-edge/2\}", source.group(1))]
+    expected = [(cycle, "0") for cycle in range(warm)] + [(warm + k, f"lag{k + 1}") for k in range(12)]
+    if rises != expected:
+        raise ValueError(f"fb rises {rises}, {expected} expected for warm = {warm}")
+    return warm
+
+
+def test_the_deck_schedules_every_lag_once_after_the_warm_up():
+    warm = check_schedule(DECK.read_text())
+    print(f"warm-up of {warm} cycles, then 12 lags")
+    assert warm >= 1
+
+
+@pytest.mark.parametrize("old, new", [
+    ("warm=1", "warm=2"),
+    ("{rise(3,lag3)-edge/2}", "{rise(4,lag3)-edge/2}"),
+    ("{rise(2,lag2)-edge/2}", "{rise(2,lag3)-edge/2}"),
+    ("Vfb fb_source", "Vfb2 fb_source"),
+])
+def test_a_garbled_deck_schedule_fails(old, new):
+    text = DECK.read_text()
+    assert old in text
+    with pytest.raises(ValueError):
+        check_schedule(text.replace(old, new))

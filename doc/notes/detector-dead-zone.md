@@ -4,11 +4,11 @@ The detector's reset delay (rs0 to rd1 to rst, about 50 ps) keeps both pump swit
 
 ## Bench
 
-The detector bench (`benches/detector.sp`, post script `benches/detector.py`) drives the detector, DAC, bias and pump as they are wired in the core. Every control bit, ref and fb come from sources through 50 ohm and the kit buffer. vctrl is held at the 0.45 V preset by a source, and the pump runs at code 5 (24 uA), the default table's entry for band 16. After three cycles at zero phase for the bias to settle, each 250 MHz cycle has its own fb lag, in this order: 0, +1, -1, +2, -2, +4, -4, +10, -10, +20, -20 and 0 ps. A positive lag is a late fb, which should pump up. The net charge into the vctrl source is integrated over each cycle.
+The detector bench (`benches/detector.sp`, post script `benches/detector.py`) drives the detector, DAC, bias and pump as they are wired in the core. Every control bit, ref and fb come from sources through 50 ohm and the kit buffer. vctrl is held at the 0.45 V preset by a source, and the pump runs at code 5 (24 uA), the default table's entry for band 16. After one cycle at zero phase, which puts the latches in reset and lets the bias settle, each 250 MHz cycle has its own fb lag, in this order: 0, +1, -1, +2, -2, +4, -4, +10, -10, +20, -20 and 0 ps. A positive lag is a late fb, which should pump up. The net charge into the vctrl source is integrated over each cycle.
 
 The post script fits the slope of charge against lag on each side of zero, from 0 to 2 ps (near) and from 10 to 20 ps (far). The figure `detector.gain_near_zero_pct` is the near slope as a percentage of the far slope, on the side where it is lower. The far slopes are also printed as `up_gain_ua` and `dn_gain_ua`, and they should match the pump's DC currents. The run fails when a far slope is not positive, or when the zero-lag charge at the end of the run differs from the one at the start by more than 0.3 ps of phase.
 
-The time step is held to 0.5 ps. At tt, 1 ps steps moved a cycle's charge by up to 7 aC (0.3 ps of phase) from its value at 0.5 ps. With 0.25 ps steps every cycle came within 0.6 aC of its value at 0.5 ps, although that run stopped with "timestep too small" in its last cycle. Runs with 2 ps steps stopped in the same way. At 0.5 ps the ±1 ps points lie 26 to 27 aC from the zero point at tt, so they are well resolved. A run takes 2.1 to 3.5 CPU minutes, depending on the corner and the machine's load.
+The truncation error sets the time step, with chgtol at 1 aC, trtol at 1, trap damped with xmu = 0.45 and steps of at most 20 ps. At tt every cycle came within 0.4 aC of a run at a fixed 0.5 ps step, while fixed 1 ps steps had moved a cycle's charge by up to 7 aC (0.3 ps of phase). The ±1 ps points lie 26 to 29 aC from the zero point at every corner, so they are well resolved. A run takes about 1.5 CPU minutes (note "Run time of the detector and duty benches").
 
 ## Results
 
