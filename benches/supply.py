@@ -14,17 +14,20 @@ DIVIDE = 15
 BANK_BANDS = (0, 6, 16)
 BANK_CHECK = 3
 RIPPLE_PP = 10e-3
-RING_FREQUENCIES = (10e6, 20e6, 30e6, 50e6, 100e6)
-LOAD_FREQUENCIES = (1e6, 3e6)
-# Whole ripple periods read at each frequency, so that every window holds 30 ns or more
-RING_CYCLES = {10e6: 1, 20e6: 1, 30e6: 1, 50e6: 2, 100e6: 3}
-# The restorers' self-bias settles with a time constant of about 10 ns after the ring starts,
-# so each run waits four time constants and more before its window
-RING_SETTLE = 45e-9
+# The ring runs once with five tones on vdd, each of RIPPLE_PP. They are odd multiples of 10 MHz,
+# so every sum and difference of two tones lands on an even multiple, clear of the tones, and one
+# 100 ns window holds whole periods of each. Their phases hold the sum to 24 mV pk-pk. Smaller
+# tones let the ring's start-up drift pull the 10 MHz phasor by 10 %.
+TONES = (10e6, 30e6, 50e6, 70e6, 90e6)
+TONE_PHASES = (75, 315, 0, 300, 60)
+RING_WINDOW = 100e-9
+# vring and the restorers' self-bias settle for tens of ns after the ring starts. At ss_hot the
+# ring's period was still 12 fs short at 45 ns, which moved the 10 MHz tone's deviation by 8 MHz/V.
+RING_SETTLE = 70e-9
 RING_STEP = 2e-12
 RIPPLE_RELTOL = 1e-4
-LOAD_SETTLE = 200e-9
-LOAD_POINTS = 400
+# Regulator with the ring's fitted load, from 1 to 100 MHz at 100 points a decade
+SWEEP = (1e6, 100e6, 100)
 # vc1 is held through this resistor: 5 us with C1, so the filter floats over a run as in lock
 HOLD_OHMS = 100e3
 DELAY_VDD_STEP = 5e-3
@@ -34,7 +37,9 @@ DIVIDER_SKIP = 2.5e-9
 DETECTOR_STEP = 1e-12
 DETECTOR_RELTOL = 1e-4
 SUPPLY_TOLERANCE = 0.02
-CORES = 2
+# The fitted response may miss the jitter of a transistor tone by this much of its own peak
+FIT_TOLERANCE = 0.10
+CORES = 1
 
 
 class BenchError(Exception):
@@ -47,37 +52,52 @@ ERRORS = (spice.SimulationError, measure.MeasureError, blocks.FitError, loop.Loo
 
 # Phasors
 
-def phasor(time, value, frequency, start, stop):
-    """Mean and phasor X of value ~ mean + slope (t - tm) + Re{X exp(j w t)} over whole periods from start to stop."""
+def phasors(time, value, frequencies, start, stop):
+    """Mean and phasors X_k of value ~ mean + slope (t - tm) + sum Re{X_k exp(j w_k t)} from start to stop.
+
+    The window must hold one period or more of the lowest frequency.
+    """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
     if time.shape != value.shape or time.ndim != 1:
         raise BenchError("a phasor needs equal one-dimensional arrays")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise BenchError("a phasor needs finite values")
-    if not frequency > 0:
-        raise BenchError("the ripple frequency must be positive")
-    if (stop - start) * frequency < 1 - 1e-4:
+    if frequencies.size == 0 or not np.all(frequencies > 0):
+        raise BenchError("the ripple frequencies must be positive")
+    if np.unique(frequencies).size != frequencies.size:
+        raise BenchError("a ripple frequency is repeated")
+    if (stop - start) * frequencies.min() < 1 - 1e-4:
         raise BenchError(f"the window of {(stop - start) * 1e9:.2f} ns is shorter than one ripple period")
     chosen = (time >= start) & (time <= stop)
-    if np.count_nonzero(chosen) < 8:
-        raise BenchError(f"{np.count_nonzero(chosen)} points in the window, 8 or more needed")
-    if time[chosen][0] - start > 0.1 / frequency or stop - time[chosen][-1] > 0.1 / frequency:
+    if np.count_nonzero(chosen) < 4 + 4 * frequencies.size:
+        raise BenchError(f"{np.count_nonzero(chosen)} points in the window, {4 + 4 * frequencies.size} or more "
+                         "needed")
+    if time[chosen][0] - start > 0.1 / frequencies.max() or stop - time[chosen][-1] > 0.1 / frequencies.max():
         raise BenchError("the points do not cover the window")
     t = time[chosen]
-    omega = 2 * np.pi * frequency
-    design = np.column_stack([np.ones_like(t), t - t.mean(), np.cos(omega * t), np.sin(omega * t)])
-    mean, _, cosine, sine = np.linalg.lstsq(design, value[chosen], rcond=None)[0]
-    return float(mean), complex(cosine, -sine)
+    omega = 2 * np.pi * frequencies
+    design = np.column_stack([np.ones_like(t), t - t.mean(), np.cos(np.outer(t, omega)), np.sin(np.outer(t, omega))])
+    solution = np.linalg.lstsq(design, value[chosen], rcond=None)[0]
+    cosine = solution[2:2 + frequencies.size]
+    sine = solution[2 + frequencies.size:]
+    return float(solution[0]), cosine - 1j * sine
 
 
-def waveform_phasor(time, value, frequency, start, stop, points=4000):
-    """Phasor of a waveform, resampled evenly first, because the steps crowd at the ring's edges."""
+def phasor(time, value, frequency, start, stop):
+    """Mean and phasor X of value ~ mean + slope (t - tm) + Re{X exp(j w t)} over whole periods from start to stop."""
+    mean, swing = phasors(time, value, [frequency], start, stop)
+    return mean, complex(swing[0])
+
+
+def waveform_phasors(time, value, frequencies, start, stop, points=8000):
+    """Phasors of a waveform, resampled evenly first, because the steps crowd at the ring's edges."""
     time = np.asarray(time, dtype=float)
     if time.size < 2 or time[0] > start or time[-1] < stop - 1e-13:
         raise BenchError(f"the waveform does not cover {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
     even = np.linspace(start, stop, points)
-    return phasor(even, np.interp(even, time, value), frequency, start, stop)
+    return phasors(even, np.interp(even, time, value), frequencies, start, stop)
 
 
 def instantaneous_period(edges):
@@ -90,10 +110,10 @@ def instantaneous_period(edges):
     return (edges[1:] + edges[:-1]) / 2, np.diff(edges)
 
 
-def frequency_deviation(edges, frequency, start, stop):
-    """Carrier (Hz) and deviation phasor (Hz) of a ring's frequency from its rising edges."""
+def frequency_deviation(edges, frequencies, start, stop):
+    """Carrier (Hz) and deviation phasors (Hz) of a ring's frequency from its rising edges."""
     middle, periods = instantaneous_period(edges)
-    mean, swing = phasor(middle, periods, frequency, start, stop)
+    mean, swing = phasors(middle, periods, frequencies, start, stop)
     return 1 / mean, -swing / mean ** 2
 
 
@@ -124,8 +144,16 @@ def header(corner, title, vdd_source, logic="Vlogic vdd_logic vdd 0"):
     ])
 
 
-def ripple_source(vdd, frequency):
-    return f"Vsupply vdd 0 SIN({vdd} {RIPPLE_PP / 2:.6g} {frequency:.6g} 0 0 0)"
+def tone_source(vdd):
+    """vdd with every tone of the ring run, from a chain of sine sources."""
+    lines = []
+    for k, (frequency, phase) in enumerate(zip(TONES, TONE_PHASES)):
+        name = "Vsupply" if k == 0 else f"Vtone{k}"
+        top = "vdd" if k == 0 else f"tone{k}"
+        bottom = f"tone{k + 1}" if k < len(TONES) - 1 else "0"
+        offset = vdd if k == 0 else 0
+        lines.append(f"{name} {top} {bottom} SIN({offset} {RIPPLE_PP / 2:.6g} {frequency:.6g} 0 0 {phase})")
+    return "\n".join(lines)
 
 
 def held_control(vctrl):
@@ -139,7 +167,7 @@ def held_control(vctrl):
     ])
 
 
-def ring_deck(corner, lock, frequency, stop):
+def ring_deck(corner, lock, stop):
     vdd = corner.vdd
     controls = {"reg_en": 1, **bits("band", lock["band"], 5)}
     body = "\n".join([
@@ -169,8 +197,7 @@ def ring_deck(corner, lock, frequency, stop):
     ])
     saves = ["v(vdd)", "v(vring)", "v(vctrl)", "v(ring_out)", "v(clk_out)", "v(count_clk)", "i(vsense)"]
     return "\n".join([
-        header(corner, f"Supply ripple at {frequency / 1e6:.0f} MHz, regulator and ring",
-               ripple_source(vdd, frequency)),
+        header(corner, "Supply ripple tones, regulator and ring", tone_source(vdd)),
         body,
         f".option klu method=trap reltol={RIPPLE_RELTOL}",
         ".control",
@@ -187,8 +214,9 @@ def ring_deck(corner, lock, frequency, stop):
     ]), saves
 
 
-def load_deck(corner, lock, frequency, stop):
-    step = 1 / frequency / LOAD_POINTS
+def rejection_deck(corner, lock):
+    """Regulator with the ring's fitted load, vring's response to vdd in an AC sweep."""
+    start, stop, points = SWEEP
     body = "\n".join([
         driven({"reg_en": 1}, corner.vdd, ("reg_en",)),
         "Xbias vdd 0 reg_en ibias maistep_bias",
@@ -198,24 +226,24 @@ def load_deck(corner, lock, frequency, stop):
         "Cw_ibias ibias 0 {cwire}",
         "Cw_vring vring 0 {cwire}",
     ])
-    saves = ["v(vdd)", "v(vring)", "v(vctrl)"]
     return "\n".join([
-        header(corner, f"Supply ripple at {frequency / 1e6:.0f} MHz, regulator with the ring's fitted load",
-               ripple_source(corner.vdd, frequency)),
+        header(corner, "Supply rejection of the regulator with the ring's fitted load",
+               f"Vsupply vdd 0 DC {corner.vdd} AC 1"),
         body,
-        f".option klu method=trap reltol={RIPPLE_RELTOL}",
+        ".option klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        "save " + " ".join(saves),
-        f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
-        "wrdata ripple.txt " + " ".join(saves),
+        f"ac dec {points} {start:.6e} {stop:.6e}",
+        "let rejection_real = real(v(vring))",
+        "let rejection_imag = imag(v(vring))",
+        "wrdata rejection.txt rejection_real rejection_imag",
         ".endc",
         ".end",
         "",
-    ]), saves
+    ])
 
 
 def stepped_control(levels, analysis, saves, name):
@@ -289,61 +317,81 @@ def detector_deck(corner, code, vctrl, levels, first, stop):
 
 # Runs
 
-def ring_ripple(corner, lock, frequency):
-    """vdd and vring phasors, the ring's carrier and deviation, and the output and count delay phasors."""
-    local = blocks.workspace(corner, f"ripple_{frequency / 1e6:.0f}mhz")
+def ring_ripple(corner, lock):
+    """The ring's carrier and, by tone, the vdd and vring phasors, deviation and output and count delays."""
+    local = blocks.workspace(corner, "ripple")
     start = RING_SETTLE
-    stop = round(start + RING_CYCLES[frequency] / frequency, 12)
-    text, saves = ring_deck(local, lock, frequency, stop)
-    log(f"supply: ring run at {frequency / 1e6:.0f} MHz, {stop * 1e9:.0f} ns")
+    stop = round(start + RING_WINDOW, 12)
+    text, saves = ring_deck(local, lock, stop)
+    log(f"supply: ring run with tones at {', '.join(f'{f / 1e6:.0f}' for f in TONES)} MHz, {stop * 1e9:.0f} ns")
     blocks.simulate(text, local.folder, "ripple", stop, "ripple.txt")
     wave = measure.read_wrdata(local.folder / "ripple.txt", saves)
-    result = ripple_figures(wave, frequency, start, stop)
-    log(f"supply: {frequency / 1e6:.0f} MHz: ring {result['carrier'] / 1e9:.4f} GHz, "
-        f"rejection {supply.rejection_db(result['vring'], result['vdd']):.1f} dB, "
-        f"deviation {abs(result['deviation']) / 1e6:.4f} MHz, output delay {abs(result['output']) * 1e15:.1f} fs, "
-        f"count delay {abs(result['count']) * 1e15:.1f} fs")
+    result = ripple_figures(wave, TONES, start, stop)
+    for frequency in TONES:
+        tone = result["tones"][frequency]
+        log(f"supply: {frequency / 1e6:.0f} MHz tone: rejection {supply.rejection_db(tone['vring'], tone['vdd']):.1f} dB, "
+            f"deviation {abs(tone['deviation']) / 1e6:.4f} MHz, output delay {abs(tone['output']) * 1e15:.1f} fs, "
+            f"count delay {abs(tone['count']) * 1e15:.1f} fs")
+    log(f"supply: ring at {result['carrier'] / 1e9:.4f} GHz through the window")
     return result
 
 
-def ripple_figures(wave, frequency, start, stop):
+def ripple_figures(wave, frequencies, start, stop):
+    """Carrier and, by frequency, the phasors of vdd, vring, the ring's deviation and the two delays."""
     time = wave["time"]
-    _, vdd_ripple = waveform_phasor(time, wave["v(vdd)"], frequency, start, stop)
-    check_supply(vdd_ripple)
-    vring_mean, vring_ripple = waveform_phasor(time, wave["v(vring)"], frequency, start, stop)
+    _, vdd_ripple = waveform_phasors(time, wave["v(vdd)"], frequencies, start, stop)
+    for frequency, value in zip(frequencies, vdd_ripple):
+        check_supply(value, frequency)
+    vring_mean, vring_ripple = waveform_phasors(time, wave["v(vring)"], frequencies, start, stop)
     ring_edges = measure.crossings(time, wave["v(ring_out)"], vring_mean / 2, "rise")
-    carrier, deviation = frequency_deviation(ring_edges, frequency, start, stop)
-    paths = {}
+    carrier, deviation = frequency_deviation(ring_edges, frequencies, start, stop)
+    delays = {}
     # Read the full-swing clocks at half the rippled supply, as their own loads switch
     for name, node in (("output", "v(clk_out)"), ("count", "v(count_clk)")):
         crossings = measure.crossings(time, wave[node] - wave["v(vdd)"] / 2, 0.0, "rise")
-        edges, delays = edge_delays(ring_edges, crossings, 1 / carrier)
-        _, paths[name] = phasor(edges, delays, frequency, start, stop)
-    return {"vdd": vdd_ripple, "vring": vring_ripple, "vring_mean": vring_mean, "carrier": carrier,
-            "deviation": deviation, **paths}
+        edges, delay = edge_delays(ring_edges, crossings, 1 / carrier)
+        _, delays[name] = phasors(edges, delay, frequencies, start, stop)
+    tones = {frequency: {"vdd": vdd_ripple[k], "vring": vring_ripple[k], "deviation": deviation[k],
+                         "output": delays["output"][k], "count": delays["count"][k]}
+             for k, frequency in enumerate(frequencies)}
+    return {"carrier": carrier, "vring_mean": vring_mean, "tones": tones}
 
 
-def check_supply(vdd_ripple):
-    if abs(abs(vdd_ripple) - RIPPLE_PP / 2) > SUPPLY_TOLERANCE * RIPPLE_PP / 2:
-        raise BenchError(f"the supply ripple is {2 * abs(vdd_ripple) * 1e3:.3f} mV pk-pk, not "
-                         f"{RIPPLE_PP * 1e3:.0f} mV")
+def check_supply(vdd_ripple, frequency, amplitude=RIPPLE_PP / 2):
+    if abs(abs(vdd_ripple) - amplitude) > SUPPLY_TOLERANCE * amplitude:
+        raise BenchError(f"the supply ripple at {frequency / 1e6:.0f} MHz is {2 * abs(vdd_ripple) * 1e3:.3f} mV "
+                         f"pk-pk, not {2 * amplitude * 1e3:.0f} mV")
 
 
-def load_ripple(corner, lock, frequency):
-    """vdd and vring phasors of the regulator with the ring's fitted load."""
-    local = blocks.workspace(corner, f"load_{frequency / 1e6:.0f}mhz")
-    start = LOAD_SETTLE
-    stop = round(start + 1 / frequency, 12)
-    text, saves = load_deck(local, lock, frequency, stop)
-    log(f"supply: fitted-load run at {frequency / 1e6:.0f} MHz, {stop * 1e9:.0f} ns")
-    blocks.simulate(text, local.folder, "ripple", stop, "ripple.txt")
-    wave = measure.read_wrdata(local.folder / "ripple.txt", saves)
-    _, vdd_ripple = waveform_phasor(wave["time"], wave["v(vdd)"], frequency, start, stop)
-    check_supply(vdd_ripple)
-    _, vring_ripple = waveform_phasor(wave["time"], wave["v(vring)"], frequency, start, stop)
-    log(f"supply: {frequency / 1e6:.0f} MHz with the fitted load: rejection "
-        f"{supply.rejection_db(vring_ripple, vdd_ripple):.1f} dB")
-    return {"vdd": vdd_ripple, "vring": vring_ripple}
+def regulator_rejection(corner, lock):
+    """Frequencies and vring's response per volt of vdd, the regulator loaded by the ring's fitted current."""
+    local = blocks.workspace(corner, "rejection")
+    text = rejection_deck(local, lock)
+    log("supply: regulator with the ring's fitted load, AC from vdd")
+    blocks.simulate(text, local.folder, "rejection")
+    return read_rejection(local.folder / "rejection.txt")
+
+
+def read_rejection(path):
+    """Frequencies and complex response of the rejection sweep, which must cover the whole sweep."""
+    table = measure.read_wrdata(path, ["rejection_real", "rejection_imag"], "frequency")
+    frequency = table["frequency"]
+    start, stop, points = SWEEP
+    expected = int(round(points * np.log10(stop / start))) + 1
+    if frequency.size != expected or not np.isclose(frequency[0], start) or not np.isclose(frequency[-1], stop):
+        raise BenchError(f"rejection: {frequency.size} frequencies from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                         f"{expected} from {start:.4g} to {stop:.4g} Hz expected")
+    return frequency, table["rejection_real"] + 1j * table["rejection_imag"]
+
+
+def interpolate(frequency, response, at):
+    """Complex response at other frequencies inside the grid, linear in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    at = np.asarray(at, dtype=float)
+    if np.any(at < frequency[0] * (1 - 1e-9)) or np.any(at > frequency[-1] * (1 + 1e-9)):
+        raise BenchError("a frequency lies outside the sweep")
+    x = np.log(frequency)
+    return np.interp(np.log(at), x, response.real) + 1j * np.interp(np.log(at), x, response.imag)
 
 
 def supply_levels(vdd):
@@ -404,45 +452,54 @@ def detector_sensitivity(corner, lock, icp):
 
 # Model
 
-def path_table(lock, settings, rings, loads, divider, detector, pump):
-    """Output time error phasors (s) of every path at every ripple frequency, for the specified ripple.
+def anchors(ring):
+    """Responses per volt of vdd at each tone of the transistor run, referred to the phase of vdd."""
+    tones = [ring["tones"][frequency] for frequency in TONES]
+    return {name: np.array([tone[name] / tone["vdd"] for tone in tones])
+            for name in ("vring", "deviation", "output", "count")}
 
-    Returns {frequency: ({path: phasor}, {path: phasor})}, the first of known phase, the
-    second summed by magnitude.
+
+def fitted_response(lock, ring, frequency, rejection):
+    """Path responses fitted to the transistor tones.
+
+    The ring follows vring through the bank equation's gain and vdd directly through a low-order
+    response fitted to the tones, and each delay is one pole fitted to the tones.
     """
-    amplitude = RIPPLE_PP / 2
-    lowest = rings[min(rings)]
-    scale_low = amplitude / abs(lowest["vdd"])
-    carrier = lowest["carrier"]
-    # The ring's own response to vdd, almost all through the band switches' gate level, is what
-    # the 10 MHz run leaves once vring's share is removed
-    direct = (lowest["deviation"] - lock["ring_gain"] * lowest["vring"]) / lowest["vdd"]
-    table = {}
-    for frequency in sorted(set(rings) | set(loads)):
-        if frequency in rings:
-            run = rings[frequency]
-            scale = amplitude / abs(run["vdd"])
-            deviation, output, count = (run[name] * scale for name in ("deviation", "output", "count"))
-        else:
-            run = loads[frequency]
-            scale = amplitude / abs(run["vdd"])
-            deviation = lock["ring_gain"] * run["vring"] * scale + direct * run["vdd"] * scale
-            # Take the delays' 10 MHz phasors. The restorers' self-bias follows vdd more closely at
-            # 3 MHz, where a transistor run (tt) gave 20 to 40 % less delay on each restorer.
-            output = lowest["output"] * scale_low * run["vdd"] / lowest["vdd"]
-            count = lowest["count"] * scale_low * run["vdd"] / lowest["vdd"]
-        known = {
-            "ring": supply.ring_path(deviation, frequency, carrier, settings)[0],
-            "restorer and buffer": supply.output_path(output)[0],
-            "count restorer": supply.feedback_path(count, frequency, settings)[0],
-        }
-        linear = {
-            "divider": supply.feedback_path(divider * amplitude, frequency, settings)[0],
-            "detector": supply.feedback_path(detector * amplitude, frequency, settings)[0],
-            "pump": supply.feedback_path(pump * amplitude, frequency, settings)[0],
-        }
-        table[frequency] = (known, linear)
-    return table
+    measured = anchors(ring)
+    at_tones = interpolate(frequency, rejection, TONES)
+    return {"measured": measured, "rejection": at_tones,
+            "direct": supply.direct_response(TONES, measured["deviation"], at_tones, lock["ring_gain"]),
+            "output": supply.fit_one_pole(TONES, measured["output"]),
+            "count": supply.fit_one_pole(TONES, measured["count"])}
+
+
+def model_paths(frequency, rejection, fit, lock, carrier, settings, sensitivities):
+    """Path phasors (s) at one frequency from the fitted response, vring's response given per volt of vdd."""
+    deviation = lock["ring_gain"] * rejection + supply.direct_at(frequency, fit["direct"])
+    output = supply.one_pole(frequency, *fit["output"])
+    count = supply.one_pole(frequency, *fit["count"])
+    return supply.paths(frequency, RIPPLE_PP / 2, deviation, output, count, *sensitivities, carrier, settings)
+
+
+def tone_paths(k, fit, carrier, settings, sensitivities):
+    """Path phasors (s) at the k-th tone from the transistor run's own responses."""
+    measured = fit["measured"]
+    return supply.paths(TONES[k], RIPPLE_PP / 2, measured["deviation"][k], measured["output"][k],
+                        measured["count"][k], *sensitivities, carrier, settings)
+
+
+def figure(peak_frequency, peak_value, tone_jitter):
+    """Frequency and jitter of the figure: the fitted peak, or a transistor tone above it."""
+    if len(tone_jitter) != len(TONES) or not np.all(np.isfinite(tone_jitter)):
+        raise BenchError("every tone needs a finite jitter")
+    loudest = int(np.argmax(tone_jitter))
+    if tone_jitter[loudest] > peak_value:
+        return TONES[loudest], float(tone_jitter[loudest])
+    return peak_frequency, peak_value
+
+
+def shares(known, linear):
+    return ", ".join(f"{name} {2 * abs(value) * 1e12:.2f}" for name, value in {**known, **linear}.items())
 
 
 # Bench
@@ -451,7 +508,7 @@ def main():
     try:
         corner = spice.Corner()
         log(f"supply: corner {corner.name}")
-        # Hold the block fits to the bench's own two ngspice runs at once
+        # Hold the block fits to the bench's own ngspice runs at once
         blocks.RUNS = threading.BoundedSemaphore(CORES)
         rscale = modelfit.corner_scale("rscale")
         cscale = modelfit.corner_scale("cscale")
@@ -471,45 +528,86 @@ def main():
         log(f"supply: loop at Icp {icp * 1e6:.2f} uA, bandwidth {bandwidth / 1e6:.2f} MHz, "
             f"peaking {peaking:.2f} dB")
 
-        # Run the ripple, the fitted load and the delay sensitivities, the longest first
+        # Run the ring with its tones, the fitted load and the delay sensitivities, the longest first
         with concurrent.futures.ThreadPoolExecutor(CORES) as pool:
-            ring_jobs = {f: pool.submit(ring_ripple, corner, lock, f) for f in RING_FREQUENCIES}
+            ring_job = pool.submit(ring_ripple, corner, lock)
             divider_job = pool.submit(divider_sensitivity, corner)
             detector_job = pool.submit(detector_sensitivity, corner, lock, icp)
-            load_jobs = {f: pool.submit(load_ripple, corner, lock, f) for f in LOAD_FREQUENCIES + (10e6,)}
-            rings = {f: job.result() for f, job in ring_jobs.items()}
-            loads = {f: job.result() for f, job in load_jobs.items()}
+            rejection_job = pool.submit(regulator_rejection, corner, lock)
+            ring = ring_job.result()
             divider = divider_job.result()
             detector, pump = detector_job.result()
+            grid, rejection = rejection_job.result()
         cpu = blocks.child_seconds() - start
+        sensitivities = (divider, detector, pump)
+        carrier = ring["carrier"]
 
-        # Compare the fitted load with the ring at 10 MHz
-        fitted = supply.rejection_db(loads[10e6]["vring"], loads[10e6]["vdd"])
-        measured = supply.rejection_db(rings[10e6]["vring"], rings[10e6]["vdd"])
-        log(f"supply: rejection at 10 MHz {measured:.1f} dB with the ring, {fitted:.1f} dB with its fitted load")
-        del loads[10e6]
+        # Fit the paths to the tones and compare the fitted load with the ring
+        response = fitted_response(lock, ring, grid, rejection)
+        for k, frequency in enumerate(TONES):
+            measured = supply.rejection_db(response["measured"]["vring"][k], 1.0)
+            fitted = supply.rejection_db(response["rejection"][k], 1.0)
+            log(f"supply: rejection at {frequency / 1e6:.0f} MHz {measured:.1f} dB with the ring, "
+                f"{fitted:.1f} dB with its fitted load")
+        for frequency in (1e6, 10e6, 100e6):
+            direct = supply.direct_at(frequency, response["direct"])
+            log(f"supply: ring deviation outside vring at {frequency / 1e6:.0f} MHz {abs(direct) * 1e-3 / 1e6:.4f} "
+                f"MHz/mV, {np.degrees(np.angle(direct)):.0f} degrees from vdd")
+        for name in ("output", "count"):
+            high, step, pole = response[name]
+            log(f"supply: {name} delay {high * 1e-3 * 1e12:+.4f} ps/mV above {pole / 1e6:.1f} MHz, "
+                f"{(high + step) * 1e-3 * 1e12:+.4f} ps/mV at low frequency")
 
-        table = path_table(lock, settings, rings, loads, divider, detector, pump)
-        jitter = {f: supply.peak_to_peak(known.values(), linear.values()) for f, (known, linear) in table.items()}
-        for frequency, (known, linear) in table.items():
-            run = rings.get(frequency) or loads[frequency]
-            shares = ", ".join(f"{name} {2 * abs(value) * 1e12:.2f}" for name, value in {**known, **linear}.items())
-            rejection = supply.rejection_db(run["vring"], run["vdd"])
-            log(f"supply: {frequency / 1e6:5.0f} MHz: rejection {rejection:6.1f} dB, "
-                f"jitter {jitter[frequency] * 1e12:.2f} ps pk-pk (paths in ps pk-pk: {shares})")
-        worst_frequency, worst_value = supply.worst(jitter)
-        log(f"supply: worst at {worst_frequency / 1e6:.0f} MHz, {worst_value * 1e12:.2f} ps pk-pk; ring, restorer "
-            "and buffer and count restorer are summed with their phases, divider, detector and pump by magnitude")
+        # Sweep the fitted response and find its peak
+        jitter = np.array([supply.peak_to_peak(*(part.values() for part in model_paths(
+            frequency, value, response, lock, carrier, settings, sensitivities)))
+            for frequency, value in zip(grid, rejection)])
+        for k in range(0, grid.size, SWEEP[2] // 10):
+            log(f"supply: {grid[k] / 1e6:7.2f} MHz: rejection {supply.rejection_db(rejection[k], 1.0):6.1f} dB, "
+                f"jitter {jitter[k] * 1e12:.3f} ps pk-pk")
+        worst_frequency, worst_value = supply.worst_frequency(grid, jitter)
+        peak_value = worst_value
+        known, linear = model_paths(worst_frequency, interpolate(grid, rejection, [worst_frequency])[0], response,
+                                    lock, carrier, settings, sensitivities)
+        log(f"supply: worst at {worst_frequency / 1e6:.2f} MHz, {worst_value * 1e12:.3f} ps pk-pk "
+            f"(paths in ps pk-pk: {shares(known, linear)})")
+
+        # Check the fitted response against the transistor tones
+        tone_jitter, model_jitter = [], []
+        for k, frequency in enumerate(TONES):
+            known, linear = tone_paths(k, response, carrier, settings, sensitivities)
+            tone_jitter.append(supply.peak_to_peak(known.values(), linear.values()))
+            model_jitter.append(supply.peak_to_peak(*(part.values() for part in model_paths(
+                frequency, response["rejection"][k], response, lock, carrier, settings, sensitivities))))
+            log(f"supply: {frequency / 1e6:.0f} MHz: {tone_jitter[-1] * 1e12:.3f} ps pk-pk from the ring run, "
+                f"{model_jitter[-1] * 1e12:.3f} ps from the fit (ring run's paths in ps pk-pk: "
+                f"{shares(known, linear)})")
+        error = supply.fit_error(model_jitter, tone_jitter, worst_value, FIT_TOLERANCE)
+        log(f"supply: the fit misses the transistor tones by {error * 1e12:+.3f} ps at worst, "
+            f"{abs(error) / worst_value * 100:.1f} % of the fitted peak (limit {FIT_TOLERANCE * 100:.0f} %)")
+
+        # Keep a tone that the fit reads low as the figure
+        worst_frequency, worst_value = figure(worst_frequency, worst_value, tone_jitter)
+        if worst_value > peak_value:
+            log(f"supply: the {worst_frequency / 1e6:.0f} MHz tone of the ring run, "
+                f"{worst_value * 1e12:.3f} ps pk-pk, is above the fitted peak and is the figure")
+        log("supply: ring, restorer and buffer and count restorer are summed with their phases, divider, "
+            "detector and pump by magnitude")
         log("supply: jitter_pp_ps is the model fed by the regulator-plus-ring bench (schematic)")
         log(f"supply: {cpu:.1f} s of CPU in ngspice")
     except ERRORS as error:
         print(f"supply: error: {error}", file=sys.stderr)
         return 1
     print(f"jitter_pp_ps = {worst_value * 1e12:.6g}")
-    print(f"worst_ripple_mhz = {worst_frequency / 1e6:.6g}")
-    for frequency in sorted(table):
-        run = rings.get(frequency) or loads[frequency]
-        print(f"rejection_db_{frequency / 1e6:.0f}mhz = {supply.rejection_db(run['vring'], run['vdd']):.6g}")
+    print(f"worst_mhz = {worst_frequency / 1e6:.6g}")
+    print(f"fit_peak_pp_ps = {peak_value * 1e12:.6g}")
+    print(f"fit_error_ps = {error * 1e12:.6g}")
+    print(f"fit_error_pct = {abs(error) / peak_value * 100:.6g}")
+    for frequency, value in zip(TONES, tone_jitter):
+        print(f"tone_jitter_pp_ps_{frequency / 1e6:.0f}mhz = {value * 1e12:.6g}")
+    for frequency in (1e6, 3e6, 10e6, 30e6, 100e6):
+        value = interpolate(grid, rejection, [frequency])[0]
+        print(f"rejection_db_{frequency / 1e6:.0f}mhz = {supply.rejection_db(value, 1.0):.6g}")
     print(f"cpu_s = {cpu:.6g}")
     return 0
 

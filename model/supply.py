@@ -2,6 +2,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+import scipy.optimize
 
 from model import loop
 
@@ -90,15 +91,130 @@ def peak_to_peak(coherent, linear=()):
     return 2 * (abs(sum(coherent)) + sum(linear))
 
 
-def worst(values):
-    """Ripple frequency and figure of the largest value in a {frequency: value} map."""
-    if not values:
-        raise SupplyError("no ripple frequency to pick from")
-    for frequency, value in values.items():
-        if not (np.isfinite(frequency) and np.isfinite(value)):
-            raise SupplyError(f"value {value} at {frequency} Hz is not finite")
-    frequency = max(values, key=lambda key: values[key])
-    return frequency, values[frequency]
+def worst_frequency(frequency, value):
+    """Frequency and value of the peak of a response sampled on a grid, found between the grid points.
+
+    A parabola in log frequency through the largest sample and its two neighbours places the
+    peak. A largest sample at either end of the grid is returned as it is.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != value.shape or frequency.size < 3:
+        raise SupplyError("a worst frequency needs equal one-dimensional arrays of three or more points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(value))):
+        raise SupplyError("a worst frequency needs finite values")
+    if np.any(frequency <= 0):
+        raise SupplyError("the ripple frequencies must be positive")
+    order = np.argsort(frequency)
+    frequency, value = frequency[order], value[order]
+    if np.any(np.diff(frequency) <= 0):
+        raise SupplyError("a ripple frequency is repeated")
+    k = int(np.argmax(value))
+    if k == 0 or k == frequency.size - 1:
+        return float(frequency[k]), float(value[k])
+
+    # Fit the parabola about the largest sample
+    x = np.log(frequency[k - 1:k + 2]) - np.log(frequency[k])
+    curve, slope, _ = np.polyfit(x, value[k - 1:k + 2], 2)
+    if curve >= 0:
+        return float(frequency[k]), float(value[k])
+    peak = float(np.clip(-slope / (2 * curve), x[0], x[2]))
+    level = float(np.polyval(np.polyfit(x, value[k - 1:k + 2], 2), peak))
+    return float(frequency[k] * np.exp(peak)), max(level, float(value[k]))
+
+
+def one_pole(frequency, high, step, pole):
+    """Response high + step / (1 + j f / pole): a path that partly follows vdd at low frequency."""
+    return high + step / (1 + 1j * np.asarray(frequency, dtype=float) / pole)
+
+
+def fit_one_pole(frequency, response, lowest=1e6, highest=1e9):
+    """Real high, step and pole (Hz) of one_pole fitted to complex responses, the pole held in reach."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 2:
+        raise SupplyError("a one-pole fit needs equal arrays of two or more points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise SupplyError("a one-pole fit needs finite values")
+    scale = float(np.max(np.abs(response)))
+    if scale == 0:
+        raise SupplyError("a one-pole fit needs a response that is not zero")
+
+    def residual(parameters):
+        error = (one_pole(frequency, parameters[0], parameters[1], np.exp(parameters[2])) - response / scale)
+        return np.concatenate([error.real, error.imag])
+
+    order = np.argsort(frequency)
+    high = response[order[-1]].real / scale
+    start = [high, response[order[0]].real / scale - high, np.log(np.sqrt(lowest * highest))]
+    result = scipy.optimize.least_squares(residual, start, bounds=([-np.inf, -np.inf, np.log(lowest)],
+                                                                   [np.inf, np.inf, np.log(highest)]))
+    if not result.success:
+        raise SupplyError(f"the one-pole fit did not converge: {result.message}")
+    return float(result.x[0] * scale), float(result.x[1] * scale), float(np.exp(result.x[2]))
+
+
+def direct_response(frequency, deviation, rejection, ring_gain, scale=100e6):
+    """Ring deviation per volt of vdd that does not pass through vring (Hz/V), fitted to the runs.
+
+    The fit is a0 + a2 (f / scale)^2 + j (b1 f / scale + b3 (f / scale)^3), even in its real part and
+    odd in its imaginary part as every real response is, so it flattens towards DC. deviation and
+    rejection are per volt of vdd at the frequencies. Returns (a0, a2, b1, b3).
+    """
+    frequency = _finite("the ripple frequency", np.atleast_1d(np.asarray(frequency, dtype=float)))
+    deviation = _finite("the frequency deviation", np.atleast_1d(np.asarray(deviation, dtype=complex)))
+    rejection = _finite("the rejection", np.atleast_1d(np.asarray(rejection, dtype=complex)))
+    if not (frequency.shape == deviation.shape == rejection.shape) or frequency.size < 3:
+        raise SupplyError("the direct response needs equal arrays of three or more frequencies")
+    if np.unique(frequency).size != frequency.size or np.any(frequency <= 0):
+        raise SupplyError("the direct response needs distinct positive frequencies")
+    rest = deviation - ring_gain * rejection
+    x = frequency / scale
+    even = np.linalg.lstsq(np.column_stack([np.ones_like(x), x ** 2]), rest.real, rcond=None)[0]
+    odd = np.linalg.lstsq(np.column_stack([x, x ** 3]), rest.imag, rcond=None)[0]
+    return float(even[0]), float(even[1]), float(odd[0]), float(odd[1])
+
+
+def direct_at(frequency, coefficients, scale=100e6):
+    """The fitted direct response (Hz/V) at any frequency."""
+    a0, a2, b1, b3 = coefficients
+    x = np.asarray(frequency, dtype=float) / scale
+    return a0 + a2 * x ** 2 + 1j * (b1 * x + b3 * x ** 3)
+
+
+def paths(frequency, amplitude, deviation, output, count, divider, detector, pump, carrier, settings):
+    """Output time error phasors (s) of every path at one ripple frequency, for a ripple of the amplitude (V).
+
+    Every response is per volt of vdd, referred to the phase of vdd. The first map holds the
+    paths of known phase, the second those measured from supply steps.
+    """
+    known = {
+        "ring": ring_path(deviation * amplitude, frequency, carrier, settings)[0],
+        "restorer and buffer": output_path(output * amplitude)[0],
+        "count restorer": feedback_path(count * amplitude, frequency, settings)[0],
+    }
+    linear = {
+        "divider": feedback_path(divider * amplitude, frequency, settings)[0],
+        "detector": feedback_path(detector * amplitude, frequency, settings)[0],
+        "pump": feedback_path(pump * amplitude, frequency, settings)[0],
+    }
+    return known, linear
+
+
+def fit_error(model, measured, figure, tolerance):
+    """Worst difference (s) of the fitted response from the transistor anchors; fails beyond tolerance x figure."""
+    model = _finite("the fitted jitter", np.asarray(model, dtype=float))
+    measured = _finite("the transistor jitter", np.asarray(measured, dtype=float))
+    if model.shape != measured.shape or model.size == 0:
+        raise SupplyError("the fitted and transistor values must be equal arrays")
+    if not figure > 0:
+        raise SupplyError("the figure must be positive")
+    difference = model - measured
+    worst = float(difference[np.argmax(np.abs(difference))])
+    if abs(worst) > tolerance * figure:
+        raise SupplyError(f"the fitted response misses a transistor point by {worst * 1e12:+.3f} ps, more than "
+                          f"{tolerance * 100:.0f} % of the {figure * 1e12:.3f} ps figure")
+    return worst
 
 
 def rejection_db(vring, vdd):

@@ -61,18 +61,122 @@ def test_pump_charge_becomes_a_delay():
         supply.pump_delay(24e-18, 0.0)
 
 
-@pytest.mark.parametrize("order", [(1e6, 3e6, 10e6), (10e6, 3e6, 1e6)])
-def test_worst_frequency_in_both_orders(order):
-    values = {1e6: 12e-12, 3e6: 31e-12, 10e6: 20e-12}
-    picked = supply.worst({frequency: values[frequency] for frequency in order})
-    assert picked == (3e6, 31e-12)
+def ring_weight(frequency):
+    """The ring path's weight |1 / (1 + L)| / f, which peaks near the loop's crossover."""
+    frequency = np.asarray(frequency, dtype=float)
+    return np.abs(supply.high_pass(SETTINGS.open_loop(frequency))) / frequency
 
 
-def test_worst_of_nothing_or_nan_fails():
+def test_worst_frequency_finds_a_peak_between_grid_points():
+    print("checking the peak of |1 / (1 + L)| / f on a grid of 6 points a decade against a fine sweep")
+    fine = np.logspace(6, 8, 20001)
+    truth = fine[np.argmax(ring_weight(fine))]
+    peak = ring_weight(truth)
+    coarse = np.logspace(6, 8, 13)
+    assert np.min(np.abs(np.log(coarse / truth))) > 0.1
+    frequency, value = supply.worst_frequency(coarse, ring_weight(coarse))
+    assert frequency == pytest.approx(truth, rel=0.01)
+    assert value == pytest.approx(peak, rel=0.002)
+    assert peak - value < 0.25 * (peak - ring_weight(coarse).max())
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_frequency_takes_the_higher_of_two_unequal_peaks_in_either_order(reverse):
+    frequency = np.logspace(6, 8, 41)
+    low = 3e-12 * np.exp(-np.log(frequency / 4.1e6) ** 2 / 0.1)
+    high = 5e-12 * np.exp(-np.log(frequency / 37e6) ** 2 / 0.1)
+    for first, second, expected in ((low, high, 37e6), (high * 0.5, low, 4.1e6)):
+        value = first + second
+        if reverse:
+            picked = supply.worst_frequency(frequency[::-1], value[::-1])
+        else:
+            picked = supply.worst_frequency(frequency, value)
+        assert picked[0] == pytest.approx(expected, rel=0.02)
+        assert picked[1] == pytest.approx(value.max(), rel=0.02)
+
+
+def test_worst_frequency_at_the_end_of_the_grid_stays_there():
+    frequency = np.logspace(6, 8, 21)
+    assert supply.worst_frequency(frequency, 1 / frequency) == (pytest.approx(1e6), pytest.approx(1e-6))
+    assert supply.worst_frequency(frequency, frequency)[0] == pytest.approx(1e8)
+
+
+def test_worst_frequency_of_a_garbled_grid_fails():
+    frequency = np.logspace(6, 8, 21)
+    value = ring_weight(frequency)
+    broken = value.copy()
+    broken[4] = np.nan
+    for bad_frequency, bad_value in ((frequency, broken), (frequency[:2], value[:2]), (frequency, value[:-1]),
+                                     (np.concatenate([frequency[:5], frequency[4:-1]]), value),
+                                     (-frequency, value)):
+        with pytest.raises(supply.SupplyError):
+            supply.worst_frequency(bad_frequency, bad_value)
+
+
+def test_one_pole_fit_recovers_a_known_delay_response():
+    print("checking the one-pole fit of a restorer-like delay at the five tones")
+    tones = np.array(bench.TONES)
+    high, step, pole = 0.037e-9, -0.015e-9, 16e6
+    response = supply.one_pole(tones, high, step, pole)
+    fitted = supply.fit_one_pole(tones, response)
+    assert fitted[0] == pytest.approx(high, rel=1e-4)
+    assert fitted[1] == pytest.approx(step, rel=1e-4)
+    assert fitted[2] == pytest.approx(pole, rel=1e-4)
+    assert supply.one_pole(0.0, *fitted) == pytest.approx(high + step, rel=1e-4)
+
+
+def test_one_pole_fit_of_nothing_or_nan_fails():
     with pytest.raises(supply.SupplyError):
-        supply.worst({})
+        supply.fit_one_pole([10e6, 30e6], [0.0, 0.0])
     with pytest.raises(supply.SupplyError):
-        supply.worst({1e6: 1e-12, 3e6: float("nan")})
+        supply.fit_one_pole([10e6, 30e6], [1e-12, np.nan])
+    with pytest.raises(supply.SupplyError):
+        supply.fit_one_pole([10e6], [1e-12])
+
+
+def test_direct_response_is_what_vring_does_not_explain():
+    print("checking the direct response's even and odd parts against a known response at five tones")
+    tones = np.array(bench.TONES)
+    rejection = 1e-3 * (1.5 + 1j * tones / 12e6)
+    truth = (-39e6, -4.5e6, -1.8e6, 0.6e6)
+    deviation = SETTINGS.ring_gain * rejection + supply.direct_at(tones, truth)
+    fitted = supply.direct_response(tones, deviation, rejection, SETTINGS.ring_gain)
+    assert fitted == pytest.approx(truth, rel=1e-6, abs=1e-3)
+    assert supply.direct_at(0.0, fitted) == pytest.approx(-39e6)
+    assert supply.direct_at(90e6, fitted).imag == pytest.approx(-1.8e6 * 0.9 + 0.6e6 * 0.729)
+    with pytest.raises(supply.SupplyError):
+        supply.direct_response(tones[:2], deviation[:2], rejection[:2], SETTINGS.ring_gain)
+    with pytest.raises(supply.SupplyError):
+        supply.direct_response(tones, deviation[:4], rejection, SETTINGS.ring_gain)
+    with pytest.raises(supply.SupplyError):
+        supply.direct_response(np.full(5, 10e6), deviation, rejection, SETTINGS.ring_gain)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_error_keeps_the_worst_difference_in_either_order(order):
+    model = np.array([2.0, 1.1, 0.5])[::order] * 1e-12
+    measured = np.array([2.1, 1.0, 0.8])[::order] * 1e-12
+    assert supply.fit_error(model, measured, 2.5e-12, 0.15) == pytest.approx(-0.3e-12)
+    with pytest.raises(supply.SupplyError):
+        supply.fit_error(model, measured, 2.5e-12, 0.10)
+
+
+def test_fit_error_of_garbled_values_fails():
+    with pytest.raises(supply.SupplyError):
+        supply.fit_error([1e-12, np.nan], [1e-12, 1e-12], 1e-12, 0.1)
+    with pytest.raises(supply.SupplyError):
+        supply.fit_error([1e-12], [1e-12, 1e-12], 1e-12, 0.1)
+    with pytest.raises(supply.SupplyError):
+        supply.fit_error([1e-12], [1e-12], 0.0, 0.1)
+
+
+def test_paths_scale_with_the_ripple_and_keep_their_routes():
+    known, linear = supply.paths(100e6, 5e-3, 2e6 / 5e-3, 0.04e-9, 0.0, 0.0, 0.0, 0.002e-9, CARRIER, SETTINGS)
+    assert known["restorer and buffer"] == pytest.approx(0.2e-12)
+    assert abs(known["ring"]) == pytest.approx(2e6 / (2 * np.pi * 100e6 * CARRIER), rel=0.05)
+    assert abs(linear["pump"]) < 0.1 * 0.01e-12
+    inside = supply.paths(10e3, 5e-3, 0.0, 0.0, 0.04e-9, 0.0, 0.0, 0.0, CARRIER, SETTINGS)[0]["count restorer"]
+    assert inside.real == pytest.approx(-0.2e-12, rel=0.01)
 
 
 def test_rejection_of_a_known_ratio_and_of_no_supply_ripple():
@@ -149,46 +253,184 @@ def test_garbled_ripple_file_fails(tmp_path):
 
 def test_wrong_supply_ripple_fails():
     with pytest.raises(bench.BenchError):
-        bench.check_supply(2.5e-3)
-    bench.check_supply(5e-3j)
+        bench.check_supply(2.5e-3, 10e6)
+    bench.check_supply(5e-3j, 10e6)
 
 
-def synthetic_ripple(frequency, stop, deviation, vring_ripple, output_swing, count_swing, ring_runs=True):
-    """Waveforms of a 3.75 GHz ring on a rippled supply, with known modulation and delays."""
+def test_tone_source_sums_to_the_specified_ripple():
+    print("checking the tones of the ring run: each of 10 mV pk-pk, the sum within 25 mV pk-pk")
+    lines = bench.tone_source(0.7).splitlines()
+    assert len(lines) == len(bench.TONES)
+    assert lines[0].split()[1] == "vdd" and lines[-1].split()[2] == "0"
+    time = np.linspace(0, bench.RING_WINDOW, 100001)
+    total = np.zeros_like(time)
+    for line in lines:
+        offset, amplitude, frequency, _, _, phase = (float(v) for v in line[line.index("(") + 1:-1].split())
+        assert amplitude == pytest.approx(bench.RIPPLE_PP / 2)
+        total += offset + amplitude * np.sin(2 * np.pi * frequency * time + np.radians(phase))
+    assert np.mean(total) == pytest.approx(0.7, abs=1e-6)
+    assert 2.4 * bench.RIPPLE_PP < np.ptp(total) < 2.5 * bench.RIPPLE_PP
+    assert all(round(f / 10e6) % 2 == 1 and f * bench.RING_WINDOW == pytest.approx(round(f / 10e6))
+               for f in bench.TONES)
+
+
+def test_phasors_of_several_tones_with_drift():
+    print("checking the five tones' phasors on a slope over one 100 ns window")
+    time = np.linspace(0, 150e-9, 30001)
+    amplitudes = np.array([1.0, 2.0, 0.5, 3.0, 1.5]) * 1e-3
+    phases = np.radians([10, -70, 135, 0, 95])
+    value = 0.45 + 2e3 * time
+    for frequency, amplitude, phase in zip(bench.TONES, amplitudes, phases):
+        value = value + amplitude * np.cos(2 * np.pi * frequency * time + phase)
+    mean, swing = bench.phasors(time, value, bench.TONES, 45e-9, 145e-9)
+    assert np.abs(swing) == pytest.approx(amplitudes, rel=1e-3)
+    assert np.angle(swing) == pytest.approx(phases, abs=1e-3)
+    assert mean == pytest.approx(0.45 + 2e3 * 95e-9, rel=1e-4)
+
+
+def test_phasors_with_a_repeated_tone_fail():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(bench.BenchError):
+        bench.phasors(time, np.sin(time), [10e6, 10e6], 0, 100e-9)
+
+
+def test_interpolated_response_and_frequencies_outside_the_sweep():
+    frequency = np.logspace(6, 8, 201)
+    response = np.log10(frequency) * (1 + 2j)
+    assert bench.interpolate(frequency, response, [31.6e6])[0] == pytest.approx(np.log10(31.6e6) * (1 + 2j))
+    with pytest.raises(bench.BenchError):
+        bench.interpolate(frequency, response, [0.5e6])
+    with pytest.raises(bench.BenchError):
+        bench.interpolate(frequency, response, [150e6])
+
+
+def test_rejection_sweep_of_wrong_length_or_garbled_fails(tmp_path):
+    start, stop, points = bench.SWEEP
+    frequency = np.logspace(np.log10(start), np.log10(stop), int(round(points * np.log10(stop / start))) + 1)
+    path = tmp_path / "rejection.txt"
+    rows = "\n".join(f"{f:.12e} {-1e-3:.6e} {2e-3:.6e}" for f in frequency)
+    path.write_text("frequency rejection_real rejection_imag\n" + rows + "\n")
+    read, response = bench.read_rejection(path)
+    assert read.size == frequency.size and response[3] == pytest.approx(-1e-3 + 2e-3j)
+    path.write_text("frequency rejection_real rejection_imag\n" + "\n".join(rows.splitlines()[:-1]) + "\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_rejection(path)
+    path.write_text("frequency rejection_real\n" + rows + "\n")
+    with pytest.raises(measure.MeasureError):
+        bench.read_rejection(path)
+
+
+def synthetic_ripple(stop, deviation, vring_ripple, output_swing, count_swing, ring_runs=True):
+    """Waveforms of a 3.75 GHz ring on a supply carrying the five tones, each path with known responses.
+
+    Every response is a list by tone, for a tone of RIPPLE_PP in phase with sin(w t + phase).
+    """
     time = np.arange(0, stop + 0.5e-12, 1e-12)
-    omega = 2 * np.pi * frequency
-    vdd = 0.7 + 5e-3 * np.sin(omega * time)
-    vring = 0.45 + vring_ripple * np.sin(omega * time)
+    vdd = np.full(time.size, 0.7)
+    vring = np.full(time.size, 0.45)
+    phase = CARRIER * time
+    output = np.full(time.size, 20e-12)
+    count = np.full(time.size, 30e-12)
+    for k, (frequency, degrees) in enumerate(zip(bench.TONES, bench.TONE_PHASES)):
+        omega = 2 * np.pi * frequency
+        angle = omega * time + np.radians(degrees)
+        vdd = vdd + bench.RIPPLE_PP / 2 * np.sin(angle)
+        vring = vring + vring_ripple[k] * np.sin(angle)
+        phase = phase - deviation[k] / omega * np.cos(angle)
+        output = output + output_swing[k] * np.sin(angle)
+        count = count + count_swing[k] * np.cos(angle)
 
-    def phase(t):
-        return CARRIER * t + deviation / omega * np.sin(omega * t)
+    def phase_at(delay):
+        return np.interp(time - delay, time, phase)
 
-    ring = 0.225 + 0.225 * np.sin(2 * np.pi * phase(time)) if ring_runs else np.full(time.size, 0.225)
-    output = 20e-12 + output_swing * np.sin(omega * time)
-    count = 30e-12 + count_swing * np.cos(omega * time)
+    ring = 0.225 + 0.225 * np.sin(2 * np.pi * phase) if ring_runs else np.full(time.size, 0.225)
     return {"time": time, "v(vdd)": vdd, "v(vring)": vring, "v(ring_out)": ring,
-            "v(clk_out)": vdd / 2 + 0.35 * np.sin(2 * np.pi * phase(time - output)),
-            "v(count_clk)": vdd / 2 + 0.35 * np.sin(2 * np.pi * phase(time - count))}
+            "v(clk_out)": vdd / 2 + 0.35 * np.sin(2 * np.pi * phase_at(output)),
+            "v(count_clk)": vdd / 2 + 0.35 * np.sin(2 * np.pi * phase_at(count))}
 
 
 def test_ripple_figures_of_a_known_ring():
-    print("checking rejection, deviation and delays of a synthetic ring at 20 MHz")
-    wave = synthetic_ripple(20e6, 95e-9, 0.3e6, 50e-6, 0.2e-12, 0.3e-12)
-    result = bench.ripple_figures(wave, 20e6, 45e-9, 95e-9)
-    assert supply.rejection_db(result["vring"], result["vdd"]) == pytest.approx(-40.0, abs=0.05)
+    print("checking rejection, deviation and delays at every tone of a synthetic ring")
+    deviation = [0.10e6, 0.05e6, 0.08e6, 0.12e6, 0.2e6]
+    vring_ripple = [20e-6, 40e-6, 60e-6, 80e-6, 100e-6]
+    output_swing = [0.10e-12, 0.08e-12, 0.07e-12, 0.07e-12, 0.06e-12]
+    count_swing = [0.12e-12, 0.10e-12, 0.09e-12, 0.08e-12, 0.08e-12]
+    wave = synthetic_ripple(145e-9, deviation, vring_ripple, output_swing, count_swing)
+    result = bench.ripple_figures(wave, bench.TONES, 45e-9, 145e-9)
     assert result["carrier"] == pytest.approx(CARRIER, rel=1e-5)
-    assert result["deviation"] / result["vdd"] * 5e-3 == pytest.approx(0.3e6 * 1j, rel=0.02)
-    assert result["output"] / result["vdd"] * 5e-3 == pytest.approx(0.2e-12, rel=0.05)
-    assert result["count"] / result["vdd"] * 5e-3 == pytest.approx(0.3e-12 * 1j, rel=0.05)
+    for k, frequency in enumerate(bench.TONES):
+        tone = result["tones"][frequency]
+        amplitude = bench.RIPPLE_PP / 2
+        assert supply.rejection_db(tone["vring"], tone["vdd"]) == pytest.approx(
+            20 * np.log10(vring_ripple[k] / amplitude), abs=0.05)
+        assert tone["deviation"] / tone["vdd"] * amplitude == pytest.approx(deviation[k], rel=0.03)
+        assert tone["output"] / tone["vdd"] * amplitude == pytest.approx(output_swing[k], rel=0.05)
+        assert tone["count"] / tone["vdd"] * amplitude == pytest.approx(1j * count_swing[k], rel=0.05)
 
 
 def test_ripple_figures_of_a_stopped_ring_fail():
-    wave = synthetic_ripple(20e6, 95e-9, 0.3e6, 50e-6, 0.2e-12, 0.3e-12, ring_runs=False)
+    wave = synthetic_ripple(145e-9, [0.1e6] * 5, [20e-6] * 5, [0.1e-12] * 5, [0.1e-12] * 5, ring_runs=False)
     with pytest.raises(bench.BenchError):
-        bench.ripple_figures(wave, 20e6, 45e-9, 95e-9)
+        bench.ripple_figures(wave, bench.TONES, 45e-9, 145e-9)
 
 
 def test_ripple_figures_of_a_short_run_fail():
-    wave = synthetic_ripple(20e6, 80e-9, 0.3e6, 50e-6, 0.2e-12, 0.3e-12)
+    wave = synthetic_ripple(120e-9, [0.1e6] * 5, [20e-6] * 5, [0.1e-12] * 5, [0.1e-12] * 5)
     with pytest.raises(bench.BenchError):
-        bench.ripple_figures(wave, 20e6, 45e-9, 95e-9)
+        bench.ripple_figures(wave, bench.TONES, 45e-9, 145e-9)
+
+
+def tone_run(rejection, direct, output, count, spoil=1.0):
+    """A ring run whose five tones follow the fitted response exactly, the 10 MHz deviation times spoil."""
+    tones = {}
+    for k, frequency in enumerate(bench.TONES):
+        vdd = 5e-3 * np.exp(1j * (0.3 * k - 1.2))
+        deviation = SETTINGS.ring_gain * rejection(frequency) + direct
+        tones[frequency] = {"vdd": vdd, "vring": rejection(frequency) * vdd,
+                            "deviation": deviation * vdd * (spoil if frequency == 10e6 else 1.0),
+                            "output": supply.one_pole(frequency, *output) * vdd,
+                            "count": supply.one_pole(frequency, *count) * vdd}
+    return {"carrier": CARRIER, "vring_mean": 0.45, "tones": tones}
+
+
+@pytest.mark.parametrize("spoil", [1.0, 2.0, 0.5])
+def test_fitted_response_meets_its_own_tones_and_a_spoiled_tone_fails(spoil):
+    print(f"checking the fit against tones that follow it, the 10 MHz deviation times {spoil}")
+
+    def rejection(frequency):
+        return 1.5e-3 * (1 + 1j * np.asarray(frequency) / 12e6)
+
+    grid = np.logspace(6, 8, 201)
+    lock = {"ring_gain": SETTINGS.ring_gain}
+    output, count = (55e-12, -79e-12, 15e6), (63e-12, -79e-12, 15e6)
+    run = tone_run(rejection, -68e6, output, count, spoil)
+    response = bench.fitted_response(lock, run, grid, rejection(grid))
+    sensitivities = (0.3e-12 / 1e-3, -4e-12, -6e-12)
+    tone, model = [], []
+    for k, frequency in enumerate(bench.TONES):
+        tone.append(supply.peak_to_peak(*(part.values() for part in bench.tone_paths(
+            k, response, CARRIER, SETTINGS, sensitivities))))
+        model.append(supply.peak_to_peak(*(part.values() for part in bench.model_paths(
+            frequency, response["rejection"][k], response, lock, CARRIER, SETTINGS, sensitivities))))
+    figure = max(tone)
+    if spoil == 1.0:
+        assert supply.direct_at(3e6, response["direct"]) == pytest.approx(-68e6, rel=1e-3)
+        assert response["output"][2] == pytest.approx(15e6, rel=1e-3)
+        assert abs(supply.fit_error(model, tone, figure, bench.FIT_TOLERANCE)) < 1e-3 * figure
+    else:
+        with pytest.raises(supply.SupplyError):
+            supply.fit_error(model, tone, figure, bench.FIT_TOLERANCE)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figure_keeps_the_larger_of_the_fitted_peak_and_the_tones(order):
+    tones = np.array([0.77, 0.59, 0.50, 0.48, 0.49])[::order] * 1e-12
+    loudest = bench.TONES[int(np.argmax(tones))]
+    assert bench.figure(10.5e6, 0.73e-12, tones) == (loudest, pytest.approx(0.77e-12))
+    assert bench.figure(3.57e6, 2.95e-12, tones) == (3.57e6, 2.95e-12)
+    with pytest.raises(bench.BenchError):
+        bench.figure(3.57e6, 2.95e-12, tones[:4])
+    broken = tones.copy()
+    broken[2] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.figure(3.57e6, 2.95e-12, broken)
