@@ -14,22 +14,33 @@ DIVIDE = 15
 # corrections of vring
 LOCK_TOLERANCE = 0.001
 LOCK_STEPS = 3
-STEP = 2e-12
+# At 2 ps the net charge a cycle wanders by +-15 aC (0.8 ps of phase at ff_cold with the
+# passives at 1.2) as fb moves by 0.2 ps, because the step grid shifts against the edges.
+# At 1 ps it stays within about 3 aC.
+STEP = 1e-12
 # The detector's latches stall the default reltol at their reset, as in the loop bench
 RELTOL = 1e-4
-# Reference cycles of the run: start-up with the pump off, two trial phases, then the
-# settling and the measured cycles at the phase that holds vctrl steady
+# Reference cycles of the run: start-up with the pump off, two trial phases, the search
+# steps, then the measured cycles at the phase that holds vctrl steady
 FIRST_EDGE = 1e-9
 PUMP_ON_CYCLE = 3
 TRIAL_A = (6, 8)
 TRIAL_B = (9, 11)
-MEASURED = (15, 19)
 TRIAL_PHASES = (-4e-12, 4e-12)
+SEARCH_START = 11
+# Each search step moves fb, waits SEARCH_SETTLE cycles and takes the charge of the next
+# SEARCH_WINDOW. The charge of the cycles just after a move is not yet steady.
+SEARCH_STEPS = 4
+SEARCH_SETTLE = 2
+SEARCH_WINDOW = 2
+MEASURED_CYCLES = 4
 POINTS_PER_PERIOD = 2000
 # Every sideband below the carrier
 HARMONICS = range(1, DIVIDE)
-# The phase must hold the net charge a cycle within that of this much phase error
+# The phase must hold the net charge a cycle within that of this much phase error. A search
+# step is kept at half of it, which leaves room for the step grid's scatter of about 3 aC.
 PHASE_TOLERANCE = 0.5e-12
+SEARCH_ACCEPT = PHASE_TOLERANCE / 2
 # Each harmonic of a single measured cycle must agree with the whole window within this
 # fraction of the largest harmonic. Changes under the floor are ignored, because the slow
 # regulator at ss_hot still settles by a fraction of a uV a cycle, and 1 uV on vring is a
@@ -177,22 +188,135 @@ def anchor(cycle):
     return FIRST_EDGE + cycle * PERIOD - PERIOD / 4
 
 
-def charge_meas(name, window):
-    start, stop = anchor(window[0]), anchor(window[1])
-    return [f"meas tran {name}_ctrl integ i(vsense_ctrl) from={start:.6e} to={stop:.6e}",
-            f"meas tran {name}_c1 integ i(vsense_c1) from={start:.6e} to={stop:.6e}",
-            f"let {name} = ({name}_ctrl + {name}_c1) / {window[1] - window[0]}"]
+def measured_window(steps):
+    """Reference cycles of the measured window after the given number of search steps."""
+    first = SEARCH_START + steps * (SEARCH_SETTLE + SEARCH_WINDOW)
+    return first, first + MEASURED_CYCLES
+
+
+def charge_integrator():
+    """The filter's charge as the voltage of a 1 F capacitor fed with both sense currents.
+
+    meas integ switches to Simpson's rule wherever consecutive time steps are equal, and it
+    misreads the pump's sharp pulses by tens of aC a window. The capacitor sums the same
+    currents with the simulator's own trapezoidal steps.
+    """
+    return "\n".join(["Fcharge_ctrl 0 charge Vsense_ctrl 1",
+                      "Fcharge_c1 0 charge Vsense_c1 1",
+                      "Ccharge charge 0 1",
+                      "Rcharge charge 0 1e15"])
+
+
+def charge_meas(name, start, stop, cycles):
+    """Net charge a cycle into the filter between two times, given as numbers or as $& references."""
+    if not isinstance(start, str):
+        start, stop = f"{start:.6e}", f"{stop:.6e}"
+    return [f"meas tran {name}_start find v(charge) at={start}",
+            f"meas tran {name}_stop find v(charge) at={stop}",
+            f"let {name} = ({name}_stop - {name}_start) / {cycles}"]
+
+
+def window_charge(name, window):
+    return charge_meas(name, anchor(window[0]), anchor(window[1]), window[1] - window[0])
+
+
+def placement_control(vdd):
+    """Control lines that place fb at the static phase offset and measure the charge a cycle there.
+
+    The sense sources carry the pump's mismatch and leakage and the preset's off current
+    alike. The charge at each trial phase brackets the balance, and each search step moves
+    fb to the root of the line through the bracket's ends (regula falsi, Illinois variant),
+    until a step balances within SEARCH_ACCEPT or SEARCH_STEPS have run. The measured
+    cycles follow the last step at its phase.
+    """
+    phase_a, phase_b = TRIAL_PHASES
+
+    def fb_pulse(delay):
+        return f"alter @vfb[pulse] = [ 0 {vdd} $&{delay} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]"
+
+    # Take the charge at the two trial phases
+    control = [
+        f"stop when time > {anchor(TRIAL_A[1]):.6e}",
+        "run",
+        *window_charge("charge_a", TRIAL_A),
+        "delete all",
+        f"let delay_b = {FIRST_EDGE + phase_b - EDGE / 2:.6e}",
+        fb_pulse("delay_b"),
+        f"stop when time > {anchor(TRIAL_B[1]):.6e}",
+        "resume",
+        *window_charge("charge_b", TRIAL_B),
+        "delete all",
+        f"let slope = (charge_b - charge_a) / {phase_b - phase_a:.6e}",
+        f"let low_phase = {phase_a:.6e}",
+        "let low_charge = charge_a",
+        f"let high_phase = {phase_b:.6e}",
+        "let high_charge = charge_b",
+        "let side = 0",
+        "let steps = 0",
+        "let converged = 0",
+        "let phase = 0",
+        *[f"let {name}{step} = 0" for step in range(SEARCH_STEPS) for name in ("phase_step", "charge_step")],
+    ]
+    for step in range(SEARCH_STEPS):
+        moved = SEARCH_START + step * (SEARCH_SETTLE + SEARCH_WINDOW)
+        window = (moved + SEARCH_SETTLE, moved + SEARCH_SETTLE + SEARCH_WINDOW)
+        control += [
+            "if converged lt 0.5",
+            "let phase = low_phase - low_charge * (high_phase - low_phase) / (high_charge - low_charge)",
+            f"let delay_step = {FIRST_EDGE - EDGE / 2:.6e} + phase",
+            fb_pulse("delay_step"),
+            f"stop when time > {anchor(window[1]):.6e}",
+            "resume",
+            *window_charge(f"charge_step{step}", window),
+            "delete all",
+            f"let phase_step{step} = phase",
+            f"let steps = {step + 1}",
+            # Keep the step once it balances within the search's own tolerance
+            f"if abs(charge_step{step}) le {SEARCH_ACCEPT:.6e} * slope",
+            "let converged = 1",
+            "end",
+            # Replace the bracket's end of the same sign, and halve the other end's charge
+            # when the same end moves twice, so that a curved charge line can't stall the search
+            f"if charge_step{step} gt 0",
+            "if side gt 0.5",
+            "let low_charge = low_charge / 2",
+            "end",
+            "let high_phase = phase",
+            f"let high_charge = charge_step{step}",
+            "let side = 1",
+            "else",
+            "if side lt -0.5",
+            "let high_charge = high_charge / 2",
+            "end",
+            "let low_phase = phase",
+            f"let low_charge = charge_step{step}",
+            "let side = -1",
+            "end",
+            "end",
+        ]
+
+    # Hold the last step's phase over the measured cycles
+    cycle = SEARCH_SETTLE + SEARCH_WINDOW
+    control += [
+        f"let final_start = {anchor(SEARCH_START):.6e} + steps * {cycle * PERIOD:.6e}",
+        f"let final_stop = final_start + {MEASURED_CYCLES * PERIOD:.6e}",
+        "stop when time > $&final_stop",
+        "resume",
+        *charge_meas("charge_final", "$&final_start", "$&final_stop", MEASURED_CYCLES),
+        "print charge_a charge_b slope steps phase charge_final "
+        + " ".join(f"phase_step{step} charge_step{step}" for step in range(SEARCH_STEPS)) + " > spur_phase.txt",
+    ]
+    return control
 
 
 def spur_deck(corner, lock):
     vdd = corner.vdd
     code = search.pump_code(lock["band"])
     controls = {"reg_en": 1, "preset_en": 0, "pump_en": [(anchor(PUMP_ON_CYCLE), 1)], **bits("icp", code, 4)}
-    phase_a, phase_b = TRIAL_PHASES
     body = "\n".join([
         driven(controls, vdd, tuple(controls)),
         reference(FIRST_EDGE, vdd),
-        reference(FIRST_EDGE + phase_a, vdd, "fb"),
+        reference(FIRST_EDGE + TRIAL_PHASES[0], vdd, "fb"),
         "Xbias vdd 0 reg_en ibias maistep_bias",
         "Xdac vdd 0 pump_en ibias icp0 icp1 icp2 icp3 isrc isnk maistep_dac",
         "Xpfd vdd 0 ref_in fb_in up upb dn dnb maistep_pfd",
@@ -202,6 +326,7 @@ def spur_deck(corner, lock):
         "Vsense_ctrl vctrl filter_ctrl 0",
         "Vsense_c1 vc1 filter_c1 0",
         "Xfilter filter_ctrl filter_c1 0 maistep_filter",
+        charge_integrator(),
         "Xreg vdd 0 reg_en ibias vctrl vring maistep_reg",
         # The ring is the regulator's load: its current in the lock point's ring run, following
         # vring with the slope of the bank runs, as in the loop bench's settling run
@@ -210,34 +335,10 @@ def spur_deck(corner, lock):
         f"v(filter_c1)={lock['vctrl']:.6f} v(vring)={lock['vring']:.6f}",
     ])
 
-    def fb_pulse(delay):
-        return f"alter @vfb[pulse] = [ 0 {vdd} $&{delay} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]"
-
-    # Place fb where the filter takes no net charge a cycle. The sense sources carry the
-    # pump's mismatch and leakage and the preset's off current alike; the charge over two
-    # cycles at each trial phase gives a line, and fb moves to its root for the rest of the run.
-    stop = anchor(MEASURED[1]) + PERIOD / 8
-    control = [
-        "save v(vctrl) v(vc1) v(vring) i(vsense_ctrl) i(vsense_c1) v(ref_in) v(fb_in) v(up) v(dn)",
-        f"stop when time > {anchor(TRIAL_A[1]):.6e}",
-        "run",
-        *charge_meas("charge_a", TRIAL_A),
-        "delete all",
-        f"let delay_b = {FIRST_EDGE + phase_b - EDGE / 2:.6e}",
-        fb_pulse("delay_b"),
-        f"stop when time > {anchor(TRIAL_B[1]):.6e}",
-        "resume",
-        *charge_meas("charge_b", TRIAL_B),
-        "delete all",
-        f"let slope = (charge_b - charge_a) / {phase_b - phase_a:.6e}",
-        f"let phase = {phase_a:.6e} - charge_a / slope",
-        f"let delay_final = {FIRST_EDGE - EDGE / 2:.6e} + phase",
-        fb_pulse("delay_final"),
-        "resume",
-        *charge_meas("charge_final", MEASURED),
-        "print charge_a charge_b slope phase charge_final > spur_phase.txt",
-        "wrdata spur.txt v(vctrl) v(vc1) v(vring) i(vsense_ctrl) i(vsense_c1) v(ref_in) v(fb_in)",
-    ]
+    stop = anchor(measured_window(SEARCH_STEPS)[1]) + PERIOD / 8
+    control = ["save v(vctrl) v(vc1) v(vring) v(charge) i(vsense_ctrl) i(vsense_c1) v(ref_in) v(fb_in) v(up) v(dn)",
+               *placement_control(vdd),
+               "wrdata spur.txt v(vctrl) v(vc1) v(vring) v(charge) i(vsense_ctrl) i(vsense_c1) v(ref_in) v(fb_in)"]
     analysis = f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e} uic"
     return blocks.deck(corner, f"Reference spur, band {lock['band']}, code {code}", body, analysis, control,
                        options=f"klu method=trap reltol={RELTOL}"), stop
@@ -246,31 +347,56 @@ def spur_deck(corner, lock):
 def spur_run(corner, lock):
     local = blocks.workspace(corner, "spur")
     text, stop = spur_deck(local, lock)
-    log(f"run: detector, pump and regulator in lock, {stop * 1e9:.1f} ns, code {search.pump_code(lock['band'])}")
-    blocks.simulate(text, local.folder, "spur", stop, "spur.txt")
+    shortest = anchor(measured_window(1)[1])
+    log(f"run: detector, pump and regulator in lock, {shortest * 1e9:.1f} to {stop * 1e9:.1f} ns as the search "
+        f"needs, code {search.pump_code(lock['band'])}")
+    # The run stops after the measured cycles, which follow the last search step
+    blocks.simulate(text, local.folder, "spur", shortest, "spur.txt")
     return read_run(local.folder)
 
 
+def phase_names():
+    names = ["charge_a", "charge_b", "slope", "steps", "phase", "charge_final"]
+    for step in range(SEARCH_STEPS):
+        names += [f"phase_step{step}", f"charge_step{step}"]
+    return names
+
+
 def read_run(folder):
-    """The trial charges and placed phase, and the waveforms, of a spur run."""
-    phase = blocks.read_print(pathlib.Path(folder) / "spur_phase.txt",
-                              ["charge_a", "charge_b", "slope", "phase", "charge_final"])
+    """The trial charges, search steps and placed phase, and the waveforms, of a spur run."""
+    phase = blocks.read_print(pathlib.Path(folder) / "spur_phase.txt", phase_names())
     wave = measure.read_wrdata(pathlib.Path(folder) / "spur.txt", ["v(vctrl)", "v(vc1)", "v(vring)"])
     return phase, wave
+
+
+def search_steps(phase):
+    """Number of search steps that the run took, checked."""
+    steps = phase["steps"]
+    if not (steps == round(steps) and 1 <= steps <= SEARCH_STEPS):
+        raise SpurError(f"the run reports {steps:g} search steps, not 1 to {SEARCH_STEPS}")
+    return int(round(steps))
 
 
 def spur_figures(phase, wave, lock):
     if not phase["slope"] > 0:
         raise SpurError(f"the net charge a cycle does not rise as fb moves late (slope {phase['slope']:.4g} C/s)")
-    residual = phase["charge_final"] / phase["slope"]
     log(f"static phase: {phase['charge_a'] * 1e18:+.1f} aC a cycle at {TRIAL_PHASES[0] * 1e12:+.0f} ps, "
-        f"{phase['charge_b'] * 1e18:+.1f} aC at {TRIAL_PHASES[1] * 1e12:+.0f} ps, fb placed "
-        f"{phase['phase'] * 1e12:+.2f} ps from ref, leaving {phase['charge_final'] * 1e18:+.2f} aC a cycle "
-        f"({residual * 1e12:+.3f} ps)")
+        f"{phase['charge_b'] * 1e18:+.1f} aC at {TRIAL_PHASES[1] * 1e12:+.0f} ps")
+    if not phase["charge_a"] < 0 < phase["charge_b"]:
+        raise SpurError("the trial phases do not bracket the phase that holds vctrl")
+    steps = search_steps(phase)
+    for step in range(steps):
+        charge = phase[f"charge_step{step}"]
+        log(f"search step {step + 1}: fb {phase[f'phase_step{step}'] * 1e12:+.3f} ps from ref, "
+            f"{charge * 1e18:+.2f} aC a cycle ({charge / phase['slope'] * 1e12:+.3f} ps)")
+    residual = phase["charge_final"] / phase["slope"]
+    log(f"fb placed {phase['phase'] * 1e12:+.3f} ps from ref after {steps} search steps, leaving "
+        f"{phase['charge_final'] * 1e18:+.2f} aC a cycle over the measured cycles ({residual * 1e12:+.3f} ps)")
     if abs(residual) > PHASE_TOLERANCE:
         raise SpurError(f"the placed fb still nets {residual * 1e12:+.2f} ps of charge a cycle")
 
-    start, cycles = anchor(MEASURED[0]), MEASURED[1] - MEASURED[0]
+    first, last = measured_window(steps)
+    start, cycles = anchor(first), last - first
     time = wave["time"]
     for name in ("v(vctrl)", "v(vring)"):
         error = repeat_error(time, wave[name], start, cycles, HARMONICS)

@@ -1,8 +1,9 @@
 # Spur bench tests
 import numpy as np
 import pytest
+import scipy.optimize
 
-from benches import blocks, measure, spur
+from benches import blocks, measure, spice, spur
 
 PERIOD = 4e-9
 
@@ -124,10 +125,14 @@ def test_lock_point_fails_when_the_ring_does_not_follow(monkeypatch):
         spur.lock_point(None)
 
 
+PHASE_TEXT = ("charge_a = -1.48e-16\ncharge_b = 8.46e-17\nslope = 2.9e-05\nsteps = 2\nphase = 1.09e-12\n"
+              "charge_final = -5.1e-18\nphase_step0 = 1.2e-12\ncharge_step0 = 9.7e-18\nphase_step1 = 1.09e-12\n"
+              "charge_step1 = -2.0e-18\nphase_step2 = 0\ncharge_step2 = 0\nphase_step3 = 0\ncharge_step3 = 0\n")
+
+
 def write_run(folder, phase_text=None, wave_text=None):
     if phase_text is None:
-        phase_text = ("charge_a = -1.48e-16\ncharge_b = 8.46e-17\nslope = 2.9e-05\nphase = 1.09e-12\n"
-                      "charge_final = -5.1e-18\n")
+        phase_text = PHASE_TEXT
     if wave_text is None:
         wave_text = "time v(vctrl) v(vc1) v(vring)\n0 0.447 0.447 0.450\n1e-12 0.447 0.447 0.450\n"
     (folder / "spur_phase.txt").write_text(phase_text)
@@ -138,6 +143,7 @@ def test_read_run(tmp_path):
     write_run(tmp_path)
     phase, wave = spur.read_run(tmp_path)
     assert phase["phase"] == pytest.approx(1.09e-12)
+    assert phase["steps"] == 2 and phase["charge_step1"] == pytest.approx(-2.0e-18)
     assert wave["v(vring)"] == pytest.approx([0.45, 0.45])
 
 
@@ -145,6 +151,9 @@ def test_a_missing_or_garbled_run_fails(tmp_path):
     with pytest.raises(blocks.FitError):
         spur.read_run(tmp_path)
     write_run(tmp_path, phase_text="charge_a = -1.48e-16\nslope = 2.9e-05\n")
+    with pytest.raises(blocks.FitError):
+        spur.read_run(tmp_path)
+    write_run(tmp_path, phase_text=PHASE_TEXT.replace("charge_step3 = 0\n", ""))
     with pytest.raises(blocks.FitError):
         spur.read_run(tmp_path)
     write_run(tmp_path, phase_text="charge_a = -1.48e-16\ncharge_b = x\n")
@@ -161,25 +170,151 @@ def test_a_missing_or_garbled_run_fails(tmp_path):
         spur.read_run(tmp_path)
 
 
+def placed(steps=1, **changes):
+    phase = {"charge_a": -1.5e-16, "charge_b": 0.9e-16, "slope": 3e-5, "steps": steps, "phase": 1e-12,
+             "charge_final": 1e-18}
+    for step in range(spur.SEARCH_STEPS):
+        phase[f"phase_step{step}"] = 1e-12 if step < steps else 0.0
+        phase[f"charge_step{step}"] = 1e-18 if step < steps else 0.0
+    phase.update(changes)
+    return phase
+
+
 def test_a_phase_left_off_balance_fails():
-    time, value = ripple()
-    wave = {"time": time, "v(vctrl)": value, "v(vring)": value}
+    print("0.5 ps is the limit: 1 ps left over, a falling slope, no bracket, a garbled step count")
+    time, value = ripple(cycles=spur.measured_window(spur.SEARCH_STEPS)[1] + 1, points=300)
+    wave = {"time": time + spur.FIRST_EDGE, "v(vctrl)": value, "v(vring)": value}
     lock = {"kvco": 12e9}
-    phase = {"charge_a": -1.5e-16, "charge_b": 0.9e-16, "slope": 3e-5, "phase": 1e-12, "charge_final": 3e-17}
-    with pytest.raises(spur.SpurError):
-        spur.spur_figures(phase, wave, lock)
-    phase.update(slope=-3e-5, charge_final=0.0)
-    with pytest.raises(spur.SpurError):
-        spur.spur_figures(phase, wave, lock)
+    for phase in (placed(charge_final=3e-17), placed(charge_final=-3e-17), placed(slope=-3e-5, charge_final=0.0),
+                  placed(charge_a=1e-17), placed(charge_b=-1e-17), placed(steps=0), placed(steps=1.5),
+                  placed(steps=spur.SEARCH_STEPS + 1)):
+        with pytest.raises(spur.SpurError):
+            spur.spur_figures(phase, wave, lock)
+    # Just inside the tolerance passes
+    spur.spur_figures(placed(charge_final=0.49e-12 * 3e-5), wave, lock)
 
 
 def test_spur_figures_of_a_steady_ripple():
     print("0.1 mV at 250 MHz and 0.1 mV at 500 MHz on vring, 12 GHz/V")
-    time, value = ripple(cycles=spur.MEASURED[1] + 1, amplitudes=(0.1e-3, 0.1e-3), points=300)
+    time, value = ripple(cycles=spur.measured_window(1)[1] + 1, amplitudes=(0.1e-3, 0.1e-3), points=300)
     wave = {"time": time + spur.FIRST_EDGE, "v(vctrl)": value, "v(vring)": value}
-    phase = {"charge_a": -1.5e-16, "charge_b": 0.9e-16, "slope": 3e-5, "phase": 1e-12, "charge_final": 1e-18}
-    worst = spur.spur_figures(phase, wave, {"kvco": 12e9})
+    worst = spur.spur_figures(placed(), wave, {"kvco": 12e9})
     assert worst == pytest.approx(20 * np.log10(12e9 * 0.1e-3 / 250e6 / 2), abs=0.05)
+    # After four search steps the measured cycles lie past the end of this run
+    with pytest.raises(spur.SpurError):
+        spur.spur_figures(placed(steps=spur.SEARCH_STEPS), wave, {"kvco": 12e9})
+
+
+def test_measured_window_follows_the_search():
+    assert spur.measured_window(1) == (15, 19)
+    assert spur.measured_window(2) == (19, 23)
+    assert spur.measured_window(spur.SEARCH_STEPS)[1] - spur.measured_window(1)[1] == \
+        (spur.SEARCH_STEPS - 1) * (spur.SEARCH_SETTLE + spur.SEARCH_WINDOW)
+
+
+# Placement on a stand-in charge
+
+VDD = 0.7
+WEIGHT_SPAN = 15e-12
+OFFSET_SPAN = (20e-12, 40e-12)
+
+
+def charge_weight(slope, curve, offset):
+    """PWL current weight around a reference edge that makes the charge a cycle slope d + curve d^2 + offset.
+
+    fb's high time starts at its phase d, so the charge changes at -weight(d) as fb moves late.
+    The ramp alone gives slope d + curve d^2 - slope span - curve span^2 while fb's edge lies on it.
+    """
+    level = (offset + slope * WEIGHT_SPAN + curve * WEIGHT_SPAN ** 2) / (OFFSET_SPAN[1] - OFFSET_SPAN[0])
+    time = np.linspace(-2 * WEIGHT_SPAN, OFFSET_SPAN[1] + 5e-12, 301)
+    weight = np.where(np.abs(time) <= WEIGHT_SPAN, -(slope + 2 * curve * time), 0.0)
+    weight += np.where((time >= OFFSET_SPAN[0]) & (time < OFFSET_SPAN[1]), level, 0.0)
+    return time, weight
+
+
+def stand_in_charge(weight, phase):
+    """Charge of one cycle with fb's 20 ps edges on the same PWL weight, by numerical integration."""
+    time = np.linspace(-60e-12, 60e-12, 120001)
+    rise = np.clip((time - phase + spur.EDGE / 2) / spur.EDGE, 0, 1)
+    return np.trapezoid(rise * np.interp(time, *weight, left=0.0, right=0.0), time)
+
+
+def stand_in_deck(weight, stop):
+    """ref and fb as in the spur bench, and a current into vsense_ctrl of fb times a weight around each ref edge."""
+    points = []
+    for cycle in range(int(stop / spur.PERIOD) + 2):
+        edge = spur.FIRST_EDGE + cycle * spur.PERIOD
+        points += [f"{edge + t:.9e} {w:.9e}" for t, w in zip(*weight)]
+    lines = [
+        "* Stand-in charge for the placement search",
+        f"Vref ref_in 0 PULSE(0 {VDD} {spur.FIRST_EDGE - spur.EDGE / 2:.6e} {spur.EDGE} {spur.EDGE} "
+        f"{spur.PERIOD / 2 - spur.EDGE:.6e} {spur.PERIOD:.6e})",
+        f"Vfb fb_in 0 PULSE(0 {VDD} {spur.FIRST_EDGE + spur.TRIAL_PHASES[0] - spur.EDGE / 2:.6e} {spur.EDGE} "
+        f"{spur.EDGE} {spur.PERIOD / 2 - spur.EDGE:.6e} {spur.PERIOD:.6e})",
+        "Vweight weight 0 PWL(0 0 " + " ".join(points) + ")",
+        f"Bcharge 0 sense I = v(fb_in) / {VDD} * v(weight)",
+        "Vsense_ctrl sense 0 0",
+        "Vsense_c1 idle 0 0",
+        "Ridle idle 0 1k",
+        spur.charge_integrator(),
+        ".option method=trap",
+        f".tran 0.5p {stop:.6e} 0 0.5p uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        *spur.placement_control(VDD),
+        "wrdata spur.txt v(ref_in) v(fb_in) v(weight) i(vsense_ctrl)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def place_on_stand_in(tmp_path, slope, curve, offset):
+    weight = charge_weight(slope, curve, offset)
+    stop = spur.anchor(spur.measured_window(spur.SEARCH_STEPS)[1]) + spur.PERIOD / 8
+    spice.run(stand_in_deck(weight, stop), tmp_path, "stand_in", spur.anchor(spur.measured_window(1)[1]),
+              "spur.txt")
+    phase = blocks.read_print(tmp_path / "spur_phase.txt", spur.phase_names())
+    root = scipy.optimize.brentq(lambda d: stand_in_charge(weight, d), -4e-12, 4e-12, xtol=1e-16)
+    return phase, root, weight
+
+
+def test_placement_on_a_straight_charge_line_takes_one_step(tmp_path):
+    print("charge 25 aC/ps with its root near +1.3 ps: the first step lands on it")
+    phase, root, weight = place_on_stand_in(tmp_path, 25e-6, 0.0, -30e-18)
+    assert phase["charge_a"] == pytest.approx(stand_in_charge(weight, -4e-12), abs=0.2e-18)
+    assert phase["charge_b"] == pytest.approx(stand_in_charge(weight, 4e-12), abs=0.2e-18)
+    assert 1.2e-12 < root < 1.4e-12
+    assert phase["steps"] == 1
+    assert phase["phase"] == pytest.approx(root, abs=0.05e-12)
+    assert abs(phase["charge_final"] / phase["slope"]) < 0.05e-12
+
+
+def test_placement_on_a_curved_charge_line_converges(tmp_path):
+    print("charge 31 aC/ps at -4 ps and 9 aC/ps at +4 ps, as the detector's gain bends near zero")
+    phase, root, weight = place_on_stand_in(tmp_path, 20e-6, -1.4e6, 10e-18)
+    secant = -4e-12 - phase["charge_a"] * 8e-12 / (phase["charge_b"] - phase["charge_a"])
+    # One secant step alone would miss by more than the tolerance
+    assert abs(stand_in_charge(weight, secant) / phase["slope"]) > spur.PHASE_TOLERANCE
+    assert phase["phase_step0"] == pytest.approx(secant, abs=0.01e-12)
+    assert 1 < phase["steps"] <= spur.SEARCH_STEPS
+    assert abs(stand_in_charge(weight, phase["phase"])) <= spur.SEARCH_ACCEPT * phase["slope"]
+    assert phase["charge_final"] == pytest.approx(stand_in_charge(weight, phase["phase"]), abs=0.2e-18)
+    assert phase["phase"] == pytest.approx(root, abs=spur.PHASE_TOLERANCE)
+    # The measured cycles follow the last step
+    wave = measure.read_wrdata(tmp_path / "spur.txt", ["v(fb_in)"])
+    assert wave["time"][-1] >= spur.anchor(spur.measured_window(int(phase["steps"]))[1])
+    assert wave["time"][-1] < spur.anchor(spur.measured_window(int(phase["steps"]))[1] + 1)
+
+
+def test_placement_the_other_way_round(tmp_path):
+    print("the same bend mirrored: 9 aC/ps at -4 ps and 31 aC/ps at +4 ps")
+    phase, root, _ = place_on_stand_in(tmp_path, 20e-6, 1.4e6, -10e-18)
+    assert phase["steps"] > 1
+    assert abs(phase["charge_final"]) <= spur.SEARCH_ACCEPT * phase["slope"]
+    assert phase["phase"] == pytest.approx(root, abs=spur.PHASE_TOLERANCE)
 
 
 def test_repeat_error_ignores_changes_under_the_floor():
