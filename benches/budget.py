@@ -27,6 +27,10 @@ BIAS_POINTS = 8
 NOISE_SWEEP = "dec 10 1e4 1e9"
 NOISE_START, NOISE_STOP = 1e4, 1e9
 GRID = np.logspace(np.log10(budget.LOW_HZ), np.log10(budget.HIGH_HZ), 601)
+# The ASAP7 cards set no noise parameter, so every .noise run uses BSIM-CMG's default
+# flicker and thermal coefficients. The budget is repeated with the flicker raised this much.
+DEFAULT_COEFFICIENTS = "BSIM-CMG's default noise coefficients (the ASAP7 model cards set none)"
+FLICKER_SENSITIVITY = 10
 # A DC path for the filter's vctrl, far below every offset of the budget and kept silent
 FILTER_HOLD = 1e12
 
@@ -253,35 +257,48 @@ def blocks_noise_deck(corner, point, netlist):
     pump_devices = [("xbias_pump", name) for name in cell_devices(netlist, "maistep_bias")]
     pump_devices += [("xdac", name) for name in cell_devices(netlist, "maistep_dac")]
     pump_devices += [("xpump", name) for name in cell_devices(netlist, "maistep_pump")]
-    flicker = [f"onoise_n.{instance}.{name}_1overf" for instance, name in pump_devices]
+    regulator_devices = [("xbias_reg", name) for name in cell_devices(netlist, "maistep_bias")]
+    regulator_devices += [("xreg", name) for name in cell_devices(netlist, "maistep_reg")]
+    flicker = {"pump": [f"onoise_n.{instance}.{name}_1overf" for instance, name in pump_devices],
+               "regulator": [f"onoise_n.{instance}.{name}_1overf" for instance, name in regulator_devices]}
+    # The summary count of 1 keeps each device's own contributions in the spectrum plot
     control = [f"noise v(pump_sense) vvctrl_pump {NOISE_SWEEP} 1", "setplot noise1",
-               "wrdata pump_noise.txt onoise_spectrum " + " ".join(flicker),
-               f"noise v(vring) vvctrl_reg {NOISE_SWEEP}", "setplot noise3", "wrdata regulator_noise.txt onoise_spectrum",
+               "wrdata pump_noise.txt onoise_spectrum " + " ".join(flicker["pump"]),
+               f"noise v(vring) vvctrl_reg {NOISE_SWEEP} 1", "setplot noise3",
+               "wrdata regulator_noise.txt onoise_spectrum " + " ".join(flicker["regulator"]),
                f"noise v(vctrl_filter) ifilter {NOISE_SWEEP}", "setplot noise5",
                "wrdata filter_noise.txt onoise_spectrum"]
     return blocks.deck(corner, "Pump, regulator and filter noise", body, "", control, options="method=trap"), flicker
 
 
+def split_flicker(table, flicker):
+    """White and flicker parts of a .noise table's output density, from the devices' own 1/f contributions."""
+    slow = sum(table[name] ** 2 for name in flicker)
+    total = table["onoise_spectrum"] ** 2
+    if np.any(slow > total * (1 + 1e-6)):
+        raise budget.BudgetError("the devices' flicker contributions exceed the total output noise")
+    return (budget.log_interpolate(table["frequency"], np.maximum(total - slow, 0), GRID),
+            budget.log_interpolate(table["frequency"], slow, GRID))
+
+
 def loop_block_noise(corner, point):
-    """Density on GRID of the pump's current into vctrl (white and flicker, switches on), vring and vctrl."""
+    """Density on GRID of the pump's current into vctrl (switches on), vring and vctrl, white and flicker apart."""
     local = blocks.workspace(corner, "block_noise")
     text, flicker = blocks_noise_deck(local, point, corner.netlist)
     log(f"block noise: run, pump at code {point['code']}, regulator and filter at vctrl {point['vctrl'] * 1e3:.1f} mV")
     blocks.simulate(text, local.folder, "block_noise")
-    pump = read_noise(local.folder / "pump_noise.txt", ["onoise_spectrum"] + flicker)
-    slow = sum(pump[name] ** 2 for name in flicker)
-    total = pump["onoise_spectrum"] ** 2
-    regulator = read_noise(local.folder / "regulator_noise.txt", ["onoise_spectrum"])
+    pump = read_noise(local.folder / "pump_noise.txt", ["onoise_spectrum"] + flicker["pump"])
+    regulator = read_noise(local.folder / "regulator_noise.txt", ["onoise_spectrum"] + flicker["regulator"])
     resistor = read_noise(local.folder / "filter_noise.txt", ["onoise_spectrum"])
-    result = {
-        "pump_white": budget.log_interpolate(pump["frequency"], np.maximum(total - slow, 0), GRID),
-        "pump_flicker": budget.log_interpolate(pump["frequency"], slow, GRID),
-        "vring": budget.log_interpolate(regulator["frequency"], regulator["onoise_spectrum"] ** 2, GRID),
-        "vctrl": budget.log_interpolate(resistor["frequency"], resistor["onoise_spectrum"] ** 2, GRID),
-    }
+    result = {}
+    result["pump_white"], result["pump_flicker"] = split_flicker(pump, flicker["pump"])
+    result["vring_white"], result["vring_flicker"] = split_flicker(regulator, flicker["regulator"])
+    result["vctrl"] = budget.log_interpolate(resistor["frequency"], resistor["onoise_spectrum"] ** 2, GRID)
+    vring = result["vring_white"] + result["vring_flicker"]
     log(f"block noise at 1 MHz: pump {np.sqrt(np.interp(1e6, GRID, result['pump_white'] + result['pump_flicker'])) * 1e12:.2f} "
-        f"pA/rtHz with the switches on, vring {np.sqrt(np.interp(1e6, GRID, result['vring'])) * 1e9:.2f} nV/rtHz, "
-        f"vctrl from the resistor {np.sqrt(np.interp(1e6, GRID, result['vctrl'])) * 1e9:.2f} nV/rtHz")
+        f"pA/rtHz with the switches on, vring {np.sqrt(np.interp(1e6, GRID, vring)) * 1e9:.2f} nV/rtHz "
+        f"({100 * np.interp(1e6, GRID, result['vring_flicker']) / np.interp(1e6, GRID, vring):.0f} % of its density "
+        f"from flicker), vctrl from the resistor {np.sqrt(np.interp(1e6, GRID, result['vctrl'])) * 1e9:.2f} nV/rtHz")
     return result
 
 
@@ -291,6 +308,7 @@ def main():
     try:
         corner = spice.Corner()
         log(f"corner {corner.name}; every figure is an estimate from simulated sensitivities and device noise")
+        log(f"every .noise run uses {DEFAULT_COEFFICIENTS}")
         # One ngspice run at a time
         blocks.RUNS = threading.BoundedSemaphore(1)
         rscale = modelfit.corner_scale("rscale")
@@ -313,15 +331,14 @@ def main():
                                    modelfit.FILTER_C1 * cscale, modelfit.FILTER_C2 * cscale, *regulator, PERIOD / 2)
         gains = budget.transfers(GRID, open_gain, DIVIDE, icp, point["ring_gain"], regulator)
         white, flicker = budget.ring_phase_noise(GRID, kicks["phases"], kicks["isf"], kicks["bias_phases"], devices)
-        output = {
-            "ring": (white + flicker) * gains["ring"],
-            "regulator": sources["vring"] * gains["vring"],
-            "resistor": sources["vctrl"] * gains["vctrl"],
-            "pump": budget.gated(sources["pump_white"], sources["pump_flicker"], duty) * gains["pump"],
-        }
+        output = budget.output_noise((white, flicker), sources, gains, duty)
         jitter = budget.shares(GRID, output, CARRIER_HZ)
         ring_parts = budget.shares(GRID, {"white": white * gains["ring"], "flicker": flicker * gains["ring"]},
                                    CARRIER_HZ)
+
+        # Repeat with every device's flicker density raised tenfold, as a sensitivity
+        raised = budget.shares(GRID, budget.output_noise((white, flicker), sources, gains, duty, FLICKER_SENSITIVITY),
+                               CARRIER_HZ)
         output["total"] = sum(output[name] for name in budget.SOURCES)
         path = corner.folder / "budget_noise.txt"
         budget.write_spectra(path, GRID, output, f"Maistep noise budget estimate, corner {corner.name}, N = {DIVIDE}, "
@@ -335,8 +352,12 @@ def main():
     log(f"Icp {icp * 1e6:.2f} uA, pump on for {duty * 100:.2f} % of each reference cycle")
     log(f"spectra written to {path}")
     log(f"estimate: integrated jitter {jitter['total'] * 1e12:.3f} ps rms from 100 kHz to 125 MHz at "
-        f"{CARRIER_HZ / 1e9:.2f} GHz, {cpu:.0f} s of CPU")
-    figures = {"jitter_ps": jitter["total"] * 1e12}
+        f"{CARRIER_HZ / 1e9:.2f} GHz, {cpu:.0f} s of CPU, with {DEFAULT_COEFFICIENTS}")
+    log(f"sensitivity: {raised['total'] * 1e12:.3f} ps rms with every device's flicker density raised "
+        f"{FLICKER_SENSITIVITY} times (ring {raised['ring'] * 1e12:.3f}, regulator {raised['regulator'] * 1e12:.3f}, "
+        f"resistor {raised['resistor'] * 1e12:.3f}, pump {raised['pump'] * 1e12:.3f} ps)")
+    print(f"# budget: estimate; every .noise run uses {DEFAULT_COEFFICIENTS}")
+    figures = {"jitter_ps": jitter["total"] * 1e12, "jitter_flicker10_ps": raised["total"] * 1e12}
     figures.update({f"{name}_ps": jitter[name] * 1e12 for name in budget.SOURCES})
     figures.update({"ring_white_ps": ring_parts["white"] * 1e12, "ring_flicker_ps": ring_parts["flicker"] * 1e12,
                     "band": point["band"], "pump_code": point["code"], "vctrl_mv": point["vctrl"] * 1e3,

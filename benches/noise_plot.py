@@ -38,8 +38,9 @@ def phase_noise_plot(spectra_path, output, run):
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left", fontsize=8)
     figure.text(0.01, 0.01, "Estimate from the noise budget (benches/budget.py): impulse sensitivity and .noise "
-                "of the schematic, carried through the loop model.", fontsize=6)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+                "of the schematic, carried through the loop model.\nEvery .noise run uses BSIM-CMG's default noise "
+                "coefficients, because the ASAP7 model cards set none.", fontsize=6)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(output)
     print(f"noise_plot: wrote {output}")
 

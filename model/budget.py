@@ -221,6 +221,25 @@ def gated(white, flicker, duty):
     return duty * np.asarray(white, dtype=float) + duty ** 2 * np.asarray(flicker, dtype=float)
 
 
+def output_noise(ring, sources, gains, duty, flicker_factor=1.0):
+    """Output phase noise of each source (rad^2/Hz), every flicker density scaled by flicker_factor.
+
+    ring is (white, flicker) of the free-running ring in rad^2/Hz. sources holds the pump's
+    current, vring and vctrl densities, the first two as white and flicker parts. The filter
+    resistor has no flicker. Each device's flicker is a source of its own in .noise, so a
+    factor on its density scales its contribution at the output by the same factor.
+    """
+    if not flicker_factor >= 0:
+        raise BudgetError(f"flicker factor {flicker_factor} is negative")
+    white, flicker = ring
+    return {
+        "ring": (white + flicker_factor * flicker) * gains["ring"],
+        "regulator": (sources["vring_white"] + flicker_factor * sources["vring_flicker"]) * gains["vring"],
+        "resistor": sources["vctrl"] * gains["vctrl"],
+        "pump": gated(sources["pump_white"], flicker_factor * sources["pump_flicker"], duty) * gains["pump"],
+    }
+
+
 def shares(frequency, output, carrier_hz):
     """Jitter in seconds of each source's output phase noise, and their root sum of squares."""
     result = {name: jitter_seconds(frequency, density, carrier_hz) for name, density in output.items()}

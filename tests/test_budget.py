@@ -200,13 +200,82 @@ def test_cycle_statistics_ignore_uneven_phases():
     assert rms == pytest.approx(1 / np.sqrt(2), rel=0.02)
 
 
-def test_regulator_noise_run_carries_the_lock_point_load(tmp_path):
-    print("block noise deck with the ring's load at band 3 and 450.1 mV")
+def block_noise_deck(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join(f".subckt {cell} a b\nN1 a b b b nfet nfin=2\n.ends\n"
-                               for cell in ("maistep_bias", "maistep_dac", "maistep_pump")))
+    netlist.write_text("".join(f".subckt {cell} a b\nN{cell[8:]}1 a b b b nfet nfin=2\n.ends\n"
+                               for cell in ("maistep_bias", "maistep_dac", "maistep_pump", "maistep_reg")))
     corner = SimpleNamespace(vdd=0.7, header=tmp_path / "header.spice", netlist=netlist, folder=tmp_path)
     point = {"code": 6, "vctrl": 0.4473, "vring": 0.4501, "current": 6.377e-3, "current_slope": 40.66e-3}
-    text, _ = bench.blocks_noise_deck(corner, point, netlist)
+    return bench.blocks_noise_deck(corner, point, netlist)
+
+
+def test_regulator_noise_run_carries_the_lock_point_load(tmp_path):
+    print("block noise deck with the ring's load at band 3 and 450.1 mV")
+    text, _ = block_noise_deck(tmp_path)
     load = [line for line in text.splitlines() if line.startswith("Bload")]
     assert load == ["Bload vring 0 I = 6.377000e-03 + 4.066000e-02 * (v(vring) - 0.450100)"]
+
+
+def test_block_noise_run_keeps_each_device_flicker(tmp_path):
+    print("pump and regulator runs list the flicker of their own devices")
+    text, flicker = block_noise_deck(tmp_path)
+    assert flicker["pump"] == ["onoise_n.xbias_pump.nbias1_1overf", "onoise_n.xdac.ndac1_1overf",
+                               "onoise_n.xpump.npump1_1overf"]
+    assert flicker["regulator"] == ["onoise_n.xbias_reg.nbias1_1overf", "onoise_n.xreg.nreg1_1overf"]
+    lines = text.splitlines()
+    regulator = lines.index("setplot noise3")
+    assert lines[regulator - 1].startswith("noise v(vring) vvctrl_reg") and lines[regulator - 1].endswith(" 1")
+    assert lines[regulator + 1] == ("wrdata regulator_noise.txt onoise_spectrum onoise_n.xbias_reg.nbias1_1overf "
+                                    "onoise_n.xreg.nreg1_1overf")
+
+
+def test_flicker_is_split_from_the_total():
+    print("two devices of 1e-18 and 3e-18 V^2/Hz flicker under a total of 1e-17 V^2/Hz")
+    frequency = np.logspace(4, 9, 51)
+    table = {"frequency": frequency, "onoise_spectrum": np.full(51, np.sqrt(1e-17)),
+             "one": np.full(51, 1e-9), "two": np.full(51, np.sqrt(3e-18))}
+    white, flicker = bench.split_flicker(table, ["one", "two"])
+    assert flicker == pytest.approx(np.full(bench.GRID.size, 4e-18), rel=1e-9)
+    assert white == pytest.approx(np.full(bench.GRID.size, 6e-18), rel=1e-9)
+    # Flicker above the total means a mislabelled column
+    table["two"] = np.full(51, np.sqrt(2e-17))
+    with pytest.raises(budget.BudgetError):
+        bench.split_flicker(table, ["one", "two"])
+    with pytest.raises(KeyError):
+        bench.split_flicker(table, ["three"])
+
+
+def noise_sources(size, scale=1.0):
+    return {"pump_white": np.full(size, 4e-24 * scale), "pump_flicker": np.full(size, 1e-22 * scale),
+            "vring_white": np.full(size, 2e-18 * scale), "vring_flicker": np.full(size, 3e-18 * scale),
+            "vctrl": np.full(size, 5e-18 * scale)}
+
+
+def test_output_noise_raises_only_the_flicker():
+    print("flicker raised tenfold against the budget as it stands")
+    size = 3
+    gains = {"ring": np.full(size, 0.5), "vring": np.full(size, 2.0), "vctrl": np.full(size, 3.0),
+             "pump": np.full(size, 7.0)}
+    ring = (np.full(size, 1e-12), np.full(size, 2e-13))
+    sources = noise_sources(size)
+    duty = 0.02
+    base = budget.output_noise(ring, sources, gains, duty)
+    assert base["ring"] == pytest.approx(np.full(size, 1.2e-12 * 0.5))
+    assert base["regulator"] == pytest.approx(np.full(size, 5e-18 * 2.0))
+    assert base["resistor"] == pytest.approx(np.full(size, 5e-18 * 3.0))
+    assert base["pump"] == pytest.approx(np.full(size, (duty * 4e-24 + duty ** 2 * 1e-22) * 7.0))
+
+    raised = budget.output_noise(ring, sources, gains, duty, 10)
+    assert raised["ring"] == pytest.approx(np.full(size, 3e-12 * 0.5))
+    assert raised["regulator"] == pytest.approx(np.full(size, 32e-18 * 2.0))
+    assert raised["resistor"] == pytest.approx(base["resistor"])
+    assert raised["pump"] == pytest.approx(np.full(size, (duty * 4e-24 + duty ** 2 * 1e-21) * 7.0))
+
+    # No flicker at all leaves the white parts alone
+    white = budget.output_noise(ring, sources, gains, duty, 0)
+    assert white["regulator"] == pytest.approx(np.full(size, 2e-18 * 2.0))
+    with pytest.raises(budget.BudgetError):
+        budget.output_noise(ring, sources, gains, duty, -1)
+    del sources["vring_flicker"]
+    with pytest.raises(KeyError):
+        budget.output_noise(ring, sources, gains, duty)
