@@ -3,21 +3,25 @@ PYTHON ?= python3
 CONFIG := signoff/maistep.toml
 CELLS := $(wildcard spice/maistep_*.sp)
 
+# Print the benches' progress from their logs while signoff runs (folder, then the command)
+FOLLOW = $(PYTHON) -m benches.follow
+SIM_OUT = build/signoff/maistep.sim.$(1)
+
 .PHONY: all loop model logic bands ripple divider detector spur duty supply budget lint unit signoff wire-loads pending failed plots tuning area crossings flow logic-layout test clean
 
 all: loop
 
 # run the loop bench at the typical corner
 loop: $(CELLS)
-	signoff sim $(CONFIG) loop --corner tt
+	$(FOLLOW) $(call SIM_OUT,loop) -- signoff sim $(CONFIG) loop --corner tt --out $(call SIM_OUT,loop)
 
 # fit the blocks and run the model at the typical corner
 model: $(CELLS)
-	signoff sim $(CONFIG) model --corner tt
+	$(FOLLOW) $(call SIM_OUT,model) -- signoff sim $(CONFIG) model --corner tt --out $(call SIM_OUT,model)
 
 # run one circuit bench at the typical corner
 bands ripple divider detector spur duty supply budget: $(CELLS)
-	signoff sim $(CONFIG) $@ --corner tt
+	$(FOLLOW) $(call SIM_OUT,$@) -- signoff sim $(CONFIG) $@ --corner tt --out $(call SIM_OUT,$@)
 
 # run the logic's reset test and its testbench around the models
 logic:
@@ -43,11 +47,12 @@ unit:
 
 # run every row at every corner
 signoff:
-	signoff run $(CONFIG)
+	$(FOLLOW) build/signoff/maistep -- signoff run $(CONFIG) --out build/signoff/maistep
 
 # rerun every row with doubled wire loads and compare it with the last sign-off run
 wire-loads:
-	@status=0; signoff run $(CONFIG) -D cwire=0.3f --out build/signoff/wire_loads || status=$$?; \
+	@status=0; $(FOLLOW) build/signoff/wire_loads -- signoff run $(CONFIG) -D cwire=0.3f --out build/signoff/wire_loads \
+	    || status=$$?; \
 	$(PYTHON) -m benches.wire_loads signoff/maistep.limits.toml build/signoff/maistep/spec/values.csv \
 	    build/signoff/wire_loads/spec/values.csv > build/wire_loads.md && cat build/wire_loads.md; exit $$status
 
@@ -60,7 +65,8 @@ plots:
 
 # run the bands bench at 25 C and 0.70 V for the tuning plot
 tuning:
-	signoff sim $(CONFIG) bands --corner tt --at temp=25 --at vdd=0.70
+	$(FOLLOW) $(call SIM_OUT,bands) -- signoff sim $(CONFIG) bands --corner tt --at temp=25 --at vdd=0.70 \
+	    --out $(call SIM_OUT,bands)
 
 # estimate the area from the schematic cells and the logic's routed core area (LOGIC_UM2, LOGIC_RUN)
 area:
@@ -71,12 +77,15 @@ CROSSING_BENCHES := model bands divider spur duty ripple supply
 crossings: $(CELLS)
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	  echo "crossings: $$bench at slow and cold, and fast and hot at low supply"; \
-	  signoff sim $(CONFIG) $$bench --corner ss_hot --at temp=-20 --out build/crossings/slow_cold/$$bench || status=1; \
-	  signoff sim $(CONFIG) $$bench --corner ff_cold --at temp=110 --at vdd=0.665 \
-	      --out build/crossings/fast_hot_low_supply/$$bench || status=1; \
+	  $(FOLLOW) build/crossings/slow_cold/$$bench -- signoff sim $(CONFIG) $$bench --corner ss_hot --at temp=-20 \
+	      --out build/crossings/slow_cold/$$bench || status=1; \
+	  $(FOLLOW) build/crossings/fast_hot_low_supply/$$bench -- signoff sim $(CONFIG) $$bench --corner ff_cold \
+	      --at temp=110 --at vdd=0.665 --out build/crossings/fast_hot_low_supply/$$bench || status=1; \
 	  echo "crossings: $$bench with the passives against the transistors"; \
-	  signoff sim benches/crossings.toml $$bench --corner ss_passives_low --out build/crossings/ss_passives_low/$$bench || status=1; \
-	  signoff sim benches/crossings.toml $$bench --corner ff_passives_high --out build/crossings/ff_passives_high/$$bench || status=1; \
+	  $(FOLLOW) build/crossings/ss_passives_low/$$bench -- signoff sim benches/crossings.toml $$bench \
+	      --corner ss_passives_low --out build/crossings/ss_passives_low/$$bench || status=1; \
+	  $(FOLLOW) build/crossings/ff_passives_high/$$bench -- signoff sim benches/crossings.toml $$bench \
+	      --corner ff_passives_high --out build/crossings/ff_passives_high/$$bench || status=1; \
 	done; exit $$status
 
 pending:
@@ -85,7 +94,7 @@ pending:
 
 # list what failed outside the open list last, where a short log shows it
 test: unit lint
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; $(FOLLOW) build/signoff/maistep -- signoff run $(CONFIG) --out build/signoff/maistep || status=$$?; \
 	$(MAKE) --no-print-directory pending failed; exit $$status
 
 failed:
