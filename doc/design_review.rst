@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan was reviewed before any circuit was designed. Each reviewer had only the specification, the plan and the locked limits, and reported faults that could be shown with a concrete failing case. The plan was then changed. A second set of cases, found by reading the plan and the specification, was added later and is listed from R-10 on. The first closed loop was then reviewed from its netlists, decks and waveforms, and its cases are listed from R-13 on. No limit was eased.
+The architecture plan was reviewed before any circuit was designed. Each reviewer had only the specification, the plan and the locked limits, and reported faults that could be shown with a concrete failing case. The plan was then changed. A second set of cases, found by reading the plan and the specification, was added later and is listed from R-10 on. The first closed loop was then reviewed from its netlists, decks and waveforms, and its cases are listed from R-13 on. The complete loop and the revised plan were reviewed in the same way, and their cases are R-22 to R-31. Faults that the project's own runs found later are listed from R-32 on. No limit was eased.
 
 Severity is *blocks* where the case makes a signed-off row fail, and *risk* where it can make the loop misbehave without a row failing.
 
@@ -112,30 +112,70 @@ Severity is *blocks* where the case makes a signed-off row fail, and *risk* wher
    * - R-20
      - A transistor ring run for a whole period at each supply-ripple frequency costs about 52 CPU minutes a corner, 33 of them at 1 MHz.
      - risk to CI time
-     - At 1 and 3 MHz the regulator's rejection is measured with the ring as its fitted load. The transistor ring runs from 10 to 100 MHz.
-     - supply_jitter (supply bench, which prints its CPU time).
+     - The transistor ring runs once with five tones of 10 mV peak-to-peak (10 to 90 MHz) in one 100 ns window, and the regulator's rejection from 1 to 100 MHz comes from an AC sweep with the ring as its fitted load.
+     - supply_jitter (supply bench).
    * - R-21
      - A logic held in its locked state through the transistor run's start would enable the pump and run the divider before the first reference edge, and vctrl would fall from 0.447 to 0.36 V.
      - would block every lock row
      - The transistor run keeps its bench-driven start. Only the lock detector's window, which is the logic's part in lock, is carried onto the gate input.
      - loop_count, loop_correction and the lock rows at every corner.
    * - R-22
+     - The band is chosen once, at the search. At ss and 0.665 V the ring runs about 10 % slower at 110 C than at -20 C, so a part calibrated cold needs vring near 0.51 V once hot, where the regulator's bandwidth falls to 28.8 MHz and the loop's peaking at ss_hot with rscale and cscale 0.8 reads 2.11 dB (2.44 dB at 0.53 V).
+     - blocks peaking after warm-up
+     - The preset follows the lock point's own drift with temperature (about +0.26 mV/C), the control window stays 0.40 to 0.50 V, and the loop is judged at the lock point reached after calibrating at one end of the temperature range and running at the other.
+     - Not built yet: drift_bandwidth and drift_peaking (model bench) and drift_supply_jitter (supply bench). Listed on the open list (drift_rows).
+   * - R-23
+     - The supply bench sampled the ripple at 1, 3, 10, 20, 30, 50 and 100 MHz, while the ring path's weight peaks between samples, near 6 MHz at the crossing ss, 110 C, 0.665 V with passives at 0.8.
+     - blocks supply_jitter at a crossing
+     - The supply bench finds the worst frequency on a response fitted to five transistor tones and swept at 100 points a decade, prints it (supply.worst_mhz), and fails when the fit misses a tone by more than 10 % of its peak.
+     - supply_jitter at every corner. The drifted lock point is not built yet (drift_supply_jitter, drift_rows).
+   * - R-24
+     - vring sits 17 to 19 mV above vctrl at ss, 110 C, 0.665 V with passives at 0.8, and 14 mV at ss_hot with a 3 mA load, against the regulator's 10 mV budget, and the open list did not name it.
+     - risk to the lock point and the band choice
+     - Listed until the regulator is redesigned. The model carries the fitted line.
+     - The model bench's reg_offset_mv at every corner. Listed on the open list (budget_regulator_offset).
+   * - R-25
+     - The kit draws gates of 20 nm only (ASAP7 Design Rule Manual, rule GATE.W.1), and its cards are fitted at 21 nm, while the ring, ripple, pump, DAC, bias, preset and regulator use l = 30 to 300 nm for matching, output resistance and flicker noise.
+     - blocks every analog figure of those blocks
+     - Every transistor at l = 20n, with a long device drawn as a series stack of 20 nm gates or more fins, chosen by measurement.
+     - Not built yet: a unit test that fails on any other length, and every row rerun. Listed on the open list (layout_gate_length).
+   * - R-26
+     - The regulator's 1.8 nF output capacitor is 86 % of the macro's 0.21 mm2 and is ideal in every run. As a thin-oxide MOS capacitor it would leak through its gate oxide, which loads vring and is in no figure.
+     - risk to area, power and the regulator's offset
+     - Cout of 15 to 25 pF with the amplifier's pole dominant (R-28), and a total area of 0.04 mm2 or less.
+     - Not built yet: the regulator's redesign, its fit at every corner, and the area estimate (doc/area.md). Listed on the open list (regulator_cap_leakage).
+   * - R-27
+     - The ASAP7 cards set no noise parameter, so every .noise result uses BSIM-CMG's default coefficients, and the budget did not say so.
+     - risk to the jitter figure
+     - The budget bench states the default coefficients in its output and prints the jitter with every device's flicker density raised tenfold (budget.jitter_flicker10_ps) as a sensitivity that gates nothing.
+     - jitter (budget bench at tt), with the sensitivity printed beside it.
+   * - R-28
+     - The ring loads vring with about 25 ohm, so a 200 pF output capacitor puts the output pole at 22 to 53 MHz, and no compensation then reaches the regulator's 100 to 150 MHz.
+     - would break the regulator at every corner
+     - Cout of 15 to 25 pF, the amplifier's pole dominant with its compensation capacitor from the pass gate to vdd, and the output pole above twice the regulator's bandwidth at every corner.
+     - Not built yet: the regulator's fit over the window at every corner, bandwidth, peaking and supply_jitter. Listed on the open list (budget_regulator_bandwidth, regulator_cap_leakage).
+   * - R-29
+     - At vring 0.533 V and vdd 0.665 V, 110 C, the pass device has about 4 kT/q left, the regulator's rejection falls to -23 dB, and the pump at code 15 with rscale 0.8 gives 49.5 uA up against 74.6 uA down.
+     - blocks drift_supply_jitter after a cold calibration
+     - The control window stays 0.40 to 0.50 V everywhere, and a drifted lock point outside it fails. The pump must keep its balance up to 0.50 V at ss_hot with rscale 0.8.
+     - The model bench's pump fit (budget_pump_mismatch on the open list). Not built yet: the drift rows (drift_rows).
+   * - R-30
+     - The sign-off's runs came to about 400 CPU minutes and 67 minutes on 8 cores, so a 2-core machine would pass CI's 120-minute limit.
+     - blocks every landing on a 2-core machine
+     - Each bench carries only the blocks that its figure needs, at the longest time step that keeps its figure within a checked tolerance: the loop bench takes its band from the bank equation and ends its settling runs at 400 ns, the bands bench steps at about 50 steps a cycle, the detector's step follows its truncation error, the ripple and divider benches carry only the counter under test, the supply bench runs its tones in one transient, and the flow builds clock trees for clk_ref and fb only. The ripple and divider rows can't share a run, because the sign-off tool's benches share no results.
+     - The clean-clone CI run with each bench's share (doc/notes/ci-time.md).
+   * - R-31
+     - The model reused the corner's own regulator fit at its rscale and cscale points, while at ss, 110 C, 0.665 V and vctrl 0.48 V the regulator rejects -27.3 dB with passives at 0.8 against -44.7 dB at 1.2.
+     - blocks supply_jitter at a legal crossing
+     - The model bench fits the regulator at every rscale and cscale that it sweeps, and the supply row gains a point at ss, 110 C, 0.665 V with passives at 0.8.
+     - Not built yet: bandwidth, peaking and supply_jitter with that fit and point. Listed on the open list (regulator_fit_passives).
+   * - R-32
      - The gain of detector and pump within 2 ps of zero phase error is 108 to 110 % of the DC pump current at every corner, because the reset NOR slows whichever latch falls second. The model took the DC current, so with the pump table of the time the locked loop's bandwidth at ss_hot was up to 21.2 MHz (loop equations on the bench's fit) while the model printed 19.3 MHz.
      - blocks bandwidth
      - The model bench runs the detector bench's deck at each corner and scales the pump current in the loop's equations by the measured ratio. The pump table is lowered to 6, 6, 5, then 5 throughout.
      - bandwidth and peaking (model bench, which prints near_gain_pct), and detector_gain.
-   * - R-23
+   * - R-33
      - A detector without its reset delay pumps no charge within 2 ps of zero phase error (4 ps at ss_hot), so the locked loop's gain collapses, and no row judged the detector's gain near lock.
      - risk
      - A detector bench measures the gain near zero against the gain at 10 to 20 ps, and a row of the project's own holds it to 85 % or more, which keeps the lowest bandwidth above 8 MHz.
      - detector_gain, and the planted fault that removes the reset delay.
-   * - R-24
-     - The kit draws gates of 20 nm only (ASAP7 Design Rule Manual, rule GATE.W.1), while the ring, ripple, pump, DAC, bias, preset and regulator use l = 30 to 300 nm for matching, output resistance and flicker noise.
-     - risk to layout
-     - None yet. A layout must build each long device as a stack of 20 nm gates, whose model differs from the single long device that the schematic simulates.
-     - Listed on the open list (layout_gate_length).
-   * - R-25
-     - The regulator's 1.8 nF output capacitor is an ideal capacitor in every run. As a thin-oxide MOS capacitor of about 0.18 mm2 it would leak through its gate oxide, which loads vring and is in no figure.
-     - risk to power and the regulator's offset
-     - None yet.
-     - Listed on the open list (regulator_cap_leakage).
