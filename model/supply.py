@@ -115,11 +115,12 @@ def worst_frequency(frequency, value):
 
     # Fit the parabola about the largest sample
     x = np.log(frequency[k - 1:k + 2]) - np.log(frequency[k])
-    curve, slope, _ = np.polyfit(x, value[k - 1:k + 2], 2)
+    coefficients = np.polyfit(x, value[k - 1:k + 2], 2)
+    curve, slope, _ = coefficients
     if curve >= 0:
         return float(frequency[k]), float(value[k])
     peak = float(np.clip(-slope / (2 * curve), x[0], x[2]))
-    level = float(np.polyval(np.polyfit(x, value[k - 1:k + 2], 2), peak))
+    level = float(np.polyval(coefficients, peak))
     return float(frequency[k] * np.exp(peak)), max(level, float(value[k]))
 
 
