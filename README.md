@@ -16,55 +16,57 @@ Each block is one hand-written subcircuit in `spice/`, and `spice/maistep_core.s
 
 ## Results
 
-The figures below come from `signoff sim` runs of each bench at each corner, on the code that each bench runs in this revision. doc/datasheet.md lists every run under Runs behind the figures. The loop, settling, bands, ripple, divider, detector, spur, duty and power figures are from the schematic. The bandwidth, peaking, lock time and supply jitter are from the model, fed by block runs on the schematic at the same corner, and the integrated jitter is an estimate from the noise budget. The logic's slack and routing figures are from the routed layout of the stock flow. No analog figure comes from an extracted layout, which does not exist.
+The figures below come from one run, the clean-clone CI run of commit ae4f2c6 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner). Later commits changed only documents. doc/datasheet.md lists the runs behind its plots under Runs behind the figures. The loop, settling, bands, ripple, divider, detector, spur, duty and power figures are from the schematic. The bandwidth, peaking, lock time and supply jitter are from the model, fed by block runs on the schematic at the same corner, and the integrated jitter is an estimate from the noise budget. The logic's slack and routing figures are from the routed layout of the stock flow. No analog figure comes from an extracted layout, which does not exist.
 
 | Figure | Source | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.63 ps | 2.53 ps | 7.12 ps | 10 ps or less |
-| Output frequency error, same cycles (freq_error_ppm) | schematic | 66.4 ppm | 3.1 ppm | 37.2 ppm | 100 ppm or less |
+| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.90 ps | 2.60 ps | 7.12 ps | 10 ps or less |
+| Output frequency error, same cycles (freq_error_ppm) | schematic | 67.5 ppm | 2.4 ppm | 37.2 ppm | 100 ppm or less |
 | Supply power, same cycles (power_mw) | schematic | 4.88 mW | 3.92 mW | 6.63 mW | 20 mW or less (tt) |
 | Ring cycles per feedback edge, minus N (count_error) | schematic | 0 | 0 | 0 | 0 |
-| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.02 ps | 3.23 ps | 7.50 ps | 1 ps or more |
-| Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | schematic | 23.1 ns | 50.5 ns | 11.4 ns | 80 ns or less |
-| Band chosen by the search (band) | schematic | 3 | 0 | 8 |  |
+| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.28 ps | 3.26 ps | 7.50 ps | 1 ps or more |
+| Preset, both filter nodes within 10 mV of 0.45 V (model bench's preset_settle_ns) | schematic | 23.1 ns | 50.5 ns | 11.4 ns | 80 ns or less |
+| Band chosen by the search rule on the bank equation (band) | schematic | 3 | 0 | 8 |  |
 | Pump code from the table (icp_code) | schematic | 6 | 6 | 5 |  |
-| Lock point (vctrl_lock_mv) | schematic | 446.99 mV | 451.36 mV | 448.92 mV | 0.40 to 0.50 V |
-| Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.50 GHz/V | 8.27 GHz/V | 11.15 GHz/V |  |
-| Worst margin of N = 8 to 15 inside a band, 4 points (cover_margin_pct) | schematic | 42.1 % | 40.7 % | 30.1 % | 0 % or more |
-| Least overlap of adjacent bands, 4 points (overlap_pct) | schematic | 77.3 % | 73.3 % | 82.1 % | 25 % or more |
+| Lock point (vctrl_lock_mv) | schematic | 446.99 mV | 451.37 mV | 448.92 mV | 0.40 to 0.50 V |
+| Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.68 GHz/V | 8.44 GHz/V | 11.31 GHz/V |  |
+| Worst margin of N = 8 to 15 inside a band, 4 points (cover_margin_pct) | schematic | 41.9 % | 40.5 % | 30.1 % | 0 % or more |
+| Least overlap of adjacent bands, 4 points (overlap_pct) | schematic | 77.4 % | 73.3 % | 82.1 % | 25 % or more |
 | Ripple count and logic decode error, ring at its fastest, 4 points (ripple count_error) | schematic | 0 | 0 | 0 | 0 |
 | Ring at its fastest, band 0 and vctrl 0.55 V, 4 points (ring_ghz) | schematic | 4.90 to 5.68 GHz | 4.45 to 5.16 GHz | 5.15 to 5.97 GHz |  |
 | Divider count error at N = 8 and 15, 4 points (divider count_error) | schematic | 0 | 0 | 0 | 0 |
-| Reference spur (spur_dbc) | schematic | -87.0 dBc | -102.1 dBc | -71.9 dBc | -35 dBc or less |
-| Output duty cycle, 30 mismatch seeds (duty_pct) | schematic | 50.22 to 51.70 % | 50.31 to 51.83 % | 50.17 to 51.63 % | 45 to 55 % |
-| Supply-induced jitter, 10 mV peak-to-peak, worst of 1 to 100 MHz (jitter_pp_ps) | model | 2.67 ps (3 MHz) | 2.08 ps (3 MHz) | 0.69 ps (10 MHz) | 40 ps or less (stretch 25) |
-| Integrated jitter, 100 kHz to 125 MHz at 3.75 GHz (jitter_ps) | estimate | 2.03 ps |  |  | 4 ps or less (stretch 3.5) |
-| Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 12.20 to 17.38 MHz | 15.07 to 19.53 MHz | 10.64 to 16.39 MHz | 8 to 20 MHz |
+| Reference spur (spur_dbc) | schematic | -90.6 dBc | -101.5 dBc | -85.7 dBc | -35 dBc or less |
+| Reference spur with rscale and cscale at 1.2 (ref_spur_passives_high, the project's own row) | schematic |  |  | -92.0 dBc | -35 dBc or less |
+| Output duty cycle, 30 mismatch seeds (duty_pct) | schematic | 50.21 to 51.70 % | 50.31 to 51.83 % | 50.18 to 51.64 % | 45 to 55 % |
+| Supply-induced jitter, 10 mV peak-to-peak, worst of 1 to 100 MHz (jitter_pp_ps, at worst_mhz) | model | 2.95 ps (3.57 MHz) | 2.76 ps (4.51 MHz) | 0.77 ps (10 MHz) | 40 ps or less (stretch 25) |
+| Integrated jitter, 100 kHz to 125 MHz at 3.75 GHz (jitter_ps) | estimate (BSIM-CMG default noise coefficients) | 2.03 ps |  |  | 4 ps or less (stretch 3.5) |
+| Same, every device's flicker density raised tenfold (jitter_flicker10_ps) | estimate, a sensitivity | 2.07 ps |  |  | none |
+| Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 12.20 to 17.37 MHz | 15.08 to 19.54 MHz | 10.70 to 16.52 MHz | 8 to 20 MHz |
 | Closed-loop peaking, same points (peaking_db) | model | 1.60 dB | 1.90 dB | 1.60 dB | 2 dB or less |
 | Lock from enable, band search included, every N (lock_us) | model | 0.88 to 0.97 us | 0.86 to 1.30 us | 0.74 to 0.86 us | 2 us or less |
 | Regulator bandwidth, fitted (reg_bw_mhz) | schematic | 138.6 MHz | 35.6 MHz | 303.9 MHz | 100 to 150 MHz (budget) |
-| Detector-and-pump gain within 2 ps of zero, as % of the gain at 10 to 20 ps (gain_near_zero_pct) | schematic | 107.2 % | 109.7 % | 107.0 % | 85 % or more (the project's own row) |
+| Detector-and-pump gain within 2 ps of zero, as % of the gain at 10 to 20 ps (gain_near_zero_pct) | schematic | 107.3 % | 109.7 % | 107.6 % | 85 % or more (the project's own row) |
 | Failed checks of the logic testbench, 28 cases (logic.failures) | logic and model | 0 | | | 0 |
 | Output bits unknown after reset (logic.unknown_outputs) | logic | 0 | | | 0 |
-| Worst setup slack of the routed logic, slow and fast libraries, 5 % derate (flow.setup_slack_ns) | routed layout | 0.445 ns | | | 0 or more |
-| Worst hold slack, same (flow.hold_slack_ns) | routed layout | 0.022 ns | | | 0 or more |
+| Worst setup slack of the routed logic, slow and fast libraries, 5 % derate (flow.setup_slack_ns) | routed layout | 0.430 ns | | | 0 or more |
+| Worst hold slack, same (flow.hold_slack_ns) | routed layout | 0.021 ns | | | 0 or more |
 | Routing violations (flow.violations) | routed layout | 0 | | | 0 |
 
-The settling run of the loop bench applies a 200 ps phase step at the lock point and runs 800 ns, with the ring and divider fitted at the corner. Before the step it checks the feedback period with the reference held, which must be 4 ns within 500 ppm. The model's settling run starts from the same vctrl and vc1, is aimed the same way, and is measured the same way.
+The settling run of the loop bench applies a 200 ps phase step at the lock point and runs 400 ns, with the ring and divider fitted at the corner. Before the step it checks the feedback period with the reference held, which must be 4 ns within 500 ppm. The model's settling run starts from the same vctrl and vc1, is aimed the same way, and is measured the same way.
 
 | Settling figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Held feedback period against 4 ns (settle_start_ppm) | +25.2 ppm | -131.8 ppm | -26.9 ppm | 500 ppm or less |
-| Peak error after the first zero crossing, transistors (peak_error_ps) | 23.28 ps | 23.06 ps | 32.40 ps |  |
-| Same, model (model_peak_error_ps) | 22.64 ps | 21.79 ps | 33.40 ps |  |
-| Difference (peak_error_diff_pct) | 2.8 % | 5.5 % | 3.1 % | 20 % or less |
-| Time until the error stays within 10 ps, transistors (settle_ns) | 180 ns | 168 ns | 184 ns |  |
-| Same, model (model_settle_ns) | 188 ns | 192 ns | 184 ns |  |
-| Difference (settle_diff_pct) | 4.4 % | 14.3 % | 0.0 % | 20 % or less |
+| Held feedback period against 4 ns (settle_start_ppm) | +28.0 ppm | -134.4 ppm | -25.4 ppm | 500 ppm or less |
+| Peak error after the first zero crossing, transistors (peak_error_ps) | 23.10 ps | 23.11 ps | 32.25 ps |  |
+| Same, model (model_peak_error_ps) | 22.37 ps | 21.85 ps | 33.10 ps |  |
+| Difference (peak_error_diff_pct) | 3.2 % | 5.5 % | 2.6 % | 20 % or less |
+| Time until the error stays within 10 ps, transistors (settle_ns) | 180 ns | 164 ns | 184 ns |  |
+| Same, model (model_settle_ns) | 184 ns | 184 ns | 184 ns |  |
+| Difference (settle_diff_pct) | 2.2 % | 12.2 % | 0.0 % | 20 % or less |
 
 The settling time at ss_hot is the thinnest of the model's agreements. Its 10 ps crossing comes late on a slow tail, so a small difference moves it by several cycles. With doubled wire loads the same comparison read 34.4 % with the pump table of the time (doc/wire_loads.md). The peaking at ss_hot (1.90 dB, N = 12) comes from the regulator's lag, whose bandwidth at ss_hot is 35.6 MHz against the 100 to 150 MHz of its budget. The model takes the pump current in its loop equations times the detector's measured gain near zero phase error (near_gain_pct, 108 to 110 %), because that gain sets the loop in lock.
 
-The logic's rows run in Icarus or in the flow at no transistor corner, so their figures stand in the tt column. The flow's figures come from `python3 -m benches.flow` on the logic of commit 1caa952, which differs from this revision's only in the pump table's reset value. The open list in `signoff/pending` holds the budgets that the measurements missed and the cases of the corner crossings.
+The logic's rows run in Icarus or in the flow at no transistor corner, so their figures stand in the tt column. The flow's figures come from the flow bench of the same run. The open list in `signoff/pending` holds the budgets that the measurements missed and the cases of the corner crossings.
 
 ## Using it
 
@@ -72,7 +74,7 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 
 | Command | What it does |
 |---|---|
-| `make` | runs the loop bench at the typical corner and prints its figures |
+| `make` | runs the loop bench at the typical corner, printing its progress and then its figures |
 | `make test` | runs the unit tests and the lint, then `signoff run signoff/maistep.toml` at every corner, then prints the open list and the failed items that are not on it (this is what CI runs) |
 | `make unit` | runs the unit tests of the measurement code alone |
 | `make model` | runs the model bench at the typical corner: the block fits, bandwidth, peaking and lock time |
@@ -88,22 +90,24 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 | `make wire-loads` | reruns every row with doubled wire loads (`-D cwire=0.3f`) and compares it with the last sign-off run (doc/wire_loads.md) |
 | `make failed` | lists the items of the last sign-off run that failed and are not on the open list |
 
-`signoff sim signoff/maistep.toml loop --corner tt` runs the loop bench at one corner while you work. Its decks, logs and waveforms stay in `build/signoff/`.
+Every target that runs a bench prints the bench's progress while it runs. signoff keeps each run's progress in its log (command.log of a command bench, the deck's own lines in run.log), and `benches/follow.py` prints what those logs gain until signoff returns, each line behind its corner or point. The loop bench takes about 25 minutes of wall time a corner on 2 cores.
+
+`signoff sim signoff/maistep.toml loop --corner tt` runs the loop bench at one corner while you work, without the progress. Its decks, logs and waveforms stay in `build/signoff/`.
 
 ## Loop bench
 
 `benches/fit.py` is the command bench `loop`. At each corner it runs these steps, printing progress as it goes:
 
-1. It brings both filter nodes from 0 V to the preset with the transistor bias, preset, filter and regulator, and prints the settling time to 10 mV (preset_settle_ns).
-2. It counts the ring over 16 reference cycles through the transistor regulator, ring, restorers and ripple counter, with the preset holding both filter nodes at 0.45 V, and compares the count with 16 N. Five binary-search steps and one step that keeps the nearer of the two final bands give the band. Each count run starts from uic and opens its window six reference cycles later, once the restorer has found its bias. Each new trial is counted together with the trials that can follow it, three runs at a time, so the search takes three rounds. The rule and the band are the same as one count at a time.
-3. It sets the pump code from the band's four upper bits through the default pump table.
-4. It finds the lock point, the vctrl at which the ring gives exactly N x 250 MHz, on open-loop runs of the same ring path. Runs at 0.45 and 0.46 V give a first estimate. Each round then runs the estimate and points 0.2 mV either side of it and takes the root of the line through them, until the root lies within that span. Each run also records the ring's mean supply voltage (vring) and current, and straight lines through the points within 20 mV give the ring's frequency and current against vring at the lock point.
-5. The settling run, beside the transistor run: the detector, pump, DAC, bias, filter, preset and regulator on transistors, with the ring and divider as XSPICE models fitted to the tuning runs of step 4. The oscillator's frequency is the lock point's straight line in vring, and its load on the regulator is a current that follows vring. It starts at the lock point and first runs with the reference held, and fails unless the feedback period is 4 ns within 500 ppm (settle_start_ppm). It then applies the first feedback edge 200 ps late and runs 800 ns. It gives the peak phase error after the first zero crossing (peak_error_ps) and the settling time to 10 ps (settle_ns).
-6. The transistor run: the whole core on transistors at N = 15, started at the lock point with 2 ps steps. The divider is held for 20 ns and then released. ngspice stops at the first feedback edge after the release, and the control script starts the reference there, aimed 5 ps ahead of the third feedback edge. The first reference edge meets the second feedback edge and only resets the detector, and the pump is enabled 1 ns after it. The ripple's gate then follows the lock detector's window, as the logic drives it in lock: a short Icarus run of maistep_ctrl (tb/maistep_window_tb.sv) gives its timing, 3 reference cycles after the edge that enables the pump, open for 16 cycles of every 21, so the ripple counts during the run as it does in the product. The run then goes on for 16 reference cycles, shorter than one whole window, so no count is judged there. It gives the ring cycles per feedback edge (count_error, the difference from N), the change in the error over the first six pumped cycles (correction_ps, positive when the first error was late and shrank), and over the last 10 reference cycles residual_ps (the largest reference-to-feedback edge error), freq_error_ppm (the output frequency error) and power_mw (the core's supply power, regulator and buffer included).
+1. It finds the band from the bank equation, as the spur and duty benches find it (`benches/modelfit.py`): short runs of the ring alone at bands 0, 6, 16 and 31 and vring 0.40, 0.45 and 0.50 V (band 21 as a check), and the regulator's fit at the preset. The band is the one that the logic's search rule picks from counts of the bank equation at the preset (the model's `loop.searched_band`), and the equation's root in that band is the first estimate of the lock point. The count on transistors is judged by the bands, ripple and divider benches and by loop_count.
+2. It sets the pump code from the band's four upper bits through the default pump table.
+3. It finds the lock point, the vctrl at which the ring gives exactly N x 250 MHz, on open-loop runs of the ring path on transistors (bias, preset, filter, regulator, ring, restorers, buffer and ripple). Each round runs two points 1 mV either side of the estimate, 30 ns each, and takes the root of the line through them, until the root lies within that span. Each run also records the ring's mean supply voltage (vring) and current, and straight lines through the points within 20 mV give the ring's frequency and current against vring at the lock point.
+4. The settling run, beside the transistor run: the detector, pump, DAC, bias, filter, preset and regulator on transistors, with the ring and divider as XSPICE models fitted to the tuning runs of step 3. The oscillator's frequency is the lock point's straight line in vring, and its load on the regulator is a current that follows vring. It starts at the lock point and first runs with the reference held, and fails unless the feedback period is 4 ns within 500 ppm (settle_start_ppm). It then applies the first feedback edge 200 ps late and runs 400 ns. It gives the peak phase error after the first zero crossing (peak_error_ps) and the settling time to 10 ps (settle_ns), and fails unless the error has settled before its last 10 reference cycles (360 to 400 ns).
+5. The transistor run: the whole core on transistors at N = 15, started at the lock point with 2 ps steps. The divider is held for 20 ns and then released. ngspice stops at the first feedback edge after the release, and the control script starts the reference there, aimed 5 ps ahead of the third feedback edge. The first reference edge meets the second feedback edge and only resets the detector, and the pump is enabled 1 ns after it. The ripple's gate then follows the lock detector's window, as the logic drives it in lock: a short Icarus run of maistep_ctrl (tb/maistep_window_tb.sv) gives its timing, 3 reference cycles after the edge that enables the pump, open for 16 cycles of every 21, so the ripple counts during the run as it does in the product. The run then goes on for 16 reference cycles, shorter than one whole window, so no count is judged there. It gives the ring cycles per feedback edge (count_error, the difference from N), the change in the error over the first six pumped cycles (correction_ps, positive when the first error was late and shrank), and over the last 10 reference cycles residual_ps (the largest reference-to-feedback edge error), freq_error_ppm (the output frequency error) and power_mw (the core's supply power, regulator and buffer included).
+6. The model's settling run, beside the transistor run after the settling run: the detector, pump and regulator are fitted at the corner as in the model bench, the ring is the lock point's straight line, and the core model starts from the settling run's vctrl and vc1 in Icarus. It runs 400 ns, is aimed and measured as the settling run is, and gives model_peak_error_ps, model_settle_ns, and their differences from the transistor figures in % (peak_error_diff_pct and settle_diff_pct).
 
-7. The model's settling run, after the two runs: the detector, pump and regulator are fitted at the corner as in the model bench, the ring is the lock point's straight line, and the core model starts from the settling run's vctrl and vc1 in Icarus. It is aimed and measured as the settling run is, and gives model_peak_error_ps, model_settle_ns, and their differences from the transistor figures in % (peak_error_diff_pct and settle_diff_pct).
+The bench runs at most two ngspice or Icarus runs at once, so it needs two cores. The transistor run takes one of them for most of the bench's time, and the settling run, the model's block fits and its Icarus run take the other. The preset's settling time (preset_settle_ns) comes from the model bench, which runs the same preset deck.
 
-The specification allows the settling and transistor runs in place of one whole-loop run wherever that run would take over 30 minutes a corner. The whole core on transistors would need close to two hours a corner for 800 ns, as the note "The whole loop on transistors is too slow for one run" in doc/notes explains.
+The specification allows the settling and transistor runs in place of one whole-loop run wherever that run would take over 30 minutes a corner. The whole core on transistors would need close to two hours a corner for 800 ns, as the note "The whole loop on transistors is too slow for one run" in doc/notes explains. The note "The loop bench spent most of its CPU on the band counts" gives the bench's CPU.
 
 The reference and every control bit reach the circuit through 50 ohm and a kit buffer cell (BUFx2_ASAP7_75t_R). With `--stand-in ring,pfd,...` the bench replaces the named blocks with the behavioural stand-ins in `benches/standin/`, which closed the loop before the transistor blocks existed.
 
@@ -117,14 +121,14 @@ Each circuit row of the specification has its own bench, which carries only the 
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| bands (`benches/bands.sp`, `benches/bands.py`) | bias, regulator, ring and both restorers, every band at vctrl 0.40, 0.45 and 0.50 V, one transient a voltage with the band bits stepped in Gray order | cover_margin_pct for each N from 8 to 15 (the margin to the nearer edge of the best band as a % of its span, negative for an N that lies more than 13 % from every band's preset frequency), overlap_pct for each adjacent pair of bands |
-| ripple (`benches/ripple.sp`, `benches/ripple_decode.py`) | the ring at band 0 and vctrl 0.55 V into the count restorer, the held divider and the ripple, a 64 ns gate window read 40 ns after it closes, then the ripple's edges replayed into maistep_ctrl in Icarus | count_error of the window and of the logic's decode at 16 N - 1, 16 N and 16 N + 1 for N = 8 and 15, ring_ghz |
-| divider (`benches/divider.sp`) | the same ring into the divider at N = 8 and then 15, released from its hold | count_error at each N |
+| bands (`benches/bands.sp`, `benches/bands.py`) | bias, regulator, ring and both restorers, every band at vctrl 0.40, 0.45 and 0.50 V, one transient a voltage with the band bits stepped in Gray order, each band timed over four whole cycles after a measured settling wait, at 5, 4 and 3.5 ps steps at the three voltages | cover_margin_pct for each N from 8 to 15 (the margin to the nearer edge of the best band as a % of its span, negative for an N that lies more than 13 % from every band's preset frequency), overlap_pct for each adjacent pair of bands |
+| ripple (`benches/ripple.sp`, `benches/ripple_decode.py`) | the ring at band 0 and vctrl 0.55 V into the count restorer and the ripple, with the held divider's clock input as its other load, a 64 ns gate window read 40 ns after it closes, then the ripple's edges replayed into maistep_ctrl in Icarus | count_error of the window and of the logic's decode at 16 N - 1, 16 N and 16 N + 1 for N = 8 and 15, ring_ghz |
+| divider (`benches/divider.sp`) | the same ring into the divider, loaded by the ripple's clock input and the detector's fb input, at N = 8 and then 15, released from its hold, stopping at the last counted feedback edge | count_error at each N |
 | detector (`benches/detector.sp`, `benches/detector.py`) | detector, DAC, bias and pump at code 5 into vctrl held at 0.45 V, fb lagging ref by 0, ±1, ±2, ±4, ±10 and ±20 ps in turn, the charge of each cycle integrated | gain_near_zero_pct (the slope of charge against lag within 2 ps as a % of the slope at 10 to 20 ps, the lower side), up_gain_ua and dn_gain_ua; the row detector_gain (85 % or more) is the project's own, against a dead zone |
-| spur (`benches/spur.py`) | detector, pump, DAC, bias, filter, preset and regulator in lock at N = 15, fb placed at the static phase offset that holds vctrl, the regulator loaded by the ring's fitted current | spur_dbc, the largest sideband of the vring ripple through the ring's gain as narrow-band FM |
+| spur (`benches/spur.py`) | detector, pump, DAC, bias, filter, preset and regulator in lock at N = 15, fb placed by a bracketed search at the static phase offset that holds vctrl, the regulator loaded by the ring's fitted current | spur_dbc, the largest sideband of the vring ripple through the ring's gain as narrow-band FM |
 | duty (`benches/duty.py`) | ring, output restorer and buffer into 10 fF at 3.75 GHz, 30 fixed seeds of delvtrand (sigma_vt1 / sqrt(nfin)) on every device | duty_pct for every seed |
-| supply (`benches/supply.py`, `model/supply.py`) | regulator and ring with 10 mV peak-to-peak on vdd at 10 to 100 MHz, the regulator with the ring's fitted load at 1 and 3 MHz, the delay and pump paths from supply steps, then the paths through the loop's response | jitter_pp_ps at the worst ripple frequency (model fed by the bench) |
-| budget (`benches/budget.py`, `model/budget.py`, tt only) | the ring's impulse sensitivity from 30 paired charge kicks, .noise at 8 points of the cycle, and .noise of the pump, regulator and filter, carried through the loop's transfer functions | jitter_ps, an estimate, with each source's share |
+| supply (`benches/supply.py`, `model/supply.py`) | regulator and ring with five tones of 10 mV peak-to-peak on vdd at once (10, 30, 50, 70 and 90 MHz), an AC sweep of the regulator with the ring's fitted load from 1 to 100 MHz, the delay and pump paths from supply steps, then a response fitted to the tones and swept through the loop's response at 100 points a decade | jitter_pp_ps at the worst ripple frequency, found between the sweep's points (worst_mhz), and the fit's worst miss of the tones (fit_error_pct, 10 % of the fitted peak or less, or the bench fails) (model fed by the bench) |
+| budget (`benches/budget.py`, `model/budget.py`, tt only) | the ring's impulse sensitivity from 30 paired charge kicks, .noise at 8 points of the cycle, and .noise of the pump, regulator and filter, carried through the loop's transfer functions | jitter_ps, an estimate with BSIM-CMG's default noise coefficients, with each source's share, and jitter_flicker10_ps with every device's flicker density raised tenfold (a sensitivity that gates nothing) |
 
 The spur, duty, supply and budget benches find the lock point for N = 15 in one way (`benches/modelfit.py`), from a bank equation fitted to short ring runs at the corner, and the spur and duty benches then correct vring on the ring itself until it runs within 0.1 % of 3.75 GHz. `make bands` (and ripple, divider, detector, spur, duty, supply, budget) runs one bench at the typical corner.
 
@@ -134,7 +138,7 @@ The spur, duty, supply and budget benches find the lock point for N = 15 in one 
 
 ## Planted faults
 
-Four slips that a designer could make are kept as patches in `tests/faults/`. signoff's faults check applies each to a copy of the project and reruns the row that must catch it at every corner. The flow's fault is judged only by `signoff run signoff/maistep.toml --release`, not in CI, because the whole flow then reruns and took 43 minutes on 2 threads.
+Four slips that a designer could make are kept as patches in `tests/faults/`. signoff's faults check applies each to a copy of the project and reruns the row that must catch it at every corner. The flow's fault reruns the whole flow once, which took 12.9 minutes on 2 threads.
 
 | Patch | Slip | Row that fails |
 |---|---|---|

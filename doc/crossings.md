@@ -60,7 +60,7 @@ The first slow_cold model run stopped on a line of the lock testbench's output (
 | ff_passives_high | bands | band_cover | 42.5 % | 0 % or more | met |
 | ff_passives_high | bands | band_overlap | 76.7 % | 25 % or more | met |
 | ff_passives_high | divider | divider_fast | 0 (4 points) | 0 | met |
-| ff_passives_high | spur | ref_spur | not measured | | the bench's phase placement misses its tolerance (-80.3 dBc in a diagnostic run) |
+| ff_passives_high | spur | ref_spur | -92.0 dBc | -35 dBc or less | met (spur bench with the bracketed placement, working tree of 2026-12-21) |
 | ff_passives_high | duty | duty_cycle | 51.52 % (50.29 to 51.52, 30 seeds) | 45 to 55 % | met |
 | ff_passives_high | supply | supply_jitter | 0.72 ps | 40 ps or less (25 ps stretch) | met |
 
@@ -74,7 +74,7 @@ The model bench's block fits give the figures that the loop model takes. Those t
 | Regulator bandwidth (MHz) | 107.6 | 97.5 | 39.4 | 229.3 | 100 to 150 |
 | Worst pump up/down mismatch (%) | +8.9 | -8.4 | -26.4 | -8.1 | 5 |
 
-The regulator bandwidth and the pump mismatch miss their targets at the sign-off corners too, and both stand on the open list. The preset, the detector's reset pulse and the spur bench's placement at the crossings stand there as well.
+The regulator bandwidth and the pump mismatch miss their targets at the sign-off corners too, and both stand on the open list. The preset and the detector's reset pulse at the crossings stand there as well.
 
 ## Findings
 
@@ -89,9 +89,9 @@ Every loop row would hold with the preset 14 mV low.
 
 **Detector reset pulse at slow and cold.** The reset pulse is 118.6 ps at slow_cold against the 40 to 60 ps target, and 39.0 ps at fast_hot_low_supply. The starved stage of the reset delay was tuned so that heat offsets the slow process, and at the crossings the two push the same way. The loop rows and the reference spur still hold at slow_cold. The note "Detector reset pulse at slow and cold" has the cause and a proposed fix.
 
-**Spur bench at ff_passives_high.** The spur bench places fb by one secant step between trial phases of -4 and +4 ps. At ff_passives_high the net charge a cycle is -105.9 aC at -4 ps and +72.6 aC at +4 ps, the step lands at +0.75 ps, and +24.6 aC (1.10 ps of phase) remains against the bench's 0.5 ps tolerance, so the bench stops before it measures the spur. At the other crossings the same step leaves 0.14 to 0.30 ps. With the trial phases moved to 0 and +2 ps (a temporary configuration, diagnostic only, build/dev_crossings_spur_near_trials) the step leaves 0.20 ps, and the largest sideband is -80.3 dBc at 250 MHz, well inside the -35 dBc limit. The failure is a limit of the bench's search. A second secant step from the placed phase was tried and taken back, because it missed at ff_cold, where the single step passes (the note "Spur bench placement at ff_passives_high"). The case stands on the open list.
+**Spur bench at ff_passives_high.** The spur bench once missed its 0.5 ps placement tolerance here. The cause was the charge measurement (meas integ's Simpson rule and the 2 ps step grid), not the circuit (the note "Spur bench placement at ff_passives_high"). With an integrating capacitor, 1 ps steps and a bracketed search it balances in one step and reads -92.0 dBc. The project's own row ref_spur_passives_high judges the case in CI. The other crossings were not rerun with the new spur bench, so their spur figures above come from the old one.
 
-**Supply rejection at ss_passives_low.** The supply jitter reaches 18.65 ps at ss_passives_low, inside the 40 ps limit and the 25 ps stretch, against 2.7 ps or less at the three corners in the sign-off run of 6ad3ae9. The regulator rejects 3 MHz by only 30.6 dB there, and the ring path alone gives 18.6 ps of it. The loop locks in band 2 with vring at 475 mV, 190 mV below vdd, and the regulator's bandwidth is 39.4 MHz. The row holds, so no note was written, but the margin to the stretch row is 6 ps.
+**Supply rejection at ss_passives_low.** The supply jitter reaches 18.65 ps at ss_passives_low, inside the 40 ps limit and the 25 ps stretch, against 2.7 ps or less at the three corners in the sign-off run of 6ad3ae9. The regulator rejects 3 MHz by only 30.6 dB there, and the ring path alone gives 18.6 ps of it. The loop locks in band 2 with vring at 475 mV, 190 mV below vdd, and the regulator's bandwidth is 39.4 MHz. The row holds, so no note was written, but the margin to the stretch row is 6 ps. These supply figures come from the supply bench before it found the worst frequency between its samples, and the crossings have not been run with the present bench. ss_passives_low is the first to rerun, because the ring path's weight peaks near 6 MHz there.
 
 ## What was not run
 

@@ -73,35 +73,36 @@ The default pump table (one code for each pair of bands) is 6, 6, 5, 5, 5, 5, 5,
 
 ## Performance
 
-Every figure in this section comes from a `signoff sim` run of its bench at its corner, listed under Runs behind the figures. Loop figures come from the loop bench on the schematic (the transistor run of the whole core at N = 15, with its preset, search and tuning runs). Bandwidth, peaking and lock time come from the model bench, whose block fits were made on the schematic at the same corner. The supply-induced jitter is the model fed by the supply bench's schematic runs, and the integrated jitter is an estimate from the noise budget.
+Every figure in this section comes from the sign-off run listed under Runs behind the figures. Loop figures come from the loop bench on the schematic (the transistor run of the whole core at N = 15, with its bank, tuning and settling runs). Bandwidth, peaking and lock time come from the model bench, whose block fits were made on the schematic at the same corner. The supply-induced jitter is the model fed by the supply bench's schematic runs, and the integrated jitter is an estimate from the noise budget.
 
 | Figure | Source | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.63 ps | 2.53 ps | 7.12 ps | 10 ps or less |
-| Output frequency error, same cycles (freq_error_ppm) | schematic | 66.4 ppm | 3.1 ppm | 37.2 ppm | 100 ppm or less |
+| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.90 ps | 2.60 ps | 7.12 ps | 10 ps or less |
+| Output frequency error, same cycles (freq_error_ppm) | schematic | 67.5 ppm | 2.4 ppm | 37.2 ppm | 100 ppm or less |
 | Supply power, same cycles (power_mw) | schematic | 4.88 mW | 3.92 mW | 6.63 mW | 20 mW or less (tt) |
 | Ring cycles per feedback edge, minus N (count_error) | schematic | 0 | 0 | 0 | 0 |
-| First pumped error after the 5 ps step (first_error_ps) | schematic | 4.35 ps | 1.24 ps | 1.76 ps |  |
-| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.02 ps | 3.23 ps | 7.50 ps | 1 ps or more |
+| First pumped error after the 5 ps step (first_error_ps) | schematic | 4.37 ps | 1.19 ps | 1.76 ps |  |
+| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.28 ps | 3.26 ps | 7.50 ps | 1 ps or more |
 | Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | schematic | 23.1 ns | 50.5 ns | 11.4 ns | 80 ns or less |
-| Band chosen by the search (band) | schematic | 3 | 0 | 8 |  |
+| Band chosen by the search rule on the bank equation (band) | schematic | 3 | 0 | 8 |  |
 | Pump code from the table (icp_code) | schematic | 6 | 6 | 5 |  |
-| Lock point (vctrl_lock_mv) | schematic | 446.99 mV | 451.36 mV | 448.92 mV | 0.40 to 0.50 V |
+| Lock point (vctrl_lock_mv) | schematic | 446.99 mV | 451.37 mV | 448.92 mV | 0.40 to 0.50 V |
 | Ring supply at the lock point (vring_lock_mv) | schematic | 449.81 mV | 459.82 mV | 450.24 mV |  |
-| Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.50 GHz/V | 8.27 GHz/V | 11.15 GHz/V |  |
+| Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.68 GHz/V | 8.44 GHz/V | 11.31 GHz/V |  |
 | Ring current at the lock point (ring_current_ma) | schematic | 6.39 mA | 5.29 mA | 8.42 mA |  |
-| Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 12.20 to 17.38 MHz | 15.07 to 19.53 MHz | 10.64 to 16.39 MHz | 8 to 20 MHz |
+| Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 12.20 to 17.37 MHz | 15.08 to 19.54 MHz | 10.70 to 16.52 MHz | 8 to 20 MHz |
 | Closed-loop peaking, same points (peaking_db) | model | 1.60 dB | 1.90 dB | 1.60 dB | 2 dB or less |
 | Lock from enable, band search included, every N (lock_us) | model | 0.88 to 0.97 us | 0.86 to 1.30 us | 0.74 to 0.86 us | 2 us or less |
-| Reference spur (spur_dbc) | schematic | -87.0 dBc | -102.1 dBc | -71.9 dBc | -35 dBc or less |
-| Detector-and-pump gain within 2 ps of zero, as % of the gain at 10 to 20 ps (gain_near_zero_pct) | schematic | 107.2 % | 109.7 % | 107.0 % | 85 % or more (the project's own row) |
-| Output duty cycle at 3.75 GHz into 10 fF, 30 mismatch seeds (duty_pct) | schematic | 50.22 to 51.70 % | 50.31 to 51.83 % | 50.17 to 51.63 % | 45 to 55 % |
-| Supply-induced jitter, 10 mV peak-to-peak, worst of 1 to 100 MHz (jitter_pp_ps) | model | 2.67 ps at 3 MHz | 2.08 ps at 3 MHz | 0.69 ps at 10 MHz | 40 ps or less (stretch 25) |
-| Integrated jitter, 100 kHz to 125 MHz at 3.75 GHz (jitter_ps) | estimate | 2.03 ps |  |  | 4 ps or less (stretch 3.5) |
+| Reference spur (spur_dbc) | schematic | -90.6 dBc | -101.5 dBc | -85.7 dBc | -35 dBc or less |
+| Reference spur with rscale and cscale at 1.2 (ref_spur_passives_high, the project's own row) | schematic |  |  | -92.0 dBc | -35 dBc or less |
+| Detector-and-pump gain within 2 ps of zero, as % of the gain at 10 to 20 ps (gain_near_zero_pct) | schematic | 107.3 % | 109.7 % | 107.6 % | 85 % or more (the project's own row) |
+| Output duty cycle at 3.75 GHz into 10 fF, 30 mismatch seeds (duty_pct) | schematic | 50.21 to 51.70 % | 50.31 to 51.83 % | 50.18 to 51.64 % | 45 to 55 % |
+| Supply-induced jitter, 10 mV peak-to-peak, worst of 1 to 100 MHz (jitter_pp_ps) | model | 2.95 ps at 3.57 MHz | 2.76 ps at 4.51 MHz | 0.77 ps at 10 MHz | 40 ps or less (stretch 25) |
+| Integrated jitter, 100 kHz to 125 MHz at 3.75 GHz (jitter_ps) | estimate (BSIM-CMG default noise coefficients) | 2.03 ps |  |  | 4 ps or less (stretch 3.5) |
 
 The first pumped error differs from the 5 ps step because the reference is aimed from the feedback edge one period earlier, and the whole core runs a little off the ring path's tuned frequency. The error then settles to the static offset of the detector and pump (about -2.7 ps at tt), and the frequency error is read while it is still settling.
 
-The peaking at ss_hot leaves 0.10 dB of margin (1.90 dB at N = 12, band 4, code 5). It comes from the regulator's phase lag, whose bandwidth at ss_hot is 35.6 MHz against the 100 to 150 MHz of its budget. The bandwidth at ss_hot reaches 19.53 MHz at N = 13 (band 2, code 6), 0.47 MHz inside the limit. Both are taken with the detector's gain near zero phase error, which is 108 to 110 % of the DC pump current (near_gain_pct), because that gain sets the loop in lock.
+The peaking at ss_hot leaves 0.10 dB of margin (1.90 dB at N = 12, band 4, code 5). It comes from the regulator's phase lag, whose bandwidth at ss_hot is 35.6 MHz against the 100 to 150 MHz of its budget. The bandwidth at ss_hot reaches 19.54 MHz at N = 13 (band 2, code 6), 0.46 MHz inside the limit. Both are taken with the detector's gain near zero phase error, which is 108 to 110 % of the DC pump current (near_gain_pct), because that gain sets the loop in lock.
 
 ### Bands, counters and the output clock
 
@@ -109,8 +110,8 @@ The bands, ripple and divider benches run at -20 and 110 C and at 0.665 and 0.73
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Worst margin of any N inside its best band, as % of the band's span (cover_margin_pct) | 42.1 % (N = 13) | 40.7 % (N = 12) | 30.1 % (N = 8, band 31) | 0 % or more |
-| Least overlap of adjacent bands, as % of the narrower span (overlap_pct) | 77.3 % | 73.3 % | 82.1 % | 25 % or more |
+| Worst margin of any N inside its best band, as % of the band's span (cover_margin_pct) | 41.9 % (N = 13) | 40.5 % (N = 12) | 30.1 % (N = 8, band 31) | 0 % or more |
+| Least overlap of adjacent bands, as % of the narrower span (overlap_pct) | 77.4 % | 73.3 % | 82.1 % | 25 % or more |
 | Ring at its fastest, band 0 and vctrl 0.55 V (ring_ghz) | 4.90 to 5.68 GHz | 4.45 to 5.16 GHz | 5.15 to 5.97 GHz |  |
 | Ripple count error over a 64 ns window read after 40 ns of closed gate, and the logic's decode at 127 to 129 and 239 to 241 | 0 | 0 | 0 | 0 |
 | Divider count error at N = 8 and 15, ring at its fastest | 0 | 0 | 0 | 0 |
@@ -123,7 +124,7 @@ The tuning curves come from `signoff sim signoff/maistep.toml bands --corner tt 
 
 ### Jitter and supply rejection
 
-The noise budget (bench budget, tt only) carries each source through the loop's transfer functions and integrates from 100 kHz to 125 MHz at 3.75 GHz. Its figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
+The noise budget (bench budget, tt only) carries each source through the loop's transfer functions and integrates from 100 kHz to 125 MHz at 3.75 GHz. Its figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. The ASAP7 model cards set no noise parameter, so every .noise run uses BSIM-CMG's default noise coefficients, and every figure of this section holds only for them.
 
 | Source | Allocation | Estimate |
 |---|---|---|
@@ -136,29 +137,31 @@ The noise budget (bench budget, tt only) carries each source through the loop's 
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
-The plot is drawn by `benches/noise_plot.py` from the budget bench's output in the same sign-off run.
+The plot is drawn by `benches/noise_plot.py` from the budget bench's output in the same sign-off run. With every device's flicker density raised tenfold the estimate is 2.07 ps (jitter_flicker10_ps, a sensitivity that gates nothing), because the loop suppresses the ring's flicker and the regulator and the filter resistor are mostly white near the loop's bandwidth.
 
-The supply bench measures the regulator's rejection from vdd to vring with the transistor ring from 10 to 100 MHz and with the ring's fitted load at 1 and 3 MHz (schematic, same run):
+The supply bench measures the regulator's rejection from vdd to vring with the ring's fitted load in an AC sweep from 1 to 100 MHz, checked against the transistor ring at 10, 30, 50, 70 and 90 MHz within 0.4 dB (schematic, same run):
 
-| Rejection | 1 MHz | 3 MHz | 10 MHz | 20 MHz | 30 MHz | 50 MHz | 100 MHz |
-|---|---|---|---|---|---|---|---|
-| tt | -58.9 dB | -58.1 dB | -53.5 dB | -48.5 dB | -45.4 dB | -41.5 dB | -37.2 dB |
-| ss_hot | -45.2 dB | -45.3 dB | -44.8 dB | -43.5 dB | -42.7 dB | -41.9 dB | -41.7 dB |
-| ff_cold | -51.1 dB | -51.0 dB | -50.1 dB | -48.2 dB | -46.1 dB | -42.7 dB | -37.3 dB |
+| Rejection | 1 MHz | 3 MHz | 10 MHz | 30 MHz | 100 MHz |
+|---|---|---|---|---|---|
+| tt | -58.9 dB | -58.1 dB | -53.5 dB | -45.5 dB | -37.2 dB |
+| ss_hot | -45.2 dB | -45.2 dB | -44.6 dB | -42.7 dB | -41.7 dB |
+| ff_cold | -51.1 dB | -51.0 dB | -50.2 dB | -46.2 dB | -37.3 dB |
+
+The supply-induced jitter is the worst of a response fitted to the transistor ring's five tones and swept through the loop's response at 100 points a decade, so its worst frequency lies between the tones. The fit misses the tones by 1.3 %, 0.9 % and 5.5 % of its peak at tt, ss_hot and ff_cold, and the bench fails beyond 10 %.
 
 Note that most of the ring's response to vdd ripple does not pass through vring. The band switches' gates sit on the logic supply, so vdd ripple changes their on-resistance and the ring's load. If you drive the band bits from a quieter supply, the supply-induced jitter falls further.
 
 ### Settling after a phase step
 
-The settling run of the loop bench applies a 200 ps step at the lock point and runs 800 ns, with the ring and divider fitted at the corner (schematic with a fitted oscillator). The model starts from the same state in Icarus.
+The settling run of the loop bench applies a 200 ps step at the lock point and runs 400 ns, with the ring and divider fitted at the corner (schematic with a fitted oscillator). The model starts from the same state in Icarus.
 
 | Settling figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Held feedback period against 4 ns (settle_start_ppm) | +25.2 ppm | -131.8 ppm | -26.9 ppm | 500 ppm or less |
-| Peak error after the first zero crossing (peak_error_ps) | 23.28 ps | 23.06 ps | 32.40 ps |  |
-| Model against schematic, peak error (peak_error_diff_pct) | 2.8 % | 5.5 % | 3.1 % | 20 % or less |
-| Time until the error stays within 10 ps (settle_ns) | 180 ns | 168 ns | 184 ns |  |
-| Model against schematic, settling time (settle_diff_pct) | 4.4 % | 14.3 % | 0.0 % | 20 % or less |
+| Held feedback period against 4 ns (settle_start_ppm) | +28.0 ppm | -134.4 ppm | -25.4 ppm | 500 ppm or less |
+| Peak error after the first zero crossing (peak_error_ps) | 23.10 ps | 23.11 ps | 32.25 ps |  |
+| Model against schematic, peak error (peak_error_diff_pct) | 3.2 % | 5.5 % | 2.6 % | 20 % or less |
+| Time until the error stays within 10 ps (settle_ns) | 180 ns | 164 ns | 184 ns |  |
+| Model against schematic, settling time (settle_diff_pct) | 2.2 % | 12.2 % | 0.0 % | 20 % or less |
 
 The plot shows the phase error of the settling run at tt and of the transistor run at tt, from the loop bench's run at tt listed under Runs behind the figures. It was drawn by `benches/plots.py`.
 
@@ -169,7 +172,7 @@ The model bench's block fits (schematic):
 | Block fit | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Detector reset pulse (pfd_reset_ps) | 53.6 ps | 57.5 ps | 43.2 ps |
-| Detector gain near zero phase error, both sides (near_gain_pct) | 108.1 % | 109.9 % | 108.1 % |
+| Detector gain near zero phase error, both sides (near_gain_pct) | 108.0 % | 109.9 % | 108.7 % |
 | Regulator bandwidth with the ring's load (reg_bw_mhz) | 138.6 MHz | 35.6 MHz | 303.9 MHz |
 | Regulator offset, vring - vctrl (reg_offset_mv) | 2.69 mV | 8.36 mV | 1.19 mV |
 | Bank equation error on band 21, which the fit leaves out (ring_check_error_pct) | 0.37 % | 0.58 % | 0.22 % |
@@ -188,24 +191,23 @@ With the wire load on every local net doubled (0.3 fF), every row keeps its marg
 
 ### Corner crossings
 
-Each block's shortest bench was also run once, outside CI, at the crossings that the ranges allow: ss transistors at -20 C, ff transistors at 110 C and 0.665 V, and each process with its passives moved the other way (rscale and cscale at 0.8 with ss, 1.2 with ff). doc/crossings.md gives every row at every crossing with its run. Every row that was measured holds there. You should know of three cases, which stand on the open list:
+Each block's shortest bench was also run once, outside CI, at the crossings that the ranges allow: ss transistors at -20 C, ff transistors at 110 C and 0.665 V, and each process with its passives moved the other way (rscale and cscale at 0.8 with ss, 1.2 with ff). doc/crossings.md gives every row at every crossing with its run. Every row that was measured holds there. You should know of two cases, which stand on the open list:
 
 - With ff transistors at 110 C and 0.665 V, and at -20 C and 0.735 V with passives 20 % high, the preset settles 14 mV below 0.45 V. The model bench then stops at its 10 mV check, although its loop rows hold with the check widened to 20 mV.
 - With ss transistors at -20 C the detector's reset pulse is 119 ps against its 40 to 60 ps target. The loop rows and the spur still hold.
-- At ff with passives 20 % high the spur bench does not place fb within its 0.5 ps tolerance, so the spur is not measured there (-80.3 dBc in a diagnostic run).
 
 ## Control logic implementation
 
 maistep_ctrl goes through the kit's stock OpenROAD flow for ASAP7 by one script (`python3 -m benches.flow`, flow/README.md), which synthesises at the slow library corner, repairs at the slow and fast corners and times the routed, extracted layout at each corner alone with a 5 % derate. clk_ref is constrained at 250 MHz, and q2 and fb at 1340 ps, the ring's fastest over 8 (5.97 GHz in the ripple bench at ff_cold, -20 C and 0.735 V). The count's read and the loss flag cross to clk_ref as static reads and through a synchroniser, and their constraints give the reasons.
 
-| Figure (routed layout, flow bench on the logic of commit 1caa952) | Slow corner | Fast corner | Limit |
+| Figure (routed layout, flow bench of the CI run of ae4f2c6) | Slow corner | Fast corner | Limit |
 |---|---|---|---|
-| Worst setup slack (setup_slack_ns) | 0.445 ns | 0.552 ns | 0 or more |
-| Worst hold slack (hold_slack_ns) | 0.031 ns | 0.022 ns | 0 or more |
+| Worst setup slack (setup_slack_ns) | 0.429 ns | 0.553 ns | 0 or more |
+| Worst hold slack (hold_slack_ns) | 0.029 ns | 0.021 ns | 0 or more |
 | Routing violations (violations) | 0 | | 0 |
-| Core area, cells | 480.66 um2, 243.79 um2 (2127 cells, 183 registers) | | |
+| Core area, cells | 480.66 um2, 214.79 um2 (1940 cells, 183 registers) | | |
 
-The logic of the final revision differs from that run only in the pump table's reset value. The worst setup path is the upper count on q2.
+Clock trees are built for clk_ref and fb only, because q2 also drives the count compare as data. The worst setup path is the upper count on q2.
 
 ![Routed control logic](plots/logic_layout.png)
 
@@ -230,22 +232,15 @@ Transistor footprints take the kit's 27 nm fin pitch and 54 nm gate pitch, with 
 
 ## Runs behind the figures
 
-The figures of this datasheet come from these runs, each a `signoff sim signoff/maistep.toml BENCH --corner CORNER` on the schematic unless noted. A bench's code is that of the commit named or of a later one whose changes do not reach that bench at that corner.
+Every figure of the Performance section comes from one run, the clean-clone CI run of commit ae4f2c6 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner, on the schematic), with the code of that commit. Its figures are the same as those of the later commits that changed only documents. The plots and the flow's figures name their own runs:
 
-| Bench | Corners | Code | Run folder |
-|---|---|---|---|
-| loop | tt, ff_cold | 8313d01 (the ripple's gate in the transistor run) | build/dev_loop_tt, build/dev_loop_ff_cold |
-| loop | ss_hot | 981a918 (pump code 6 in band 0) | build/dev_loop_ss_hot of a copy |
-| model | tt, ss_hot, ff_cold | 981a918 | build/dev_model2_CORNER of a copy |
-| detector | tt, ss_hot, ff_cold | 6023a11 | build/dev_detector_CORNER |
-| spur, duty, supply | tt, ff_cold (spur, supply), every corner (duty) | 794f2ca | build/dev_lockpoint_BENCH_CORNER |
-| spur, supply | ss_hot | 149cf29 | build/dev_final_BENCH_ss_hot |
-| budget | tt | 794f2ca | build/dev_lockpoint_budget_tt |
-| bands, ripple, divider | tt, ss_hot, ff_cold, four points each | 1caa952 | clean-clone CI run of 1caa952 |
-| logic | none | 981a918 | `python3 -m benches.logic` |
-| flow | none | 1caa952 | `python3 -m benches.flow` (build/flow) |
-
-The bands, ripple and divider cells and benches have not changed since 1caa952. The loop bench at tt and ff_cold locks in bands 3 and 8, whose pump codes the table change left alone.
+| Figure | Run |
+|---|---|
+| Tuning curves | `signoff sim signoff/maistep.toml bands --corner tt --at temp=25 --at vdd=0.70` on the working tree of 2026-12-21 (the bands bench of ae4f2c6) |
+| Phase error after a step at tt | `signoff sim signoff/maistep.toml loop --corner tt -j 2` on the working tree of 2026-12-21 (the loop bench of ae4f2c6) |
+| Phase noise by source | `signoff sim signoff/maistep.toml budget --corner tt -j 1` on the working tree of 2026-12-21 (the budget bench of ae4f2c6) |
+| Lock from enable | the model bench at tt of commit 272526e |
+| Routed control logic and its slack | `python3 -m benches.flow` on the working tree of 2026-12-21 (commit 535203c with the clock tree roots of flow/config.mk), and the same flow bench in the CI run |
 
 ## Open items
 

@@ -25,7 +25,7 @@ The divider bench runs bias, regulator, ring at band 0 and vctrl 0.55 V, both re
 | ff_cold | 110 | 0.665 | 5.157 | 0 | 0 | 0.668 | 9.5 / 9.6 |
 | ff_cold | 110 | 0.735 | 5.197 | 0 | 0 | 0.737 | 9.4 / 9.7 |
 
-The figures are from the schematic, in sign-off runs of the divider bench at each corner. The ring's frequency is taken over the N = 8 window, and the N = 15 window agrees within 0.2 %. A point takes 2.0 to 3.5 CPU minutes, so a corner takes 8.4 (ss_hot) to 11.9 (ff_cold) minutes, against a budget of 5. The run steps about 500 devices at 2 ps for 34.5 ns, and the divider's static stages, the static ripple counter and the detector make up about 320 of them.
+The figures are from the schematic, in sign-off runs of the divider bench at each corner. The ring's frequency is taken over the N = 8 window, and the N = 15 window agrees within 0.2 %. The bench now loads the divider with the ripple's clock input and the detector's fb input, lumped, and holds and releases the divider at its own feedback edges. The run time is in the note "Ripple and divider benches cut to their figures".
 
 ## The earlier miscount
 

@@ -67,8 +67,8 @@ The ring's fastest is 5.97 GHz (ff_cold, -20 C, 0.735 V), so q2 and fb run at up
 
 ## Running the ripple bench
 
-You run the bench (benches/ripple.sp with the post script benches/ripple_decode.py) as row ripple_hold. It runs bias, regulator, ring at band 0 and vctrl 0.55 V, both restorers, the output buffer, the held divider and the ripple, with q0..q2 loaded as the logic's inputs. The gate comes through 50 ohm and an inverter pair of kit devices, opens at 8 ns for 64 ns, and the count is read 40 ns after it closes. The ring cycles of the window are the rising count_clk edges from the one at which the synchroniser's first stage took the gate's rise up to, but not including, the one at which it took the fall. The post script prints ripple.count_error for the window first, then ripple.ring_ghz, then one ripple.count_error for each decode by maistep_ctrl in Icarus (N = 8 at 127, 128 and 129 cycles, then N = 15 at 239, 240 and 241). Its log on stderr names each value.
+You run the bench (benches/ripple.sp with the post script benches/ripple_decode.py) as row ripple_hold. It runs bias, regulator, ring at band 0 and vctrl 0.55 V, both restorers, the output buffer and the ripple, with the held divider's clock input lumped as a load, with q0..q2 loaded as the logic's inputs. The gate comes through 50 ohm and an inverter pair of kit devices, opens at 4 ns for 64 ns, and the count is read 40 ns after it closes. The ring cycles of the window are the rising count_clk edges from the one at which the synchroniser's first stage took the gate's rise up to, but not including, the one at which it took the fall. The post script prints ripple.count_error for the window first, then ripple.ring_ghz, then one ripple.count_error for each decode by maistep_ctrl in Icarus (N = 8 at 127, 128 and 129 cycles, then N = 15 at 239, 240 and 241). Its log on stderr names each value.
 
 For each decode, tb/maistep_ripple_replay_tb.sv starts the logic by writing n and enable, and replays the recorded q0..q2 edges from the logic's own gate rise. The edges are cut where a gate closed after that many counted cycles would leave them: q0 at the next rising edge of the gated clock, and each later bit at the first dropped fall of the bit below it. The logic's count registers (0x0F, 0x10) are then compared with the cycles.
 
-ngspice found no operating point of this ring path at tt, with the static ripple counter as with the TSPC one, so the deck starts from uic with vctrl, vc1, vring, the ring output and both restorer bias nodes preset, and q2 high so that the record holds the clear's fall of q2. One point takes about 7 CPU minutes on this machine, so a corner's four points take about 28 CPU minutes against the 5 budgeted. The ring, bank and the held divider's devices are evaluated at every 2 ps step whether they switch or not, and the window and the 40 ns hold fix the length of the run.
+ngspice found no operating point of this ring path at tt, with the static ripple counter as with the TSPC one, so the deck starts from uic with vctrl, vc1, vring, the ring output and both restorer bias nodes preset, and the counter starts idle with q0 to q2 high, so that the record holds the clear's fall of q2. The run time is in the note "Ripple and divider benches cut to their figures".
