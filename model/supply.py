@@ -37,6 +37,16 @@ def _finite(name, value):
     return value
 
 
+def _samples(what, least, *arrays):
+    """The arrays, which must be one-dimensional, of one length of least or more, and finite."""
+    first = arrays[0]
+    if first.ndim != 1 or any(array.shape != first.shape for array in arrays) or first.size < least:
+        raise SupplyError(f"{what} needs equal one-dimensional arrays of {least} or more points")
+    for array in arrays:
+        _finite(what, array)
+    return arrays
+
+
 def high_pass(gain):
     """Error transfer 1 / (1 + L): what the loop leaves of a disturbance at the ring."""
     return 1 / (1 + _finite("the open-loop gain", gain))
@@ -97,12 +107,8 @@ def worst_frequency(frequency, value):
     A parabola in log frequency through the largest sample and its two neighbours places the
     peak. A largest sample at either end of the grid is returned as it is.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != value.shape or frequency.size < 3:
-        raise SupplyError("a worst frequency needs equal one-dimensional arrays of three or more points")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(value))):
-        raise SupplyError("a worst frequency needs finite values")
+    frequency, value = _samples("a worst frequency", 3, np.asarray(frequency, dtype=float),
+                                np.asarray(value, dtype=float))
     if np.any(frequency <= 0):
         raise SupplyError("the ripple frequencies must be positive")
     order = np.argsort(frequency)
@@ -131,12 +137,8 @@ def one_pole(frequency, high, step, pole):
 
 def fit_one_pole(frequency, response, lowest=1e6, highest=1e9):
     """Real high, step and pole (Hz) of one_pole fitted to complex responses, the pole held in reach."""
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 2:
-        raise SupplyError("a one-pole fit needs equal arrays of two or more points")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
-        raise SupplyError("a one-pole fit needs finite values")
+    frequency, response = _samples("a one-pole fit", 2, np.asarray(frequency, dtype=float),
+                                   np.asarray(response, dtype=complex))
     scale = float(np.max(np.abs(response)))
     if scale == 0:
         raise SupplyError("a one-pole fit needs a response that is not zero")
