@@ -232,7 +232,7 @@ Transistor footprints take the kit's 27 nm fin pitch and 54 nm gate pitch, with 
 
 ## Runs behind the figures
 
-Every figure of the Performance section comes from one run, the clean-clone CI run of commit ae4f2c6 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner, on the schematic), with the code of that commit. Later commits changed only documents and one line of model/supply.py that evaluates the same fit, so its figures stand for them. The plots and the flow's figures name their own runs:
+Every figure of the Performance section comes from one run, the clean-clone CI run of commit ae4f2c6 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner, on the schematic), with the code of that commit. Later commits changed only documents and the input checks and one line of model/supply.py, which give the same values (tests/test_supply.py), so its figures stand for them. The plots and the flow's figures name their own runs:
 
 | Figure | Run |
 |---|---|
