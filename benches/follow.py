@@ -6,8 +6,11 @@ import subprocess
 import sys
 import time
 
-POLL_SECONDS = 1.0
+POLL_SECONDS = 3.0
 FOLLOWED = ("command.log", "post.log", "run.log")
+# Bench logs sit at spec/BENCH/POINT, and a fault's at faults/NAME/run/spec/BENCH/POINT. Only these
+# places are read, because a walk of the whole run folder (flow results included) costs CPU every poll.
+PLACES = ("spec/*/*", "faults/*/run/spec/*/*")
 
 # ngspice's own lines in run.log are model warnings and banners; the decks echo "bench: ..." lines
 DECK_LINE = re.compile(r"^[a-z_]+: |.*\b(error|Error|ERROR)\b|.*timestep too small")
@@ -29,9 +32,8 @@ class LogFollower:
         found = []
         if not self.folder.is_dir():
             return found
-        for path in sorted(self.folder.rglob("*.log")):
-            if path.name not in FOLLOWED:
-                continue
+        paths = [path for place in PLACES for name in FOLLOWED for path in self.folder.glob(f"{place}/{name}")]
+        for path in sorted(paths):
             try:
                 status = path.stat()
             except FileNotFoundError:

@@ -76,10 +76,20 @@ def test_command_stopped_when_printing_fails(tmp_path):
             raise BrokenPipeError("closed")
 
     pid_file = tmp_path / "pid"
-    script = (f"import os, pathlib, time; p = pathlib.Path({str(tmp_path)!r}) / 'spec'; p.mkdir(); "
+    script = (f"import os, pathlib, time; p = pathlib.Path({str(tmp_path)!r}) / 'spec' / 'loop' / 'tt'; "
+              f"p.mkdir(parents=True); "
               f"pathlib.Path({str(pid_file)!r}).write_text(str(os.getpid())); "
               f"(p / 'command.log').write_text('bench: started\\n'); time.sleep(30)")
     with pytest.raises(BrokenPipeError):
         follow.follow(tmp_path, [sys.executable, "-c", script], poll=0.05, out=Closed())
     with pytest.raises(ProcessLookupError):
         os.kill(int(pid_file.read_text()), 0)
+
+
+def test_fault_log_is_followed(tmp_path):
+    point = tmp_path / "faults" / "pump_mirror_ratio" / "run" / "spec" / "model" / "ss_hot"
+    script = (f"import pathlib; p = pathlib.Path({str(point)!r}); p.mkdir(parents=True); "
+              f"(p / 'command.log').write_text('fit: corner ss_hot\\n')")
+    out = io.StringIO()
+    assert follow.follow(tmp_path, [sys.executable, "-c", script], poll=0.05, out=out) == 0
+    assert out.getvalue().splitlines() == ["[faults/pump_mirror_ratio/run/spec/model/ss_hot] fit: corner ss_hot"]
