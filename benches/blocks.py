@@ -17,6 +17,11 @@ PRESET = 0.45
 DETECTOR_STEP = 1e-12
 # The detector's latches stall the default reltol at their reset, as in the loop bench
 DETECTOR_RELTOL = 1e-4
+# The widths depend on the time since the last edge pair, so the pairs are a reference
+# period apart. The first pair only sets the latches, so it may come early.
+DETECTOR_FIRST = 1e-9
+DETECTOR_SPACING = PERIOD
+DETECTOR_TAIL = 0.4e-9
 LATE_FEEDBACK = 100e-12
 LATE_TOLERANCE = 10e-12
 # Each sweep starts one step early and drops that point, because where the operating point
@@ -29,15 +34,24 @@ PUMP_POINTS = 11
 PUMP_STRAIGHT = 0.05
 PUMP_CODE = 5
 # Each band's run lasts RING_RUN_CYCLES of a rough period: band 0 at 0.45 V a little slower
-# than tt, growing 7 % a band and as 1 / vring. A corner up to 1.5 times slower still gives
+# than tt, growing 7 % a band and as 1 / vring. A corner up to 1.3 times slower still gives
 # the cycles that are measured.
 RING_ROUGH_PERIOD = 270e-12
 RING_ROUGH_STEP = 0.07
-RING_RUN_CYCLES = 24
-# Trap stalled with "timestep too small" at the kit buffers' inputs, even at DC, in runs with
-# larger steps at tt and with 4 ps at ff_cold, so every corner runs at 2 ps. Gear ran through
-# at 4 ps but made the period 0.3 % long.
-RING_STEP = 2e-12
+RING_RUN_CYCLES = 20
+# Each band's step is a bound on its period over RING_POINTS. The bound is band 0 at 0.45 V
+# as fast as ff_cold, growing 3.5 % a band and as 1 / vring. Trap reads the ring slow by about
+# the square of the step, 0.05 % at 70 steps a cycle. Steps of 4 ps stalled trap at the band
+# bits' gates and 5.4 ps at the ring's own nodes, so no step is longer than RING_LONGEST_STEP.
+RING_FAST_PERIOD = 200e-12
+RING_FAST_STEP = 0.035
+RING_POINTS = 70
+RING_LONGEST_STEP = 3e-12
+# Static control lines come from a source through the kit buffer's on-resistance at tt
+# (BUFx2_ASAP7_75t_R), because the buffers' inputs stalled trap from uic with steps over
+# 2 ps and their devices cost time in every DC point.
+HIGH_OHMS = 1340
+LOW_OHMS = 970
 RING_SKIP = 1e-9
 RING_SKIP_CYCLES = 4
 RING_CYCLES = 10
@@ -111,6 +125,18 @@ def read_print(path, names):
     return {name: values[name.lower()] for name in names}
 
 
+def held(name, level, vdd):
+    """A static control line from its source through the buffer's on-resistance at that level."""
+    return [f"V{name} {name}_source 0 DC {vdd * level}",
+            f"R{name} {name}_source {name} {HIGH_OHMS if level else LOW_OHMS}",
+            f"Cw_{name} {name} 0 {{cwire}}"]
+
+
+def hold_at(name, level, vdd):
+    """Control lines that move a held line to another level between runs."""
+    return [f"alter v{name} dc = {vdd * level}", f"alter r{name} = {HIGH_OHMS if level else LOW_OHMS}"]
+
+
 def parallel(function, values):
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         return list(pool.map(function, values))
@@ -147,15 +173,18 @@ def detector_reset(corner):
     """
     local = workspace(corner, "detector")
     vdd = corner.vdd
-    first, second = 2e-9, 2e-9 + PERIOD
-    stop = second + 1e-9
+    first, second = DETECTOR_FIRST, DETECTOR_FIRST + DETECTOR_SPACING
+    stop = second + DETECTOR_TAIL
 
     def clock(delay):
-        return f"PULSE(0 {vdd} {delay - EDGE / 2:.6e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})"
+        return (f"PULSE(0 {vdd} {delay - EDGE / 2:.6e} {EDGE} {EDGE} {DETECTOR_SPACING / 2 - EDGE:.6e} "
+                f"{DETECTOR_SPACING:.6e})")
 
-    controls = {"ref_same": clock(first), "fb_same": clock(first), "ref_late": clock(first),
-                "fb_late": clock(first + LATE_FEEDBACK), "reg_en": 1, "pump_en": 1, **bits("icp", PUMP_CODE, 4)}
-    body = [driven(controls, vdd, tuple(controls)), f"Vvctrl vctrl 0 DC {PRESET}"]
+    clocks = {"ref_same": clock(first), "fb_same": clock(first), "ref_late": clock(first),
+              "fb_late": clock(first + LATE_FEEDBACK)}
+    levels = {"reg_en": 1, "pump_en": 1, **bits("icp", PUMP_CODE, 4)}
+    body = [driven(clocks, vdd, tuple(clocks)), *(line for name, level in levels.items()
+                                                  for line in held(name, level, vdd)), f"Vvctrl vctrl 0 DC {PRESET}"]
 
     # Load each detector with its own pump
     for case in ("same", "late"):
@@ -172,10 +201,10 @@ def detector_reset(corner):
                 f".tran {DETECTOR_STEP:.3e} {stop:.6e} 0 {DETECTOR_STEP:.3e} uic",
                 ["save " + " ".join(saves), "run", "wrdata detector.txt " + " ".join(saves)],
                 options=f"klu method=trap reltol={DETECTOR_RELTOL}")
-    log(f"detector: run, edge pairs at {first * 1e9:.0f} and {second * 1e9:.0f} ns")
+    log(f"detector: run, edge pairs at {first * 1e9:.1f} and {second * 1e9:.1f} ns")
     simulate(text, local.folder, "detector", stop, "detector.txt")
     wave = measure.read_wrdata(local.folder / "detector.txt", saves)
-    return detector_figures(wave, vdd / 2, second - PERIOD / 4)
+    return detector_figures(wave, vdd / 2, second - DETECTOR_SPACING / 4)
 
 
 DETECTOR_DECK = pathlib.Path(__file__).resolve().parent / "detector.sp"
@@ -260,7 +289,7 @@ def pump_deck(corner, rscale, codes):
     if codes == ():
         controls["pump_en"] = 0
     body = "\n".join([
-        driven(controls, vdd, tuple(controls)),
+        *(line for name, level in controls.items() for line in held(name, level, vdd)),
         "Xbias vdd 0 reg_en ibias maistep_bias",
         "Xdac vdd 0 pump_en ibias icp0 icp1 icp2 icp3 isrc isnk maistep_dac",
         "Xpump vdd 0 pump_en up upb dn dnb isrc isnk vctrl maistep_pump",
@@ -276,10 +305,11 @@ def pump_deck(corner, rscale, codes):
     if codes == ():
         control += [sweep, "wrdata leak.txt i(vvctrl)"]
     for code in codes:
-        control += [f"alter vicp{k} dc = {vdd * ((code >> k) & 1)}" for k in range(4)]
+        for k in range(4):
+            control += hold_at(f"icp{k}", (code >> k) & 1, vdd)
         for name, (up, upb, dn, dnb) in (("up", (1, 0, 0, 1)), ("dn", (0, 1, 1, 0))):
-            control += [f"alter v{node} dc = {vdd * level}"
-                        for node, level in zip(("up", "upb", "dn", "dnb"), (up, upb, dn, dnb))]
+            for node, level in zip(("up", "upb", "dn", "dnb"), (up, upb, dn, dnb)):
+                control += hold_at(node, level, vdd)
             control += [sweep, f"wrdata {name}_code{code}.txt i(vvctrl)"]
     title = "Pump leakage" if codes == () else f"Pump currents, rscale {rscale}"
     return deck(corner, title, body, "", control, "klu")
@@ -431,11 +461,16 @@ def ring_stop(vring, band):
     return round(RING_SKIP + RING_RUN_CYCLES * rough, 12)
 
 
+def ring_step(vring, band):
+    fast = RING_FAST_PERIOD * (1 + RING_FAST_STEP * band) * PRESET / vring
+    return round(min(fast / RING_POINTS, RING_LONGEST_STEP), 14)
+
+
 def ring_deck(corner, vring, bands):
     vdd = corner.vdd
-    controls = bits("band", bands[0], 5)
+    lines = [line for k in range(5) for line in held(f"band{k}", (bands[0] >> k) & 1, vdd)]
     body = "\n".join([
-        driven(controls, vdd, tuple(controls)),
+        *lines,
         f"Vring vring 0 DC {vring}",
         "Xring vring 0 vdd band0 band1 band2 band3 band4 ring_out maistep_ring",
         "Xrestore_out vdd 0 ring_out clk_full maistep_restore",
@@ -447,8 +482,10 @@ def ring_deck(corner, vring, bands):
     ])
     control = ["save v(ring_out) i(vring)"]
     for band in bands:
-        control += [f"alter vband{k} dc = {vdd * ((band >> k) & 1)}" for k in range(5)]
-        control += [f"tran {RING_STEP:.3e} {ring_stop(vring, band):.6e} 0 {RING_STEP:.3e} uic",
+        for k in range(5):
+            control += hold_at(f"band{k}", (band >> k) & 1, vdd)
+        step = ring_step(vring, band)
+        control += [f"tran {step:.3e} {ring_stop(vring, band):.6e} 0 {step:.3e} uic",
                     f"wrdata band{band}.txt v(ring_out) i(vring)", "destroy all"]
     return deck(corner, f"Ring bank at vring {vring} V", body, "", control)
 

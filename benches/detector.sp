@@ -36,15 +36,14 @@ Nmm1 AN A VDD VDD pmos_rvt l=20n nfin=2
 Vsupply vdd 0 {vdd}
 Vlogic vdd_logic 0 {vdd}
 
-* drive the control bits through 50 ohm and kit buffers
+* hold the control bits
 * Pump code 5 is the default table's entry for band 16, the middle of the bank. The enables
-* and icp0 and icp2 are high, so one buffer drives them, and one more drives icp1 and icp3 low.
+* and icp0 and icp2 are high, and icp1 and icp3 low. Each level is static, so it comes from
+* a source through the kit buffer's on-resistance at tt, and no buffer input can stall trap.
 Vhigh high_source 0 {vdd}
-Rhigh high_source high_drive 50
-Xhigh high_drive vdd_logic 0 high kit_buffer
+Rhigh high_source high 1340
 Vlow low_source 0 0
-Rlow low_source low_drive 50
-Xlow low_drive vdd_logic 0 low kit_buffer
+Rlow low_source low 970
 
 * drive ref at 250 MHz
 Vref ref_source 0 PULSE(0 {vdd} {first-edge/2} {edge} {edge} {period/2-edge} {period})
@@ -79,8 +78,6 @@ Xpump vdd 0 high up upb dn dnb isrc isnk vctrl maistep_pump
 Vvctrl vctrl 0 0.45
 
 * wire load
-Cw_high_drive high_drive 0 {cwire}
-Cw_low_drive low_drive 0 {cwire}
 Cw_ref_drive ref_drive 0 {cwire}
 Cw_fb_drive fb_drive 0 {cwire}
 Cw_high high 0 {cwire}

@@ -19,7 +19,9 @@ FILTER_C2 = 0.8e-12
 GRID = np.logspace(5, 9.7, 6000)
 LOCK_TOLERANCE = 10e-12
 LOCK_HOLD = 300e-9
-LOCK_STOP = 3.5e-6
+# Every N locks by 1.3 us at every corner, so a run to 2.5 us can show any lock time up to
+# 2.2 us with its 300 ns hold, past the row's 2 us.
+LOCK_STOP = 2.5e-6
 LOCK_WORKERS = 2
 PRESET_TOLERANCE = 10e-3
 # Fixed delays in the feedback path only shift the detector's static offset, which

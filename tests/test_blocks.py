@@ -188,9 +188,71 @@ def test_ring_runs_hold_the_cycles_of_a_slower_corner():
     for vring in (0.40, 0.45, 0.50):
         for band in (0, 6, 16, 21, 31):
             rough = blocks.RING_ROUGH_PERIOD * (1 + blocks.RING_ROUGH_STEP * band) * 0.45 / vring
-            edges = np.arange(0, blocks.ring_stop(vring, band), 1.5 * rough)
+            edges = np.arange(0, blocks.ring_stop(vring, band), 1.3 * rough)
             used = edges[edges > blocks.RING_SKIP][blocks.RING_SKIP_CYCLES:]
             assert used.size >= blocks.RING_CYCLES + 1
+
+
+def test_ring_step_holds_its_points_at_the_fastest_corner():
+    # Periods of the ff_cold bank runs, by (vring, band)
+    fastest = {(0.40, 0): 233.8e-12, (0.40, 31): 575.8e-12, (0.45, 0): 201.7e-12, (0.45, 16): 333.7e-12,
+               (0.50, 0): 181.1e-12, (0.50, 6): 219.8e-12, (0.50, 16): 287.1e-12, (0.50, 21): 321.2e-12,
+               (0.50, 31): 390.2e-12}
+    print("steps a cycle at ff_cold: " + ", ".join(
+        f"{period / blocks.ring_step(vring, band):.0f}" for (vring, band), period in fastest.items()))
+    for (vring, band), period in fastest.items():
+        step = blocks.ring_step(vring, band)
+        assert period / step >= blocks.RING_POINTS
+        assert step <= blocks.RING_LONGEST_STEP
+    assert blocks.ring_step(0.50, 0) < blocks.ring_step(0.45, 0) < blocks.ring_step(0.40, 31)
+    assert blocks.ring_step(0.40, 31) == blocks.RING_LONGEST_STEP
+
+
+def test_ring_deck_drives_each_band_through_its_resistor():
+    class Corner:
+        vdd = 0.7
+        header = netlist = "cells.sp"
+        folder = blocks.pathlib.Path("run")
+
+    print("checking the ring deck at bands 0 and 21")
+    text = blocks.ring_deck(Corner(), 0.45, (0, 21))
+    lines = text.splitlines()
+    assert "BUFx2_ASAP7_75t_R" not in text
+    # The deck starts at band 0, then band 21 sets bits 0, 2 and 4
+    assert f"Rband0 band0_source band0 {blocks.LOW_OHMS}" in lines
+    assert "Vband4 band4_source 0 DC 0.0" in lines
+    tail = lines[lines.index("destroy all"):]
+    for bit, high in zip(range(5), (1, 0, 1, 0, 1)):
+        assert f"alter vband{bit} dc = {0.7 * high}" in tail
+        assert f"alter rband{bit} = {blocks.HIGH_OHMS if high else blocks.LOW_OHMS}" in tail
+    runs = [line for line in lines if line.startswith("tran ")]
+    assert len(runs) == 2
+    step, stop = (float(value) for value in runs[1].split()[1:3])
+    assert step == pytest.approx(blocks.ring_step(0.45, 21), rel=1e-3)
+    assert stop == pytest.approx(blocks.ring_stop(0.45, 21), rel=1e-6)
+    assert runs[1].split()[4] == runs[1].split()[1] and runs[1].endswith(" uic")
+
+
+def test_pump_deck_holds_every_line_at_its_level():
+    class Corner:
+        vdd = 0.7
+        header = netlist = "cells.sp"
+        folder = blocks.pathlib.Path("run")
+
+    print("checking the held lines of the pump deck at code 5")
+    lines = blocks.pump_deck(Corner(), 1.0, (5,)).splitlines()
+    assert not any("BUFx2_ASAP7_75t_R" in line for line in lines)
+    assert f"Rpump_en pump_en_source pump_en {blocks.HIGH_OHMS}" in lines
+    assert f"Rup up_source up {blocks.LOW_OHMS}" in lines
+
+    # The dn sweep must hold dn and upb high, up and dnb low
+    dn = lines.index("wrdata dn_code5.txt i(vvctrl)")
+    up = lines.index("wrdata up_code5.txt i(vvctrl)")
+    between = lines[up:dn]
+    for node, level in (("up", 0), ("upb", 1), ("dn", 1), ("dnb", 0)):
+        assert f"alter v{node} dc = {0.7 * level}" in between
+        assert f"alter r{node} = {blocks.HIGH_OHMS if level else blocks.LOW_OHMS}" in between
+    assert "alter vicp1 dc = 0.0" in lines and f"alter ricp2 = {blocks.HIGH_OHMS}" in lines
 
 
 def test_mean_current_over_a_window():

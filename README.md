@@ -109,11 +109,11 @@ The bench runs at most two ngspice or Icarus runs at once, so it needs two cores
 
 The specification allows the settling and transistor runs in place of one whole-loop run wherever that run would take over 30 minutes a corner. The whole core on transistors would need close to two hours a corner for 800 ns, as the note "The whole loop on transistors is too slow for one run" in doc/notes explains. The note "The loop bench spent most of its CPU on the band counts" gives the bench's CPU.
 
-The reference and every control bit reach the circuit through 50 ohm and a kit buffer cell (BUFx2_ASAP7_75t_R). With `--stand-in ring,pfd,...` the bench replaces the named blocks with the behavioural stand-ins in `benches/standin/`, which closed the loop before the transistor blocks existed.
+In the loop bench's own decks the reference and every control bit reach the circuit through 50 ohm and a kit buffer cell (BUFx2_ASAP7_75t_R). With `--stand-in ring,pfd,...` the bench replaces the named blocks with the behavioural stand-ins in `benches/standin/`, which closed the loop before the transistor blocks existed.
 
 ## Model bench
 
-`benches/fit.py model` is the command bench `model`. At each corner it measures the blocks on transistors (`benches/blocks.py`): the detector's reset pulse, the pump's up and down currents at every code over vctrl 0.40 to 0.50 V at rscale 0.8, 1.0 and 1.2, the ring's period at bands 0, 6, 16 and 31 and vring 0.40, 0.45 and 0.50 V as a bank equation (with its error printed on band 21, which the fit does not use), the regulator's response from vctrl to vring with the ring's current as its load, and the preset's settling. It writes the fit into its run folder (`model_fit.txt`) and then gives, at every N from 8 to 15, the band that the search rule picks from the bank equation, the closed-loop bandwidth and peaking from the loop's equations (`model/loop.py`) with rscale and cscale each at 0.8, 1.0 and 1.2, and the lock time of the models around the real logic in Icarus, from reg_en to the last exit from 10 ps of phase error.
+`benches/fit.py model` is the command bench `model`. At each corner it measures the blocks on transistors (`benches/blocks.py`): the detector's reset pulse, the pump's up and down currents at every code over vctrl 0.40 to 0.50 V at rscale 0.8, 1.0 and 1.2, the ring's period at bands 0, 6, 16 and 31 and vring 0.40, 0.45 and 0.50 V as a bank equation (with its error printed on band 21, which the fit does not use), the regulator's response from vctrl to vring with the ring's current as its load, and the preset's settling. It writes the fit into its run folder (`model_fit.txt`) and then gives, at every N from 8 to 15, the band that the search rule picks from the bank equation, the closed-loop bandwidth and peaking from the loop's equations (`model/loop.py`) with rscale and cscale each at 0.8, 1.0 and 1.2, and the lock time of the models around the real logic in Icarus, from reg_en to the last exit from 10 ps of phase error. In these block runs a control bit that stays static through a whole run (the band bits of the ring bank, every line of the pump sweeps, and the enables and pump code of the detector runs) comes from its source through the kit buffer's on-resistance at tt (1340 ohm high, 970 ohm low), while ref and fb keep their kit buffers. The note "The block fits spent most of the model bench's CPU" gives the ring bank's time steps and their check against 1 ps runs.
 
 ## Circuit benches
 
