@@ -6,7 +6,7 @@ import threading
 
 import numpy as np
 
-from benches import blocks, measure, modelfit, search, spice
+from benches import blocks, measure, modelfit, search, spice, supply
 from benches.sources import PERIOD, bits, driven
 from model import budget, loop
 
@@ -20,7 +20,8 @@ KICK_CHARGE = 4e-15
 KICK_WIDTH = 2e-12
 KICK_EDGE = 0.5e-12
 KICK_START = 3e-9
-KICK_STEP = 1e-12
+# At 2 ps the sensitivity's rms came within 0.05 % and its cycle mean within 1.2 % of a 1 ps run
+KICK_STEP = 2e-12
 BIAS_POINTS = 8
 
 # Noise analyses
@@ -81,16 +82,16 @@ def kick_source(name, node, times, charge):
     return f"I{name} 0 {node} PWL(" + " ".join(points) + ")"
 
 
-def kick_deck(corner, point, times, stop):
+def kick_deck(corner, point, times, stop, ohms):
     """Three rings at the lock point with the core's load, sharing every time step.
 
     One ring takes the kicks, one the same kicks negated, and one runs still. Half the
     difference of the first two cancels the part of each shift that goes with the
     square of the charge.
     """
-    vdd = corner.vdd
     controls = bits("band", point["band"], 5)
-    body = [driven(controls, vdd, tuple(controls)), f"Vring vring 0 DC {point['vring']:.6f}"]
+    # Hold the band bits through resistors, not buffers, to save devices at every step
+    body = [supply.held(controls, ohms), f"Vring vring 0 DC {point['vring']:.6f}"]
     for case in ("push", "pull", "still"):
         body += [f"Xring_{case} vring 0 vdd band0 band1 band2 band3 band4 out_{case} maistep_ring",
                  f"Xrestore_out_{case} vdd 0 out_{case} clk_full_{case} maistep_restore",
@@ -115,7 +116,7 @@ def impulse_sensitivity(corner, point):
     period = 1 / CARRIER_HZ
     times = kick_times(period)
     stop = round(times[-1] + (KICK_SPACING + 2) * period, 12)
-    text, saves = kick_deck(local, point, times, stop)
+    text, saves = kick_deck(local, point, times, stop, supply.buffer_ohms(corner))
     log(f"kicks: run, {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC over {stop * 1e9:.2f} ns")
     blocks.simulate(text, local.folder, "kick", stop, "kick.txt")
     wave = measure.read_wrdata(local.folder / "kick.txt", saves)
@@ -316,8 +317,7 @@ def main():
         cpu = blocks.child_seconds()
 
         point = modelfit.lock_point(corner, DIVIDE)
-        fits, _ = blocks.pump_currents(corner, (rscale,))
-        icp = loop.pump_current(fits[rscale], point["code"], point["vctrl"])
+        icp = loop.pump_current(supply.pump_line(corner, rscale, point["code"]), point["code"], point["vctrl"])
         detector = blocks.detector_reset(corner)
         duty = detector["pfd_reset_s"] / PERIOD
         kicks = impulse_sensitivity(corner, point)
@@ -345,7 +345,7 @@ def main():
                              f"run {corner.folder}; output phase noise S_phi in rad^2/Hz")
         cpu = blocks.child_seconds() - cpu
     except (spice.SimulationError, measure.MeasureError, blocks.FitError, budget.BudgetError, loop.LoopError,
-            search.SearchError) as error:
+            search.SearchError, supply.BenchError) as error:
         print(f"budget: error: {error}", file=sys.stderr)
         return 1
 

@@ -32,14 +32,29 @@ SWEEP = (1e6, 100e6, 100)
 HOLD_OHMS = 100e3
 DELAY_VDD_STEP = 5e-3
 DIVIDER_STEP = 2e-12
-DIVIDER_RUN = 9e-9
-DIVIDER_SKIP = 2.5e-9
+# The run stops after the first counted fb edge (near 2.29 ns at every corner). Its delay slope
+# against vdd came within 0.00012 ps/mV of the next edge's at 6.29 ns in 9 ns runs at all three
+# corners, so the second edge and the 6 ns before it are not run.
+DIVIDER_RUN = 2.8e-9
+DIVIDER_SKIP = 1e-9
+# The truncation error sets the detector's step, as in the detector bench: chgtol at 1 aC keeps
+# the step short through the edges and the reset pulse, and xmu damps trap, which stalled at a
+# kit buffer's input once the step could grow. At tt and ff_cold the slope of up less dn against
+# vdd came within 0.0007 ps/mV of a fixed 0.5 ps run, where fixed 1 ps steps were 0.0023 to
+# 0.0030 ps/mV off.
 DETECTOR_STEP = 1e-12
+DETECTOR_LONGEST_STEP = 20e-12
 DETECTOR_RELTOL = 1e-4
+DETECTOR_CHGTOL = 1e-18
+DETECTOR_TRTOL = 1
+DETECTOR_XMU = 0.45
 SUPPLY_TOLERANCE = 0.02
 # The fitted response may miss the jitter of a transistor tone by this much of its own peak
 FIT_TOLERANCE = 0.10
 CORES = 1
+# The kit buffer's output resistance is measured at each static level with this current drawn
+BUFFER_TEST_CURRENT = 10e-6
+BUFFER_OHMS_RANGE = (100, 100e3)
 
 
 class BenchError(Exception):
@@ -134,6 +149,18 @@ def edge_delays(sources, edges, period):
 
 # Decks
 
+def held(controls, ohms):
+    """Static control bits, each tied to vdd_logic or ground through the kit buffer's (low, high) resistance."""
+    low, high = ohms
+    lines = []
+    for name, level in controls.items():
+        if level:
+            lines.append(f"R{name} vdd_logic {name} {high:.6g}")
+        else:
+            lines.append(f"R{name} 0 {name} {low:.6g}")
+    return "\n".join(lines)
+
+
 def header(corner, title, vdd_source, logic="Vlogic vdd_logic vdd 0"):
     return "\n".join([
         f"* {title}",
@@ -142,6 +169,21 @@ def header(corner, title, vdd_source, logic="Vlogic vdd_logic vdd 0"):
         # The logic's output stages share the supply, so their levels carry the ripple
         logic,
     ])
+
+
+def buffer_deck(corner):
+    """The kit buffer held high and held low, each output loaded by a current source that starts at zero."""
+    body = "\n".join([
+        f"Vhigh_in high_in 0 DC {corner.vdd}",
+        "Xhigh high_in vdd_logic 0 high BUFx2_ASAP7_75t_R",
+        "Xlow 0 vdd_logic 0 low BUFx2_ASAP7_75t_R",
+        "Ihigh high 0 DC 0",
+        "Ilow 0 low DC 0",
+    ])
+    control = ["op", "print v(high) v(low) > buffer_idle.txt",
+               f"alter ihigh dc = {BUFFER_TEST_CURRENT:.3e}", f"alter ilow dc = {BUFFER_TEST_CURRENT:.3e}",
+               "op", "print v(high) v(low) > buffer_loaded.txt"]
+    return blocks.deck(corner, "Kit buffer output resistance", body, "", control, "klu")
 
 
 def tone_source(vdd):
@@ -167,11 +209,13 @@ def held_control(vctrl):
     ])
 
 
-def ring_deck(corner, lock, stop):
+def ring_deck(corner, lock, stop, ohms):
     vdd = corner.vdd
     controls = {"reg_en": 1, **bits("band", lock["band"], 5)}
     body = "\n".join([
-        driven(controls, vdd, tuple(controls)),
+        # Hold the static bits through resistors, not buffers, to save devices at every step. A high
+        # bit's resistor goes to vdd_logic, so the band gates see the ripple as through a buffer.
+        held(controls, ohms),
         "Xbias vdd 0 reg_en ibias maistep_bias",
         held_control(lock["vctrl"]),
         "Xreg vdd 0 reg_en ibias vctrl vring_reg maistep_reg",
@@ -255,13 +299,14 @@ def stepped_control(levels, analysis, saves, name):
     return lines
 
 
-def divider_deck(corner, levels):
+def divider_deck(corner, levels, ohms):
     """Divider at N = 15 from a 3.75 GHz clock, loaded by the detector's fb input, at each supply level."""
     vdd = corner.vdd
     period = 1 / (DIVIDE * search.REFERENCE_HZ)
     controls = {"div_hold": 0, "ref": 0, **bits("nsel", DIVIDE - 8, 3)}
     body = "\n".join([
-        driven(controls, vdd, tuple(controls)),
+        # Hold the static bits through resistors, not buffers, to save devices at every step
+        held(controls, ohms),
         f"Vclk clk_source 0 PULSE(0 {vdd} {period / 2:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})",
         f"Rclk clk_source clk {SOURCE_OHMS}",
         "Cw_clk clk 0 {cwire}",
@@ -284,16 +329,18 @@ def divider_deck(corner, levels):
     ]), saves
 
 
-def detector_deck(corner, code, vctrl, levels, first, stop):
+def detector_deck(corner, code, vctrl, levels, first, stop, ohms):
     """Detector and pump at the lock code, ref and fb aligned, into vctrl held at the lock point."""
     vdd = corner.vdd
 
     def clock():
         return f"PULSE(0 {vdd} {first - EDGE / 2:.6e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})"
 
-    controls = {"ref": clock(), "fb": clock(), "reg_en": 1, "pump_en": 1, **bits("icp", code, 4)}
+    static = {"reg_en": 1, "pump_en": 1, **bits("icp", code, 4)}
     body = "\n".join([
-        driven(controls, vdd, tuple(controls)),
+        driven({"ref": clock(), "fb": clock()}, vdd, ("ref", "fb")),
+        # Hold the static bits through resistors, not buffers, to save devices at every step
+        held(static, ohms),
         "Xbias vdd 0 reg_en ibias maistep_bias",
         "Xdac vdd 0 pump_en ibias icp0 icp1 icp2 icp3 isrc isnk maistep_dac",
         "Xpfd vdd 0 ref fb up upb dn dnb maistep_pfd",
@@ -301,12 +348,13 @@ def detector_deck(corner, code, vctrl, levels, first, stop):
         f"Vvctrl vctrl 0 DC {vctrl:.6f}",
     ])
     saves = ["v(up)", "v(dn)", "i(vvctrl)"]
-    analysis = f"tran {DETECTOR_STEP:.3e} {stop:.6e} 0 {DETECTOR_STEP:.3e} uic"
+    analysis = f"tran {DETECTOR_STEP:.3e} {stop:.6e} 0 {DETECTOR_LONGEST_STEP:.3e} uic"
     return "\n".join([
         header(corner, "Detector and pump charge against vdd", f"Vsupply vdd 0 DC {vdd}",
                f"Vlogic vdd_logic 0 {vdd}"),
         body,
-        f".option klu method=trap reltol={DETECTOR_RELTOL}",
+        f".option klu method=trap reltol={DETECTOR_RELTOL} chgtol={DETECTOR_CHGTOL:.0e} trtol={DETECTOR_TRTOL} "
+        f"xmu={DETECTOR_XMU}",
         ".control",
         *stepped_control(levels, analysis, saves, "detector"),
         ".endc",
@@ -317,12 +365,12 @@ def detector_deck(corner, code, vctrl, levels, first, stop):
 
 # Runs
 
-def ring_ripple(corner, lock):
+def ring_ripple(corner, lock, ohms):
     """The ring's carrier and, by tone, the vdd and vring phasors, deviation and output and count delays."""
     local = blocks.workspace(corner, "ripple")
     start = RING_SETTLE
     stop = round(start + RING_WINDOW, 12)
-    text, saves = ring_deck(local, lock, stop)
+    text, saves = ring_deck(local, lock, stop, ohms)
     log(f"supply: ring run with tones at {', '.join(f'{f / 1e6:.0f}' for f in TONES)} MHz, {stop * 1e9:.0f} ns")
     blocks.simulate(text, local.folder, "ripple", stop, "ripple.txt")
     wave = measure.read_wrdata(local.folder / "ripple.txt", saves)
@@ -363,6 +411,27 @@ def check_supply(vdd_ripple, frequency, amplitude=RIPPLE_PP / 2):
                          f"pk-pk, not {2 * amplitude * 1e3:.0f} mV")
 
 
+def output_ohms(idle, loaded, current=BUFFER_TEST_CURRENT):
+    """Low and high output resistance from the buffer's outputs without and with the test current drawn."""
+    low = (loaded["v(low)"] - idle["v(low)"]) / current
+    high = (idle["v(high)"] - loaded["v(high)"]) / current
+    for name, value in (("low", low), ("high", high)):
+        if not BUFFER_OHMS_RANGE[0] <= value <= BUFFER_OHMS_RANGE[1]:
+            raise BenchError(f"the kit buffer's {name} output resistance reads {value:.4g} ohm")
+    return float(low), float(high)
+
+
+def buffer_ohms(corner):
+    """The kit buffer's output resistance (low, high) at the corner, which the held control bits take."""
+    local = blocks.workspace(corner, "buffer")
+    blocks.simulate(buffer_deck(local), local.folder, "buffer")
+    names = ["v(high)", "v(low)"]
+    ohms = output_ohms(blocks.read_print(local.folder / "buffer_idle.txt", names),
+                       blocks.read_print(local.folder / "buffer_loaded.txt", names))
+    log(f"buffer: output resistance {ohms[0]:.0f} ohm low, {ohms[1]:.0f} ohm high")
+    return ohms
+
+
 def regulator_rejection(corner, lock):
     """Frequencies and vring's response per volt of vdd, the regulator loaded by the ring's fitted current."""
     local = blocks.workspace(corner, "rejection")
@@ -398,24 +467,54 @@ def supply_levels(vdd):
     return (vdd - DELAY_VDD_STEP, vdd + DELAY_VDD_STEP)
 
 
-def divider_sensitivity(corner):
+def pump_line(corner, rscale, code):
+    """Up and down current lines of the pump at one code, {code: (up_a, up_b, dn_a, dn_b)} as the model takes them.
+
+    Only the lock point's code is swept, because the loop needs no other code and no leakage.
+    """
+    local = blocks.workspace(corner, f"pump_code{code}")
+    log(f"pump: run at code {code}, rscale {rscale:g}")
+    blocks.simulate(blocks.pump_deck(local, rscale, (code,)), local.folder, "pump")
+    vctrl, up = blocks.pump_sweep(local.folder / f"up_code{code}.txt")
+    dn_vctrl, dn = blocks.pump_sweep(local.folder / f"dn_code{code}.txt")
+    return {code: pump_fit(vctrl, up, dn_vctrl, -dn)}
+
+
+def pump_fit(vctrl, up, dn_vctrl, dn):
+    """Lines of the up and down currents against vctrl, which must be positive, straight and on one sweep."""
+    if not np.array_equal(vctrl, dn_vctrl):
+        raise BenchError("pump: the up and dn sweeps differ")
+    for name, current in (("up", up), ("dn", dn)):
+        if np.any(current <= 0):
+            raise BenchError(f"pump: the {name} current flows the wrong way")
+        distance = blocks.straightness(vctrl, current)
+        if distance > blocks.PUMP_STRAIGHT:
+            raise BenchError(f"pump: the {name} current lies {100 * distance:.1f} % off its line")
+    return blocks.line_fit(vctrl, up) + blocks.line_fit(vctrl, dn)
+
+
+def divider_delay(wave, vdd, level):
+    """Mean delay of the fb edges after the start-up behind the clock edge before each, mod one clock."""
+    period = 1 / (DIVIDE * search.REFERENCE_HZ)
+    clocks = measure.crossings(wave["time"], wave["v(clk)"], vdd / 2, "rise")
+    edges = measure.crossings(wave["time"], wave["v(fb)"], level / 2, "rise")
+    edges = edges[edges > DIVIDER_SKIP]
+    if edges.size < 1:
+        raise BenchError(f"divider: no fb edge after {DIVIDER_SKIP * 1e9:.0f} ns at {level:.3f} V")
+    _, delay = edge_delays(clocks, edges, period)
+    return float(np.mean(delay))
+
+
+def divider_sensitivity(corner, ohms):
     """Divider delay from its clock to fb, in s per V of vdd."""
     local = blocks.workspace(corner, "divider")
     levels = supply_levels(corner.vdd)
-    text, saves = divider_deck(local, levels)
+    text, saves = divider_deck(local, levels, ohms)
     log("supply: divider runs at vdd and 5 mV either side")
     blocks.simulate(text, local.folder, "divider", DIVIDER_RUN, f"divider{len(levels) - 1}.txt")
     period = 1 / (DIVIDE * search.REFERENCE_HZ)
-    delays = []
-    for k, level in enumerate(levels):
-        wave = measure.read_wrdata(local.folder / f"divider{k}.txt", saves)
-        clocks = measure.crossings(wave["time"], wave["v(clk)"], corner.vdd / 2, "rise")
-        edges = measure.crossings(wave["time"], wave["v(fb)"], level / 2, "rise")
-        edges = edges[edges > DIVIDER_SKIP]
-        if edges.size < 1:
-            raise BenchError(f"divider: {edges.size} fb edges after {DIVIDER_SKIP * 1e9:.0f} ns at {level:.3f} V")
-        _, delay = edge_delays(clocks, edges, period)
-        delays.append(float(np.mean(delay)))
+    delays = [divider_delay(measure.read_wrdata(local.folder / f"divider{k}.txt", saves), corner.vdd, level)
+              for k, level in enumerate(levels)]
     delays = np.unwrap(np.array(delays) * 2 * np.pi / period) * period / (2 * np.pi)
     slope = (delays[1] - delays[0]) / (levels[1] - levels[0])
     log(f"supply: divider delay mod one clock {delays[0] * 1e12:.2f} ps at {levels[0]:.3f} V, "
@@ -423,14 +522,14 @@ def divider_sensitivity(corner):
     return float(slope)
 
 
-def detector_sensitivity(corner, lock, icp):
+def detector_sensitivity(corner, lock, icp, ohms):
     """Detector asymmetry (s per V) and pumped charge per reference cycle as a feedback delay (s per V)."""
     local = blocks.workspace(corner, "detector")
     levels = supply_levels(corner.vdd)
     first = 2e-9
     second = first + PERIOD
     stop = second + 0.75 * PERIOD
-    text, saves = detector_deck(local, lock["code"], lock["vctrl"], levels, first, stop)
+    text, saves = detector_deck(local, lock["code"], lock["vctrl"], levels, first, stop, ohms)
     log("supply: detector and pump runs at vdd and 5 mV either side")
     blocks.simulate(text, local.folder, "detector", stop, f"detector{len(levels) - 1}.txt")
     asymmetry, charge = [], []
@@ -515,11 +614,8 @@ def main():
         start = blocks.child_seconds()
 
         # Find the lock point and the pump current
-        with concurrent.futures.ThreadPoolExecutor(2) as pool:
-            pumps = pool.submit(blocks.pump_currents, corner, (rscale,))
-            lock = modelfit.lock_point(corner, DIVIDE, bands=BANK_BANDS, check=BANK_CHECK)
-            by_rscale, _ = pumps.result()
-        icp = loop.pump_current(by_rscale[rscale], lock["code"], lock["vctrl"])
+        lock = modelfit.lock_point(corner, DIVIDE, bands=BANK_BANDS, check=BANK_CHECK)
+        icp = loop.pump_current(pump_line(corner, rscale, lock["code"]), lock["code"], lock["vctrl"])
         filters = modelfit.filter_keys(rscale, cscale)
         fit = lock["fit"]
         settings = supply.Loop(icp, lock["ring_gain"], DIVIDE, filters["filter_r"], filters["filter_c1"],
@@ -529,10 +625,11 @@ def main():
             f"peaking {peaking:.2f} dB")
 
         # Run the ring with its tones, the fitted load and the delay sensitivities, the longest first
+        ohms = buffer_ohms(corner)
         with concurrent.futures.ThreadPoolExecutor(CORES) as pool:
-            ring_job = pool.submit(ring_ripple, corner, lock)
-            divider_job = pool.submit(divider_sensitivity, corner)
-            detector_job = pool.submit(detector_sensitivity, corner, lock, icp)
+            ring_job = pool.submit(ring_ripple, corner, lock, ohms)
+            divider_job = pool.submit(divider_sensitivity, corner, ohms)
+            detector_job = pool.submit(detector_sensitivity, corner, lock, icp, ohms)
             rejection_job = pool.submit(regulator_rejection, corner, lock)
             ring = ring_job.result()
             divider = divider_job.result()

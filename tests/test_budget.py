@@ -279,3 +279,16 @@ def test_output_noise_raises_only_the_flicker():
     del sources["vring_flicker"]
     with pytest.raises(KeyError):
         budget.output_noise(ring, sources, gains, duty)
+
+
+def test_kick_run_holds_its_band_bits_and_steps_at_two_picoseconds(tmp_path):
+    print("band 3: bits 0 and 1 tied to vdd_logic, three rings at 2 ps steps")
+    corner = SimpleNamespace(vdd=0.7, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                             folder=tmp_path)
+    point = {"band": 3, "vring": 0.4501}
+    text, _ = bench.kick_deck(corner, point, bench.kick_times(1 / bench.CARRIER_HZ), 36e-9, (970, 1340))
+    lines = text.splitlines()
+    assert "BUFx2" not in text
+    for line in ("Rband0 vdd_logic band0 1340", "Rband1 vdd_logic band1 1340", "Rband2 0 band2 970"):
+        assert line in lines
+    assert [line for line in lines if line.startswith("tran ")] == ["tran 2.000e-12 3.600000e-08 0 2.000e-12 uic"]

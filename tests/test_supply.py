@@ -1,4 +1,6 @@
 # Supply bench and model tests
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -434,3 +436,115 @@ def test_figure_keeps_the_larger_of_the_fitted_peak_and_the_tones(order):
     broken[2] = np.nan
     with pytest.raises(bench.BenchError):
         bench.figure(3.57e6, 2.95e-12, broken)
+
+
+# Decks and the divider's delay
+
+LOCK = {"band": 3, "vctrl": 0.448, "vring": 0.451, "code": 6}
+OHMS = (970, 1340)
+
+
+def deck_corner(tmp_path):
+    return SimpleNamespace(vdd=0.7, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                           folder=tmp_path)
+
+
+def test_static_bits_are_held_to_their_rails():
+    print("a high bit to vdd_logic through 1340 ohm, a low bit to ground through 970 ohm")
+    assert bench.held({"band0": 1, "band2": 0}, OHMS).splitlines() == ["Rband0 vdd_logic band0 1340",
+                                                                       "Rband2 0 band2 970"]
+
+
+def test_ring_run_holds_its_bits_on_the_rippled_logic_supply(tmp_path):
+    print("band 3 at the lock point: bits 0 and 1 and reg_en tied to vdd_logic, which follows vdd")
+    text, _ = bench.ring_deck(deck_corner(tmp_path), LOCK, 170e-9, OHMS)
+    lines = text.splitlines()
+    assert "Vlogic vdd_logic vdd 0" in lines
+    assert "BUFx2" not in text
+    for line in ("Rreg_en vdd_logic reg_en 1340", "Rband0 vdd_logic band0 1340", "Rband1 vdd_logic band1 1340",
+                 "Rband2 0 band2 970", "Rband3 0 band3 970", "Rband4 0 band4 970"):
+        assert line in lines
+
+
+def test_detector_run_keeps_buffers_on_its_switching_clocks_only(tmp_path):
+    print("code 6: icp1 and icp2 high, ref and fb through kit buffers, step set by the truncation error")
+    text, _ = bench.detector_deck(deck_corner(tmp_path), 6, 0.448, (0.695, 0.705), 2e-9, 9e-9, OHMS)
+    lines = text.splitlines()
+    buffers = [line.split()[0] for line in lines if "BUFx2" in line]
+    assert buffers == ["Xref", "Xfb"]
+    for line in ("Rpump_en vdd_logic pump_en 1340", "Ricp0 0 icp0 970", "Ricp1 vdd_logic icp1 1340",
+                 "Ricp2 vdd_logic icp2 1340", "Ricp3 0 icp3 970"):
+        assert line in lines
+    runs = [line for line in lines if line.startswith("tran ")]
+    assert runs == ["tran 1.000e-12 9.000000e-09 0 2.000e-11 uic"] * 2
+    assert any(line.startswith(".option") and "chgtol=1e-18" in line and "trtol=1 " in line for line in lines)
+
+
+def divider_wave(fb_rises, step=0.2e-12, stop=2.8e-9):
+    """Ideal 3.75 GHz clock and an fb that rises at the given times, 1 ps edges."""
+    time = np.arange(0, stop, step)
+    period = 1 / 3.75e9
+    clock = np.where((time - period / 2) % period < period / 2, 0.7, 0.0)
+    fb = np.zeros_like(time)
+    for rise in fb_rises:
+        fb = np.maximum(fb, np.clip((time - rise) / 1e-12 + 0.5, 0, 1) * 0.7 * (time < rise + 0.2e-9))
+    return {"time": time, "v(clk)": clock, "v(fb)": fb}
+
+
+def test_divider_delay_skips_the_start_up_edge():
+    print("fb 21.7 ps after the clock edge at 2.267 ns, and a start-up edge at 2 ps that must not count")
+    clock_edge = 0.5 / 3.75e9 + 8 / 3.75e9
+    wave = divider_wave([2e-12, clock_edge + 21.7e-12])
+    assert bench.divider_delay(wave, 0.7, 0.7) == pytest.approx(21.7e-12, abs=0.3e-12)
+
+
+def test_divider_without_a_counted_edge_fails():
+    print("fb rises only at the start-up")
+    with pytest.raises(bench.BenchError):
+        bench.divider_delay(divider_wave([2e-12]), 0.7, 0.7)
+
+
+def test_pump_fit_gives_each_line_at_the_preset():
+    print("up 30 uA + 10 uA/V and dn 28 uA - 5 uA/V about 0.45 V")
+    vctrl = np.linspace(0.40, 0.50, 11)
+    up = 30e-6 + 10e-6 * (vctrl - 0.45)
+    dn = 28e-6 - 5e-6 * (vctrl - 0.45)
+    fit = bench.pump_fit(vctrl, up, vctrl, dn)
+    assert fit == pytest.approx((30e-6, 10e-6, 28e-6, -5e-6), rel=1e-6)
+    assert bench.pump_fit(vctrl, dn, vctrl, up) == pytest.approx((28e-6, -5e-6, 30e-6, 10e-6), rel=1e-6)
+
+
+@pytest.mark.parametrize("spoil", ["sweep", "sign", "bend"])
+def test_pump_fit_of_a_spoiled_sweep_fails(spoil):
+    print(f"pump sweep spoiled by its {spoil}")
+    vctrl = np.linspace(0.40, 0.50, 11)
+    up = 30e-6 + 10e-6 * (vctrl - 0.45)
+    dn = np.full(11, 28e-6)
+    dn_vctrl = vctrl.copy()
+    if spoil == "sweep":
+        dn_vctrl = dn_vctrl[::-1]
+    elif spoil == "sign":
+        dn = -dn
+    else:
+        up[5] *= 1.2
+    with pytest.raises(bench.BenchError):
+        bench.pump_fit(vctrl, up, dn_vctrl, dn)
+
+
+def test_buffer_resistance_from_the_test_current():
+    print("10 uA drops the high output by 13.4 mV and lifts the low output by 9.7 mV")
+    idle = {"v(high)": 0.7, "v(low)": 1e-7}
+    loaded = {"v(high)": 0.7 - 13.4e-3, "v(low)": 1e-7 + 9.7e-3}
+    assert bench.output_ohms(idle, loaded) == pytest.approx((970, 1340), rel=1e-6)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_buffer_resistance_of_swapped_or_dead_outputs_fails(swap):
+    print("the loaded and idle points swapped, or an output that does not move")
+    idle = {"v(high)": 0.7, "v(low)": 0.0}
+    loaded = {"v(high)": 0.7 - 13.4e-3, "v(low)": 9.7e-3}
+    with pytest.raises(bench.BenchError):
+        if swap:
+            bench.output_ohms(loaded, idle)
+        else:
+            bench.output_ohms(idle, idle)

@@ -4,7 +4,7 @@ The noise budget (bench budget, `python3 -m benches.budget`) estimates the integ
 
 The ASAP7 model cards set no noise parameter, so every .noise run of the bench uses BSIM-CMG's default coefficients: the flicker parameters NOIA, NOIB and NOIC at 6.25e39, 3.125e24 and 8.75e7 with EF at 1 and EM at 4.1e7 V/m, and the charge-based thermal model (TNOIMOD 0, NTNOI 1). Measured 7 nm devices can differ from these defaults by a large factor, mostly in flicker, so every figure below holds only for the default coefficients. The bench says so in its log and prints the same caveat with its figures.
 
-The bench finds the lock point as the model bench does, from the bank equation and the regulator's fit (band 3, pump code 6, vctrl 447.3 mV, vring 450.1 mV, ring gain 11.4 GHz/V). Three rings at that vring share one transient of 35.8 ns at 1 ps steps. One takes 30 kicks of 4 fC into out at spread phases, one takes the same kicks negated, and one runs still. The phase shift of each kick is read from the second to fourth edges after it against the still ring, and half the difference of the two kicked rings gives the sensitivity. The ring is then held at 8 instants of one cycle of the still ring, and .noise of each DC operating point gives each device's white and flicker current into its node. n2 and n3 take out's sensitivity delayed by their measured lag (0.667 and 0.333 of a cycle). The pump with its DAC and bias (both switches on, weighted by the reset pulse of 53.6 ps in 4 ns), the regulator (at vring, loaded like the ring) and the filter (at vctrl) each get their own .noise, without KLU. Each source goes through the loop equations at tt, with Icp 28.5 uA, the regulator's fit and the T/2 sampling delay.
+The bench finds the lock point as the model bench does, from the bank equation and the regulator's fit (band 3, pump code 6, vctrl 447.3 mV, vring 450.1 mV, ring gain 11.4 GHz/V). Three rings at that vring share one transient of 35.8 ns at 2 ps steps. One takes 30 kicks of 4 fC into out at spread phases, one takes the same kicks negated, and one runs still. The phase shift of each kick is read from the second to fourth edges after it against the still ring, and half the difference of the two kicked rings gives the sensitivity. The ring is then held at 8 instants of one cycle of the still ring, and .noise of each DC operating point gives each device's white and flicker current into its node. n2 and n3 take out's sensitivity delayed by their measured lag (0.667 and 0.333 of a cycle). The pump with its DAC and bias (both switches on, weighted by the reset pulse of 53.6 ps in 4 ns), the regulator (at vring, loaded like the ring) and the filter (at vctrl) each get their own .noise, without KLU. Each source goes through the loop equations at tt, with Icp 28.5 uA, the regulator's fit and the T/2 sampling delay.
 
 The regulator's load in its noise run is the ring's supply current in the searched band at the lock point's vring (6.381 mA and 40.71 mA/V at band 3 and 450.1 mV), interpolated from the bank runs. Earlier runs loaded it with band 0's current at 0.45 V (6.345 mA and 40.19 mA/V), which is not where the ring runs in lock. The two loads differ by 0.6 %, so the regulator's share moves by less than 0.001 ps (1.3078 ps with the old load in an earlier run of the same bench at the same lock point, 1.3072 ps in the run below). The rounded figures are unchanged.
 
