@@ -14,7 +14,13 @@ CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 CORNER_SCRIPT = ROOT / "flow" / "corner_timing.tcl"
 DESIGN = "maistep_ctrl"
-STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
+STAGES = ["synth", "floorplan_to_place", "cts", "route", "finish"]
+
+# Results of floorplan_to_place that the stock make rules expect under their stage names, as
+# (copy, source). The placement comes from the timing repair that ends the session.
+PLACE_COPIES = [("2_floorplan.odb", "2_4_floorplan_pdn.odb"), ("2_floorplan.sdc", "2_1_floorplan.sdc"),
+                ("3_place.odb", "3_6_place_repair_timing.odb"), ("3_place.sdc", "2_1_floorplan.sdc")]
+PLACE_LOGS = ["2_1_floorplan.log", "3_3_place_gp.log"]
 CORNER_LIBRARIES = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
 CORES = "2"
 TIME_UNITS = {"ps": 1e-3, "ns": 1.0}
@@ -162,6 +168,25 @@ def corner_report(corner, results, work):
     return report_file.read_text()
 
 
+def hand_over_placement(results):
+    """Copy the placement session's results to the names that the later stages read.
+
+    The copies keep their sources' times, so that make takes the chain up to 3_place as built
+    and does not run the floorplan and placement steps again one by one.
+    """
+    for copy, source in PLACE_COPIES:
+        if not (results / source).is_file():
+            raise FlowError(f"floorplan_to_place left no {source}")
+        shutil.copy2(results / source, results / copy)
+
+
+def check_single_placement(logs):
+    """Refuse a run in which make went back and placed the design again step by step."""
+    rerun = [name for name in PLACE_LOGS if (logs / name).exists()]
+    if rerun:
+        raise FlowError(f"placement ran again step by step ({', '.join(rerun)})")
+
+
 def read_file(path):
     if not path.is_file():
         raise FlowError(f"missing {path}")
@@ -190,7 +215,10 @@ def main():
         for stage in STAGES:
             log(f"{stage} ...")
             make(stage, work, log_file)
+            if stage == "floorplan_to_place":
+                hand_over_placement(results)
             log(f"{stage} done at {(time.monotonic() - start) / 60:.1f} min")
+        check_single_placement(logs)
 
         # Time each corner on its own
         # The flow's final report loads both corners in one session. The figures are read instead from

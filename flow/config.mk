@@ -22,8 +22,24 @@ export HOLD_SLACK_MARGIN = 20
 # Floorplan
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN = 2
+export CORE_MARGIN = 1
 export PLACE_DENSITY = 0.60
+
+# Pin access
+# One site of padding keeps cells from abutting, so pin access solves each cell on its own instead of
+# whole rows of neighbours, which took over half of every call.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Routing layers
+# M6 and M7 carried almost nothing (9 of about 8000 global routing units), so the routers stop at M5.
+# The power grid keeps its M6 straps.
+export MAX_ROUTING_LAYER = M5
+
+# Detailed route
+# The router reuses the access points that the global route stage stored rather than computing them
+# a second time. These arguments replace the flow's own, so the pass limit is given here too.
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1
 
 # Clock trees
 # Trees are built for clk_ref and fb only. q2 also drives the count compare as data, and CTS takes

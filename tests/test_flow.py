@@ -1,4 +1,5 @@
 # Logic flow report tests
+import os
 import pathlib
 
 import pytest
@@ -96,3 +97,46 @@ def test_areas_and_cell_count():
 def test_bad_final_metrics_fail(name, message):
     with pytest.raises(flow.FlowError, match=message):
         flow.areas(case(name))
+
+
+def placement_results(folder):
+    results = folder / "results"
+    logs = folder / "logs"
+    results.mkdir()
+    logs.mkdir()
+    for index, name in enumerate(["2_1_floorplan.sdc", "2_4_floorplan_pdn.odb", "3_5_place_dp.odb",
+                                  "3_6_place_repair_timing.odb"]):
+        path = results / name
+        path.write_text(name)
+        os.utime(path, (1000 + 10 * index, 1000 + 10 * index))
+    return results, logs
+
+
+def test_placement_is_handed_over_with_its_times(tmp_path):
+    results, logs = placement_results(tmp_path)
+    flow.hand_over_placement(results)
+    for copy, source in [("2_floorplan.odb", "2_4_floorplan_pdn.odb"), ("2_floorplan.sdc", "2_1_floorplan.sdc"),
+                         ("3_place.odb", "3_6_place_repair_timing.odb"), ("3_place.sdc", "2_1_floorplan.sdc")]:
+        print(f"{copy} from {source}")
+        assert (results / copy).read_text() == source
+        assert (results / copy).stat().st_mtime == (results / source).stat().st_mtime
+
+    # The placement must look newer than its floorplan to make
+    assert (results / "3_place.odb").stat().st_mtime > (results / "3_5_place_dp.odb").stat().st_mtime
+    assert (results / "2_floorplan.odb").stat().st_mtime < (results / "3_5_place_dp.odb").stat().st_mtime
+
+
+def test_a_missing_placement_result_fails(tmp_path):
+    results, logs = placement_results(tmp_path)
+    (results / "3_6_place_repair_timing.odb").unlink()
+    with pytest.raises(flow.FlowError, match="left no 3_6_place_repair_timing.odb"):
+        flow.hand_over_placement(results)
+
+
+def test_placement_run_step_by_step_fails(tmp_path):
+    results, logs = placement_results(tmp_path)
+    flow.hand_over_placement(results)
+    flow.check_single_placement(logs)
+    (logs / "3_3_place_gp.log").write_text("")
+    with pytest.raises(flow.FlowError, match="step by step"):
+        flow.check_single_placement(logs)

@@ -30,6 +30,6 @@ Each of these was run with the CTS fix. The 0th iteration stayed at about 4 CPU 
 | CORE_UTILIZATION 30 and PLACE_DENSITY 0.45 | 2147 | 4.7 CPU min | 398 |
 | CORE_UTILIZATION 35 and one site of padding on each side of every cell | 1952 | 4.0 CPU min | 285, 24 |
 
-A lower MIN_CLK_ROUTING_LAYER (M2 instead of M4) left the global routes unchanged. The whole flow with padding took 12.9 minutes against 12.7 without it, so it was not kept.
+A lower MIN_CLK_ROUTING_LAYER (M2 instead of M4) moved the compare's nets, which the global router takes for clock nets, from M4 and M5 down to M2 and M3, but the 0th iteration then left more violations (the note "Detailed router passes of the control logic"). The whole flow with padding took 12.9 minutes against 12.7 without it, so it was not kept.
 
 The flow still takes about 13 minutes on 2 threads rather than 5. Each of its 19 steps reads both corners' libraries again, which puts 3.5 minutes before routing, and pin access, the router's 0th and 1st iterations and the final report take most of the rest.
