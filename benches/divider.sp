@@ -17,7 +17,7 @@ Nmm1 AN A VDD VDD pmos_rvt l=20n nfin=2
 .param vctrl_fast = 0.55
 .param release8 = 1.5n
 .param settle = 3n
-.param tstep = 2p
+.param tstep = 3p
 .param longest = 40n
 .csparam release8 = {release8}
 .csparam settle = {settle}
@@ -109,6 +109,10 @@ Cw_pfd_fbb pfd_fbb 0 {cwire}
 .ic v(xrestore_count.bias)={vdd/2} v(xrestore_count.mid)={vdd/2}
 .ic v(xrestore_out.bias)={vdd/2} v(xrestore_out.mid)={vdd/2}
 .option klu method=trap
+
+* step at 3 ps
+* Longer steps end in "timestep too small" once the counters switch, and 3 ps takes no rejected
+* step after the start.
 .tran {tstep} {longest} 0 {tstep} uic
 
 .control

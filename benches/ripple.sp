@@ -1,10 +1,14 @@
 * Ripple counter at the ring's fastest
 
-.param opened=4n
+.param opened=1.5n
 .param window=64n
 .param hold=40n
 .param vctrl_fast=0.55
-.param tstep=2p
+
+* keep the step at 3 ps or less
+* Longer steps end in "timestep too small" once the counter switches, from an operating point
+* as from uic. At 3 ps no step is rejected.
+.param tstep=3p
 .csparam tstep={tstep}
 .csparam stop={opened+window+hold+0.2n}
 
@@ -76,13 +80,13 @@ Cw_clk_out clk_out 0 {cwire}
 Cw_count_clk count_clk 0 {cwire}
 Cw_gate_source gate_source 0 {cwire}
 
-* start from preset nodes
-* ngspice finds no operating point of the ring path. q2 starts high, so that the record
-* holds the clear's fall of q2, which the logic must not count. The synchroniser, enable latch
-* and clear start in their idle state and q0 and q1 high, because from 0 V the clear fired and
-* the clock gate passed edges in the first nanosecond, and q2 fell long before the gate opened.
-.ic v(vctrl)={vctrl_fast} v(vc1)={vctrl_fast} v(vring)={vctrl_fast} v(ring_out)={vctrl_fast}
-+ v(xrestore_count.bias)={vdd/2} v(xrestore_out.bias)={vdd/2} v(q0)={vdd} v(q1)={vdd} v(q2)={vdd}
+* start from an operating point with the ring kicked and the counter idle
+* ring_out is held at the middle of its swing and n2 high, so the ring starts at once and the
+* restorers' coupling capacitors start at their running charge. q2 is held high, so that the
+* record holds the clear's fall of q2, which the logic must not count. The synchroniser, enable
+* latch and clear are held in their idle state, because the count clock sits between the rails at
+* DC and leaves those latches undecided.
+.ic v(ring_out)={vctrl_fast/2} v(xring.n2)={vctrl_fast} v(q0)={vdd} v(q1)={vdd} v(q2)={vdd}
 + v(xripple.gs1mb)={vdd} v(xripple.gate1b)={vdd} v(xripple.gs2mb)={vdd} v(xripple.gate2b)={vdd}
 + v(xripple.enlb)={vdd} v(xripple.clearb)={vdd}
 
@@ -96,7 +100,7 @@ save v(vdd) v(count_clk) v(gate) v(q0) v(q1) v(q2) v(xripple.gate1) v(xripple.cc
 
 * run until 40 ns after the gate closes, where the post script reads the count
 echo "ripple: transient to $&stop s at steps of $&tstep s"
-tran $&tstep $&stop 0 $&tstep uic
+tran $&tstep $&stop 0 $&tstep
 rusage all
 wrdata ripple.txt v(vdd) v(count_clk) v(gate) v(q0) v(q1) v(q2) v(xripple.gate1) v(xripple.cclk) v(vring) v(ring_out)
 echo "ripple: done"

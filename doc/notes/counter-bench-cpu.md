@@ -23,7 +23,7 @@ Both benches still start from uic. ngspice found no operating point of the rippl
 
 The ripple bench's counter now starts in its idle state (synchroniser, enable latch and clear idle, q0 to q2 high), and the gate opens at 4 ns. From 0 V the clear fired and the clock gate passed edges in the first nanosecond, so q2 fell at 0.64 ns in the old bench and the record never held the clear's fall of q2, which the logic must not count. A first cut that opened the gate at 2 ns from the old start failed at ss_hot, 110 C and 0.665 V, where the ring only starts at 1.6 ns. The synchroniser's first stage had come up high from 0 V and had seen no clock edge to clear it, so it never followed the gate's rise and the post script stopped with "the synchroniser's first stage did not follow the gate". The idle start removes that state, and the 4 ns leave 2.4 ns of running clock before the gate opens at the slowest start.
 
-The step stays at 2 ps. At ff_cold, -20 C and 0.735 V, the fastest point, the ripple bench stopped with "timestep too small" in its start from uic with a 4 ps step (at 20 ps, the bias's enable node), with a 2 ps first step and a 4 ps largest step (at 375 ps, vctrl) and with a 3 ps largest step (at 1.34 ns, vctrl). The same point at 2 ps counted its window and every decode exactly. At 2 ps ngspice takes every step at the largest allowed (53130 points in 106.2 ns at the first cut's length) with 3.5 Newton iterations a step, and device evaluation takes 98 % of its time, so the CPU time follows the number of devices times the length of the run. No run at a finer step than 2 ps was made.
+The step stays at 2 ps. At ff_cold, -20 C and 0.735 V, the fastest point, the ripple bench stopped with "timestep too small" in its start from uic with a 4 ps step (at 20 ps, the bias's enable node), with a 2 ps first step and a 4 ps largest step (at 375 ps, vctrl) and with a 3 ps largest step (at 1.34 ns, vctrl). The same point at 2 ps counted its window and every decode exactly. At 2 ps ngspice takes every step at the largest allowed (53130 points in 106.2 ns at the first cut's length) with 3.5 Newton iterations a step, and device evaluation takes 98 % of its time, so the CPU time follows the number of devices times the length of the run. No run at a finer step than 2 ps was made. Both benches now step at 3 ps, and the ripple bench starts from an operating point with its gate at 1.5 ns (the note "Counter benches at 3 ps steps").
 
 ## Results
 
@@ -70,4 +70,4 @@ The two rows can't share a run. The sign-off tool names a figure BENCH.NAME, the
 
 ## Running the benches
 
-The ripple bench's gate opens at 4 ns and the run ends 40.2 ns after the gate closes. The divider bench prints its progress as it moves the hold, and its deck writes divider.txt with fb, count_clk, hold and nsel. Both decks take the step as the parameter tstep, so `--at tstep=1p` runs a point at a finer step for a check.
+The ripple bench's gate opens at 1.5 ns and the run ends 40.2 ns after the gate closes. The divider bench prints its progress as it moves the hold, and its deck writes divider.txt with fb, count_clk, hold and nsel. Both decks take the step as the parameter tstep, so `--at tstep=1p` runs a point at a finer step for a check.
