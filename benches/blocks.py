@@ -10,7 +10,7 @@ import numpy as np
 import scipy.optimize
 
 from benches import detector, measure, search, spice
-from benches.sources import EDGE, PERIOD, bits, driven, log
+from benches.sources import EDGE, PERIOD, bits, driven, hold_at, held, log
 
 WORKERS = 3
 PRESET = 0.45
@@ -47,11 +47,6 @@ RING_FAST_PERIOD = 200e-12
 RING_FAST_STEP = 0.035
 RING_POINTS = 70
 RING_LONGEST_STEP = 3e-12
-# Static control lines come from a source through the kit buffer's on-resistance at tt
-# (BUFx2_ASAP7_75t_R), because the buffers' inputs stalled trap from uic with steps over
-# 2 ps and their devices cost time in every DC point.
-HIGH_OHMS = 1340
-LOW_OHMS = 970
 RING_SKIP = 1e-9
 RING_SKIP_CYCLES = 4
 RING_CYCLES = 10
@@ -125,18 +120,6 @@ def read_print(path, names):
     return {name: values[name.lower()] for name in names}
 
 
-def held(name, level, vdd):
-    """A static control line from its source through the buffer's on-resistance at that level."""
-    return [f"V{name} {name}_source 0 DC {vdd * level}",
-            f"R{name} {name}_source {name} {HIGH_OHMS if level else LOW_OHMS}",
-            f"Cw_{name} {name} 0 {{cwire}}"]
-
-
-def hold_at(name, level, vdd):
-    """Control lines that move a held line to another level between runs."""
-    return [f"alter v{name} dc = {vdd * level}", f"alter r{name} = {HIGH_OHMS if level else LOW_OHMS}"]
-
-
 def parallel(function, values):
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         return list(pool.map(function, values))
@@ -183,8 +166,7 @@ def detector_reset(corner):
     clocks = {"ref_same": clock(first), "fb_same": clock(first), "ref_late": clock(first),
               "fb_late": clock(first + LATE_FEEDBACK)}
     levels = {"reg_en": 1, "pump_en": 1, **bits("icp", PUMP_CODE, 4)}
-    body = [driven(clocks, vdd, tuple(clocks)), *(line for name, level in levels.items()
-                                                  for line in held(name, level, vdd)), f"Vvctrl vctrl 0 DC {PRESET}"]
+    body = [driven(clocks, vdd, tuple(clocks)), *held(levels, vdd), f"Vvctrl vctrl 0 DC {PRESET}"]
 
     # Load each detector with its own pump
     for case in ("same", "late"):
@@ -289,7 +271,7 @@ def pump_deck(corner, rscale, codes):
     if codes == ():
         controls["pump_en"] = 0
     body = "\n".join([
-        *(line for name, level in controls.items() for line in held(name, level, vdd)),
+        *held(controls, vdd),
         "Xbias vdd 0 reg_en ibias maistep_bias",
         "Xdac vdd 0 pump_en ibias icp0 icp1 icp2 icp3 isrc isnk maistep_dac",
         "Xpump vdd 0 pump_en up upb dn dnb isrc isnk vctrl maistep_pump",
@@ -468,9 +450,8 @@ def ring_step(vring, band):
 
 def ring_deck(corner, vring, bands):
     vdd = corner.vdd
-    lines = [line for k in range(5) for line in held(f"band{k}", (bands[0] >> k) & 1, vdd)]
     body = "\n".join([
-        *lines,
+        *held(bits("band", bands[0], 5), vdd),
         f"Vring vring 0 DC {vring}",
         "Xring vring 0 vdd band0 band1 band2 band3 band4 ring_out maistep_ring",
         "Xrestore_out vdd 0 ring_out clk_full maistep_restore",

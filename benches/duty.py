@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from benches import blocks, measure, modelfit, search, spice, spur
-from benches.sources import bits, driven
+from benches.sources import bits
 from model import loop
 
 SEEDS = 30
@@ -20,8 +20,9 @@ MISMATCH_INSTANCES = (("xring", "maistep_ring"), ("xrestore_out", "maistep_resto
 CHECK_DEVICE = "n.xbuffer.nmn1"
 CHECK_OFFSET = 0.1
 CHECK_MOVE_PCT = 0.2
-# Steps of 4 ps stalled with "timestep too small" at a band bit's kit buffer input at ff_cold,
-# with trap, damped trap (xmu = 0.45) and gear alike, so the step is 3 ps
+# Steps of 4 ps stalled with "timestep too small" at ff_cold, at a band bit's kit buffer input
+# with trap, damped trap (xmu = 0.45) and gear, and at the band line itself once it was held
+# through a resistor, so the step is 3 ps
 STEP = 3e-12
 LOAD = 10e-15
 # Tie the bank's floating plates to ground through 1 Tohm, because one seed at ff_cold found
@@ -129,10 +130,8 @@ def duty_deck(corner, lock, hold, runs, stop, saves=("v(clk_out)",)):
     next one resets them to zero. Every run starts from its operating point with ring_out
     held at hold.
     """
-    vdd = corner.vdd
-    controls = bits("band", lock["band"], 5)
     body = "\n".join([
-        driven(controls, vdd, tuple(controls)),
+        spur.held(bits("band", lock["band"], 5), corner.vdd),
         # The regulator's 1.8 nF holds vring steady at 3.75 GHz, so the ring runs from a
         # fixed supply at the lock point's vring
         f"Vring vring 0 DC {lock['vring']:.6f}",

@@ -7,6 +7,10 @@ REFERENCE_HZ = search.REFERENCE_HZ
 PERIOD = 1 / REFERENCE_HZ
 EDGE = 20e-12
 SOURCE_OHMS = 50
+# Static control lines come from a source through the kit buffer's on-resistance at tt
+# (BUFx2_ASAP7_75t_R, 10 uA drawn), low and high, which saves the buffer's devices and the
+# stalls of trap at its input. A line that switches keeps its buffer.
+HOLD_OHMS = {0: 970, 1: 1340}
 CONTROL_BITS = ("reg_en", "preset_en", "pump_en", "div_hold", "band0", "band1", "band2", "band3", "band4",
                 "icp0", "icp1", "icp2", "icp3", "nsel0", "nsel1", "nsel2", "gate")
 
@@ -59,3 +63,21 @@ def reference(first_edge, vdd, name="ref"):
         f"Cw_{name} {name}_drive 0 {{cwire}}",
         f"X{name} {name}_drive vdd_logic 0 {name}_in BUFx2_ASAP7_75t_R",
     ])
+
+
+def held(controls, vdd):
+    """Each static control bit from its source through the kit buffer's on-resistance, as deck lines."""
+    lines = []
+    for name, value in controls.items():
+        if isinstance(value, (list, tuple, str)) or value not in (0, 1):
+            raise ValueError(f"{name} does not hold a static bit")
+        level = int(value)
+        lines += [f"V{name} {name}_source 0 DC {vdd * level}",
+                  f"R{name} {name}_source {name} {HOLD_OHMS[level]}",
+                  f"Cw_{name} {name} 0 {{cwire}}"]
+    return lines
+
+
+def hold_at(name, level, vdd):
+    """Control lines that move a held line to another level between runs."""
+    return [f"alter v{name} dc = {vdd * level}", f"alter r{name} = {HOLD_OHMS[level]}"]

@@ -5,7 +5,7 @@ import threading
 
 import numpy as np
 
-from benches import blocks, measure, modelfit, search, spice
+from benches import blocks, measure, modelfit, search, sources, spice
 from benches.sources import EDGE, PERIOD, REFERENCE_HZ, bits, driven, reference
 from model import loop
 
@@ -14,12 +14,16 @@ DIVIDE = 15
 # corrections of vring
 LOCK_TOLERANCE = 0.001
 LOCK_STEPS = 3
-# At 2 ps the net charge a cycle wanders by +-15 aC (0.8 ps of phase at ff_cold with the
-# passives at 1.2) as fb moves by 0.2 ps, because the step grid shifts against the edges.
-# At 1 ps it stays within about 3 aC.
-STEP = 1e-12
+# Let the truncation error set the step, with chgtol at 1 aC, so the step shrinks to a
+# fraction of a ps through every edge and grows to MAX_STEP between them. A fixed grid moved
+# the charge a cycle by up to 15 aC at 2 ps and 3 aC at 1 ps as fb moved against it.
+FIRST_STEP = 0.5e-12
+MAX_STEP = 20e-12
+CHARGE_TOLERANCE = 1e-18
 # The detector's latches stall the default reltol at their reset, as in the loop bench
 RELTOL = 1e-4
+# Damp trap, because plain trap stalls at the kit buffers' inputs once the step can grow
+XMU = 0.45
 # Reference cycles of the run: start-up with the pump off, two trial phases, the search
 # steps, then the measured cycles at the phase that holds vctrl steady
 FIRST_EDGE = 1e-9
@@ -61,6 +65,14 @@ def log(text):
 def one_run_at_a_time():
     # Hold the block fits to one ngspice run at once
     blocks.RUNS = threading.BoundedSemaphore(1)
+
+
+def held(controls, vdd):
+    """Each static control bit from its source through the kit buffer's on-resistance."""
+    try:
+        return "\n".join(sources.held(controls, vdd))
+    except ValueError as error:
+        raise SpurError(str(error)) from error
 
 
 # Lock point
@@ -312,9 +324,10 @@ def placement_control(vdd):
 def spur_deck(corner, lock):
     vdd = corner.vdd
     code = search.pump_code(lock["band"])
-    controls = {"reg_en": 1, "preset_en": 0, "pump_en": [(anchor(PUMP_ON_CYCLE), 1)], **bits("icp", code, 4)}
+    enable = {"pump_en": [(anchor(PUMP_ON_CYCLE), 1)]}
     body = "\n".join([
-        driven(controls, vdd, tuple(controls)),
+        driven(enable, vdd, tuple(enable)),
+        held({"reg_en": 1, "preset_en": 0, **bits("icp", code, 4)}, vdd),
         reference(FIRST_EDGE, vdd),
         reference(FIRST_EDGE + TRIAL_PHASES[0], vdd, "fb"),
         "Xbias vdd 0 reg_en ibias maistep_bias",
@@ -339,9 +352,10 @@ def spur_deck(corner, lock):
     control = ["save v(vctrl) v(vc1) v(vring) v(charge) i(vsense_ctrl) i(vsense_c1) v(ref_in) v(fb_in) v(up) v(dn)",
                *placement_control(vdd),
                "wrdata spur.txt v(vctrl) v(vc1) v(vring) v(charge) i(vsense_ctrl) i(vsense_c1) v(ref_in) v(fb_in)"]
-    analysis = f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e} uic"
+    analysis = f".tran {FIRST_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic"
+    options = f"klu method=trap reltol={RELTOL} chgtol={CHARGE_TOLERANCE:.0e} xmu={XMU}"
     return blocks.deck(corner, f"Reference spur, band {lock['band']}, code {code}", body, analysis, control,
-                       options=f"klu method=trap reltol={RELTOL}"), stop
+                       options), stop
 
 
 def spur_run(corner, lock):

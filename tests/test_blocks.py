@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from benches import blocks, measure
+from benches import blocks, measure, sources
 
 BANK = (228e-12, -620e-12, 2.5e-9, 13.7e-12, -64e-12, 283e-12)
 VRINGS = (0.40, 0.45, 0.50)
@@ -219,12 +219,12 @@ def test_ring_deck_drives_each_band_through_its_resistor():
     lines = text.splitlines()
     assert "BUFx2_ASAP7_75t_R" not in text
     # The deck starts at band 0, then band 21 sets bits 0, 2 and 4
-    assert f"Rband0 band0_source band0 {blocks.LOW_OHMS}" in lines
+    assert f"Rband0 band0_source band0 {sources.HOLD_OHMS[0]}" in lines
     assert "Vband4 band4_source 0 DC 0.0" in lines
     tail = lines[lines.index("destroy all"):]
     for bit, high in zip(range(5), (1, 0, 1, 0, 1)):
         assert f"alter vband{bit} dc = {0.7 * high}" in tail
-        assert f"alter rband{bit} = {blocks.HIGH_OHMS if high else blocks.LOW_OHMS}" in tail
+        assert f"alter rband{bit} = {sources.HOLD_OHMS[int(high)]}" in tail
     runs = [line for line in lines if line.startswith("tran ")]
     assert len(runs) == 2
     step, stop = (float(value) for value in runs[1].split()[1:3])
@@ -242,8 +242,8 @@ def test_pump_deck_holds_every_line_at_its_level():
     print("checking the held lines of the pump deck at code 5")
     lines = blocks.pump_deck(Corner(), 1.0, (5,)).splitlines()
     assert not any("BUFx2_ASAP7_75t_R" in line for line in lines)
-    assert f"Rpump_en pump_en_source pump_en {blocks.HIGH_OHMS}" in lines
-    assert f"Rup up_source up {blocks.LOW_OHMS}" in lines
+    assert f"Rpump_en pump_en_source pump_en {sources.HOLD_OHMS[1]}" in lines
+    assert f"Rup up_source up {sources.HOLD_OHMS[0]}" in lines
 
     # The dn sweep must hold dn and upb high, up and dnb low
     dn = lines.index("wrdata dn_code5.txt i(vvctrl)")
@@ -251,8 +251,8 @@ def test_pump_deck_holds_every_line_at_its_level():
     between = lines[up:dn]
     for node, level in (("up", 0), ("upb", 1), ("dn", 1), ("dnb", 0)):
         assert f"alter v{node} dc = {0.7 * level}" in between
-        assert f"alter r{node} = {blocks.HIGH_OHMS if level else blocks.LOW_OHMS}" in between
-    assert "alter vicp1 dc = 0.0" in lines and f"alter ricp2 = {blocks.HIGH_OHMS}" in lines
+        assert f"alter r{node} = {sources.HOLD_OHMS[level]}" in between
+    assert "alter vicp1 dc = 0.0" in lines and f"alter ricp2 = {sources.HOLD_OHMS[1]}" in lines
 
 
 def test_mean_current_over_a_window():

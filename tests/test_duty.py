@@ -1,4 +1,6 @@
 # Duty bench tests
+import types
+
 import numpy as np
 import pytest
 
@@ -123,3 +125,14 @@ def test_a_missing_or_garbled_wave_fails(tmp_path):
     (tmp_path / "seed00.txt").write_text("time v(clk_out)\n0 0.0\n1e-9 0.7\n")
     with pytest.raises(duty.DutyError):
         duty.read_wave(tmp_path, "seed00", 30e-9)
+
+
+def test_duty_deck_holds_the_band_lines(tmp_path):
+    print("band 3: band0 and band1 high through 1.3 kohm, the others low through 1 kohm, no kit buffer")
+    corner = types.SimpleNamespace(vdd=0.7, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                                   folder=tmp_path)
+    text = duty.duty_deck(corner, {"band": 3, "vring": 0.45}, 0.2, [("nominal", [])], 30e-9)
+    assert "BUFx2_ASAP7_75t_R" not in text
+    for bit, source, ohms in ((0, 0.7, 1340), (1, 0.7, 1340), (2, 0.0, 970), (4, 0.0, 970)):
+        assert f"Vband{bit} band{bit}_source 0 DC {source}" in text
+        assert f"Rband{bit} band{bit}_source band{bit} {ohms}" in text

@@ -1,4 +1,6 @@
 # Spur bench tests
+import types
+
 import numpy as np
 import pytest
 import scipy.optimize
@@ -324,3 +326,34 @@ def test_repeat_error_ignores_changes_under_the_floor():
     assert spur.repeat_error(time, fading, 0.0, 4, range(1, 3)) == 0.0
     strong = 0.45 + 1e-3 * 0.5 ** (time / PERIOD) * np.sin(2 * np.pi * time / PERIOD)
     assert spur.repeat_error(time, strong, 0.0, 4, range(1, 3)) > 0.3
+
+
+# Static control lines
+
+def test_static_lines_through_the_buffer_resistance():
+    print("reg_en high and icp1 low: a source and its resistor each")
+    text = spur.held({"reg_en": 1, "icp1": 0}, 0.7)
+    assert text.splitlines() == ["Vreg_en reg_en_source 0 DC 0.7", "Rreg_en reg_en_source reg_en 1340",
+                                 "Cw_reg_en reg_en 0 {cwire}",
+                                 "Vicp1 icp1_source 0 DC 0.0", "Ricp1 icp1_source icp1 970", "Cw_icp1 icp1 0 {cwire}"]
+
+
+def test_a_switching_or_garbled_line_is_not_held():
+    for value in ([(1e-9, 1)], "PULSE(0 0.7 1n 20p 20p 2n 4n)", 2, -1, 0.5):
+        print(f"pump_en = {value!r}")
+        with pytest.raises(spur.SpurError):
+            spur.held({"pump_en": value}, 0.7)
+
+
+def test_spur_deck_buffers_only_the_switching_lines(tmp_path):
+    print("band 3 at tt: pump_en, ref and fb through kit buffers, the rest held")
+    corner = types.SimpleNamespace(vdd=0.7, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                                   folder=tmp_path)
+    lock = {"band": 3, "vctrl": 0.447, "vring": 0.45, "current": 6.4e-3, "current_slope": 0.04}
+    text, stop = spur.spur_deck(corner, lock)
+    buffers = sorted(line.split()[0] for line in text.splitlines() if "BUFx2_ASAP7_75t_R" in line)
+    assert buffers == ["Xfb", "Xpump_en", "Xref"]
+    assert "Rreg_en reg_en_source reg_en 1340" in text
+    assert "Rpreset_en preset_en_source preset_en 970" in text
+    assert f".tran 5.000e-13 {stop:.6e} 0 2.000e-11 uic" in text
+    assert "chgtol=1e-18" in text and "reltol=0.0001" in text

@@ -89,7 +89,7 @@ Every loop row would hold with the preset 14 mV low.
 
 **Detector reset pulse at slow and cold.** The reset pulse is 118.6 ps at slow_cold against the 40 to 60 ps target, and 39.0 ps at fast_hot_low_supply. The starved stage of the reset delay was tuned so that heat offsets the slow process, and at the crossings the two push the same way. The loop rows and the reference spur still hold at slow_cold. The note "Detector reset pulse at slow and cold" has the cause and a proposed fix.
 
-**Spur bench at ff_passives_high.** The spur bench once missed its 0.5 ps placement tolerance here. The cause was the charge measurement (meas integ's Simpson rule and the 2 ps step grid), not the circuit (the note "Spur bench placement at ff_passives_high"). With an integrating capacitor, 1 ps steps and a bracketed search it balances in one step and reads -92.0 dBc. The project's own row ref_spur_passives_high judges the case in CI. The other crossings were not rerun with the new spur bench, so their spur figures above come from the old one.
+**Spur bench at ff_passives_high.** The spur bench once missed its 0.5 ps placement tolerance here. The cause was the charge measurement (meas integ's Simpson rule and the 2 ps step grid), not the circuit (the note "Spur bench placement at ff_passives_high"). With an integrating capacitor, a step set by the truncation error and a bracketed search it balances in one step and reads -90.9 dBc (the note "Spur bench step set by the truncation error", working tree of 2026-12-21, schematic). The project's own row ref_spur_passives_high judges the case in CI. The other crossings were not rerun with the new spur bench, so their spur figures above come from the old one.
 
 **Supply rejection at ss_passives_low.** The supply jitter reaches 18.65 ps at ss_passives_low, inside the 40 ps limit and the 25 ps stretch, against 2.7 ps or less at the three corners in the sign-off run of 6ad3ae9. The regulator rejects 3 MHz by only 30.6 dB there, and the ring path alone gives 18.6 ps of it. The loop locks in band 2 with vring at 475 mV, 190 mV below vdd, and the regulator's bandwidth is 39.4 MHz. The row holds, so no note was written, but the margin to the stretch row is 6 ps. These supply figures come from the supply bench before it found the worst frequency between its samples, and the crossings have not been run with the present bench. ss_passives_low is the first to rerun, because the ring path's weight peaks near 6 MHz there.
 
