@@ -36,33 +36,16 @@ Nbuffer_p vdd clk_full vdd vdd pmos_slvt nfin=3 l=20n
 Nclock_n 0 count_clk 0 0 nmos_slvt nfin=25 l=20n
 Nclock_p vdd count_clk vdd vdd pmos_slvt nfin=25 l=20n
 
-* band schedule
-* The control script sets the switching times t1 to t31 before each run. Each slot waits for
-* the ring to settle after its band change and then holds a window of 5.5 ring periods, which
-* gives four whole cycles to time wherever the window opens. The periods are those of a ring a
-* little slower than any corner at 0.40 V (0.32 ns plus 29 ps a band), and at 0.45 and 0.50 V
-* those measured at the lower voltage. The bands run in Gray order, so one switch moves at a
-* time. A switch that turns off leaves its plate floating, and the plate then charges up over
-* tens of ns, so the wait after a switch turns off grows with its capacitor.
-.param edge=20p
-.param t1=1n t2=2n t3=3n t4=4n t5=5n t6=6n t7=7n t8=8n t9=9n t10=10n t11=11n t12=12n t13=13n
-.param t14=14n t15=15n t16=16n t17=17n t18=18n t19=19n t20=20n t21=21n t22=22n t23=23n t24=24n
-.param t25=25n t26=26n t27=27n t28=28n t29=29n t30=30n t31=31n
-.csparam vdd_level={vdd}
-
 * band bits, logic levels through the source impedance
-Vband0 band0_source 0 PWL(0 0 {t1} 0 {t1+edge} {vdd} {t3} {vdd} {t3+edge} 0 {t5} 0 {t5+edge} {vdd}
-+ {t7} {vdd} {t7+edge} 0 {t9} 0 {t9+edge} {vdd} {t11} {vdd} {t11+edge} 0 {t13} 0 {t13+edge} {vdd}
-+ {t15} {vdd} {t15+edge} 0 {t17} 0 {t17+edge} {vdd} {t19} {vdd} {t19+edge} 0 {t21} 0 {t21+edge} {vdd}
-+ {t23} {vdd} {t23+edge} 0 {t25} 0 {t25+edge} {vdd} {t27} {vdd} {t27+edge} 0 {t29} 0 {t29+edge} {vdd}
-+ {t31} {vdd} {t31+edge} 0)
-Vband1 band1_source 0 PWL(0 0 {t2} 0 {t2+edge} {vdd} {t6} {vdd} {t6+edge} 0 {t10} 0 {t10+edge} {vdd}
-+ {t14} {vdd} {t14+edge} 0 {t18} 0 {t18+edge} {vdd} {t22} {vdd} {t22+edge} 0 {t26} 0 {t26+edge} {vdd}
-+ {t30} {vdd} {t30+edge} 0)
-Vband2 band2_source 0 PWL(0 0 {t4} 0 {t4+edge} {vdd} {t12} {vdd} {t12+edge} 0 {t20} 0 {t20+edge} {vdd}
-+ {t28} {vdd} {t28+edge} 0)
-Vband3 band3_source 0 PWL(0 0 {t8} 0 {t8+edge} {vdd} {t24} {vdd} {t24+edge} 0)
-Vband4 band4_source 0 PWL(0 0 {t16} 0 {t16+edge} {vdd})
+* Every run starts at 0, so a bit either holds its level or moves once at the start.
+.param edge=20p
+.param from0=0 from1=0 from2=0 from3=0 from4=0 to0=0 to1=0 to2=0 to3=0 to4=0
+.csparam vdd_level={vdd}
+Vband0 band0_source 0 PWL(0 {from0} {edge} {to0})
+Vband1 band1_source 0 PWL(0 {from1} {edge} {to1})
+Vband2 band2_source 0 PWL(0 {from2} {edge} {to2})
+Vband3 band3_source 0 PWL(0 {from3} {edge} {to3})
+Vband4 band4_source 0 PWL(0 {from4} {edge} {to4})
 Rband0 band0_source band0 50
 Rband1 band1_source band1 50
 Rband2 band2_source band2 50
@@ -74,11 +57,41 @@ Cw_band2 band2 0 {cwire}
 Cw_band3 band3 0 {cwire}
 Cw_band4 band4 0 {cwire}
 
-* start the ring with its output held low
-* Held low, the ring draws somewhat more than it does running, and the regulator starts within
-* 5 mV of its running point. Held near mid-swing it draws under 1 mA at ss and 110 C, where
-* vring then starts 33 mV high and takes about 60 ns to settle.
+* start state
+* The first run at each control voltage starts with the ring's output held low. Held low, the
+* ring draws somewhat more than it does running, and the regulator starts within 5 mV of its
+* running point. Held near mid-swing it draws under 1 mA at ss and 110 C, where vring then
+* starts 33 mV high and takes about 60 ns to settle. Every later run holds every node at the
+* last point of the run before it for its operating point, so the chain of runs follows one
+* waveform. A node added to a cell must be added to these lists.
+.param chained=0
+.param held_reg_en=0 held_vctrl=0 held_bias_enb=0 held_bias_nbias=0 held_bias_pbias=0
++ held_bias_nsrc=0 held_bias_sx1=0 held_bias_sx=0 held_ibias=0 held_reg_enb=0 held_reg_tgate=0
++ held_reg_tail=0 held_reg_vg=0 held_reg_vd=0 held_vring=0 held_ring_out=0 held_ring_n2=0
++ held_ring_n3=0 held_plate1_0=0 held_plate1_1=0 held_plate1_2=0 held_plate1_3=0 held_plate1_4=0
++ held_plate2_0=0 held_plate2_1=0 held_plate2_2=0 held_plate2_3=0 held_plate2_4=0 held_plate3_0=0
++ held_plate3_1=0 held_plate3_2=0 held_plate3_3=0 held_plate3_4=0 held_band0=0 held_band1=0
++ held_band2=0 held_band3=0 held_band4=0 held_out_bias=0 held_out_mid=0 held_clk_full=0
++ held_count_bias=0 held_count_mid=0 held_count_clk=0
+.if (chained == 0)
 .ic v(ring_out)=0
+.else
+.ic v(reg_en)={held_reg_en} v(vctrl)={held_vctrl} v(xbias.enb)={held_bias_enb}
++ v(xbias.nbias)={held_bias_nbias} v(xbias.pbias)={held_bias_pbias} v(xbias.nsrc)={held_bias_nsrc}
++ v(xbias.sx1)={held_bias_sx1} v(xbias.sx)={held_bias_sx} v(ibias)={held_ibias}
++ v(xreg.enb)={held_reg_enb} v(xreg.tgate)={held_reg_tgate} v(xreg.tail)={held_reg_tail}
++ v(xreg.vg)={held_reg_vg} v(xreg.vd)={held_reg_vd} v(vring)={held_vring}
++ v(ring_out)={held_ring_out} v(xring.n2)={held_ring_n2} v(xring.n3)={held_ring_n3}
++ v(xring.b1_0)={held_plate1_0} v(xring.b1_1)={held_plate1_1} v(xring.b1_2)={held_plate1_2}
++ v(xring.b1_3)={held_plate1_3} v(xring.b1_4)={held_plate1_4} v(xring.b2_0)={held_plate2_0}
++ v(xring.b2_1)={held_plate2_1} v(xring.b2_2)={held_plate2_2} v(xring.b2_3)={held_plate2_3}
++ v(xring.b2_4)={held_plate2_4} v(xring.b3_0)={held_plate3_0} v(xring.b3_1)={held_plate3_1}
++ v(xring.b3_2)={held_plate3_2} v(xring.b3_3)={held_plate3_3} v(xring.b3_4)={held_plate3_4}
++ v(band0)={held_band0} v(band1)={held_band1} v(band2)={held_band2} v(band3)={held_band3}
++ v(band4)={held_band4} v(xrestore_out.bias)={held_out_bias} v(xrestore_out.mid)={held_out_mid}
++ v(clk_full)={held_clk_full} v(xrestore_count.bias)={held_count_bias}
++ v(xrestore_count.mid)={held_count_mid} v(count_clk)={held_count_clk}
+.endif
 
 .option klu method=trap
 
@@ -86,100 +99,237 @@ Cw_band4 band4 0 {cwire}
 set num_threads=1
 compose vctrl_values values 0.40 0.45 0.50
 compose band_order values 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8 24 25 27 26 30 31 29 28 20 21 23 22 18 19 17 16
+set state_nodes = ( reg_en vctrl xbias.enb xbias.nbias xbias.pbias xbias.nsrc xbias.sx1 xbias.sx ibias xreg.enb xreg.tgate xreg.tail xreg.vg xreg.vd vring ring_out xring.n2 xring.n3 xring.b1_0 xring.b1_1 xring.b1_2 xring.b1_3 xring.b1_4 xring.b2_0 xring.b2_1 xring.b2_2 xring.b2_3 xring.b2_4 xring.b3_0 xring.b3_1 xring.b3_2 xring.b3_3 xring.b3_4 band0 band1 band2 band3 band4 xrestore_out.bias xrestore_out.mid clk_full xrestore_count.bias xrestore_count.mid count_clk )
+set state_params = ( held_reg_en held_vctrl held_bias_enb held_bias_nbias held_bias_pbias held_bias_nsrc held_bias_sx1 held_bias_sx held_ibias held_reg_enb held_reg_tgate held_reg_tail held_reg_vg held_reg_vd held_vring held_ring_out held_ring_n2 held_ring_n3 held_plate1_0 held_plate1_1 held_plate1_2 held_plate1_3 held_plate1_4 held_plate2_0 held_plate2_1 held_plate2_2 held_plate2_3 held_plate2_4 held_plate3_0 held_plate3_1 held_plate3_2 held_plate3_3 held_plate3_4 held_band0 held_band1 held_band2 held_band3 held_band4 held_out_bias held_out_mid held_clk_full held_count_bias held_count_mid held_count_clk )
 
-* set the waits and the window
-* Each wait is 1.2 to 1.3 times the longest time that the ring took to come within 0.02 % of
-* its settled frequency at ss_hot and vctrl 0.50 V, at -20 and 110 C and 0.665 V (the note
-* "Band changes settle slowly after a switch turns off"). The wait after a switch turns off
-* is indexed by its weight.
-let start = 25n
+* set the waits
+* The bands run in Gray order, so one switch moves at a time. A switch that turns off leaves its
+* plate floating, and the plate then charges up over tens of ns, so the wait after a switch
+* turns off grows with its capacitor. Each wait is 1.2 to 1.3 times the longest time that the
+* ring took to come within 0.02 % of its settled frequency at ss_hot and vctrl 0.50 V, at -20
+* and 110 C and 0.665 V (the note "Band changes settle slowly after a switch turns off"). The
+* start needs 20.4 ns at ss_hot and 110 C but under 5 ns at -20 C, so it runs in pieces of 5 ns,
+* up to 25 ns, and ends early once the mean of vring moves by less than 20 uV (about 0.007 % of
+* frequency) from one piece to the next.
+let start_piece = 5n
+let start_pieces = 5
+let start_settled = 20u
 let wait_on = 1.75n
 compose wait_off values 0 1.5n 1.75n 0 3n 0 0 0 5.25n
+
+* set the windows
+* A window of 5.5 periods holds four whole cycles wherever it opens. The last rising edge of
+* the wait places the window's first edge within a period, so the window then ends 4.5 periods
+* after that edge.
 let window_periods = 5.5
+let window_cycles = 4.5
+
+* set the periods for the windows
+* At 0.40 V the periods start from a ring a little slower than any corner (0.32 ns plus 29 ps a
+* band), and at 0.45 and 0.50 V from those measured at the lower voltage. Each estimate is then
+* scaled by what the slowest band below it read against its own estimate, with 5 % to spare,
+* and never raised.
 let period = 0.32n + 29p * vector(32)
+let spare = 1.05
 
 * set the time steps
-* Trapezoidal steps read the ring slow, by about 0.1 % at 50 steps a cycle, so each control
-* voltage takes the longest step that kept every band within 0.1 % of a 1 ps run at ff_cold,
-* -20 C and 0.735 V, where the ring is fastest (the note "Time steps of the bands bench").
-compose step_values values 5p 4p 3.5p
+* Trapezoidal steps read the ring slow, by about 0.1 % at 50 steps a cycle. Band 0 is the
+* fastest band, so it takes the longest step that kept it within 0.1 % of a 1 ps run at
+* ff_cold, -20 C and 0.735 V (the note "Time steps of the bands bench"). Every other band takes
+* 54, 58 and 58 steps a cycle of the slowest band below it that has been measured at the same
+* voltage, which is faster than the band itself. The waits take 1.5 times the step, because
+* only the state at their end is used. Steps of 10 ps and more stalled with "timestep too
+* small" at the 50 ohm inputs, so no step exceeds 8 ps (the note "Long steps stalled the bands
+* bench at its 50 ohm inputs").
+compose first_step values 5p 4p 3.5p
+compose cycle_steps values 54 58 58
+let settle_factor = 1.5
+let step_most = 8p
 
 echo "vctrl_v band cycles frequency_hz first_hz second_hz vring_first_v vring_second_v bits_ok spare_s ran_s stop_s" > bands_raw.txt
 echo "* measurements of the bands run" > bands_meas.log
 
 let run = 0
 while run < 3
-  * set the control voltage and the switching times
   let vctrl_now = vctrl_values[run]
-  let step = step_values[run]
   alterparam vctrl_level = $&vctrl_now
-  let slot_begin = vector(33)
-  let window_begin = vector(32)
-  let window_begin[0] = start
-  let slot_begin[1] = start + window_periods * period[band_order[0]]
-  let k = 1
-  while k < 32
-    let band_old = band_order[k - 1]
-    let band_now = band_order[k]
-    if band_now > band_old
-      let wait = wait_on
-    else
-      let wait = wait_off[band_old - band_now]
-    end
-    let window_begin[k] = slot_begin[k] + wait
-    let slot_begin[k + 1] = window_begin[k] + window_periods * period[band_now]
-    let switch_time = slot_begin[k]
-    alterparam t$&k = $&switch_time
-    let k = k + 1
-  end
-  let stop_time = slot_begin[32]
-  reset
-  echo "bands: vctrl $&vctrl_now V, $&stop_time s in steps of $&step s"
+  let measured = vector(32) * 0
+  let estimate = period
+  echo "bands: vctrl $&vctrl_now V"
 
-  * run every band in one transient
-  save v(ring_out) v(vring) v(band0) v(band1) v(band2) v(band3) v(band4)
-  tran $&step $&stop_time 0 $&step
-  let ran = time[length(time) - 1]
-
-  * decode the band bits, and mark any bit between 10 and 90 % of vdd
-  let high = vdd_level
-  let code = 0
-  let stray = 0
-  let weight = 1
-  let bit = 0
-  while bit < 5
-    let code = code + weight * (v(band$&bit) gt 0.5 * high)
-    let stray = stray + (v(band$&bit) gt 0.1 * high) * (v(band$&bit) lt 0.9 * high)
-    let weight = 2 * weight
-    let bit = bit + 1
-  end
-
-  * measure each band over whole cycles in its window
   let k = 0
   while k < 32
+    * set the band change and the wait
     let band_now = band_order[k]
-    let window = window_begin[k]
-    let slot_end = slot_begin[k + 1]
+    if k eq 0
+      let band_old = band_now
+      let wait = start_piece
+    else
+      let band_old = band_order[k - 1]
+      if band_now > band_old
+        let wait = wait_on
+      else
+        let wait = wait_off[band_old - band_now]
+      end
+    end
 
-    * check the band bits at their rails and decode them
+    * pick the step and the window from the bands measured before this one
+    let bound = 0
+    let reference = -1
+    let j = 0
+    while j < band_now
+      if measured[j] > bound
+        let bound = measured[j]
+        let reference = j
+      end
+      let j = j + 1
+    end
+    let step = first_step[run]
+    if bound > 0
+      let step = bound / cycle_steps[run]
+    end
+    if step > step_most
+      let step = step_most
+    end
+    let settle_step = settle_factor * step
+    if settle_step > step_most
+      let settle_step = step_most
+    end
+    let window_period = estimate[band_now]
+    if reference ge 0
+      let scaled = spare * estimate[band_now] * bound / estimate[reference]
+      if scaled < window_period
+        let window_period = scaled
+      end
+    end
+    let window_record = vector(2)
+    let window_record[0] = window_periods * window_period
+
+    * run the wait and then the window, each from where the last run ended
+    let ran_parts = vector(2)
+    let start_record = vector(3)
+    let start_record[1] = -1
+    let phase = 0
+    while phase < 2
+      if phase eq 0
+        let band_from = band_old
+        let stop_time = wait
+        let phase_step = settle_step
+      else
+        let band_from = band_now
+        let window = window_record[0]
+        let stop_time = window
+        let phase_step = step
+      end
+      if k + phase + start_record[0] eq 0
+        alterparam chained = 0
+      else
+        alterparam chained = 1
+      end
+      let weight = 1
+      let bit = 0
+      while bit < 5
+        let level_from = vdd_level * (floor(band_from / weight) - 2 * floor(band_from / (2 * weight)))
+        let level_to = vdd_level * (floor(band_now / weight) - 2 * floor(band_now / (2 * weight)))
+        alterparam from$&bit = $&level_from
+        alterparam to$&bit = $&level_to
+        let weight = 2 * weight
+        let bit = bit + 1
+      end
+      reset
+      save v(ring_out) v(vring) v(band0) v(band1) v(band2) v(band3) v(band4)
+      foreach node $state_nodes
+        save v($node)
+      end
+      tran $&phase_step $&stop_time 0 $&phase_step
+      let last = length(time) - 1
+      let ran_parts[phase] = ran_parts[phase] + time[last]
+
+      * keep the last point as the start of the next run
+      let index = 1
+      foreach node $state_nodes
+        let held = v($node)[last]
+        set name = $state_params[$&index]
+        alterparam $name = $&held
+        let index = index + 1
+      end
+
+      * check whether the start has settled
+      let start_record[2] = 1
+      if k + phase eq 0
+        let vring_piece = -1
+        meas tran vring_piece avg v(vring) from=0 to=$&stop_time >> bands_meas.log
+        let start_record[0] = start_record[0] + 1
+        let change = abs(vring_piece - start_record[1])
+        let start_record[1] = vring_piece
+        if start_record[0] < start_pieces
+          if change > start_settled
+            let start_record[2] = 0
+          end
+          if vring_piece le 0
+            let start_record[2] = 0
+          end
+        end
+      end
+      * place the window's first edge from the wait's last one
+      if phase eq 0
+        if start_record[2] > 0
+          let wait_vring = -1
+          let wait_rise = -1
+          meas tran wait_vring avg v(vring) from=0 to=$&stop_time >> bands_meas.log
+          let wait_level = wait_vring / 2
+          meas tran wait_rise when v(ring_out)=$&wait_level rise=last >> bands_meas.log
+          if wait_rise > 0
+            let lead = wait_rise + window_period - stop_time
+            if lead < 0
+              let lead = lead + window_period
+            end
+            let window_record[0] = lead + window_cycles * window_period
+          end
+        end
+        destroy all
+      end
+      if start_record[2] > 0
+        let phase = phase + 1
+      end
+    end
+    if k eq 0
+      let wait = start_record[0] * start_piece
+    end
+    let stop_time = wait + window
+    let ran = ran_parts[0] + ran_parts[1]
+
+    * decode the band bits, and mark any bit between 10 and 90 % of vdd
+    let code = 0
+    let stray = 0
+    let weight = 1
+    let bit = 0
+    while bit < 5
+      let code = code + weight * (v(band$&bit) gt 0.5 * vdd_level)
+      let stray = stray + (v(band$&bit) gt 0.1 * vdd_level) * (v(band$&bit) lt 0.9 * vdd_level)
+      let weight = 2 * weight
+      let bit = bit + 1
+    end
+
+    * check the band bits at their rails in the window
     let code_low = -1
     let code_high = -1
     let stray_most = -1
-    meas tran code_low min code from=$&window to=$&slot_end >> bands_meas.log
-    meas tran code_high max code from=$&window to=$&slot_end >> bands_meas.log
-    meas tran stray_most max stray from=$&window to=$&slot_end >> bands_meas.log
+    meas tran code_low min code from=0 to=$&window >> bands_meas.log
+    meas tran code_high max code from=0 to=$&window >> bands_meas.log
+    meas tran stray_most max stray from=0 to=$&window >> bands_meas.log
     let band_read = code_low
     let bits_ok = (code_low eq code_high) * (stray_most eq 0)
 
     * find the crossing level and the whole cycles in the window
     let vring_window = -1
-    meas tran vring_window avg v(vring) from=$&window to=$&slot_end >> bands_meas.log
+    meas tran vring_window avg v(vring) from=0 to=$&window >> bands_meas.log
     let level = vring_window / 2
     let t_first = -1
     let t_second = -1
-    meas tran t_first when v(ring_out)=$&level rise=1 from=$&window >> bands_meas.log
-    meas tran t_second when v(ring_out)=$&level rise=2 from=$&window >> bands_meas.log
-    let cycles = floor((slot_end - t_first) / (t_second - t_first) - 0.25)
+    meas tran t_first when v(ring_out)=$&level rise=1 >> bands_meas.log
+    meas tran t_second when v(ring_out)=$&level rise=2 >> bands_meas.log
+    let cycles = floor((window - t_first) / (t_second - t_first) - 0.25)
     let half = floor(cycles / 2)
     let rise_mid = 1 + half
     let rise_last = 1 + 2 * half
@@ -187,8 +337,8 @@ while run < 3
     * time the two halves and the supply over each
     let t_mid = -1
     let t_last = -1
-    meas tran t_mid when v(ring_out)=$&level rise=$&rise_mid from=$&window >> bands_meas.log
-    meas tran t_last when v(ring_out)=$&level rise=$&rise_last from=$&window >> bands_meas.log
+    meas tran t_mid when v(ring_out)=$&level rise=$&rise_mid >> bands_meas.log
+    meas tran t_last when v(ring_out)=$&level rise=$&rise_last >> bands_meas.log
     let vring_first = -1
     let vring_second = -1
     meas tran vring_first avg v(vring) from=$&t_first to=$&t_mid >> bands_meas.log
@@ -196,15 +346,18 @@ while run < 3
     let frequency = 2 * half / (t_last - t_first)
     let first = half / (t_mid - t_first)
     let second = half / (t_last - t_mid)
-    let spare = slot_end - t_last
-    echo "$&vctrl_now $&band_read $&cycles $&frequency $&first $&second $&vring_first $&vring_second $&bits_ok $&spare $&ran $&stop_time" >> bands_raw.txt
+    let spare_time = window - t_last
+    echo "$&vctrl_now $&band_read $&cycles $&frequency $&first $&second $&vring_first $&vring_second $&bits_ok $&spare_time $&ran $&stop_time" >> bands_raw.txt
+    echo "bands: band $&band_now at $&frequency Hz after $&wait s, window $&window s in steps of $&step s"
 
-    * keep the period for the next control voltage
-    let period[band_now] = 1 / frequency
+    * keep the period for the bands above and the next control voltage
+    if frequency > 0
+      let measured[band_now] = 1 / frequency
+      let period[band_now] = 1 / frequency
+    end
+    destroy all
     let k = k + 1
   end
-  echo "bands: vctrl $&vctrl_now V done, last band at $&frequency Hz"
-  destroy all
   let run = run + 1
 end
 .endc

@@ -200,6 +200,11 @@ def test_the_deck_window_holds_enough_whole_cycles():
     print(f"window of {periods} periods")
     assert np.floor(periods - 1 - 0.25) >= bands.MIN_CYCLES
 
+    # Placed from the wait's last edge, the window opens at most a period before its first edge
+    cycles = deck_values("window_cycles")[0]
+    print(f"placed window of {cycles} periods after its first edge")
+    assert np.floor(cycles - 0.25) >= bands.MIN_CYCLES
+
 
 def test_every_band_change_of_the_deck_is_one_switch_with_a_wait():
     order = [int(value) for value in deck_values("band_order")]
@@ -218,6 +223,71 @@ def test_every_band_change_of_the_deck_is_one_switch_with_a_wait():
 
 def test_the_deck_steps_one_run_per_control_voltage():
     assert deck_values("vctrl_values") == pytest.approx(list(bands.WINDOW))
-    steps = deck_values("step_values")
+    steps = deck_values("first_step")
+    most = deck_values("step_most")[0]
+    spare = deck_values("spare")[0]
+    print(f"band 0 steps {steps} s, every step up to {most} s, window estimates {spare} times")
     assert len(steps) == len(bands.WINDOW)
     assert all(0 < step <= 5e-12 for step in steps)
+    assert max(steps) <= most <= 9.5e-12
+    assert 1 <= deck_values("settle_factor")[0] <= 1.5
+    assert all(50 <= count for count in deck_values("cycle_steps"))
+    assert spare >= 1
+
+
+def deck_list(name):
+    """Words of a `set NAME = ( ... )` line of the bands deck."""
+    text = (pathlib.Path(__file__).resolve().parents[1] / "benches" / "bands.sp").read_text()
+    match = re.search(rf"^\s*set {name} = \((.+)\)\s*$", text, re.M)
+    assert match, f"no {name} in the bands deck"
+    return match.group(1).split()
+
+
+def circuit_nodes():
+    """Nodes of the bands deck that hold charge, with the nets inside each cell named as ngspice names them."""
+    root = pathlib.Path(__file__).resolve().parents[1]
+    deck = (root / "benches" / "bands.sp").read_text().split(".control")[0]
+    ports = {}
+    internal = {}
+    for path in (root / "spice").glob("maistep_*.sp"):
+        cell = None
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                cell = words[1]
+                ports[cell] = words[2:]
+                internal[cell] = set()
+            elif words[0].lower() == ".ends":
+                cell = None
+            elif cell and words[0][0].upper() in "NCRMX":
+                nets = words[1:5] if words[0][0].upper() == "N" else words[1:3]
+                internal[cell].update(net for net in nets if net not in ports[cell])
+    nodes = set()
+    for line in deck.splitlines():
+        words = line.split()
+        if not words or words[0].startswith(("*", ".", "+")):
+            continue
+        kind = words[0][0].upper()
+        if kind == "X":
+            cell = words[-1]
+            nodes.update(words[1:-1])
+            nodes.update(f"{words[0].lower()}.{net}" for net in internal[cell] - {"0"})
+        elif kind == "N":
+            nodes.update(words[1:5])
+        else:
+            nodes.update(words[1:3])
+    return {node for node in nodes if node != "0" and node != "vdd" and not node.endswith("_source")}
+
+
+def test_the_deck_carries_every_node_from_run_to_run():
+    state = deck_list("state_nodes")
+    params = deck_list("state_params")
+    nodes = circuit_nodes()
+    print(f"{len(state)} nodes carried, {len(nodes)} in the circuit")
+    assert len(params) == len(state) == len(set(state))
+    assert set(state) == nodes
+    text = (pathlib.Path(__file__).resolve().parents[1] / "benches" / "bands.sp").read_text()
+    held = dict(re.findall(r"v\(([\w.]+)\)=\{(\w+)\}", text))
+    assert held == dict(zip(state, params))

@@ -121,7 +121,7 @@ Each circuit row of the specification has its own bench, which carries only the 
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| bands (`benches/bands.sp`, `benches/bands.py`) | bias, regulator, ring and both restorers, every band at vctrl 0.40, 0.45 and 0.50 V, one transient a voltage with the band bits stepped in Gray order, each band timed over four whole cycles after a measured settling wait, at 5, 4 and 3.5 ps steps at the three voltages | cover_margin_pct for each N from 8 to 15 (the margin to the nearer edge of the best band as a % of its span, negative for an N that lies more than 13 % from every band's preset frequency), overlap_pct for each adjacent pair of bands |
+| bands (`benches/bands.sp`, `benches/bands.py`) | bias, regulator, ring and both restorers, every band at vctrl 0.40, 0.45 and 0.50 V as a chain of short transients, each started from the last point of the one before, with the band bits stepped in Gray order and each band timed over four whole cycles after a measured settling wait, band 0 at 5, 4 and 3.5 ps steps and the other bands at 54 to 58 steps a cycle | cover_margin_pct for each N from 8 to 15 (the margin to the nearer edge of the best band as a % of its span, negative for an N that lies more than 13 % from every band's preset frequency), overlap_pct for each adjacent pair of bands |
 | ripple (`benches/ripple.sp`, `benches/ripple_decode.py`) | the ring at band 0 and vctrl 0.55 V into the count restorer and the ripple, with the held divider's clock input as its other load, a 64 ns gate window read 40 ns after it closes, then the ripple's edges replayed into maistep_ctrl in Icarus | count_error of the window and of the logic's decode at 16 N - 1, 16 N and 16 N + 1 for N = 8 and 15, ring_ghz |
 | divider (`benches/divider.sp`) | the same ring into the divider, loaded by the ripple's clock input and the detector's fb input, at N = 8 and then 15, released from its hold, stopping at the last counted feedback edge | count_error at each N |
 | detector (`benches/detector.sp`, `benches/detector.py`) | detector, DAC, bias and pump at code 5 into vctrl held at 0.45 V, fb lagging ref by 0, ±1, ±2, ±4, ±10 and ±20 ps in turn, the charge of each cycle integrated | gain_near_zero_pct (the slope of charge against lag within 2 ps as a % of the slope at 10 to 20 ps, the lower side), up_gain_ua and dn_gain_ua; the row detector_gain (85 % or more) is the project's own, against a dead zone |
