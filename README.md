@@ -124,7 +124,7 @@ Each circuit row of the specification has its own bench, which carries only the 
 | bands (`benches/bands.sp`, `benches/bands.py`) | bias, regulator, ring and both restorers, every band at vctrl 0.40, 0.45 and 0.50 V as a chain of short transients, each started from the last point of the one before, with the band bits stepped in Gray order and each band timed over four whole cycles after a measured settling wait, band 0 at 5, 4 and 3.5 ps steps and the other bands at 54 to 58 steps a cycle | cover_margin_pct for each N from 8 to 15 (the margin to the nearer edge of the best band as a % of its span, negative for an N that lies more than 13 % from every band's preset frequency), overlap_pct for each adjacent pair of bands |
 | ripple (`benches/ripple.sp`, `benches/ripple_decode.py`) | the ring at band 0 and vctrl 0.55 V into the count restorer and the ripple, with the held divider's clock input as its other load, a 64 ns gate window read 40 ns after it closes, then the ripple's edges replayed into maistep_ctrl in Icarus | count_error of the window and of the logic's decode at 16 N - 1, 16 N and 16 N + 1 for N = 8 and 15, ring_ghz |
 | divider (`benches/divider.sp`) | the same ring into the divider, loaded by the ripple's clock input and the detector's fb input, at N = 8 and then 15, released from its hold, stopping at the last counted feedback edge | count_error at each N |
-| detector (`benches/detector.sp`, `benches/detector.py`) | detector, DAC, bias and pump at code 5 into vctrl held at 0.45 V, fb lagging ref by 0, ±1, ±2, ±4, ±10 and ±20 ps in turn, the charge of each cycle integrated | gain_near_zero_pct (the slope of charge against lag within 2 ps as a % of the slope at 10 to 20 ps, the lower side), up_gain_ua and dn_gain_ua; the row detector_gain (85 % or more) is the project's own, against a dead zone |
+| detector (`benches/detector.sp`, `benches/detector.py`) | detector, DAC, bias and pump at code 5 into vctrl held at 0.45 V, fb lagging ref by 0, ±1, ±2, ±4, ±10 and ±20 ps in turn, the charge of each cycle integrated | gain_near_zero_pct (the slope of charge against lag within 2 ps as a % of the slope at 10 to 20 ps, the lower side), up_gain_ua and dn_gain_ua; the rows detector_gain (85 % or more, against a dead zone), pump_up_gain and pump_dn_gain (20.4 to 27.6 uA, the DAC's 24 uA at code 5 within the 15 % that the bandwidth budget allows Icp) are the project's own |
 | spur (`benches/spur.py`) | detector, pump, DAC, bias, filter, preset and regulator in lock at N = 15, fb placed by a bracketed search at the static phase offset that holds vctrl, the regulator loaded by the ring's fitted current | spur_dbc, the largest sideband of the vring ripple through the ring's gain as narrow-band FM |
 | duty (`benches/duty.py`) | ring, output restorer and buffer into 10 fF at 3.75 GHz, 30 fixed seeds of delvtrand (sigma_vt1 / sqrt(nfin)) on every device | duty_pct for every seed |
 | supply (`benches/supply.py`, `model/supply.py`) | regulator and ring with five tones of 10 mV peak-to-peak on vdd at once (10, 30, 50, 70 and 90 MHz), an AC sweep of the regulator with the ring's fitted load from 1 to 100 MHz, the delay and pump paths from supply steps, then a response fitted to the tones and swept through the loop's response at 100 points a decade | jitter_pp_ps at the worst ripple frequency, found between the sweep's points (worst_mhz), and the fit's worst miss of the tones (fit_error_pct, 10 % of the fitted peak or less, or the bench fails) (model fed by the bench) |
@@ -138,11 +138,11 @@ The spur, duty, supply and budget benches find the lock point for N = 15 in one 
 
 ## Planted faults
 
-Four slips that a designer could make are kept as patches in `tests/faults/`. signoff's faults check applies each to a copy of the project and reruns the row that must catch it at every corner. The flow's fault reruns the whole flow once, which took 12.9 minutes on 2 threads.
+Four slips that a designer could make are kept as patches in `tests/faults/`. signoff's faults check applies each to a copy of the project and reruns the row that must catch it at every corner. The flow's fault reruns the whole flow once. The pump's fault once failed the model bench's bandwidth row, and is now caught by the detector bench's pump_up_gain row, which judges the same slip in a fifth of the CPU. With the patch the detector bench read 12.32 uA up and 12.47 uA down at tt (`signoff sim signoff/maistep.toml detector --corner tt` on a patched copy of the working tree of 2026-12-21, schematic).
 
 | Patch | Slip | Row that fails |
 |---|---|---|
-| pump_mirror_ratio.patch | the pump's output mirrors drawn at 8 fins against their diodes' 16, so Icp halves | bandwidth (model bench) |
+| pump_mirror_ratio.patch | the pump's output mirrors drawn at 8 fins against their diodes' 16, so Icp halves | pump_up_gain (detector bench) |
 | pfd_no_reset_delay.patch | the detector's reset NOR drives the latches directly, without the delay, so the detector has a dead zone | detector_gain (detector bench) |
 | logic_search_wrong_bit.patch | the band search keeps the trial bit when the count is below 16 N instead of above it | logic_bench (logic bench) |
 | flow_period_ns.patch | q2's period written in ns (1.34) in the ps constraints | logic_setup_slack (flow bench) |
