@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from benches import blocks, measure, modelfit, search, spice, window
-from benches.sources import CONTROL_BITS, EDGE, PERIOD, REFERENCE_HZ, bits, driven, log, reference
+from benches.sources import CONTROL_BITS, EDGE, PERIOD, REFERENCE_HZ, bits, driven, held, log, reference
 from model import loop
 
 PRESET = 0.45
@@ -25,6 +25,9 @@ LOCK_ROUNDS = 3
 STEP = 4e-12
 SETTLE_STEP = 5e-12
 PRESET_TOLERANCE = 10e-3
+# The preset's settling time is interpolated between the points of a run whose step the
+# truncation error sets. At ss_hot it came within 4 ps of a run at a fixed 4 ps step.
+PRESET_LARGEST = 50e-12
 # The detector's latches stalled the default reltol with "timestep too small" at their
 # reset, so every run with the detector in it uses a tighter one.
 CLOSED_RELTOL = 1e-4
@@ -92,6 +95,48 @@ Aout [fb_d] [fb] drive
 
 
 @dataclass
+class Drive:
+    """Deck lines of the control bits and the start level of each node that they set."""
+    text: str
+    levels: dict
+
+    def __add__(self, more):
+        if isinstance(more, Drive):
+            return Drive(self.text + "\n" + more.text, dict(self.levels, **more.levels))
+        return Drive(self.text + more, self.levels)
+
+    def with_reference(self, first_edge, vdd, name="ref", buffer_start=True):
+        levels = dict(self.levels, **buffer_levels(name, f"{name}_in", 0, vdd)) if buffer_start else self.levels
+        return Drive(self.text + "\n" + reference(first_edge, vdd, name), levels)
+
+
+def buffer_levels(name, net, level, vdd):
+    return {f"{name}_drive": level, f"x{name}.an": vdd - level, net: level}
+
+
+def drive(controls, vdd, names=CONTROL_BITS, buffers_start=True):
+    """Control bits as driven() gives them, with every static bit on a resistor in place of its buffer.
+
+    A static bit goes from its source through the kit buffer's output resistance
+    (sources.held), because the buffer adds four devices to every time step. A bit that
+    switches in the run keeps its buffer, which starts at its source's level unless
+    buffers_start is false.
+    """
+    lines, levels = [], {}
+    for name in names:
+        value = controls[name]
+        if isinstance(value, (int, bool)):
+            lines += held({name: int(value)}, vdd)
+            levels[name] = vdd * int(value)
+            continue
+        lines.append(driven(controls, vdd, (name,)))
+        level = vdd * value[0][1] if isinstance(value, list) and value[0][0] == 0 else 0.0
+        if buffers_start:
+            levels.update(buffer_levels(name, name, level, vdd))
+    return Drive("\n".join(lines), levels)
+
+
+@dataclass
 class LockPoint:
     """The ring path at the lock point, from straight lines through the tuning points within 20 mV.
 
@@ -146,10 +191,15 @@ class LoopBench:
         self.pool = concurrent.futures.ThreadPoolExecutor(WORKERS)
 
     def deck(self, title, body, ic, stop, step, saves, data, top, start="uic", method="trap", reltol=None,
-             control=("run",)):
+             control=("run",), largest=None):
         vdd = self.corner.vdd
         prefix = "xcore." if top == CORE else ""
-        conditions = " ".join(f"v({prefix}{node})={value:.6f}" for node, value in ic.items())
+        if isinstance(body, Drive):
+            body, levels = body.text, body.levels
+        else:
+            levels = {}
+        conditions = " ".join([f"v({prefix}{node})={value:.6f}" for node, value in ic.items()] +
+                              [f"v({node})={value:.6f}" for node, value in levels.items()])
         return "\n".join([
             f"* {title}",
             self.includes,
@@ -159,9 +209,9 @@ class LoopBench:
             body,
             top,
             "Clane clk_out 0 10f",
-            f".ic {conditions}" if ic else "",
+            f".ic {conditions}" if conditions else "",
             f".option klu method={method}" + (f" reltol={reltol}" if reltol else ""),
-            f".tran {step:.3e} {stop:.6e} 0 {step:.3e}" + (" uic" if start == "uic" else ""),
+            f".tran {step:.3e} {stop:.6e} 0 {largest or step:.3e}" + (" uic" if start == "uic" else ""),
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
@@ -176,11 +226,11 @@ class LoopBench:
         ])
 
     def simulate(self, name, title, body, ic, stop, step, saves, top=CORE, start="uic", method="trap", reltol=None,
-                 control=("run",), ends=True):
+                 control=("run",), ends=True, largest=None):
         self.runs += 1
         data = f"{name}.txt"
         log(f"run {self.runs}: {title} ({stop * 1e9:.0f} ns)")
-        deck = self.deck(title, body, ic, stop, step, saves, data, top, start, method, reltol, control)
+        deck = self.deck(title, body, ic, stop, step, saves, data, top, start, method, reltol, control, largest)
         blocks.simulate(deck, self.corner.folder, name, stop if ends else None, data)
         return measure.read_wrdata(self.corner.folder / data, saves)
 
@@ -289,15 +339,11 @@ class LoopBench:
         stop = enable + 200e-9
         controls = dict.fromkeys(CONTROL_BITS, 0)
         controls.update(reg_en=1, preset_en=[(enable, 1)])
-        body = driven(controls, self.corner.vdd, ("reg_en", "preset_en"))
+        body = drive(controls, self.corner.vdd, ("reg_en", "preset_en"))
         wave = self.simulate("preset", "Preset from 0 V", body, {"vctrl": 0, "vc1": 0}, stop, STEP,
-                             ["v(vctrl)", "v(vc1)"], top=PRESET_PATH)
-        time = wave["time"]
+                             ["v(vctrl)", "v(vc1)"], top=PRESET_PATH, largest=PRESET_LARGEST)
         worst = np.maximum(np.abs(wave["v(vctrl)"] - PRESET), np.abs(wave["v(vc1)"] - PRESET))
-        outside = np.nonzero(worst > PRESET_TOLERANCE)[0]
-        if outside.size and outside[-1] == time.size - 1:
-            raise measure.MeasureError("the preset never brought both filter nodes within 10 mV")
-        settled = time[outside[-1] + 1] if outside.size else time[0]
+        settled = entry_time(wave["time"], worst, PRESET_TOLERANCE)
         return {"preset_settle_ns": (settled - enable) * 1e9, "preset_error_mv": worst[-1] * 1e3,
                 "preset_final_mv": 0.5 * (wave["v(vctrl)"][-1] + wave["v(vc1)"][-1]) * 1e3}
 
@@ -449,11 +495,10 @@ class LoopBench:
         # Start the ring supply at the lock point: the operating point has the ring at its
         # metastable level, where it draws far more than when it runs.
         ic.update(vctrl=vctrl, vc1=vctrl, vring=vctrl)
-        body = "\n".join([
-            driven(controls, vdd),
-            reference(1.0, vdd),
-            driven({"probe": [(probe_time - EDGE / 2, 1)]}, vdd, ("probe",)),
-        ])
+        # Leave the switching buffers without start levels. With them, the run stopped with
+        # "timestep too small" at ff_cold at the first resume after the alters.
+        body = (drive(controls, vdd, buffers_start=False).with_reference(1.0, vdd, buffer_start=False) +
+                drive({"probe": [(probe_time - EDGE / 2, 1)]}, vdd, ("probe",), buffers_start=False))
         control = [f"stop when time > {release:.6e}", "run"]
         # Stop at the first rising feedback edge after the release
         for sign in ("<", ">"):
@@ -521,6 +566,18 @@ class LoopBench:
             "first_error_ps": errors[0] * 1e12,
             "correction_ps": (errors[0] - errors[HOLD_CYCLES]) * 1e12,
         }
+
+
+def entry_time(time, worst, tolerance):
+    """Time at which worst enters tolerance for good, interpolated between the run's points."""
+    outside = np.nonzero(worst > tolerance)[0]
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == time.size - 1:
+        raise measure.MeasureError(f"the preset never brought both filter nodes within {tolerance * 1e3:g} mV")
+    share = (worst[last] - tolerance) / (worst[last] - worst[last + 1])
+    return float(time[last] + share * (time[last + 1] - time[last]))
 
 
 def settled(times, errors, window_start, name):

@@ -5,7 +5,7 @@ import types
 import numpy as np
 import pytest
 
-from benches import fit, search
+from benches import fit, search, sources
 
 
 def tuning_points(offset=0.006):
@@ -133,3 +133,47 @@ def test_settled_time_inside_the_last_cycles_fails():
     times, errors = settling_errors(500e-9)
     with pytest.raises(fit.measure.MeasureError):
         fit.settled(times, errors, 360e-9, "test")
+
+
+def test_preset_entry_is_interpolated():
+    time = np.array([0, 1, 2, 3, 4]) * 1e-9
+    worst = np.array([50, 30, 14, 6, 2]) * 1e-3
+    value = fit.entry_time(time, worst, 10e-3)
+    print(f"entered 10 mV at {value * 1e9:.3f} ns")
+    assert value == pytest.approx(2.5e-9, abs=1e-15)
+
+    # Take the last entry when the error leaves and comes back
+    worst = np.array([50, 6, 14, 6, 2]) * 1e-3
+    assert fit.entry_time(time, worst, 10e-3) == pytest.approx(2.5e-9, abs=1e-15)
+    assert fit.entry_time(time, np.full(5, 1e-3), 10e-3) == 0.0
+
+
+def test_preset_that_never_settles_fails():
+    time = np.array([0, 1, 2]) * 1e-9
+    with pytest.raises(fit.measure.MeasureError):
+        fit.entry_time(time, np.array([50, 30, 12]) * 1e-3, 10e-3)
+
+
+def test_static_bits_go_through_a_resistor():
+    controls = {"reg_en": 1, "band0": 0, "pump_en": [(5e-9, 1)], "div_hold": [(0, 1), (20e-9, 0)],
+                "gate": "PULSE(0 0.7 1 2e-11 2e-11 1 2)"}
+    drive = fit.drive(controls, 0.7, tuple(controls))
+    lines = drive.text.splitlines()
+    assert f"Rreg_en reg_en_source reg_en {sources.HOLD_OHMS[1]}" in lines
+    assert "Vband0 band0_source 0 DC 0.0" in lines
+    assert not any(line.startswith(("Xreg_en", "Xband0")) for line in lines)
+    assert "Xpump_en pump_en_drive vdd_logic 0 pump_en BUFx2_ASAP7_75t_R" in lines
+    assert "Xgate gate_drive vdd_logic 0 gate BUFx2_ASAP7_75t_R" in lines
+    assert drive.levels["reg_en"] == 0.7 and drive.levels["band0"] == 0.0
+
+    # Start each buffer at the level of its source at 0 s
+    assert drive.levels["div_hold"] == 0.7 and drive.levels["xdiv_hold.an"] == 0.0
+    assert drive.levels["pump_en"] == 0.0 and drive.levels["xpump_en.an"] == 0.7
+    referenced = drive.with_reference(1e-9, 0.7)
+    assert referenced.levels["ref_in"] == 0 and referenced.levels["xref.an"] == 0.7
+    assert "Xref ref_drive vdd_logic 0 ref_in BUFx2_ASAP7_75t_R" in referenced.text
+
+    # Leave the buffers without start levels where the run alters their sources
+    bare = fit.drive(controls, 0.7, tuple(controls), buffers_start=False)
+    assert bare.levels == {"reg_en": 0.7, "band0": 0.0}
+    assert bare.with_reference(1e-9, 0.7, buffer_start=False).levels == bare.levels

@@ -90,7 +90,7 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 | `make wire-loads` | reruns every row with doubled wire loads (`-D cwire=0.3f`) and compares it with the last sign-off run (doc/wire_loads.md) |
 | `make failed` | lists the items of the last sign-off run that failed and are not on the open list |
 
-Every target that runs a bench prints the bench's progress while it runs. signoff keeps each run's progress in its log (command.log of a command bench, the deck's own lines in run.log), and `benches/follow.py` prints what those logs gain until signoff returns, each line behind its corner or point. The loop bench takes about 25 minutes of wall time a corner on 2 cores.
+Every target that runs a bench prints the bench's progress while it runs. signoff keeps each run's progress in its log (command.log of a command bench, the deck's own lines in run.log), and `benches/follow.py` prints what those logs gain until signoff returns, each line behind its corner or point. The loop bench takes about 20 minutes of wall time a corner on 2 cores.
 
 `signoff sim signoff/maistep.toml loop --corner tt` runs the loop bench at one corner while you work, without the progress. Its decks, logs and waveforms stay in `build/signoff/`.
 
@@ -109,7 +109,7 @@ The bench runs at most two ngspice or Icarus runs at once, so it needs two cores
 
 The specification allows the settling and transistor runs in place of one whole-loop run wherever that run would take over 30 minutes a corner. The whole core on transistors would need close to two hours a corner for 800 ns, as the note "The whole loop on transistors is too slow for one run" in doc/notes explains. The note "The loop bench spent most of its CPU on the band counts" gives the bench's CPU.
 
-In the loop bench's own decks the reference and every control bit reach the circuit through 50 ohm and a kit buffer cell (BUFx2_ASAP7_75t_R). With `--stand-in ring,pfd,...` the bench replaces the named blocks with the behavioural stand-ins in `benches/standin/`, which closed the loop before the transistor blocks existed.
+In the loop bench's own decks the reference and every control bit that switches in a run reach the circuit through 50 ohm and a kit buffer cell (BUFx2_ASAP7_75t_R). In the transistor run and the preset run a bit that stays static (reg_en, preset_en, the band, icp and nsel bits) is held through the buffer's output resistance, as the note "Static control lines and the preset step in the loop bench" explains. With `--stand-in ring,pfd,...` the bench replaces the named blocks with the behavioural stand-ins in `benches/standin/`, which closed the loop before the transistor blocks existed.
 
 ## Model bench
 
