@@ -208,12 +208,13 @@ def test_ring_step_holds_its_points_at_the_fastest_corner():
     assert blocks.ring_step(0.40, 31) == blocks.RING_LONGEST_STEP
 
 
-def test_ring_deck_drives_each_band_through_its_resistor():
-    class Corner:
-        vdd = 0.7
-        header = netlist = "cells.sp"
-        folder = blocks.pathlib.Path("run")
+class Corner:
+    vdd = 0.7
+    header = netlist = "cells.sp"
+    folder = blocks.pathlib.Path("run")
 
+
+def test_ring_deck_drives_each_band_through_its_resistor():
     print("checking the ring deck at bands 0 and 21")
     text = blocks.ring_deck(Corner(), 0.45, (0, 21))
     lines = text.splitlines()
@@ -234,11 +235,6 @@ def test_ring_deck_drives_each_band_through_its_resistor():
 
 
 def test_pump_deck_holds_every_line_at_its_level():
-    class Corner:
-        vdd = 0.7
-        header = netlist = "cells.sp"
-        folder = blocks.pathlib.Path("run")
-
     print("checking the held lines of the pump deck at code 5")
     lines = blocks.pump_deck(Corner(), 1.0, (5,)).splitlines()
     assert not any("BUFx2_ASAP7_75t_R" in line for line in lines)
