@@ -28,18 +28,16 @@ Nmm1 AN A VDD VDD pmos_rvt l=20n nfin=2
 Vsupply vdd 0 {vdd}
 Vlogic vdd_logic 0 {vdd}
 
-* drive the control bits through 50 ohm and kit buffers
-* The band bits are all low, so one buffer drives them. The three nsel bits step together from
-* N = 8 to N = 15, so one buffer drives those. Hold and nsel are pulses, which the control
-* script moves once the first count is done.
+* hold reg_en and the band bits through the buffer's on-resistance, because they never move
+* The band bits are all low and share one line.
 Vreg_en reg_en_source 0 {vdd}
-Rreg_en reg_en_source reg_en_drive 50
-Cw_reg_en_drive reg_en_drive 0 {cwire}
-Xreg_en reg_en_drive vdd_logic 0 reg_en kit_buffer
+Rreg_en reg_en_source reg_en 1340
 Vlow low_source 0 0
-Rlow low_source low_drive 50
-Cw_low_drive low_drive 0 {cwire}
-Xlow low_drive vdd_logic 0 low kit_buffer
+Rlow low_source low 970
+
+* drive the switching bits through 50 ohm and kit buffers
+* The three nsel bits step together from N = 8 to N = 15, so one buffer drives those. Hold and
+* nsel are pulses, which the control script moves once the first count is done.
 Vhold hold_source 0 PULSE({vdd} 0 {release8} 20p 20p 1 2)
 Rhold hold_source hold_drive 50
 Cw_hold_drive hold_drive 0 {cwire}

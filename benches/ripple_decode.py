@@ -12,10 +12,13 @@ LOGIC = ROOT / "rtl" / "maistep_ctrl.sv"
 REPLAY_BENCH = ROOT / "tb" / "maistep_ripple_replay_tb.sv"
 REPLAY_TOP = "maistep_ripple_replay_tb"
 DATA = "ripple.txt"
+HOLD_DATA = "ripple_hold.txt"
 SIGNALS = ("v(vdd)", "v(count_clk)", "v(gate)", "v(q0)", "v(q1)", "v(q2)", "v(xripple.gate1)", "v(xripple.cclk)")
 WINDOW = 64e-9
 WINDOW_TOLERANCE = 0.5e-9
 READ_DELAY = 40e-9
+# The hold must start within this fraction of vdd of where the window ended
+JOIN_TOLERANCE = 0.01
 # A bit within this fraction of vdd / 2 of mid-rail reads as neither 0 nor 1
 VALID_MARGIN = 0.3
 DECODES = tuple((divide, offset) for divide in (8, 15) for offset in (-1, 0, 1))
@@ -28,6 +31,21 @@ class RippleError(Exception):
 def log(text):
     sys.stderr.write(f"ripple: {text}\n")
     sys.stderr.flush()
+
+
+def join_runs(window, hold, vdd):
+    """One record from the window run and the hold run that starts from its last point."""
+    for name, values in window.items():
+        if name == "time":
+            continue
+        step = abs(float(hold[name][0]) - float(values[-1]))
+        if step > JOIN_TOLERANCE * vdd:
+            raise RippleError(f"{name} starts the hold {step * 1e3:.1f} mV from where the window ended")
+    if hold["time"].size < 2 or hold["time"][0] != 0:
+        raise RippleError("the hold run does not start at 0")
+    offset = float(window["time"][-1])
+    return {name: np.concatenate([values, hold[name][1:] + (offset if name == "time" else 0.0)])
+            for name, values in window.items()}
 
 
 def gate_window(time, gate, level):
@@ -167,13 +185,18 @@ def figures(folder):
     """(name, value, description) of every figure of one run of the ripple deck."""
     folder = pathlib.Path(folder)
     try:
-        wave = measure.read_wrdata(folder / DATA, SIGNALS)
+        window = measure.read_wrdata(folder / DATA, SIGNALS)
+        hold = measure.read_wrdata(folder / HOLD_DATA, SIGNALS)
     except measure.MeasureError as error:
         raise RippleError(str(error)) from error
-    time = wave["time"]
-    vdd = float(np.median(wave["v(vdd)"]))
+    vdd = float(np.median(window["v(vdd)"]))
     if not 0.5 < vdd < 1.0:
         raise RippleError(f"vdd reads {vdd:.3f} V")
+
+    # Join the hold to the window
+    wave = join_runs(window, hold, vdd)
+    time = wave["time"]
+    log(f"window run to {time[window['time'].size - 1] * 1e9:.3f} ns, hold run to {time[-1] * 1e9:.3f} ns")
     level = vdd / 2
     bits = [wave["v(q0)"], wave["v(q1)"], wave["v(q2)"]]
 

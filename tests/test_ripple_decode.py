@@ -1,9 +1,14 @@
 # Ripple bench measurement
+import pathlib
+import re
+
 import numpy as np
 import pytest
 
 from benches import icarus, ripple_decode
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "ripple.sp"
 VDD = 0.7
 STEP = 2e-12
 PERIOD = 200e-12
@@ -67,14 +72,18 @@ def ripple_wave(initial=(1, 0, 1), extra_q2_fall=None, swap=False):
     return waves, cycles
 
 
-def write(folder, waves, names=ripple_decode.SIGNALS):
+def write(folder, waves, names=ripple_decode.SIGNALS, split=CLOSED + 1e-9):
+    """Write the record as the deck does, a window run up to split and a hold run from its last point."""
     columns = ["time", *names]
     table = np.column_stack([waves[name] for name in columns])
-    path = folder / ripple_decode.DATA
-    with open(path, "w") as handle:
-        handle.write(" ".join(columns) + "\n")
-        np.savetxt(handle, table, fmt="%.9e")
-    return path
+    last = int(np.searchsorted(table[:, 0], split, side="right")) - 1
+    hold = table[last:].copy()
+    hold[:, 0] -= hold[0, 0]
+    for name, part in ((ripple_decode.DATA, table[:last + 1]), (ripple_decode.HOLD_DATA, hold)):
+        with open(folder / name, "w") as handle:
+            handle.write(" ".join(columns) + "\n")
+            np.savetxt(handle, part, fmt="%.9e")
+    return folder / ripple_decode.DATA
 
 
 def test_known_window_counts_exactly(tmp_path):
@@ -167,6 +176,57 @@ def test_missing_column_fails(tmp_path):
         ripple_decode.figures(tmp_path)
 
 
+def test_join_restores_the_record(tmp_path):
+    waves, _ = ripple_wave()
+    write(tmp_path, waves)
+    window = ripple_decode.measure.read_wrdata(tmp_path / ripple_decode.DATA, ripple_decode.SIGNALS)
+    hold = ripple_decode.measure.read_wrdata(tmp_path / ripple_decode.HOLD_DATA, ripple_decode.SIGNALS)
+    print(f"join: window {window['time'].size} points, hold {hold['time'].size} points")
+    assert window["time"][-1] < READ < window["time"][-1] + hold["time"][-1]
+    joined = ripple_decode.join_runs(window, hold, VDD)
+    assert joined["time"].size == waves["time"].size
+    for name in ("time", *ripple_decode.SIGNALS):
+        assert np.allclose(joined[name], waves[name], rtol=0, atol=1e-15 if name == "time" else 1e-9)
+
+
+def test_hold_that_does_not_start_at_the_window_end_fails(tmp_path):
+    waves, _ = ripple_wave()
+    write(tmp_path, waves)
+    window = ripple_decode.measure.read_wrdata(tmp_path / ripple_decode.DATA, ripple_decode.SIGNALS)
+    hold = ripple_decode.measure.read_wrdata(tmp_path / ripple_decode.HOLD_DATA, ripple_decode.SIGNALS)
+    hold["v(q1)"] = VDD - hold["v(q1)"]
+    with pytest.raises(ripple_decode.RippleError):
+        ripple_decode.join_runs(window, hold, VDD)
+    hold["v(q1)"] = VDD - hold["v(q1)"]
+    hold["time"] = hold["time"] + 1e-12
+    with pytest.raises(ripple_decode.RippleError):
+        ripple_decode.join_runs(window, hold, VDD)
+
+
+def test_missing_hold_file_fails(tmp_path):
+    waves, _ = ripple_wave()
+    write(tmp_path, waves)
+    (tmp_path / ripple_decode.HOLD_DATA).unlink()
+    with pytest.raises(ripple_decode.RippleError):
+        ripple_decode.figures(tmp_path)
+
+
+def test_garbled_hold_file_fails(tmp_path):
+    waves, _ = ripple_wave()
+    write(tmp_path, waves)
+    path = tmp_path / ripple_decode.HOLD_DATA
+    path.write_text(path.read_text().replace("e-", "x-", 1))
+    with pytest.raises(ripple_decode.RippleError):
+        ripple_decode.figures(tmp_path)
+
+
+def test_q2_fall_in_the_hold_is_a_miscount(tmp_path):
+    waves, cycles = ripple_wave(extra_q2_fall=CLOSED + 10e-9)
+    write(tmp_path, waves)
+    results = ripple_decode.figures(tmp_path)
+    assert results[0] == ("count_error", 8, results[0][2])
+
+
 def test_replay_count_line():
     assert ripple_decode.replay_count("replay: gate opened\nreplay: count = 241\n") == 241
     with pytest.raises(ripple_decode.RippleError):
@@ -197,3 +257,56 @@ def test_decode_by_the_logic(tmp_path):
             continue
         wrong += ripple_decode.decode(image, tmp_path, initial, events, 8, target) != target
     assert wrong == 3
+
+
+def deck_list(name):
+    """Words of a `set NAME = ( ... )` line of the ripple deck."""
+    match = re.search(rf"^\s*set {name} = \((.+)\)\s*$", DECK.read_text(), re.M)
+    assert match, f"no {name} in the ripple deck"
+    return match.group(1).split()
+
+
+def circuit_nodes():
+    """Nodes of the ripple deck, with the nets inside each cell named as ngspice names them."""
+    ports = {}
+    internal = {}
+    for path in (ROOT / "spice").glob("maistep_*.sp"):
+        cell = None
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                cell = words[1]
+                ports[cell] = words[2:]
+                internal[cell] = set()
+            elif words[0].lower() == ".ends":
+                cell = None
+            elif cell and words[0][0].upper() in "NCRMX":
+                nets = words[1:5] if words[0][0].upper() == "N" else words[1:3]
+                internal[cell].update(net for net in nets if net not in ports[cell])
+    nodes = set()
+    for line in DECK.read_text().split(".control")[0].splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith(("*", ".", "+")):
+            continue
+        kind = words[0][0].upper()
+        if kind == "X":
+            nodes.update(words[1:-1])
+            nodes.update(f"{words[0].lower()}.{net}" for net in internal[words[-1]] - {"0"})
+        elif kind == "N":
+            nodes.update(words[1:5])
+        else:
+            nodes.update(words[1:3])
+    return {node for node in nodes if node not in ("0", "vdd", "vdd_logic") and not node.endswith("_source")}
+
+
+def test_the_hold_starts_from_every_node_of_the_window():
+    state = deck_list("state_nodes")
+    params = deck_list("state_params")
+    nodes = circuit_nodes()
+    print(f"{len(state)} nodes carried into the hold, {len(nodes)} in the circuit")
+    assert len(params) == len(state) == len(set(state))
+    assert set(state) == nodes
+    held = dict(re.findall(r"v\(([\w.]+)\)=\{(held_\w+)\}", DECK.read_text()))
+    assert held == dict(zip(state, params))
