@@ -40,7 +40,7 @@ The held count's nodes agree within 6 uV, far inside the half-step comparison of
 | Single run, 3 ps | 284.6 | | | |
 | Chained, 3 and 6 ps | 149.1 | 56.0 | 208.2 | 207.5 |
 
-The first two columns are ngspice's analysis time and the others come from `/usr/bin/time -v` around the sign-off command. The results of every point are in the note "Ripple and divider CPU after the hold chain".
+The first two columns are ngspice's analysis time and the others come from `/usr/bin/time -v` around the sign-off command. Run one at a time on the working tree of 21 December 2026 (build/work/ripple2/final), every one of the 12 points counted its window and every decode exactly, with the same ring cycles and ring_ghz as the single 3 ps deck, in 169 to 257 CPU seconds a point (2339 s for the 11 points that also have a single-run time, against 2798 s). The machine was shared, and the same window took 123 to 189 s from point to point, so a single point's time carries about 20 % of noise. The clean-clone CI run gives each bench's CPU in the note "CI time on 8 and on 2 cores".
 
 ## Running the bench
 
