@@ -16,36 +16,37 @@ Each block is one hand-written subcircuit in `spice/`, and `spice/maistep_core.s
 
 ## Results
 
-The figures below come from one run, the clean-clone CI run of commit ae4f2c6 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner). Later commits changed only documents and the input checks and one line of model/supply.py, which give the same values (tests/test_supply.py). doc/datasheet.md lists the runs behind its plots under Runs behind the figures. The loop, settling, bands, ripple, divider, detector, spur, duty and power figures are from the schematic. The bandwidth, peaking, lock time and supply jitter are from the model, fed by block runs on the schematic at the same corner, and the integrated jitter is an estimate from the noise budget. The logic's slack and routing figures are from the routed layout of the stock flow. No analog figure comes from an extracted layout, which does not exist.
+The figures below come from one run, the clean-clone CI run of commit 13c8d09 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner). Later commits changed only documents and one test's layout. doc/datasheet.md lists the runs behind its plots under Runs behind the figures. The loop, settling, bands, ripple, divider, detector, spur, duty and power figures are from the schematic. The bandwidth, peaking, lock time and supply jitter are from the model, fed by block runs on the schematic at the same corner, and the integrated jitter is an estimate from the noise budget. The logic's slack and routing figures are from the routed layout of the stock flow. No analog figure comes from an extracted layout, which does not exist.
 
 | Figure | Source | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.90 ps | 2.60 ps | 7.12 ps | 10 ps or less |
-| Output frequency error, same cycles (freq_error_ppm) | schematic | 67.5 ppm | 2.4 ppm | 37.2 ppm | 100 ppm or less |
+| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.59 ps | 2.65 ps | 6.79 ps | 10 ps or less |
+| Output frequency error, same cycles (freq_error_ppm) | schematic | 63.1 ppm | 1.6 ppm | 40.7 ppm | 100 ppm or less |
 | Supply power, same cycles (power_mw) | schematic | 4.88 mW | 3.92 mW | 6.63 mW | 20 mW or less (tt) |
 | Ring cycles per feedback edge, minus N (count_error) | schematic | 0 | 0 | 0 | 0 |
-| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.28 ps | 3.26 ps | 7.50 ps | 1 ps or more |
+| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.26 ps | 3.25 ps | 7.41 ps | 1 ps or more |
 | Preset, both filter nodes within 10 mV of 0.45 V (model bench's preset_settle_ns) | schematic | 23.1 ns | 50.5 ns | 11.4 ns | 80 ns or less |
 | Band chosen by the search rule on the bank equation (band) | schematic | 3 | 0 | 8 |  |
 | Pump code from the table (icp_code) | schematic | 6 | 6 | 5 |  |
 | Lock point (vctrl_lock_mv) | schematic | 446.99 mV | 451.37 mV | 448.92 mV | 0.40 to 0.50 V |
-| Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.68 GHz/V | 8.44 GHz/V | 11.31 GHz/V |  |
-| Worst margin of N = 8 to 15 inside a band, 4 points (cover_margin_pct) | schematic | 41.9 % | 40.5 % | 30.1 % | 0 % or more |
-| Least overlap of adjacent bands, 4 points (overlap_pct) | schematic | 77.4 % | 73.3 % | 82.1 % | 25 % or more |
+| Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.63 GHz/V | 8.44 GHz/V | 11.29 GHz/V |  |
+| Worst margin of N = 8 to 15 inside a band, 4 points (cover_margin_pct) | schematic | 41.8 % | 40.4 % | 30.2 % | 0 % or more |
+| Least overlap of adjacent bands, 4 points (overlap_pct) | schematic | 77.4 % | 73.2 % | 82.2 % | 25 % or more |
 | Ripple count and logic decode error, ring at its fastest, 4 points (ripple count_error) | schematic | 0 | 0 | 0 | 0 |
-| Ring at its fastest, band 0 and vctrl 0.55 V, 4 points (ring_ghz) | schematic | 4.90 to 5.68 GHz | 4.45 to 5.16 GHz | 5.15 to 5.97 GHz |  |
+| Ring at its fastest, band 0 and vctrl 0.55 V, 4 points (ring_ghz) | schematic | 4.90 to 5.68 GHz | 4.44 to 5.16 GHz | 5.15 to 5.96 GHz |  |
 | Divider count error at N = 8 and 15, 4 points (divider count_error) | schematic | 0 | 0 | 0 | 0 |
-| Reference spur (spur_dbc) | schematic | -90.6 dBc | -101.5 dBc | -85.7 dBc | -35 dBc or less |
-| Reference spur with rscale and cscale at 1.2 (ref_spur_passives_high, the project's own row) | schematic |  |  | -92.0 dBc | -35 dBc or less |
-| Output duty cycle, 30 mismatch seeds (duty_pct) | schematic | 50.21 to 51.70 % | 50.31 to 51.83 % | 50.18 to 51.64 % | 45 to 55 % |
-| Supply-induced jitter, 10 mV peak-to-peak, worst of 1 to 100 MHz (jitter_pp_ps, at worst_mhz) | model | 2.95 ps (3.57 MHz) | 2.76 ps (4.51 MHz) | 0.77 ps (10 MHz) | 40 ps or less (stretch 25) |
+| Reference spur (spur_dbc) | schematic | -90.5 dBc | -101.4 dBc | -84.2 dBc | -35 dBc or less |
+| Reference spur with rscale and cscale at 1.2 (ref_spur_passives_high, the project's own row) | schematic |  |  | -90.9 dBc | -35 dBc or less |
+| Output duty cycle, 30 mismatch seeds (duty_pct) | schematic | 50.22 to 51.71 % | 50.31 to 51.83 % | 50.18 to 51.64 % | 45 to 55 % |
+| Supply-induced jitter, 10 mV peak-to-peak, worst of 1 to 100 MHz (jitter_pp_ps, at worst_mhz) | model | 2.95 ps (3.57 MHz) | 2.75 ps (4.51 MHz) | 0.75 ps (10 MHz) | 40 ps or less (stretch 25) |
 | Integrated jitter, 100 kHz to 125 MHz at 3.75 GHz (jitter_ps) | estimate (BSIM-CMG default noise coefficients) | 2.03 ps |  |  | 4 ps or less (stretch 3.5) |
 | Same, every device's flicker density raised tenfold (jitter_flicker10_ps) | estimate, a sensitivity | 2.07 ps |  |  | none |
-| Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 12.20 to 17.37 MHz | 15.08 to 19.54 MHz | 10.70 to 16.52 MHz | 8 to 20 MHz |
+| Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 12.19 to 17.37 MHz | 15.07 to 19.53 MHz | 10.70 to 16.51 MHz | 8 to 20 MHz |
 | Closed-loop peaking, same points (peaking_db) | model | 1.60 dB | 1.90 dB | 1.60 dB | 2 dB or less |
-| Lock from enable, band search included, every N (lock_us) | model | 0.88 to 0.97 us | 0.86 to 1.30 us | 0.74 to 0.86 us | 2 us or less |
+| Lock from enable, band search included, every N (lock_us) | model | 0.88 to 0.97 us | 0.90 to 1.30 us | 0.73 to 0.86 us | 2 us or less |
 | Regulator bandwidth, fitted (reg_bw_mhz) | schematic | 138.6 MHz | 35.6 MHz | 303.9 MHz | 100 to 150 MHz (budget) |
-| Detector-and-pump gain within 2 ps of zero, as % of the gain at 10 to 20 ps (gain_near_zero_pct) | schematic | 107.3 % | 109.7 % | 107.6 % | 85 % or more (the project's own row) |
+| Detector-and-pump gain within 2 ps of zero, as % of the gain at 10 to 20 ps (gain_near_zero_pct) | schematic | 107.4 % | 109.7 % | 107.6 % | 85 % or more (the project's own row) |
+| Up and down current of the detector and pump at code 5 (up_gain_ua, dn_gain_ua) | schematic | 24.51, 24.72 uA | 26.28, 26.57 uA | 26.43, 26.81 uA | 20.4 to 27.6 uA (the project's own rows) |
 | Failed checks of the logic testbench, 28 cases (logic.failures) | logic and model | 0 | | | 0 |
 | Output bits unknown after reset (logic.unknown_outputs) | logic | 0 | | | 0 |
 | Worst setup slack of the routed logic, slow and fast libraries, 5 % derate (flow.setup_slack_ns) | routed layout | 0.430 ns | | | 0 or more |
@@ -56,10 +57,10 @@ The settling run of the loop bench applies a 200 ps phase step at the lock point
 
 | Settling figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Held feedback period against 4 ns (settle_start_ppm) | +28.0 ppm | -134.4 ppm | -25.4 ppm | 500 ppm or less |
-| Peak error after the first zero crossing, transistors (peak_error_ps) | 23.10 ps | 23.11 ps | 32.25 ps |  |
-| Same, model (model_peak_error_ps) | 22.37 ps | 21.85 ps | 33.10 ps |  |
-| Difference (peak_error_diff_pct) | 3.2 % | 5.5 % | 2.6 % | 20 % or less |
+| Held feedback period against 4 ns (settle_start_ppm) | +27.0 ppm | -135.8 ppm | -28.6 ppm | 500 ppm or less |
+| Peak error after the first zero crossing, transistors (peak_error_ps) | 23.22 ps | 23.13 ps | 32.23 ps |  |
+| Same, model (model_peak_error_ps) | 22.44 ps | 21.84 ps | 33.14 ps |  |
+| Difference (peak_error_diff_pct) | 3.3 % | 5.6 % | 2.8 % | 20 % or less |
 | Time until the error stays within 10 ps, transistors (settle_ns) | 180 ns | 164 ns | 184 ns |  |
 | Same, model (model_settle_ns) | 184 ns | 184 ns | 184 ns |  |
 | Difference (settle_diff_pct) | 2.2 % | 12.2 % | 0.0 % | 20 % or less |
@@ -75,7 +76,7 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 | Command | What it does |
 |---|---|
 | `make` | runs the loop bench at the typical corner, printing its progress and then its figures |
-| `make test` | runs the unit tests and the lint, then `signoff run signoff/maistep.toml` at every corner, then prints the open list and the failed items that are not on it (this is what CI runs) |
+| `make test` | runs the unit tests and the lint, then `signoff run signoff/maistep.toml` at every corner, then prints the open list and the failed items that are not on it (this is what CI runs; about 49 minutes on 8 cores and 288 CPU minutes, as the note "CI time on 8 and on 2 cores" in doc/notes gives) |
 | `make unit` | runs the unit tests of the measurement code alone |
 | `make model` | runs the model bench at the typical corner: the block fits, bandwidth, peaking and lock time |
 | `make logic` | runs the logic's reset test and its testbench around the models |

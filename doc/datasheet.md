@@ -77,27 +77,28 @@ Every figure in this section comes from the sign-off run listed under Runs behin
 
 | Figure | Source | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.90 ps | 2.60 ps | 7.12 ps | 10 ps or less |
-| Output frequency error, same cycles (freq_error_ppm) | schematic | 67.5 ppm | 2.4 ppm | 37.2 ppm | 100 ppm or less |
+| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.59 ps | 2.65 ps | 6.79 ps | 10 ps or less |
+| Output frequency error, same cycles (freq_error_ppm) | schematic | 63.1 ppm | 1.6 ppm | 40.7 ppm | 100 ppm or less |
 | Supply power, same cycles (power_mw) | schematic | 4.88 mW | 3.92 mW | 6.63 mW | 20 mW or less (tt) |
 | Ring cycles per feedback edge, minus N (count_error) | schematic | 0 | 0 | 0 | 0 |
-| First pumped error after the 5 ps step (first_error_ps) | schematic | 4.37 ps | 1.19 ps | 1.76 ps |  |
-| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.28 ps | 3.26 ps | 7.50 ps | 1 ps or more |
+| First pumped error after the 5 ps step (first_error_ps) | schematic | 4.47 ps | 1.11 ps | 1.92 ps |  |
+| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.26 ps | 3.25 ps | 7.41 ps | 1 ps or more |
 | Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | schematic | 23.1 ns | 50.5 ns | 11.4 ns | 80 ns or less |
 | Band chosen by the search rule on the bank equation (band) | schematic | 3 | 0 | 8 |  |
 | Pump code from the table (icp_code) | schematic | 6 | 6 | 5 |  |
 | Lock point (vctrl_lock_mv) | schematic | 446.99 mV | 451.37 mV | 448.92 mV | 0.40 to 0.50 V |
 | Ring supply at the lock point (vring_lock_mv) | schematic | 449.81 mV | 459.82 mV | 450.24 mV |  |
-| Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.68 GHz/V | 8.44 GHz/V | 11.31 GHz/V |  |
+| Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.63 GHz/V | 8.44 GHz/V | 11.29 GHz/V |  |
 | Ring current at the lock point (ring_current_ma) | schematic | 6.39 mA | 5.29 mA | 8.42 mA |  |
-| Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 12.20 to 17.37 MHz | 15.08 to 19.54 MHz | 10.70 to 16.52 MHz | 8 to 20 MHz |
+| Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 12.19 to 17.37 MHz | 15.07 to 19.53 MHz | 10.70 to 16.51 MHz | 8 to 20 MHz |
 | Closed-loop peaking, same points (peaking_db) | model | 1.60 dB | 1.90 dB | 1.60 dB | 2 dB or less |
-| Lock from enable, band search included, every N (lock_us) | model | 0.88 to 0.97 us | 0.86 to 1.30 us | 0.74 to 0.86 us | 2 us or less |
-| Reference spur (spur_dbc) | schematic | -90.6 dBc | -101.5 dBc | -85.7 dBc | -35 dBc or less |
-| Reference spur with rscale and cscale at 1.2 (ref_spur_passives_high, the project's own row) | schematic |  |  | -92.0 dBc | -35 dBc or less |
-| Detector-and-pump gain within 2 ps of zero, as % of the gain at 10 to 20 ps (gain_near_zero_pct) | schematic | 107.3 % | 109.7 % | 107.6 % | 85 % or more (the project's own row) |
-| Output duty cycle at 3.75 GHz into 10 fF, 30 mismatch seeds (duty_pct) | schematic | 50.21 to 51.70 % | 50.31 to 51.83 % | 50.18 to 51.64 % | 45 to 55 % |
-| Supply-induced jitter, 10 mV peak-to-peak, worst of 1 to 100 MHz (jitter_pp_ps) | model | 2.95 ps at 3.57 MHz | 2.76 ps at 4.51 MHz | 0.77 ps at 10 MHz | 40 ps or less (stretch 25) |
+| Lock from enable, band search included, every N (lock_us) | model | 0.88 to 0.97 us | 0.90 to 1.30 us | 0.73 to 0.86 us | 2 us or less |
+| Reference spur (spur_dbc) | schematic | -90.5 dBc | -101.4 dBc | -84.2 dBc | -35 dBc or less |
+| Reference spur with rscale and cscale at 1.2 (ref_spur_passives_high, the project's own row) | schematic |  |  | -90.9 dBc | -35 dBc or less |
+| Detector-and-pump gain within 2 ps of zero, as % of the gain at 10 to 20 ps (gain_near_zero_pct) | schematic | 107.4 % | 109.7 % | 107.6 % | 85 % or more (the project's own row) |
+| Up and down current of the detector and pump at code 5 (up_gain_ua, dn_gain_ua) | schematic | 24.51, 24.72 uA | 26.28, 26.57 uA | 26.43, 26.81 uA | 20.4 to 27.6 uA (the project's own rows) |
+| Output duty cycle at 3.75 GHz into 10 fF, 30 mismatch seeds (duty_pct) | schematic | 50.22 to 51.71 % | 50.31 to 51.83 % | 50.18 to 51.64 % | 45 to 55 % |
+| Supply-induced jitter, 10 mV peak-to-peak, worst of 1 to 100 MHz (jitter_pp_ps) | model | 2.95 ps at 3.57 MHz | 2.75 ps at 4.51 MHz | 0.75 ps at 10 MHz | 40 ps or less (stretch 25) |
 | Integrated jitter, 100 kHz to 125 MHz at 3.75 GHz (jitter_ps) | estimate (BSIM-CMG default noise coefficients) | 2.03 ps |  |  | 4 ps or less (stretch 3.5) |
 
 The first pumped error differs from the 5 ps step because the reference is aimed from the feedback edge one period earlier, and the whole core runs a little off the ring path's tuned frequency. The error then settles to the static offset of the detector and pump (about -2.7 ps at tt), and the frequency error is read while it is still settling.
@@ -110,13 +111,13 @@ The bands, ripple and divider benches run at -20 and 110 C and at 0.665 and 0.73
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Worst margin of any N inside its best band, as % of the band's span (cover_margin_pct) | 41.9 % (N = 13) | 40.5 % (N = 12) | 30.1 % (N = 8, band 31) | 0 % or more |
-| Least overlap of adjacent bands, as % of the narrower span (overlap_pct) | 77.4 % | 73.3 % | 82.1 % | 25 % or more |
-| Ring at its fastest, band 0 and vctrl 0.55 V (ring_ghz) | 4.90 to 5.68 GHz | 4.45 to 5.16 GHz | 5.15 to 5.97 GHz |  |
+| Worst margin of any N inside its best band, as % of the band's span (cover_margin_pct) | 41.8 % (N = 13) | 40.4 % (N = 12) | 30.2 % (N = 8, band 31) | 0 % or more |
+| Least overlap of adjacent bands, as % of the narrower span (overlap_pct) | 77.4 % | 73.2 % | 82.2 % | 25 % or more |
+| Ring at its fastest, band 0 and vctrl 0.55 V (ring_ghz) | 4.90 to 5.68 GHz | 4.44 to 5.16 GHz | 5.15 to 5.96 GHz |  |
 | Ripple count error over a 64 ns window read after 40 ns of closed gate, and the logic's decode at 127 to 129 and 239 to 241 | 0 | 0 | 0 | 0 |
 | Divider count error at N = 8 and 15, ring at its fastest | 0 | 0 | 0 | 0 |
 
-The least overlap is always between bands 0 and 1. The feedback divider and the ring counter see the ring at up to 5.97 GHz (ff_cold, -20 C, 0.735 V), so fb and q2 reach 746 MHz at N = 8.
+The least overlap is always between bands 0 and 1. The feedback divider and the ring counter see the ring at up to 5.96 GHz (ff_cold, -20 C, 0.735 V), 5.97 GHz in a run of the ripple bench at half its step, so fb and q2 reach 746 MHz at N = 8.
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 
@@ -147,7 +148,7 @@ The supply bench measures the regulator's rejection from vdd to vring with the r
 | ss_hot | -45.2 dB | -45.2 dB | -44.6 dB | -42.7 dB | -41.7 dB |
 | ff_cold | -51.1 dB | -51.0 dB | -50.2 dB | -46.2 dB | -37.3 dB |
 
-The supply-induced jitter is the worst of a response fitted to the transistor ring's five tones and swept through the loop's response at 100 points a decade, so its worst frequency lies between the tones. The fit misses the tones by 1.3 %, 0.9 % and 5.5 % of its peak at tt, ss_hot and ff_cold, and the bench fails beyond 10 %.
+The supply-induced jitter is the worst of a response fitted to the transistor ring's five tones and swept through the loop's response at 100 points a decade, so its worst frequency lies between the tones. The fit misses the tones by 1.3 %, 0.9 % and 6.2 % of its peak at tt, ss_hot and ff_cold, and the bench fails beyond 10 %.
 
 Note that most of the ring's response to vdd ripple does not pass through vring. The band switches' gates sit on the logic supply, so vdd ripple changes their on-resistance and the ring's load. If you drive the band bits from a quieter supply, the supply-induced jitter falls further.
 
@@ -157,9 +158,9 @@ The settling run of the loop bench applies a 200 ps step at the lock point and r
 
 | Settling figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Held feedback period against 4 ns (settle_start_ppm) | +28.0 ppm | -134.4 ppm | -25.4 ppm | 500 ppm or less |
-| Peak error after the first zero crossing (peak_error_ps) | 23.10 ps | 23.11 ps | 32.25 ps |  |
-| Model against schematic, peak error (peak_error_diff_pct) | 3.2 % | 5.5 % | 2.6 % | 20 % or less |
+| Held feedback period against 4 ns (settle_start_ppm) | +27.0 ppm | -135.8 ppm | -28.6 ppm | 500 ppm or less |
+| Peak error after the first zero crossing (peak_error_ps) | 23.22 ps | 23.13 ps | 32.23 ps |  |
+| Model against schematic, peak error (peak_error_diff_pct) | 3.3 % | 5.6 % | 2.8 % | 20 % or less |
 | Time until the error stays within 10 ps (settle_ns) | 180 ns | 164 ns | 184 ns |  |
 | Model against schematic, settling time (settle_diff_pct) | 2.2 % | 12.2 % | 0.0 % | 20 % or less |
 
@@ -172,9 +173,9 @@ The model bench's block fits (schematic):
 | Block fit | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Detector reset pulse (pfd_reset_ps) | 53.6 ps | 57.5 ps | 43.2 ps |
-| Detector gain near zero phase error, both sides (near_gain_pct) | 108.0 % | 109.9 % | 108.7 % |
+| Detector gain near zero phase error, both sides (near_gain_pct) | 108.1 % | 109.9 % | 108.7 % |
 | Regulator bandwidth with the ring's load (reg_bw_mhz) | 138.6 MHz | 35.6 MHz | 303.9 MHz |
-| Regulator offset, vring - vctrl (reg_offset_mv) | 2.69 mV | 8.36 mV | 1.19 mV |
+| Regulator offset, vring - vctrl (reg_offset_mv) | 2.69 mV | 8.26 mV | 1.19 mV |
 | Bank equation error on band 21, which the fit leaves out (ring_check_error_pct) | 0.37 % | 0.58 % | 0.22 % |
 
 Block figures below come from block testbench runs made while each block was designed. Those testbenches are not in this repository and are not part of its sign-off. The figures are given so that you can size the surrounding design.
@@ -198,14 +199,14 @@ Each block's shortest bench was also run once, outside CI, at the crossings that
 
 ## Control logic implementation
 
-maistep_ctrl goes through the kit's stock OpenROAD flow for ASAP7 by one script (`python3 -m benches.flow`, flow/README.md), which synthesises at the slow library corner, repairs at the slow and fast corners and times the routed, extracted layout at each corner alone with a 5 % derate. clk_ref is constrained at 250 MHz, and q2 and fb at 1340 ps, the ring's fastest over 8 (5.97 GHz in the ripple bench at ff_cold, -20 C and 0.735 V). The count's read and the loss flag cross to clk_ref as static reads and through a synchroniser, and their constraints give the reasons.
+maistep_ctrl goes through the kit's stock OpenROAD flow for ASAP7 by one script (`python3 -m benches.flow`, flow/README.md), which synthesises at the slow library corner, repairs at the slow and fast corners and times the routed, extracted layout at each corner alone with a 5 % derate. clk_ref is constrained at 250 MHz, and q2 and fb at 1340 ps, the ring's fastest over 8 (5.97 GHz in the ripple bench at ff_cold, -20 C and 0.735 V at half its step). The count's read and the loss flag cross to clk_ref as static reads and through a synchroniser, and their constraints give the reasons.
 
-| Figure (routed layout, flow bench of the CI run of ae4f2c6) | Slow corner | Fast corner | Limit |
+| Figure (routed layout, flow bench of the CI run of 13c8d09) | Slow corner | Fast corner | Limit |
 |---|---|---|---|
-| Worst setup slack (setup_slack_ns) | 0.429 ns | 0.553 ns | 0 or more |
-| Worst hold slack (hold_slack_ns) | 0.029 ns | 0.021 ns | 0 or more |
+| Worst setup slack (setup_slack_ns) | 0.430 ns | 0.553 ns | 0 or more |
+| Worst hold slack (hold_slack_ns) | 0.026 ns | 0.021 ns | 0 or more |
 | Routing violations (violations) | 0 | | 0 |
-| Core area, cells | 480.66 um2, 214.79 um2 (1940 cells, 183 registers) | | |
+| Core area, cells | 481.84 um2, 214.78 um2 (1941 cells, 183 registers) | | |
 
 Clock trees are built for clk_ref and fb only, because q2 also drives the count compare as data. The worst setup path is the upper count on q2.
 
@@ -232,7 +233,7 @@ Transistor footprints take the kit's 27 nm fin pitch and 54 nm gate pitch, with 
 
 ## Runs behind the figures
 
-Every figure of the Performance section comes from one run, the clean-clone CI run of commit ae4f2c6 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner, on the schematic), with the code of that commit. Later commits changed only documents and the input checks and one line of model/supply.py, which give the same values (tests/test_supply.py), so its figures stand for them. The plots and the flow's figures name their own runs:
+Every figure of the Performance section comes from one run, the clean-clone CI run of commit 13c8d09 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner, on the schematic), with the code of that commit. Later commits changed only documents and one test's layout, so its figures stand for them. The plots name their own runs:
 
 | Figure | Run |
 |---|---|
@@ -240,7 +241,7 @@ Every figure of the Performance section comes from one run, the clean-clone CI r
 | Phase error after a step at tt | `signoff sim signoff/maistep.toml loop --corner tt -j 2` on the working tree of 2026-12-21 (the loop bench of ae4f2c6) |
 | Phase noise by source | `signoff sim signoff/maistep.toml budget --corner tt -j 1` on the working tree of 2026-12-21 (the budget bench of ae4f2c6) |
 | Lock from enable | the model bench at tt of commit 272526e |
-| Routed control logic and its slack | `python3 -m benches.flow` on the working tree of 2026-12-21 (commit 535203c with the clock tree roots of flow/config.mk), and the same flow bench in the CI run |
+| Routed control logic and its slack | the flow bench in the clean-clone CI run of 13c8d09 |
 
 ## Open items
 

@@ -1,53 +1,65 @@
 # CI time on 8 and on 2 cores
 
-The clean-clone CI run of commit ae4f2c6 (`bash .ci/run` with an empty HOME and CI=true, on an 8-core machine with nothing else running, under `/usr/bin/time -v`) ended in SIGNOFF PASS with exit 0. It took 4748 s of wall time and 30367 s of CPU (30113 s user and 254 s system), about 506 CPU minutes. The spec check took 3970 s and the faults check 725 s, the flow's planted fault included. Both are far from the aim of 30 minutes and 200 CPU minutes, and on a 2-core machine the run would need at least 253 minutes, past CI's 120-minute limit.
+The clean-clone CI run of commit 13c8d09 (`bash .ci/run` with an empty HOME and CI=true, on an 8-core machine with nothing else running, under `/usr/bin/time -v`) ended in SIGNOFF PASS with exit 0. It took 2928 s of wall time and 17257 s of CPU (17095 s user and 163 s system), about 288 CPU minutes. The spec check passed 29 of 29 items in 2407 s and the faults check 4 of 4 in 456 s, and the 450 unit tests passed. The run before the cuts below, of commit ae4f2c6 on the same machine, took 4748 s and 506 CPU minutes. Both are still above the aim of 30 minutes and 200 CPU minutes, and on a 2-core machine this run would need at least 144 minutes, past CI's 120-minute limit.
 
 ## Where the CPU goes
 
 The shares below were taken by sampling the CPU time of every process of the run every 3 s and sorting each by its run folder. Processes shorter than one sample (the unit tests, apt and pip) are in the remainder.
 
-| Bench | Points | CPU (min) | Per point (min) |
-|---|---|---|---|
-| loop | 3 | 118.4 | 39.5 |
-| ripple | 12 | 73.5 | 6.1 |
-| bands | 12 | 52.0 | 4.3 |
-| duty | 3 | 46.5 | 15.5 |
-| spur | 4 | 40.2 | 10.1 |
-| divider | 12 | 31.9 | 2.7 |
-| supply | 3 | 28.3 | 9.4 |
-| model | 3 | 26.3 | 8.8 |
-| model, fault pump_mirror_ratio | 3 | 22.9 | 7.6 |
-| flow (2 threads) | 1 | 17.1 | 17.1 |
-| flow, fault flow_period_ns | 1 | 16.3 | 16.3 |
-| budget | 1 | 7.4 | 7.4 |
-| detector | 3 | 4.7 | 1.6 |
-| detector, fault pfd_no_reset_delay | 3 | 3.2 | 1.1 |
-| logic and its fault | 2 | 2.1 | 1.0 |
-| remainder (unit tests, signoff, the progress printer, installs) | | 15.4 | |
+| Bench | Points | CPU (min) | Per point (min) | In the run of ae4f2c6 (min) |
+|---|---|---|---|---|
+| loop | 3 | 87.3 | 29.1 | 118.4 |
+| ripple | 12 | 41.9 | 3.5 | 73.5 |
+| bands | 12 | 30.0 | 2.5 | 52.0 |
+| duty | 3 | 26.4 | 8.8 | 46.5 |
+| divider | 12 | 19.1 | 1.6 | 31.9 |
+| supply | 3 | 13.0 | 4.3 | 28.3 |
+| spur | 4 | 11.6 | 2.9 | 40.2 |
+| flow (2 threads) | 1 | 11.6 | 11.6 | 17.1 |
+| model | 3 | 11.2 | 3.7 | 26.3 |
+| flow, fault flow_period_ns | 1 | 10.9 | 10.9 | 16.3 |
+| detector | 3 | 4.2 | 1.4 | 4.7 |
+| detector, fault pump_mirror_ratio | 3 | 2.7 | 0.9 | 22.9 (on the model bench) |
+| budget | 1 | 2.7 | 2.7 | 7.4 |
+| detector, fault pfd_no_reset_delay | 3 | 2.1 | 0.7 | 3.2 |
+| logic and its fault | 2 | 1.8 | 0.9 | 2.1 |
+| remainder (unit tests, signoff, the progress printer, installs) | | 10.7 | | 15.4 |
 
-The loop bench's transistor run takes about 20 CPU minutes a corner and its settling run about 10. The ripple bench steps 210 devices at 2 ps for 108 ns, because a longer step stops in its start from uic. The duty bench's 30 seeds and the spur bench's 1 ps steps, which its placement needs, set theirs.
+The loop bench's whole core on transistors takes about 14.5 CPU minutes a corner at its fixed 2 ps step, and its settling run about 7. The ring bank, which six benches run at every corner, now takes 20 to 30 CPU seconds a voltage.
 
 ## Wall time
 
-In this run signoff started the benches in the order in which the limits file's rows first name them, so the deck benches (bands, ripple, divider) filled the 8 cores first and the loop bench started about 30 minutes in. Its three corners then run for about 37 minutes, which sets the end of the spec check. The faults check runs after it, and the flow's fault alone takes 13 minutes of it.
+signoff starts the benches in the order in which the limits file's rows first name them, so the deck benches (bands, ripple, divider) filled the 8 cores first and the loop bench started about 19 minutes in. Its three corners ended about 36 minutes in, which set the end of the spec check. The faults check ran after it, and the flow's fault took 7.5 minutes of it on 2 threads.
 
-On 2 cores the CPU sum sets the time. The longest chain of runs that can't overlap is one corner of the loop bench (about 8 minutes of bank and tuning runs, then the transistor run of about 22 minutes beside the settling run) followed by the flow's fault (13 minutes), about 43 minutes.
+On 2 cores the CPU sum sets the time, at least 144 minutes. The longest chain of runs that can't overlap is one corner of the loop bench (the ring bank and the tuning runs, about 3 minutes, then the transistor run of about 15 minutes beside the settling run) followed by the flow's fault (about 8 minutes on 2 threads), about 26 minutes.
 
 ## Cuts made, and what they saved
 
 | Bench | Change | CPU before | CPU now |
 |---|---|---|---|
-| loop | band from the bank equation instead of 7 to 9 transistor counts, settling runs end at 400 ns, no preset run | about 100 min a corner (estimated from its parts) | 39.5 min a corner |
-| ripple | the held divider replaced by its clock input as load | 16.4 min a point | 6.1 min a point |
-| divider | the idle ripple and the detector replaced by their input devices, hold and release at the feedback edges | 6.5 min a point | 2.7 min a point |
-| bands | longest step within 0.1 % of a 1 ps run, measured settling waits | 10.9 min a point | 4.3 min a point |
-| detector | step set by the truncation error, one warm-up cycle | 6.5 min a corner | 1.6 min a corner |
-| duty | 3 ps steps | 21 min a corner | 15.5 min a corner |
-| supply | five tones in one transient, AC sweep for the regulator | 17.6 min a corner | 9.4 min a corner |
-| flow | clock trees for clk_ref and fb only | 25 min of wall time on 2 threads, and over 60 once | 17 CPU min, 13 min of wall time |
+| every bench with a ring bank | 70 steps of a bounding period up to 3 ps, band bits held through the buffer's on-resistance, 20 rough periods a band (note "The block fits spent most of the model bench's CPU") | 206 s a bank | 60 to 80 s a bank |
+| loop | static bits held through the buffer's on-resistance in the transistor and preset runs, preset run at up to 50 ps (note "Static control lines and the preset step in the loop bench") | 39.5 min a corner | 29.1 min a corner |
+| ripple | start from an operating point, gate at 1.5 ns, 3 ps steps, the hold as a second run at 6 ps (notes "Counter benches at 3 ps steps" and "Ripple hold as a second transient") | 6.1 min a point | 3.5 min a point |
+| bands | a chain of short runs with a step per band, waits at 1.5 times the step, a start that ends once vring has settled (note "The bands bench as a chain of short runs") | 4.3 min a point | 2.5 min a point |
+| duty | band lines held through resistors | 15.5 min a corner | 8.8 min a corner |
+| divider | 3 ps steps, static lines held | 2.7 min a point | 1.6 min a point |
+| supply | static bits held, divider runs to the first counted edge, detector step set by the truncation error, pump at one code (note "CPU of the supply and budget benches") | 9.4 min a corner | 4.3 min a corner |
+| spur | step set by the truncation error, static lines held (note "Spur bench step set by the truncation error") | 10.1 min a point | 2.9 min a point |
+| model | the ring bank above, a shorter detector reset run, lock runs to 2.5 us, the preset run above | 8.8 min a corner | 3.7 min a corner |
+| pump fault | aimed at the detector bench's pump_up_gain row, which judges the pump's current at code 5, instead of the model bench's bandwidth | 22.9 min | 2.7 min |
+| flow and its fault | cells padded by a site, pin access computed once, routing to M5, floorplan and placement in one session (note "Detailed router passes of the control logic") | 17.1 and 16.3 min | 11.6 and 10.9 min |
+| budget | kick run at 2 ps, band bits held, pump at one code | 7.4 min | 2.7 min |
+| progress printer | reads only the bench log places, every 3 s | 1.7 min | 0.1 min |
 
-The spur bench went the other way, from 7.2 CPU minutes (the old bench at ff_cold with the passives at 1.2) to 10 a point, because its placement needs 1 ps steps, and it gained a fourth point (ref_spur_passives_high). The "before" figures were measured on the same machine while other runs shared it, one point each. A ripple point of the new deck took 373 CPU seconds alone and 347 to 410 seconds under load, so the load does not explain the differences.
+Every row is met at every corner after the cuts. Each cut was checked against a run at a finer step or against the run before it, as its note gives.
+
+## What was tried and not kept
+
+- Longer steps in the loop bench's settling and transistor runs stopped with "timestep too small" at the detector (note "Longer steps in the settling and transistor runs stopped at the detector").
+- The duty seeds started from the nominal run's settled state drifted on their own bias, and the bench failed its drift check (note "Duty seeds from a settled state").
+- Steps over 3 ps in the counter windows, the ring bank and the duty runs, and over 8 ps in the bands waits, stopped with "timestep too small" (notes "Counter benches at 3 ps steps" and "Long steps stalled the bands bench at its 50 ohm inputs").
+- A faster tone run in the supply bench (a variable step, 3 ps, the default reltol or a shorter wait) moved its figure or failed its fit check.
 
 ## What is left
 
-The open list keeps the CPU and the wall time (budget_bench_cpu, ci_wall_time). The largest shares that remain are the loop bench's transistor and settling runs, the ripple bench's fixed 2 ps step from uic, the bands bench's settling waits, the duty bench's seeds and the spur bench's 1 ps steps. A step set by the truncation error, as in the detector bench, has not been tried in the loop's settling run, the spur bench or the duty bench, and a ramped start that could let the ripple bench take longer steps has not been tried either.
+The loop bench's fixed 2 ps step in the whole core on transistors and its 5 ps settling run are the largest share (about 65 of its 87 minutes), then the ripple bench's 3 ps window, the bands bench's waits, the duty bench's 31 runs of 30 ns, and the flow's two full passes of the detailed router. Each of these stopped when a longer step was tried, so the next cut needs a change in how the runs start or in what they carry, not a longer step.
