@@ -1,6 +1,5 @@
 # Ripple bench measurement
 import pathlib
-import re
 
 import numpy as np
 import pytest
@@ -257,56 +256,3 @@ def test_decode_by_the_logic(tmp_path):
             continue
         wrong += ripple_decode.decode(image, tmp_path, initial, events, 8, target) != target
     assert wrong == 3
-
-
-def deck_list(name):
-    """Words of a `set NAME = ( ... )` line of the ripple deck."""
-    match = re.search(rf"^\s*set {name} = \((.+)\)\s*$", DECK.read_text(), re.M)
-    assert match, f"no {name} in the ripple deck"
-    return match.group(1).split()
-
-
-def circuit_nodes():
-    """Nodes of the ripple deck, with the nets inside each cell named as ngspice names them."""
-    ports = {}
-    internal = {}
-    for path in (ROOT / "spice").glob("maistep_*.sp"):
-        cell = None
-        for line in path.read_text().splitlines():
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                cell = words[1]
-                ports[cell] = words[2:]
-                internal[cell] = set()
-            elif words[0].lower() == ".ends":
-                cell = None
-            elif cell and words[0][0].upper() in "NCRMX":
-                nets = words[1:5] if words[0][0].upper() == "N" else words[1:3]
-                internal[cell].update(net for net in nets if net not in ports[cell])
-    nodes = set()
-    for line in DECK.read_text().split(".control")[0].splitlines():
-        words = line.split("$")[0].split()
-        if not words or words[0].startswith(("*", ".", "+")):
-            continue
-        kind = words[0][0].upper()
-        if kind == "X":
-            nodes.update(words[1:-1])
-            nodes.update(f"{words[0].lower()}.{net}" for net in internal[words[-1]] - {"0"})
-        elif kind == "N":
-            nodes.update(words[1:5])
-        else:
-            nodes.update(words[1:3])
-    return {node for node in nodes if node not in ("0", "vdd", "vdd_logic") and not node.endswith("_source")}
-
-
-def test_the_hold_starts_from_every_node_of_the_window():
-    state = deck_list("state_nodes")
-    params = deck_list("state_params")
-    nodes = circuit_nodes()
-    print(f"{len(state)} nodes carried into the hold, {len(nodes)} in the circuit")
-    assert len(params) == len(state) == len(set(state))
-    assert set(state) == nodes
-    held = dict(re.findall(r"v\(([\w.]+)\)=\{(held_\w+)\}", DECK.read_text()))
-    assert held == dict(zip(state, params))

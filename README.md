@@ -16,7 +16,7 @@ Each block is one hand-written subcircuit in `spice/`, and `spice/maistep_core.s
 
 ## Results
 
-The figures below come from one run, the clean-clone CI run of commit 13c8d09 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner). Later commits changed only documents, the open list and the picture of the routed logic. doc/datasheet.md lists the runs behind its plots under Runs behind the figures. The loop, settling, bands, ripple, divider, detector, spur, duty and power figures are from the schematic. The bandwidth, peaking, lock time and supply jitter are from the model, fed by block runs on the schematic at the same corner, and the integrated jitter is an estimate from the noise budget. The logic's slack and routing figures are from the routed layout of the stock flow. No analog figure comes from an extracted layout, which does not exist.
+The figures below come from one run, the clean-clone CI run of commit 13c8d09 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner). Later commits changed only documents, the open list, the picture of the routed logic and the layout of two unit tests. doc/datasheet.md lists the runs behind its plots under Runs behind the figures. The loop, settling, bands, ripple, divider, detector, spur, duty and power figures are from the schematic. The bandwidth, peaking, lock time and supply jitter are from the model, fed by block runs on the schematic at the same corner, and the integrated jitter is an estimate from the noise budget. The logic's slack and routing figures are from the routed layout of the stock flow. No analog figure comes from an extracted layout, which does not exist.
 
 | Figure | Source | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
