@@ -313,6 +313,32 @@ def straightness(vctrl, current, centre=PRESET):
     return float(np.max(np.abs(np.asarray(current) - fitted)) / abs(offset))
 
 
+def code_sweeps(folder, code):
+    """vctrl with the up current and vctrl with the down current at one code, both positive into vctrl."""
+    vctrl, up = pump_sweep(folder / f"up_code{code}.txt")
+    dn_vctrl, dn = pump_sweep(folder / f"dn_code{code}.txt")
+    # A current into vctrl flows into the source's positive node
+    return vctrl, up, dn_vctrl, -dn
+
+
+def pump_lines(vctrl, up, dn_vctrl, dn, where):
+    """Lines of the up and down currents, (up_a, up_b, dn_a, dn_b), and the larger distance of a point from them.
+
+    Both sweeps must share vctrl, flow into vctrl and lie within PUMP_STRAIGHT of their lines.
+    """
+    if not np.array_equal(vctrl, dn_vctrl):
+        raise FitError(f"pump: {where}: up and dn sweeps differ")
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise FitError(f"pump: {where}: a current flows the wrong way")
+    bend = 0.0
+    for name, current in (("up", up), ("dn", dn)):
+        distance = straightness(vctrl, current)
+        if distance > PUMP_STRAIGHT:
+            raise FitError(f"pump: {where}: the {name} current lies {100 * distance:.1f} % off its line")
+        bend = max(bend, distance)
+    return line_fit(vctrl, up) + line_fit(vctrl, dn), bend
+
+
 def pump_currents(corner, rscales=(0.8, 1.0, 1.2), figures=None):
     """Up and down currents against vctrl at every code and rscale, and the leakage with the pump off.
 
@@ -333,14 +359,7 @@ def pump_currents(corner, rscales=(0.8, 1.0, 1.2), figures=None):
         if rscale is None:
             vctrl, current = pump_sweep(local.folder / "leak.txt")
             return float(current[np.argmin(np.abs(vctrl - PRESET))])
-        result = {}
-        for code in codes:
-            vctrl, up = pump_sweep(local.folder / f"up_code{code}.txt")
-            dn_vctrl, dn = pump_sweep(local.folder / f"dn_code{code}.txt")
-            if not np.array_equal(vctrl, dn_vctrl):
-                raise FitError(f"pump: rscale {rscale:g}, code {code}: up and dn sweeps differ")
-            # A current into vctrl flows into the source's positive node
-            result[code] = (vctrl, up, -dn)
+        result = {code: code_sweeps(local.folder, code) for code in codes}
         log(f"pump: rscale {rscale:g} done, code 15 up {result[15][1][5] * 1e6:.2f} uA")
         return result
 
@@ -351,16 +370,9 @@ def pump_currents(corner, rscales=(0.8, 1.0, 1.2), figures=None):
     fits, sweeps, bend = {}, {}, 0.0
     for rscale, result in zip(rscales, results[1:]):
         fits[rscale] = {}
-        for code, (vctrl, up, dn) in result.items():
-            if np.any(up <= 0) or np.any(dn <= 0):
-                raise FitError(f"pump: rscale {rscale:g}, code {code}: a current flows the wrong way")
-            for name, current in (("up", up), ("dn", dn)):
-                distance = straightness(vctrl, current)
-                if distance > PUMP_STRAIGHT:
-                    raise FitError(f"pump: rscale {rscale:g}, code {code}: the {name} current lies "
-                                   f"{100 * distance:.1f} % off its line")
-                bend = max(bend, distance)
-            fits[rscale][code] = line_fit(vctrl, up) + line_fit(vctrl, dn)
+        for code, (vctrl, up, dn_vctrl, dn) in result.items():
+            fits[rscale][code], distance = pump_lines(vctrl, up, dn_vctrl, dn, f"rscale {rscale:g}, code {code}")
+            bend = max(bend, distance)
             sweeps[(rscale, code)] = (vctrl, up, dn)
     log(f"pump: every current within {100 * bend:.2f} % of its line")
     worst = worst_mismatch(sweeps)

@@ -475,22 +475,15 @@ def pump_line(corner, rscale, code):
     local = blocks.workspace(corner, f"pump_code{code}")
     log(f"pump: run at code {code}, rscale {rscale:g}")
     blocks.simulate(blocks.pump_deck(local, rscale, (code,)), local.folder, "pump")
-    vctrl, up = blocks.pump_sweep(local.folder / f"up_code{code}.txt")
-    dn_vctrl, dn = blocks.pump_sweep(local.folder / f"dn_code{code}.txt")
-    return {code: pump_fit(vctrl, up, dn_vctrl, -dn)}
+    return {code: pump_fit(*blocks.code_sweeps(local.folder, code))}
 
 
 def pump_fit(vctrl, up, dn_vctrl, dn):
     """Lines of the up and down currents against vctrl, which must be positive, straight and on one sweep."""
-    if not np.array_equal(vctrl, dn_vctrl):
-        raise BenchError("pump: the up and dn sweeps differ")
-    for name, current in (("up", up), ("dn", dn)):
-        if np.any(current <= 0):
-            raise BenchError(f"pump: the {name} current flows the wrong way")
-        distance = blocks.straightness(vctrl, current)
-        if distance > blocks.PUMP_STRAIGHT:
-            raise BenchError(f"pump: the {name} current lies {100 * distance:.1f} % off its line")
-    return blocks.line_fit(vctrl, up) + blocks.line_fit(vctrl, dn)
+    try:
+        return blocks.pump_lines(vctrl, up, dn_vctrl, dn, "lock code")[0]
+    except blocks.FitError as error:
+        raise BenchError(str(error)) from error
 
 
 def divider_delay(wave, vdd, level):
