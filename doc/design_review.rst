@@ -163,7 +163,7 @@ Severity is *blocks* where the case makes a signed-off row fail, and *risk* wher
      - The sign-off took 67 minutes on 8 cores, about 400 CPU minutes by the review's count, so a 2-core machine would pass CI's 120-minute limit.
      - blocks every landing on a 2-core machine
      - Each bench carries only the blocks that its figure needs, at the longest time step that keeps its figure within a checked tolerance: the loop bench takes its band from the bank equation and ends its settling runs at 400 ns, the bands bench steps at about 50 steps a cycle, the detector's step follows its truncation error, the ripple and divider benches carry only the counter under test, the supply bench runs its tones in one transient, and the flow builds clock trees for clk_ref and fb only. The ripple and divider rows can't share a run, because the sign-off tool's benches share no results.
-     - The clean-clone CI run's CPU time with each bench's share (doc/notes/ci-time.md). Not met yet: the run of ae4f2c6 took 506 CPU minutes and 79 minutes on 8 cores, and the run of 13c8d09 288 CPU minutes and 49 minutes, and both stand on the open list (budget_bench_cpu, ci_wall_time).
+     - The clean-clone CI run's CPU time with each bench's share (doc/notes/ci-time.md). Not met yet: the run of ae4f2c6 took 506 CPU minutes and 79 minutes on 8 cores, and the runs of 13c8d09 and a16ba34 288 and 267 CPU minutes and 49 and 44 minutes, and both stand on the open list (budget_bench_cpu, ci_wall_time).
    * - R-31
      - The model reused the corner's own regulator fit at its rscale and cscale points, while at ss, 110 C, 0.665 V and vctrl 0.48 V the regulator rejects -27.3 dB with passives at 0.8 against -44.7 dB at 1.2.
      - blocks supply_jitter at a legal crossing

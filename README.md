@@ -16,7 +16,7 @@ Each block is one hand-written subcircuit in `spice/`, and `spice/maistep_core.s
 
 ## Results
 
-The figures below come from one run, the clean-clone CI run of commit 13c8d09 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner). Later commits changed only documents, the open list, the picture of the routed logic and the layout of two unit tests. doc/datasheet.md lists the runs behind its plots under Runs behind the figures. The loop, settling, bands, ripple, divider, detector, spur, duty and power figures are from the schematic. The bandwidth, peaking, lock time and supply jitter are from the model, fed by block runs on the schematic at the same corner, and the integrated jitter is an estimate from the noise budget. The logic's slack and routing figures are from the routed layout of the stock flow. No analog figure comes from an extracted layout, which does not exist.
+The figures below come from one run, the clean-clone CI run of commit 13c8d09 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner). Later commits changed only documents, the open list, the picture of the routed logic, the layout of two unit tests and the place of the pump's line check, and a clean-clone CI run of a16ba34 gave every figure unchanged. doc/datasheet.md lists the runs behind its plots under Runs behind the figures. The loop, settling, bands, ripple, divider, detector, spur, duty and power figures are from the schematic. The bandwidth, peaking, lock time and supply jitter are from the model, fed by block runs on the schematic at the same corner, and the integrated jitter is an estimate from the noise budget. The logic's slack and routing figures are from the routed layout of the stock flow. No analog figure comes from an extracted layout, which does not exist.
 
 | Figure | Source | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 | Command | What it does |
 |---|---|
 | `make` | runs the loop bench at the typical corner, printing its progress and then its figures |
-| `make test` | runs the unit tests and the lint, then `signoff run signoff/maistep.toml` at every corner, then prints the open list and the failed items that are not on it (this is what CI runs; about 49 minutes on 8 cores and 288 CPU minutes, as the note "CI time on 8 and on 2 cores" in doc/notes gives) |
+| `make test` | runs the unit tests and the lint, then `signoff run signoff/maistep.toml` at every corner, then prints the open list and the failed items that are not on it (this is what CI runs; about 44 to 49 minutes on 8 cores and 267 to 288 CPU minutes, as the note "CI time on 8 and on 2 cores" in doc/notes gives) |
 | `make unit` | runs the unit tests of the measurement code alone |
 | `make model` | runs the model bench at the typical corner: the block fits, bandwidth, peaking and lock time |
 | `make logic` | runs the logic's reset test and its testbench around the models |

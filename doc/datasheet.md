@@ -233,7 +233,7 @@ Transistor footprints take the kit's 27 nm fin pitch and 54 nm gate pitch, with 
 
 ## Runs behind the figures
 
-Every figure of the Performance section comes from one run, the clean-clone CI run of commit 13c8d09 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner, on the schematic), with the code of that commit. Later commits changed only documents, the open list, the picture of the routed logic and the layout of two unit tests, so its figures stand for them. The plots name their own runs:
+Every figure of the Performance section comes from one run, the clean-clone CI run of commit 13c8d09 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner, on the schematic), with the code of that commit. Later commits changed only documents, the open list, the picture of the routed logic, the layout of two unit tests and the place of the pump's line check, and a clean-clone CI run of a16ba34 gave every figure unchanged, so its figures stand for them. The plots name their own runs:
 
 | Figure | Run |
 |---|---|

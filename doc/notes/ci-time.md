@@ -2,6 +2,8 @@
 
 The clean-clone CI run of commit 13c8d09 (`bash .ci/run` with an empty HOME and CI=true, on an 8-core machine with nothing else running, under `/usr/bin/time -v`) ended in SIGNOFF PASS with exit 0. It took 2928 s of wall time and 17257 s of CPU (17095 s user and 163 s system), about 288 CPU minutes. The spec check passed 29 of 29 items in 2407 s and the faults check 4 of 4 in 456 s, and the 450 unit tests passed. The run before the cuts below, of commit ae4f2c6 on the same machine, took 4748 s and 506 CPU minutes. Both are still above the aim of 30 minutes and 200 CPU minutes, and on a 2-core machine this run would need at least 144 minutes, past CI's 120-minute limit.
 
+A second clean-clone run, of commit a16ba34 (the pump's line check moved into one place in benches/blocks.py, no change to any deck), ended in SIGNOFF PASS with every figure equal to the run of 13c8d09. It took 2661 s of wall time and 16045 s of CPU (15892 s user and 153 s system), about 267 CPU minutes, with the spec check in 2186 s and the faults check in 425 s. The same simulations thus cost 7 % less CPU in one run than in the other on the same idle machine, which is the spread to allow when two runs are compared. Its shares by bench were loop 81.0, ripple 43.3, bands 26.7, duty 21.5, divider 20.4, flow 10.8 and its fault 10.1, supply 10.7, spur 9.6, model 9.3, detector 3.8, pump fault 3.3, detector fault 2.6, budget 2.3 and logic and its fault 1.8 CPU minutes. On 2 cores it would still need at least 134 minutes.
+
 ## Where the CPU goes
 
 The shares below were taken by sampling the CPU time of every process of the run every 3 s and sorting each by its run folder. Processes shorter than one sample (the unit tests, apt and pip) are in the remainder.
