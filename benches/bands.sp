@@ -1,9 +1,11 @@
 * Ring bands over the control window
 
 * supply and enable
+* reg_en is static through every run, so it comes through the kit buffer's on-resistance at
+* tt (benches/sources.py).
 Vsupply vdd 0 {vdd}
 Vreg_en reg_en_source 0 {vdd}
-Rreg_en reg_en_source reg_en 50
+Rreg_en reg_en_source reg_en 1340
 Cw_reg_en reg_en 0 {cwire}
 
 * control voltage, set by the control loop below
@@ -12,29 +14,38 @@ Vvctrl vctrl_source 0 {vctrl_level}
 Rvctrl vctrl_source vctrl 50
 Cw_vctrl vctrl 0 {cwire}
 
-* bias and regulator
+* bias
+* The bias runs only in the first start. Every later run holds ibias at the level that the bias
+* reached there, through the output diode's small-signal resistance at tt (5 kohm), because
+* ibias is static and the bias's 16 devices took about a third of each step's CPU.
+.param bias_cell=1 ibias_level=0
+.if (bias_cell == 1)
 Xbias vdd 0 reg_en ibias maistep_bias
-Xreg vdd 0 reg_en ibias vctrl vring maistep_reg
+.else
+Vibias ibias_source 0 {ibias_level}
+Ribias ibias_source ibias 5k
+.endif
 Cw_ibias ibias 0 {cwire}
+
+* regulator and ring
+Xreg vdd 0 reg_en ibias vctrl vring maistep_reg
 Cw_vring vring 0 {cwire}
-
-* ring with both restorers, as in maistep_core
 Xring vring 0 vdd band0 band1 band2 band3 band4 ring_out maistep_ring
-Xrestore_out vdd 0 ring_out clk_full maistep_restore
-Xrestore_count vdd 0 ring_out count_clk maistep_restore
 Cw_ring_out ring_out 0 {cwire}
-Cw_clk_full clk_full 0 {cwire}
-Cw_count_clk count_clk 0 {cwire}
 
-* restorer loads
-* Each restorer output carries the gates of its next stage: the buffer's input inverter (3 NMOS
-* and 3 PMOS fins), and the clock inputs of maistep_divider (15 of each) and maistep_ripple
-* (10 of each), all slvt at 20 nm. The divider and ripple themselves are left out, because
-* their 400 devices would double the run and the divider finds no operating point at -20 C.
-Nbuffer_n 0 clk_full 0 0 nmos_slvt nfin=3 l=20n
-Nbuffer_p vdd clk_full vdd vdd pmos_slvt nfin=3 l=20n
-Nclock_n 0 count_clk 0 0 nmos_slvt nfin=25 l=20n
-Nclock_p vdd count_clk vdd vdd pmos_slvt nfin=25 l=20n
+* restorers as the ring's load
+* Both restorers present the same input to ring_out, and what follows each slicing inverter
+* reaches the ring only through the gates on its output. One restorer of twice the size stands
+* in for the pair, with its output inverter reduced to the gates that it presents to mid, which
+* saves 8 of the 12 devices of the two restorers and their loads.
+Crestore_in ring_out restore_bias {200f*cscale}
+Rrestore_bias restore_bias restore_mid {100k*rscale}
+Nrestore_slice_n restore_mid restore_bias 0 0 nmos_slvt nfin=6 l=20n
+Nrestore_slice_p restore_mid restore_bias vdd vdd pmos_slvt nfin=6 l=20n
+Nrestore_out_n 0 restore_mid 0 0 nmos_slvt nfin=8 l=20n
+Nrestore_out_p vdd restore_mid vdd vdd pmos_slvt nfin=10 l=20n
+Cw_restore_bias restore_bias 0 {2*cwire}
+Cw_restore_mid restore_mid 0 {2*cwire}
 
 * band bits, logic levels through the source impedance
 * Every run starts at 0, so a bit either holds its level or moves once at the start.
@@ -63,22 +74,20 @@ Cw_band4 band4 0 {cwire}
 * running point. Held near mid-swing it draws under 1 mA at ss and 110 C, where vring then
 * starts 33 mV high and takes about 60 ns to settle. Every later run holds every node at the
 * last point of the run before it for its operating point, so the chain of runs follows one
-* waveform. A node added to a cell must be added to these lists.
+* waveform. A node added to a cell must be added to these lists, and the bias's own nodes come
+* first, because they are carried only while the bias runs.
 .param chained=0
-.param held_reg_en=0 held_vctrl=0 held_bias_enb=0 held_bias_nbias=0 held_bias_pbias=0
-+ held_bias_nsrc=0 held_bias_sx1=0 held_bias_sx=0 held_ibias=0 held_reg_enb=0 held_reg_tgate=0
+.param held_bias_enb=0 held_bias_nbias=0 held_bias_pbias=0 held_bias_nsrc=0 held_bias_sx1=0
++ held_bias_sx=0 held_reg_en=0 held_vctrl=0 held_ibias=0 held_reg_enb=0 held_reg_tgate=0
 + held_reg_tail=0 held_reg_vg=0 held_reg_vd=0 held_vring=0 held_ring_out=0 held_ring_n2=0
 + held_ring_n3=0 held_plate1_0=0 held_plate1_1=0 held_plate1_2=0 held_plate1_3=0 held_plate1_4=0
 + held_plate2_0=0 held_plate2_1=0 held_plate2_2=0 held_plate2_3=0 held_plate2_4=0 held_plate3_0=0
 + held_plate3_1=0 held_plate3_2=0 held_plate3_3=0 held_plate3_4=0 held_band0=0 held_band1=0
-+ held_band2=0 held_band3=0 held_band4=0 held_out_bias=0 held_out_mid=0 held_clk_full=0
-+ held_count_bias=0 held_count_mid=0 held_count_clk=0
++ held_band2=0 held_band3=0 held_band4=0 held_restore_bias=0 held_restore_mid=0
 .if (chained == 0)
 .ic v(ring_out)=0
 .else
-.ic v(reg_en)={held_reg_en} v(vctrl)={held_vctrl} v(xbias.enb)={held_bias_enb}
-+ v(xbias.nbias)={held_bias_nbias} v(xbias.pbias)={held_bias_pbias} v(xbias.nsrc)={held_bias_nsrc}
-+ v(xbias.sx1)={held_bias_sx1} v(xbias.sx)={held_bias_sx} v(ibias)={held_ibias}
+.ic v(reg_en)={held_reg_en} v(vctrl)={held_vctrl} v(ibias)={held_ibias}
 + v(xreg.enb)={held_reg_enb} v(xreg.tgate)={held_reg_tgate} v(xreg.tail)={held_reg_tail}
 + v(xreg.vg)={held_reg_vg} v(xreg.vd)={held_reg_vd} v(vring)={held_vring}
 + v(ring_out)={held_ring_out} v(xring.n2)={held_ring_n2} v(xring.n3)={held_ring_n3}
@@ -88,9 +97,11 @@ Cw_band4 band4 0 {cwire}
 + v(xring.b2_4)={held_plate2_4} v(xring.b3_0)={held_plate3_0} v(xring.b3_1)={held_plate3_1}
 + v(xring.b3_2)={held_plate3_2} v(xring.b3_3)={held_plate3_3} v(xring.b3_4)={held_plate3_4}
 + v(band0)={held_band0} v(band1)={held_band1} v(band2)={held_band2} v(band3)={held_band3}
-+ v(band4)={held_band4} v(xrestore_out.bias)={held_out_bias} v(xrestore_out.mid)={held_out_mid}
-+ v(clk_full)={held_clk_full} v(xrestore_count.bias)={held_count_bias}
-+ v(xrestore_count.mid)={held_count_mid} v(count_clk)={held_count_clk}
++ v(band4)={held_band4} v(restore_bias)={held_restore_bias} v(restore_mid)={held_restore_mid}
+.if (bias_cell == 1)
+.ic v(xbias.enb)={held_bias_enb} v(xbias.nbias)={held_bias_nbias} v(xbias.pbias)={held_bias_pbias}
++ v(xbias.nsrc)={held_bias_nsrc} v(xbias.sx1)={held_bias_sx1} v(xbias.sx)={held_bias_sx}
+.endif
 .endif
 
 .option klu method=trap
@@ -99,8 +110,8 @@ Cw_band4 band4 0 {cwire}
 set num_threads=1
 compose vctrl_values values 0.40 0.45 0.50
 compose band_order values 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8 24 25 27 26 30 31 29 28 20 21 23 22 18 19 17 16
-set state_nodes = ( reg_en vctrl xbias.enb xbias.nbias xbias.pbias xbias.nsrc xbias.sx1 xbias.sx ibias xreg.enb xreg.tgate xreg.tail xreg.vg xreg.vd vring ring_out xring.n2 xring.n3 xring.b1_0 xring.b1_1 xring.b1_2 xring.b1_3 xring.b1_4 xring.b2_0 xring.b2_1 xring.b2_2 xring.b2_3 xring.b2_4 xring.b3_0 xring.b3_1 xring.b3_2 xring.b3_3 xring.b3_4 band0 band1 band2 band3 band4 xrestore_out.bias xrestore_out.mid clk_full xrestore_count.bias xrestore_count.mid count_clk )
-set state_params = ( held_reg_en held_vctrl held_bias_enb held_bias_nbias held_bias_pbias held_bias_nsrc held_bias_sx1 held_bias_sx held_ibias held_reg_enb held_reg_tgate held_reg_tail held_reg_vg held_reg_vd held_vring held_ring_out held_ring_n2 held_ring_n3 held_plate1_0 held_plate1_1 held_plate1_2 held_plate1_3 held_plate1_4 held_plate2_0 held_plate2_1 held_plate2_2 held_plate2_3 held_plate2_4 held_plate3_0 held_plate3_1 held_plate3_2 held_plate3_3 held_plate3_4 held_band0 held_band1 held_band2 held_band3 held_band4 held_out_bias held_out_mid held_clk_full held_count_bias held_count_mid held_count_clk )
+set state_nodes = ( xbias.enb xbias.nbias xbias.pbias xbias.nsrc xbias.sx1 xbias.sx reg_en vctrl ibias xreg.enb xreg.tgate xreg.tail xreg.vg xreg.vd vring ring_out xring.n2 xring.n3 xring.b1_0 xring.b1_1 xring.b1_2 xring.b1_3 xring.b1_4 xring.b2_0 xring.b2_1 xring.b2_2 xring.b2_3 xring.b2_4 xring.b3_0 xring.b3_1 xring.b3_2 xring.b3_3 xring.b3_4 band0 band1 band2 band3 band4 restore_bias restore_mid )
+set state_params = ( held_bias_enb held_bias_nbias held_bias_pbias held_bias_nsrc held_bias_sx1 held_bias_sx held_reg_en held_vctrl held_ibias held_reg_enb held_reg_tgate held_reg_tail held_reg_vg held_reg_vd held_vring held_ring_out held_ring_n2 held_ring_n3 held_plate1_0 held_plate1_1 held_plate1_2 held_plate1_3 held_plate1_4 held_plate2_0 held_plate2_1 held_plate2_2 held_plate2_3 held_plate2_4 held_plate3_0 held_plate3_1 held_plate3_2 held_plate3_3 held_plate3_4 held_band0 held_band1 held_band2 held_band3 held_band4 held_restore_bias held_restore_mid )
 
 * set the waits
 * The bands run in Gray order, so one switch moves at a time. A switch that turns off leaves its
@@ -138,17 +149,20 @@ let spare = 1.05
 * ff_cold, -20 C and 0.735 V (the note "Time steps of the bands bench"). Every other band takes
 * 54, 58 and 58 steps a cycle of the slowest band below it that has been measured at the same
 * voltage, which is faster than the band itself. The waits take 1.5 times the step, because
-* only the state at their end is used. Steps of 10 ps and more stalled with "timestep too
-* small" at the 50 ohm inputs, so no step exceeds 8 ps (the note "Long steps stalled the bands
-* bench at its 50 ohm inputs").
+* only the state at their end is used. Steps of 10 ps and more once stalled with "timestep
+* too small" while reg_en came through 50 ohm and the bias ran (the note "Long steps stalled
+* the bands bench at its 50 ohm inputs"). Without them every point ran through at steps of up
+* to 16 ps, which is the limit, so the slowest bands at ss_hot now take their 58 steps a cycle
+* where a limit of 8 ps gave them up to 143 (the note "Devices and steps of the bands bench").
 compose first_step values 5p 4p 3.5p
 compose cycle_steps values 54 58 58
 let settle_factor = 1.5
-let step_most = 8p
+let step_most = 16p
 
 echo "vctrl_v band cycles frequency_hz first_hz second_hz vring_first_v vring_second_v bits_ok spare_s ran_s stop_s" > bands_raw.txt
 echo "* measurements of the bands run" > bands_meas.log
 
+let bias_record = vector(2) * 0
 let run = 0
 while run < 3
   let vctrl_now = vctrl_values[run]
@@ -206,7 +220,7 @@ while run < 3
     let window_record[0] = window_periods * window_period
 
     * run the wait and then the window, each from where the last run ended
-    let ran_parts = vector(2)
+    let ran_parts = vector(2) * 0
     let start_record = vector(3)
     let start_record[1] = -1
     let phase = 0
@@ -238,8 +252,12 @@ while run < 3
       end
       reset
       save v(ring_out) v(vring) v(band0) v(band1) v(band2) v(band3) v(band4)
+      let index = 1
       foreach node $state_nodes
-        save v($node)
+        if index > bias_record[0]
+          save v($node)
+        end
+        let index = index + 1
       end
       tran $&phase_step $&stop_time 0 $&phase_step
       let last = length(time) - 1
@@ -248,9 +266,11 @@ while run < 3
       * keep the last point as the start of the next run
       let index = 1
       foreach node $state_nodes
-        let held = v($node)[last]
-        set name = $state_params[$&index]
-        alterparam $name = $&held
+        if index > bias_record[0]
+          let held = v($node)[last]
+          set name = $state_params[$&index]
+          alterparam $name = $&held
+        end
         let index = index + 1
       end
 
@@ -271,6 +291,18 @@ while run < 3
           end
         end
       end
+
+      * hold ibias at its level once the first start has settled
+      if run + k + phase + bias_record[0] eq 0
+        if start_record[2] > 0
+          let ibias_now = v(ibias)[last]
+          alterparam ibias_level = $&ibias_now
+          alterparam bias_cell = 0
+          let bias_record[0] = 6
+          echo "bands: bias held at ibias $&ibias_now V"
+        end
+      end
+
       * place the window's first edge from the wait's last one
       if phase eq 0
         if start_record[2] > 0

@@ -12,15 +12,18 @@ Nmm1 AN A VDD VDD pmos_rvt l=20n nfin=2
 .ends kit_buffer
 
 * time the first release and the steps after each count
-* The control script holds the chain after the fifth feedback edge at N = 8, sets N = 15 while
-* it is held and releases it, then stops at the fourth feedback edge after that release.
+* The control script holds the chain after the fifth feedback edge at N = 8, sets N = 15 once
+* the chain's clock gate has shut, releases it, and stops at the fourth feedback edge after that
+* release.
 .param vctrl_fast = 0.55
 .param release8 = 1.5n
-.param settle = 3n
+.param settle = 0.2n
+.param switched = 0.3n
 .param tstep = 3p
 .param longest = 40n
 .csparam release8 = {release8}
 .csparam settle = {settle}
+.csparam switched = {switched}
 .csparam tstep = {tstep}
 .csparam longest = {longest}
 .csparam vdd_half = {vdd/2}
@@ -34,6 +37,17 @@ Vreg_en reg_en_source 0 {vdd}
 Rreg_en reg_en_source reg_en 1340
 Vlow low_source 0 0
 Rlow low_source low 970
+
+* take ibias from its level through the bias's output resistance
+* The bias is static in the run, so ibias comes from a source at its level through the bias's
+* output resistance. The control script first finds both at an operating point of the bias
+* alone, whose only load is the regulator's tail switch, a gate at DC.
+.param sizing=1 bias_level=0 bias_ohms=1
+.if (sizing == 1)
+Xbias vdd 0 reg_en ibias maistep_bias
+.else
+Vibias ibias_source 0 {bias_level}
+Ribias ibias_source ibias {bias_ohms}
 
 * drive the switching bits through 50 ohm and kit buffers
 * The three nsel bits step together from N = 8 to N = 15, so one buffer drives those. Hold and
@@ -52,15 +66,16 @@ Vvctrl vctrl_source 0 {vctrl_fast}
 Rvctrl vctrl_source vctrl 50
 Xfilter vctrl vc1 0 maistep_filter
 
-* start the bias, the regulator and the ring at band 0
-Xbias vdd 0 reg_en ibias maistep_bias
+* start the regulator and the ring at band 0
 Xreg vdd 0 reg_en ibias vctrl vring maistep_reg
 Xring vring 0 vdd low low low low low ring_out maistep_ring
 
 * load the ring with the output path, as in the core
+* The buffer and the lane only load the output restorer, so the buffer's input gates stand in
+* for them, drain and source at their own rail (3 fins of each type).
 Xrestore_out vdd 0 ring_out clk_full maistep_restore
-Xbuffer vdd 0 clk_full clk_out maistep_buffer
-Clane clk_out 0 10f
+Nbuf_in_p vdd clk_full vdd vdd pmos_slvt nfin=3 l=20n $ the buffer's first stage
+Nbuf_in_n 0 clk_full 0 0 nmos_slvt nfin=3 l=20n $ the buffer's first stage
 
 * clock the divider from the count restorer
 Xrestore_count vdd 0 ring_out count_clk maistep_restore
@@ -106,6 +121,8 @@ Cw_pfd_fbb pfd_fbb 0 {cwire}
 .ic v(ring_out)={vctrl_fast/2} v(xring.n2)={vctrl_fast}
 .ic v(xrestore_count.bias)={vdd/2} v(xrestore_count.mid)={vdd/2}
 .ic v(xrestore_out.bias)={vdd/2} v(xrestore_out.mid)={vdd/2}
+.endif
+
 .option klu method=trap
 
 * step at 3 ps
@@ -115,7 +132,29 @@ Cw_pfd_fbb pfd_fbb 0 {cwire}
 
 .control
 set num_threads=1
-save v(vdd) v(ring_out) v(count_clk) v(fb) v(hold) v(nsel)
+
+* find the bias level and output resistance, then replace the bias
+* A failed operating point leaves level at -1, and the script then stops before the run, so
+* that the missing count fails the row.
+let level = -1
+let ohms = -1
+op
+let level = v(ibias)
+tf v(ibias) vsupply
+let ohms = output_impedance_at_v(ibias)
+if level < 0.1 or level > 0.6 or ohms < 100 or ohms > 1e6
+  echo "divider: error: the bias sized to $&level V behind $&ohms ohm"
+  quit
+end
+echo "divider: bias line at $&level V behind $&ohms ohm"
+alterparam bias_level = $&level
+alterparam bias_ohms = $&ohms
+alterparam sizing = 0
+reset
+
+* keep the threshold with the constants, where every later plot finds it
+setplot const
+save v(vdd) v(ring_out) v(count_clk) v(fb) v(hold) v(nsel) v(xdivider.enl)
 let half = vdd_half
 
 * run to the release at N = 8, then to its fifth feedback edge
@@ -139,15 +178,28 @@ while found < edges
 end
 let last_n8 = time[length(time) - 1]
 
-* hold the chain, set N = 15 while it is held, and release it
+* hold the chain and run until its clock gate has shut
 let hold8 = last_n8 + 0.1n
-let switch15 = hold8 + settle
-let release15 = switch15 + 0.5n
 let high = vdd_half * 2
+alter @vhold[pulse] = [ 0 $&high $&hold8 20p 20p 1 2 ]
+delete all
+stop when time > $&hold8
+resume
+delete all
+stop when v(xdivider.enl) < $&half
+resume
+let shut8 = time[length(time) - 1]
+if shut8 ge longest - tstep
+  echo "divider: the clock gate did not shut after the hold"
+end
+
+* set N = 15 while the chain is held, and release it
+let switch15 = shut8 + settle
+let release15 = switch15 + switched
 let held = release15 - hold8 - 20p
 alter @vhold[pulse] = [ 0 $&high $&hold8 20p 20p $&held 1 ]
 alter @vnsel[pulse] = [ 0 $&high $&switch15 20p 20p 1 2 ]
-echo "divider: hold at $&hold8 s, N = 15 at $&switch15 s, release at $&release15 s"
+echo "divider: hold at $&hold8 s, gate shut at $&shut8 s, N = 15 at $&switch15 s, release at $&release15 s"
 delete all
 stop when time > $&release15
 resume
@@ -232,7 +284,7 @@ end
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata divider.txt v(vdd) v(ring_out) v(count_clk) v(fb) v(hold) v(nsel)
+wrdata divider.txt v(vdd) v(ring_out) v(count_clk) v(fb) v(hold) v(nsel) v(xdivider.enl)
 rusage all
 .endc
 .end

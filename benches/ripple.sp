@@ -21,18 +21,54 @@
 Vsupply vdd 0 {vdd}
 Vlogic vdd_logic 0 {vdd}
 
+* levels carried into the hold
+.param chained=0
+.param held_clk_full=0 held_count_clk=0 held_div_clkb=0 held_gate=0 held_gate_drive=0
++ held_gate_mid=0 held_ibias=0 held_q0=0 held_q0_load=0 held_q1=0 held_q1_load=0 held_q2=0
++ held_q2_load=0 held_ring_out=0 held_vc1=0 held_vctrl=0 held_vring=0 held_xreg_enb=0
++ held_xreg_tail=0 held_xreg_tgate=0 held_xreg_vd=0 held_xreg_vg=0 held_xrestore_count_bias=0
++ held_xrestore_count_mid=0 held_xrestore_out_bias=0 held_xrestore_out_mid=0 held_xring_b1_0=0
++ held_xring_b1_1=0 held_xring_b1_2=0 held_xring_b1_3=0 held_xring_b1_4=0 held_xring_b2_0=0
++ held_xring_b2_1=0 held_xring_b2_2=0 held_xring_b2_3=0 held_xring_b2_4=0 held_xring_b3_0=0
++ held_xring_b3_1=0 held_xring_b3_2=0 held_xring_b3_3=0 held_xring_b3_4=0 held_xring_n2=0
++ held_xring_n3=0 held_xripple_cclk=0 held_xripple_cclkb=0 held_xripple_ck1=0 held_xripple_ck2=0
++ held_xripple_clear=0 held_xripple_clearb=0 held_xripple_clkb=0 held_xripple_clm=0
++ held_xripple_enl=0 held_xripple_enlb=0 held_xripple_gate1=0 held_xripple_gate1b=0
++ held_xripple_gate2=0 held_xripple_gate2b=0 held_xripple_gbm=0 held_xripple_gs1m=0
++ held_xripple_gs1ma=0 held_xripple_gs1mb=0 held_xripple_gs1mc=0 held_xripple_gs1mfa=0
++ held_xripple_gs1mfc=0 held_xripple_gs1sa=0 held_xripple_gs1sc=0 held_xripple_gs1sfa=0
++ held_xripple_gs1sfc=0 held_xripple_gs2m=0 held_xripple_gs2ma=0 held_xripple_gs2mb=0
++ held_xripple_gs2mc=0 held_xripple_gs2mfa=0 held_xripple_gs2mfc=0 held_xripple_gs2sa=0
++ held_xripple_gs2sc=0 held_xripple_gs2sfa=0 held_xripple_gs2sfc=0 held_xripple_lta=0
++ held_xripple_ltc=0 held_xripple_ltfa=0 held_xripple_ltfc=0 held_xripple_t0a=0 held_xripple_t0b=0
++ held_xripple_t0qb=0 held_xripple_t0x=0 held_xripple_t0y=0 held_xripple_t0z=0 held_xripple_t1a=0
++ held_xripple_t1ak=0 held_xripple_t1an=0 held_xripple_t1b=0 held_xripple_t1bn=0 held_xripple_t1qb=0
++ held_xripple_t1x=0 held_xripple_t1y=0 held_xripple_t1z=0 held_xripple_t2a=0 held_xripple_t2ak=0
++ held_xripple_t2an=0 held_xripple_t2b=0 held_xripple_t2bn=0 held_xripple_t2qb=0 held_xripple_t2x=0
++ held_xripple_t2y=0 held_xripple_t2z=0
+
 * ring path at band 0, enables and band bits tied to the rails
+* The bias is static in both runs, so ibias comes from a source at its level through the bias's
+* output resistance. The control script first finds both at an operating point of the bias
+* alone, whose only load is the regulator's tail switch, a gate at DC.
+.param sizing=1 bias_level=0 bias_ohms=1
 Vvctrl vctrl_source 0 {vctrl_fast}
 Rvctrl vctrl_source vctrl 50
-Xbias vdd 0 vdd ibias maistep_bias
 Xfilter vctrl vc1 0 maistep_filter
+.if (sizing == 1)
+Xbias vdd 0 vdd ibias maistep_bias
+.else
+Vibias ibias_source 0 {bias_level}
+Ribias ibias_source ibias {bias_ohms}
 Xreg vdd 0 vdd ibias vctrl vring maistep_reg
 Xring vring 0 vdd 0 0 0 0 0 ring_out maistep_ring
 
 * output branch as the ring's load
+* The buffer and the lane only load the output restorer, so the buffer's input gates stand in
+* for them, drain and source at their own rail (3 fins of each type).
 Xrestore_out vdd 0 ring_out clk_full maistep_restore
-Xbuffer vdd 0 clk_full clk_out maistep_buffer
-Clane clk_out 0 10f
+Nbuf_in_p vdd clk_full vdd vdd pmos_slvt nfin=3 l=20n $ the buffer's first stage
+Nbuf_in_n 0 clk_full 0 0 nmos_slvt nfin=3 l=20n $ the buffer's first stage
 
 * counting branch
 Xrestore_count vdd 0 ring_out count_clk maistep_restore
@@ -53,7 +89,6 @@ Ndiv_clkb_n 0 div_clkb 0 0 nmos_slvt nfin=11 l=20n $ 11 clocked NMOS fins
 Cw_div_clkb div_clkb 0 {cwire}
 
 * gate from the logic's output stage
-.param chained=0
 .if (chained == 0)
 Vgate gate_source 0 PULSE(0 {vdd} {opened} 20p 20p {window-20p} 1)
 .else
@@ -87,7 +122,6 @@ Cw_ibias ibias 0 {cwire}
 Cw_vring vring 0 {cwire}
 Cw_ring_out ring_out 0 {cwire}
 Cw_clk_full clk_full 0 {cwire}
-Cw_clk_out clk_out 0 {cwire}
 Cw_count_clk count_clk 0 {cwire}
 Cw_gate_source gate_source 0 {cwire}
 
@@ -99,52 +133,26 @@ Cw_gate_source gate_source 0 {cwire}
 * DC and leaves those latches undecided.
 * The hold starts with every node held at the last point of the window for its operating point,
 * so the two runs follow one waveform. A node added to a cell must be added to these lists.
-.param held_clk_full=0 held_clk_out=0 held_count_clk=0 held_div_clkb=0 held_gate=0
-+ held_gate_drive=0 held_gate_mid=0 held_ibias=0 held_q0=0 held_q0_load=0 held_q1=0 held_q1_load=0
-+ held_q2=0 held_q2_load=0 held_ring_out=0 held_vc1=0 held_vctrl=0 held_vring=0 held_xbias_enb=0
-+ held_xbias_nbias=0 held_xbias_nsrc=0 held_xbias_pbias=0 held_xbias_sx=0 held_xbias_sx1=0
-+ held_xbuffer_mid=0 held_xreg_enb=0 held_xreg_tail=0 held_xreg_tgate=0 held_xreg_vd=0
-+ held_xreg_vg=0 held_xrestore_count_bias=0 held_xrestore_count_mid=0 held_xrestore_out_bias=0
-+ held_xrestore_out_mid=0 held_xring_b1_0=0 held_xring_b1_1=0 held_xring_b1_2=0 held_xring_b1_3=0
-+ held_xring_b1_4=0 held_xring_b2_0=0 held_xring_b2_1=0 held_xring_b2_2=0 held_xring_b2_3=0
-+ held_xring_b2_4=0 held_xring_b3_0=0 held_xring_b3_1=0 held_xring_b3_2=0 held_xring_b3_3=0
-+ held_xring_b3_4=0 held_xring_n2=0 held_xring_n3=0 held_xripple_cclk=0 held_xripple_cclkb=0
-+ held_xripple_ck1=0 held_xripple_ck2=0 held_xripple_clear=0 held_xripple_clearb=0
-+ held_xripple_clkb=0 held_xripple_clm=0 held_xripple_enl=0 held_xripple_enlb=0
-+ held_xripple_gate1=0 held_xripple_gate1b=0 held_xripple_gate2=0 held_xripple_gate2b=0
-+ held_xripple_gbm=0 held_xripple_gs1m=0 held_xripple_gs1ma=0 held_xripple_gs1mb=0
-+ held_xripple_gs1mc=0 held_xripple_gs1mfa=0 held_xripple_gs1mfc=0 held_xripple_gs1sa=0
-+ held_xripple_gs1sc=0 held_xripple_gs1sfa=0 held_xripple_gs1sfc=0 held_xripple_gs2m=0
-+ held_xripple_gs2ma=0 held_xripple_gs2mb=0 held_xripple_gs2mc=0 held_xripple_gs2mfa=0
-+ held_xripple_gs2mfc=0 held_xripple_gs2sa=0 held_xripple_gs2sc=0 held_xripple_gs2sfa=0
-+ held_xripple_gs2sfc=0 held_xripple_lta=0 held_xripple_ltc=0 held_xripple_ltfa=0
-+ held_xripple_ltfc=0 held_xripple_t0a=0 held_xripple_t0b=0 held_xripple_t0qb=0 held_xripple_t0x=0
-+ held_xripple_t0y=0 held_xripple_t0z=0 held_xripple_t1a=0 held_xripple_t1ak=0 held_xripple_t1an=0
-+ held_xripple_t1b=0 held_xripple_t1bn=0 held_xripple_t1qb=0 held_xripple_t1x=0 held_xripple_t1y=0
-+ held_xripple_t1z=0 held_xripple_t2a=0 held_xripple_t2ak=0 held_xripple_t2an=0 held_xripple_t2b=0
-+ held_xripple_t2bn=0 held_xripple_t2qb=0 held_xripple_t2x=0 held_xripple_t2y=0 held_xripple_t2z=0
 .if (chained == 0)
 .ic v(ring_out)={vctrl_fast/2} v(xring.n2)={vctrl_fast} v(q0)={vdd} v(q1)={vdd} v(q2)={vdd}
 + v(xripple.gs1mb)={vdd} v(xripple.gate1b)={vdd} v(xripple.gs2mb)={vdd} v(xripple.gate2b)={vdd}
 + v(xripple.enlb)={vdd} v(xripple.clearb)={vdd}
 .else
-.ic v(clk_full)={held_clk_full} v(clk_out)={held_clk_out} v(count_clk)={held_count_clk}
-+ v(div_clkb)={held_div_clkb} v(gate)={held_gate} v(gate_drive)={held_gate_drive}
-+ v(gate_mid)={held_gate_mid} v(ibias)={held_ibias} v(q0)={held_q0} v(q0_load)={held_q0_load}
-+ v(q1)={held_q1} v(q1_load)={held_q1_load} v(q2)={held_q2} v(q2_load)={held_q2_load}
-+ v(ring_out)={held_ring_out} v(vc1)={held_vc1} v(vctrl)={held_vctrl} v(vring)={held_vring}
-+ v(xbias.enb)={held_xbias_enb} v(xbias.nbias)={held_xbias_nbias} v(xbias.nsrc)={held_xbias_nsrc}
-+ v(xbias.pbias)={held_xbias_pbias} v(xbias.sx)={held_xbias_sx} v(xbias.sx1)={held_xbias_sx1}
-+ v(xbuffer.mid)={held_xbuffer_mid} v(xreg.enb)={held_xreg_enb} v(xreg.tail)={held_xreg_tail}
-+ v(xreg.tgate)={held_xreg_tgate} v(xreg.vd)={held_xreg_vd} v(xreg.vg)={held_xreg_vg}
-+ v(xrestore_count.bias)={held_xrestore_count_bias} v(xrestore_count.mid)={held_xrestore_count_mid}
-+ v(xrestore_out.bias)={held_xrestore_out_bias} v(xrestore_out.mid)={held_xrestore_out_mid}
-+ v(xring.b1_0)={held_xring_b1_0} v(xring.b1_1)={held_xring_b1_1} v(xring.b1_2)={held_xring_b1_2}
-+ v(xring.b1_3)={held_xring_b1_3} v(xring.b1_4)={held_xring_b1_4} v(xring.b2_0)={held_xring_b2_0}
-+ v(xring.b2_1)={held_xring_b2_1} v(xring.b2_2)={held_xring_b2_2} v(xring.b2_3)={held_xring_b2_3}
-+ v(xring.b2_4)={held_xring_b2_4} v(xring.b3_0)={held_xring_b3_0} v(xring.b3_1)={held_xring_b3_1}
-+ v(xring.b3_2)={held_xring_b3_2} v(xring.b3_3)={held_xring_b3_3} v(xring.b3_4)={held_xring_b3_4}
-+ v(xring.n2)={held_xring_n2} v(xring.n3)={held_xring_n3} v(xripple.cclk)={held_xripple_cclk}
+.ic v(clk_full)={held_clk_full} v(count_clk)={held_count_clk} v(div_clkb)={held_div_clkb}
++ v(gate)={held_gate} v(gate_drive)={held_gate_drive} v(gate_mid)={held_gate_mid}
++ v(ibias)={held_ibias} v(q0)={held_q0} v(q0_load)={held_q0_load} v(q1)={held_q1}
++ v(q1_load)={held_q1_load} v(q2)={held_q2} v(q2_load)={held_q2_load} v(ring_out)={held_ring_out}
++ v(vc1)={held_vc1} v(vctrl)={held_vctrl} v(vring)={held_vring} v(xreg.enb)={held_xreg_enb}
++ v(xreg.tail)={held_xreg_tail} v(xreg.tgate)={held_xreg_tgate} v(xreg.vd)={held_xreg_vd}
++ v(xreg.vg)={held_xreg_vg} v(xrestore_count.bias)={held_xrestore_count_bias}
++ v(xrestore_count.mid)={held_xrestore_count_mid} v(xrestore_out.bias)={held_xrestore_out_bias}
++ v(xrestore_out.mid)={held_xrestore_out_mid} v(xring.b1_0)={held_xring_b1_0}
++ v(xring.b1_1)={held_xring_b1_1} v(xring.b1_2)={held_xring_b1_2} v(xring.b1_3)={held_xring_b1_3}
++ v(xring.b1_4)={held_xring_b1_4} v(xring.b2_0)={held_xring_b2_0} v(xring.b2_1)={held_xring_b2_1}
++ v(xring.b2_2)={held_xring_b2_2} v(xring.b2_3)={held_xring_b2_3} v(xring.b2_4)={held_xring_b2_4}
++ v(xring.b3_0)={held_xring_b3_0} v(xring.b3_1)={held_xring_b3_1} v(xring.b3_2)={held_xring_b3_2}
++ v(xring.b3_3)={held_xring_b3_3} v(xring.b3_4)={held_xring_b3_4} v(xring.n2)={held_xring_n2}
++ v(xring.n3)={held_xring_n3} v(xripple.cclk)={held_xripple_cclk}
 + v(xripple.cclkb)={held_xripple_cclkb} v(xripple.ck1)={held_xripple_ck1}
 + v(xripple.ck2)={held_xripple_ck2} v(xripple.clear)={held_xripple_clear}
 + v(xripple.clearb)={held_xripple_clearb} v(xripple.clkb)={held_xripple_clkb}
@@ -178,14 +186,35 @@ Cw_gate_source gate_source 0 {cwire}
 + v(xripple.t2y)={held_xripple_t2y} v(xripple.t2z)={held_xripple_t2z}
 .endif
 
+.endif
+
 .option klu method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-set state_nodes = ( clk_full clk_out count_clk div_clkb gate gate_drive gate_mid ibias q0 q0_load q1 q1_load q2 q2_load ring_out vc1 vctrl vring xbias.enb xbias.nbias xbias.nsrc xbias.pbias xbias.sx xbias.sx1 xbuffer.mid xreg.enb xreg.tail xreg.tgate xreg.vd xreg.vg xrestore_count.bias xrestore_count.mid xrestore_out.bias xrestore_out.mid xring.b1_0 xring.b1_1 xring.b1_2 xring.b1_3 xring.b1_4 xring.b2_0 xring.b2_1 xring.b2_2 xring.b2_3 xring.b2_4 xring.b3_0 xring.b3_1 xring.b3_2 xring.b3_3 xring.b3_4 xring.n2 xring.n3 xripple.cclk xripple.cclkb xripple.ck1 xripple.ck2 xripple.clear xripple.clearb xripple.clkb xripple.clm xripple.enl xripple.enlb xripple.gate1 xripple.gate1b xripple.gate2 xripple.gate2b xripple.gbm xripple.gs1m xripple.gs1ma xripple.gs1mb xripple.gs1mc xripple.gs1mfa xripple.gs1mfc xripple.gs1sa xripple.gs1sc xripple.gs1sfa xripple.gs1sfc xripple.gs2m xripple.gs2ma xripple.gs2mb xripple.gs2mc xripple.gs2mfa xripple.gs2mfc xripple.gs2sa xripple.gs2sc xripple.gs2sfa xripple.gs2sfc xripple.lta xripple.ltc xripple.ltfa xripple.ltfc xripple.t0a xripple.t0b xripple.t0qb xripple.t0x xripple.t0y xripple.t0z xripple.t1a xripple.t1ak xripple.t1an xripple.t1b xripple.t1bn xripple.t1qb xripple.t1x xripple.t1y xripple.t1z xripple.t2a xripple.t2ak xripple.t2an xripple.t2b xripple.t2bn xripple.t2qb xripple.t2x xripple.t2y xripple.t2z )
-set state_params = ( held_clk_full held_clk_out held_count_clk held_div_clkb held_gate held_gate_drive held_gate_mid held_ibias held_q0 held_q0_load held_q1 held_q1_load held_q2 held_q2_load held_ring_out held_vc1 held_vctrl held_vring held_xbias_enb held_xbias_nbias held_xbias_nsrc held_xbias_pbias held_xbias_sx held_xbias_sx1 held_xbuffer_mid held_xreg_enb held_xreg_tail held_xreg_tgate held_xreg_vd held_xreg_vg held_xrestore_count_bias held_xrestore_count_mid held_xrestore_out_bias held_xrestore_out_mid held_xring_b1_0 held_xring_b1_1 held_xring_b1_2 held_xring_b1_3 held_xring_b1_4 held_xring_b2_0 held_xring_b2_1 held_xring_b2_2 held_xring_b2_3 held_xring_b2_4 held_xring_b3_0 held_xring_b3_1 held_xring_b3_2 held_xring_b3_3 held_xring_b3_4 held_xring_n2 held_xring_n3 held_xripple_cclk held_xripple_cclkb held_xripple_ck1 held_xripple_ck2 held_xripple_clear held_xripple_clearb held_xripple_clkb held_xripple_clm held_xripple_enl held_xripple_enlb held_xripple_gate1 held_xripple_gate1b held_xripple_gate2 held_xripple_gate2b held_xripple_gbm held_xripple_gs1m held_xripple_gs1ma held_xripple_gs1mb held_xripple_gs1mc held_xripple_gs1mfa held_xripple_gs1mfc held_xripple_gs1sa held_xripple_gs1sc held_xripple_gs1sfa held_xripple_gs1sfc held_xripple_gs2m held_xripple_gs2ma held_xripple_gs2mb held_xripple_gs2mc held_xripple_gs2mfa held_xripple_gs2mfc held_xripple_gs2sa held_xripple_gs2sc held_xripple_gs2sfa held_xripple_gs2sfc held_xripple_lta held_xripple_ltc held_xripple_ltfa held_xripple_ltfc held_xripple_t0a held_xripple_t0b held_xripple_t0qb held_xripple_t0x held_xripple_t0y held_xripple_t0z held_xripple_t1a held_xripple_t1ak held_xripple_t1an held_xripple_t1b held_xripple_t1bn held_xripple_t1qb held_xripple_t1x held_xripple_t1y held_xripple_t1z held_xripple_t2a held_xripple_t2ak held_xripple_t2an held_xripple_t2b held_xripple_t2bn held_xripple_t2qb held_xripple_t2x held_xripple_t2y held_xripple_t2z )
+set state_nodes = ( clk_full count_clk div_clkb gate gate_drive gate_mid ibias q0 q0_load q1 q1_load q2 q2_load ring_out vc1 vctrl vring xreg.enb xreg.tail xreg.tgate xreg.vd xreg.vg xrestore_count.bias xrestore_count.mid xrestore_out.bias xrestore_out.mid xring.b1_0 xring.b1_1 xring.b1_2 xring.b1_3 xring.b1_4 xring.b2_0 xring.b2_1 xring.b2_2 xring.b2_3 xring.b2_4 xring.b3_0 xring.b3_1 xring.b3_2 xring.b3_3 xring.b3_4 xring.n2 xring.n3 xripple.cclk xripple.cclkb xripple.ck1 xripple.ck2 xripple.clear xripple.clearb xripple.clkb xripple.clm xripple.enl xripple.enlb xripple.gate1 xripple.gate1b xripple.gate2 xripple.gate2b xripple.gbm xripple.gs1m xripple.gs1ma xripple.gs1mb xripple.gs1mc xripple.gs1mfa xripple.gs1mfc xripple.gs1sa xripple.gs1sc xripple.gs1sfa xripple.gs1sfc xripple.gs2m xripple.gs2ma xripple.gs2mb xripple.gs2mc xripple.gs2mfa xripple.gs2mfc xripple.gs2sa xripple.gs2sc xripple.gs2sfa xripple.gs2sfc xripple.lta xripple.ltc xripple.ltfa xripple.ltfc xripple.t0a xripple.t0b xripple.t0qb xripple.t0x xripple.t0y xripple.t0z xripple.t1a xripple.t1ak xripple.t1an xripple.t1b xripple.t1bn xripple.t1qb xripple.t1x xripple.t1y xripple.t1z xripple.t2a xripple.t2ak xripple.t2an xripple.t2b xripple.t2bn xripple.t2qb xripple.t2x xripple.t2y xripple.t2z )
+set state_params = ( held_clk_full held_count_clk held_div_clkb held_gate held_gate_drive held_gate_mid held_ibias held_q0 held_q0_load held_q1 held_q1_load held_q2 held_q2_load held_ring_out held_vc1 held_vctrl held_vring held_xreg_enb held_xreg_tail held_xreg_tgate held_xreg_vd held_xreg_vg held_xrestore_count_bias held_xrestore_count_mid held_xrestore_out_bias held_xrestore_out_mid held_xring_b1_0 held_xring_b1_1 held_xring_b1_2 held_xring_b1_3 held_xring_b1_4 held_xring_b2_0 held_xring_b2_1 held_xring_b2_2 held_xring_b2_3 held_xring_b2_4 held_xring_b3_0 held_xring_b3_1 held_xring_b3_2 held_xring_b3_3 held_xring_b3_4 held_xring_n2 held_xring_n3 held_xripple_cclk held_xripple_cclkb held_xripple_ck1 held_xripple_ck2 held_xripple_clear held_xripple_clearb held_xripple_clkb held_xripple_clm held_xripple_enl held_xripple_enlb held_xripple_gate1 held_xripple_gate1b held_xripple_gate2 held_xripple_gate2b held_xripple_gbm held_xripple_gs1m held_xripple_gs1ma held_xripple_gs1mb held_xripple_gs1mc held_xripple_gs1mfa held_xripple_gs1mfc held_xripple_gs1sa held_xripple_gs1sc held_xripple_gs1sfa held_xripple_gs1sfc held_xripple_gs2m held_xripple_gs2ma held_xripple_gs2mb held_xripple_gs2mc held_xripple_gs2mfa held_xripple_gs2mfc held_xripple_gs2sa held_xripple_gs2sc held_xripple_gs2sfa held_xripple_gs2sfc held_xripple_lta held_xripple_ltc held_xripple_ltfa held_xripple_ltfc held_xripple_t0a held_xripple_t0b held_xripple_t0qb held_xripple_t0x held_xripple_t0y held_xripple_t0z held_xripple_t1a held_xripple_t1ak held_xripple_t1an held_xripple_t1b held_xripple_t1bn held_xripple_t1qb held_xripple_t1x held_xripple_t1y held_xripple_t1z held_xripple_t2a held_xripple_t2ak held_xripple_t2an held_xripple_t2b held_xripple_t2bn held_xripple_t2qb held_xripple_t2x held_xripple_t2y held_xripple_t2z )
+
+* find the bias level and output resistance, then replace the bias
+* A failed operating point leaves level at -1, and the script then stops before the window,
+* so that the missing record fails the post script.
+let level = -1
+let ohms = -1
+op
+let level = v(ibias)
+tf v(ibias) vsupply
+let ohms = output_impedance_at_v(ibias)
+if level < 0.1 or level > 0.6 or ohms < 100 or ohms > 1e6
+  echo "ripple: error: the bias sized to $&level V behind $&ohms ohm"
+  quit
+end
+echo "ripple: bias line at $&level V behind $&ohms ohm"
+alterparam bias_level = $&level
+alterparam bias_ohms = $&ohms
+alterparam sizing = 0
+reset
 
 * run the window until the counter has settled after the gate closes
 save v(vdd) v(count_clk) v(gate) v(q0) v(q1) v(q2) v(xripple.gate1) v(xripple.cclk) v(vring) v(ring_out)

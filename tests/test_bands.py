@@ -180,11 +180,14 @@ def test_the_post_script_fails_without_its_file(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out == ""
 
 
+def deck_text():
+    return (pathlib.Path(__file__).resolve().parents[1] / "benches" / "bands.sp").read_text()
+
+
 def deck_values(name):
     """Numbers of a `let` or `compose ... values` line of the bands deck, SI suffixes read."""
     scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
-    text = (pathlib.Path(__file__).resolve().parents[1] / "benches" / "bands.sp").read_text()
-    match = re.search(rf"^\s*(?:let {name} =|compose {name} values)\s+(.+)$", text, re.M)
+    match = re.search(rf"^\s*(?:let {name} =|compose {name} values)\s+(.+)$", deck_text(), re.M)
     assert match, f"no {name} in the bands deck"
     values = []
     for word in match.group(1).split():
@@ -229,7 +232,28 @@ def test_the_deck_steps_one_run_per_control_voltage():
     print(f"band 0 steps {steps} s, every step up to {most} s, window estimates {spare} times")
     assert len(steps) == len(bands.WINDOW)
     assert all(0 < step <= 5e-12 for step in steps)
-    assert max(steps) <= most <= 9.5e-12
+    assert max(steps) <= most <= 16e-12
     assert 1 <= deck_values("settle_factor")[0] <= 1.5
     assert all(50 <= count for count in deck_values("cycle_steps"))
     assert spare >= 1
+
+
+def test_the_deck_drops_only_the_bias_nodes_once_the_bias_is_held():
+    text = deck_text()
+    nodes = re.search(r"^set state_nodes = \((.+)\)$", text, re.M).group(1).split()
+    skipped = [int(count) for count in re.findall(r"let bias_record\[0\] = (\d+)", text)]
+    bias = [node for node in nodes if node.startswith("xbias.")]
+    print(f"{len(nodes)} nodes carried, the first {skipped} dropped once the bias is held: {bias}")
+    assert len(skipped) == 1 and skipped[0] == len(bias) > 0
+    assert nodes[:skipped[0]] == bias
+
+    # Check that the bias's nodes are held only while the bias runs
+    branch = re.search(r"^\.if \(bias_cell == 1\)\n(\.ic .+?)^\.endif", text, re.M | re.S)
+    assert branch, "no start values of the bias in a bias_cell branch"
+    assert sorted(re.findall(r"v\((xbias\.\w+)\)", branch.group(1))) == sorted(bias)
+    assert len(re.findall(r"v\(xbias\.", text)) == len(bias)
+
+
+def test_the_deck_sums_each_band_run_from_zero():
+    # Start both sums at zero, because a run that stops early shows only in ran_s
+    assert re.search(r"^\s*let ran_parts = vector\(2\) \* 0$", deck_text(), re.M)

@@ -122,9 +122,9 @@ Each circuit row of the specification has its own bench, which carries only the 
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| bands (`benches/bands.sp`, `benches/bands.py`) | bias, regulator, ring and both restorers, every band at vctrl 0.40, 0.45 and 0.50 V as a chain of short transients, each started from the last point of the one before, with the band bits stepped in Gray order and each band timed over four whole cycles after a measured settling wait, band 0 at 5, 4 and 3.5 ps steps and the other bands at 54 to 58 steps a cycle | cover_margin_pct for each N from 8 to 15 (the margin to the nearer edge of the best band as a % of its span, negative for an N that lies more than 13 % from every band's preset frequency), overlap_pct for each adjacent pair of bands |
-| ripple (`benches/ripple.sp`, `benches/ripple_decode.py`) | the ring at band 0 and vctrl 0.55 V into the count restorer and the ripple, with the held divider's clock input as its other load, a 64 ns gate window at 3 ps steps read 40 ns after it closes, the hold run as a second transient at 6 ps from the window's last point, then the ripple's edges replayed into maistep_ctrl in Icarus | count_error of the window and of the logic's decode at 16 N - 1, 16 N and 16 N + 1 for N = 8 and 15, ring_ghz |
-| divider (`benches/divider.sp`) | the same ring into the divider, loaded by the ripple's clock input and the detector's fb input, at N = 8 and then 15, released from its hold, stopping at the last counted feedback edge | count_error at each N |
+| bands (`benches/bands.sp`, `benches/bands.py`) | regulator and ring, with the bias run only in the first start and ibias then held at its level, and one restorer of twice the size standing in for both restorers as the ring's load, every band at vctrl 0.40, 0.45 and 0.50 V as a chain of short transients, each started from the last point of the one before, with the band bits stepped in Gray order and each band timed over four whole cycles after a measured settling wait, band 0 at 5, 4 and 3.5 ps steps and the other bands at 54 to 58 steps a cycle, no step over 16 ps | cover_margin_pct for each N from 8 to 15 (the margin to the nearer edge of the best band as a % of its span, negative for an N that lies more than 13 % from every band's preset frequency), overlap_pct for each adjacent pair of bands |
+| ripple (`benches/ripple.sp`, `benches/ripple_decode.py`) | the regulator and ring at band 0 and vctrl 0.55 V into the count restorer and the ripple, with ibias held at the bias's level through its output resistance (both found first at an operating point of the bias alone), and the held divider's clock input and the output buffer's input gates as the other loads, a 64 ns gate window at 3 ps steps read 40 ns after it closes, the hold run as a second transient at 6 ps from the window's last point, then the ripple's edges replayed into maistep_ctrl in Icarus | count_error of the window and of the logic's decode at 16 N - 1, 16 N and 16 N + 1 for N = 8 and 15, ring_ghz |
+| divider (`benches/divider.sp`) | the same ring path, with ibias held the same way, into the divider, loaded by the ripple's clock input and the detector's fb input, at N = 8 and then 15, with N set once the held chain's clock gate has shut, released from its hold, stopping at the last counted feedback edge | count_error at each N |
 | detector (`benches/detector.sp`, `benches/detector.py`) | detector, DAC, bias and pump at code 5 into vctrl held at 0.45 V, fb lagging ref by 0, ±1, ±2, ±4, ±10 and ±20 ps in turn, the charge of each cycle integrated | gain_near_zero_pct (the slope of charge against lag within 2 ps as a % of the slope at 10 to 20 ps, the lower side), up_gain_ua and dn_gain_ua; the rows detector_gain (85 % or more, against a dead zone), pump_up_gain and pump_dn_gain (20.4 to 27.6 uA, the DAC's 24 uA at code 5 within the 15 % that the bandwidth budget allows Icp) are the project's own |
 | spur (`benches/spur.py`) | detector, pump, DAC, bias, filter, preset and regulator in lock at N = 15, fb placed by a bracketed search at the static phase offset that holds vctrl, the regulator loaded by the ring's fitted current | spur_dbc, the largest sideband of the vring ripple through the ring's gain as narrow-band FM |
 | duty (`benches/duty.py`) | ring, output restorer and buffer into 10 fF at 3.75 GHz, 30 fixed seeds of delvtrand (sigma_vt1 / sqrt(nfin)) on every device | duty_pct for every seed |

@@ -1,6 +1,6 @@
 # The bands bench as a chain of short runs
 
-The bands bench once ran one transient for each control voltage, with every band stepped through it at one fixed step, which the fastest band set. It now runs each band as two short transients, the settling wait after the band change and then the timed window. Each run holds every node of the circuit (44 of them, the plates of the bank included) at the last point of the run before it for its operating point, so the chain follows the waveform of one transient, and each run can take its own step. Only the first run at each control voltage starts as before, from the operating point with the ring's output held low. `tests/test_bands.py` checks that the deck carries every node of its cells.
+The bands bench once ran one transient for each control voltage, with every band stepped through it at one fixed step, which the fastest band set. It now runs each band as two short transients, the settling wait after the band change and then the timed window. Each run holds every node of the circuit (40 of them, the plates of the bank included, and 34 once the bias is held) at the last point of the run before it for its operating point, so the chain follows the waveform of one transient, and each run can take its own step. Only the first run at each control voltage starts as before, from the operating point with the ring's output held low. `tests/test_bands.py` checks that the deck carries every node of its cells.
 
 ## Steps
 
