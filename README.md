@@ -127,7 +127,7 @@ Each circuit row of the specification has its own bench, which carries only the 
 | divider (`benches/divider.sp`) | the same ring path, with ibias held the same way, into the divider, loaded by the ripple's clock input and the detector's fb input, at N = 8 and then 15, with N set once the held chain's clock gate has shut, released from its hold, stopping at the last counted feedback edge | count_error at each N |
 | detector (`benches/detector.sp`, `benches/detector.py`) | detector, DAC, bias and pump at code 5 into vctrl held at 0.45 V, fb lagging ref by 0, ±1, ±2, ±4, ±10 and ±20 ps in turn, the charge of each cycle integrated | gain_near_zero_pct (the slope of charge against lag within 2 ps as a % of the slope at 10 to 20 ps, the lower side), up_gain_ua and dn_gain_ua; the rows detector_gain (85 % or more, against a dead zone), pump_up_gain and pump_dn_gain (20.4 to 27.6 uA, the DAC's 24 uA at code 5 within the 15 % that the bandwidth budget allows Icp) are the project's own |
 | spur (`benches/spur.py`) | detector, pump, DAC, bias, filter, preset and regulator in lock at N = 15, fb placed by a bracketed search at the static phase offset that holds vctrl, the regulator loaded by the ring's fitted current | spur_dbc, the largest sideband of the vring ripple through the ring's gain as narrow-band FM |
-| duty (`benches/duty.py`) | ring, output restorer and buffer into 10 fF at 3.75 GHz, 30 fixed seeds of delvtrand (sigma_vt1 / sqrt(nfin)) on every device | duty_pct for every seed |
+| duty (`benches/duty.py`) | ring, output restorer and buffer into 10 fF at 3.75 GHz, 30 fixed seeds of delvtrand (sigma_vt1 / sqrt(nfin)) on every device, each started from the last point of a 60 ns settling run without offsets, its output restorer's bias kicked twice to its own settled level, then read over 24 cycles | duty_pct for every seed |
 | supply (`benches/supply.py`, `model/supply.py`) | regulator and ring with five tones of 10 mV peak-to-peak on vdd at once (10, 30, 50, 70 and 90 MHz), an AC sweep of the regulator with the ring's fitted load from 1 to 100 MHz, the delay and pump paths from supply steps, then a response fitted to the tones and swept through the loop's response at 100 points a decade | jitter_pp_ps at the worst ripple frequency, found between the sweep's points (worst_mhz), and the fit's worst miss of the tones (fit_error_pct, 10 % of the fitted peak or less, or the bench fails) (model fed by the bench) |
 | budget (`benches/budget.py`, `model/budget.py`, tt only) | the ring's impulse sensitivity from 30 paired charge kicks, .noise at 8 points of the cycle, and .noise of the pump, regulator and filter, carried through the loop's transfer functions | jitter_ps, an estimate with BSIM-CMG's default noise coefficients, with each source's share, and jitter_flicker10_ps with every device's flicker density raised tenfold (a sensitivity that gates nothing) |
 

@@ -5,3 +5,5 @@ The first duty bench run at tt started the ring, both restorers and the buffer f
 Each run of the duty bench now starts from its operating point with ring_out held below its running mean. The bias then starts at the slicer's own trip point, with that seed's offsets. The hold level comes from one 60 ns run without offsets, so that the coupling capacitor starts with its settled charge. The restorer still moves by up to 0.09 % between the two halves of the measured window in some seeds at tt, and the bench fails a seed that moves by more than 0.2 %.
 
 In the product the restorer starts with the ring at regulator enable, some 600 ns before the loop closes, so the slow start does not reach the locked clock. The restorer's comment that the bias settles in about 8 ns holds for its first toggling edges, not for the duty cycle.
+
+The seeds now start from the settling run's last point with their own restorer bias kicked to its settled level (the note "Duty seeds started settled and their bias kicked to its own level").

@@ -30,3 +30,5 @@ Six runs of the present deck were extended to 110 ns at tt from the present star
 The present figures read up to 0.13 % short of the settled ones (seed 2), and the settled extremes of these seeds are 50.156 and 51.818 %, against 45 to 55 %. A start that settles each seed faster will move the figures toward the last column but one, so it can't agree with the present bench within 0.01 %. It has to be checked against long runs instead. Seed 26 read 51.563 % in the extended deck against 51.600 % in CI, and its two 8 ns halves at 93 to 109 ns still differ by 0.034 %, so this seed moves by several hundredths of a % with small changes of its run.
 
 The runs are `signoff sim signoff/maistep.toml duty --corner tt -j 1` with the chained deck, and the extended runs of the present deck in ngspice alone from the same corner files, on the schematic in the working tree of 2026-12-21. The CI figures are those of the clean-clone CI run of commit ae4f2c6.
+
+The seeds now start from the settling run's last point with their own restorer bias kicked to its settled level (the note "Duty seeds started settled and their bias kicked to its own level").
