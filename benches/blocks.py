@@ -51,6 +51,10 @@ RING_SKIP = 1e-9
 RING_SKIP_CYCLES = 4
 RING_CYCLES = 10
 RING_SETTLED = 0.005
+# The end bands run first, on the rough period. The bands between them then run for
+# RING_INNER_CYCLES of the period on the line through the ends, which the bank equation
+# follows within about 1 % (its check band). The start-up and the measured cycles need 16.
+RING_INNER_CYCLES = 18
 REGULATOR_SWEEP = (1e6, 3e9, 20)
 
 # Hold every fit to WORKERS ngspice runs at once, even when several fits run side by side
@@ -190,28 +194,58 @@ def detector_reset(corner):
 
 
 DETECTOR_DECK = pathlib.Path(__file__).resolve().parent / "detector.sp"
+DETECTOR_PULSES = "detector_pulses.txt"
 
 
 def detector_gain(corner):
-    """Detector-and-pump gain within 2 ps of zero phase error over its gain at 10 to 20 ps, both sides together.
+    """Detector-and-pump gain near zero phase error, and the reset pulse, from the detector bench's deck.
 
-    The detector bench's own deck is run, so that the model's loop gain near lock and the
-    detector_gain row come from the same circuit and the same lags.
+    The deck is run as it stands, so that the model's loop gain near lock and the detector_gain
+    row come from the same circuit and the same lags. Returns near_ratio, the gain within 2 ps
+    of zero over the gain at 10 to 20 ps with both sides together, and the reset pulse widths
+    of deck_reset.
     """
     local = workspace(corner, "detector_gain")
-    (local.folder / detector.RAW).unlink(missing_ok=True)
+    for name in (detector.RAW, DETECTOR_PULSES):
+        (local.folder / name).unlink(missing_ok=True)
     try:
         title, body = DETECTOR_DECK.read_text().split("\n", 1)
     except (OSError, ValueError) as error:
         raise FitError(f"cannot read the detector deck {DETECTOR_DECK}: {error}") from error
     simulate("\n".join([title, spice.includes(local, local.netlist), body]), local.folder, "detector_gain")
     try:
-        offsets, charges = detector.read_raw(local.folder / detector.RAW)
+        rows = detector.read_rows(local.folder / detector.RAW)
+        offsets = np.array([row["lag_s"] for row in rows])
+        charges = np.array([row["charge_c"] for row in rows])
         ratio = detector.near_ratio(detector.gains(offsets, charges))
     except detector.DetectorError as error:
         raise FitError(f"detector gain: {error}") from error
     log(f"detector: gain near zero {ratio * 100:.1f} % of the gain at 10 to 20 ps")
-    return ratio
+    wave = measure.read_wrdata(local.folder / DETECTOR_PULSES, ["v(up)", "v(dn)"])
+    widths = deck_reset(wave, corner.vdd / 2, offsets, np.array([row["start_s"] for row in rows]))
+    return {"near_ratio": ratio, **widths}
+
+
+def deck_reset(wave, level, offsets, starts):
+    """Reset pulse widths of the detector deck's first zero-lag cycle, which follows one other edge pair
+    a reference period earlier, as in detector_reset.
+
+    The cycles at the largest lag on each side must show up less dn equal to that lag within
+    LATE_TOLERANCE, or the pulses are swapped or lost.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    zeros = np.nonzero(offsets == 0)[0]
+    if zeros.size == 0 or offsets.shape != starts.shape:
+        raise FitError("detector: no zero-lag cycle to measure the reset pulse")
+    up, dn = detector_widths(wave, level, starts[zeros[0]])
+    for k in (int(np.argmax(offsets)), int(np.argmin(offsets))):
+        late_up, late_dn = detector_widths(wave, level, starts[k])
+        if abs(late_up - late_dn - offsets[k]) > LATE_TOLERANCE:
+            raise FitError(f"detector: with fb {offsets[k] * 1e12:+.0f} ps late, up is "
+                           f"{(late_up - late_dn) * 1e12:+.1f} ps wider than dn")
+    log(f"detector: reset pulse up {up * 1e12:.2f} ps, dn {dn * 1e12:.2f} ps at zero lag")
+    return {"pfd_up_s": up, "pfd_dn_s": dn, "pfd_reset_s": (up + dn) / 2}
 
 
 def detector_figures(wave, level, after):
@@ -455,12 +489,33 @@ def ring_stop(vring, band):
     return round(RING_SKIP + RING_RUN_CYCLES * rough, 12)
 
 
+def inner_stops(vring, ends, bands):
+    """Stops of the bands between two measured end bands, from the line in band through their periods.
+
+    ends maps the two end bands to their periods. No stop is longer than the rough one.
+    """
+    if len(ends) != 2:
+        raise FitError("the inner runs need exactly two end bands")
+    (low, low_period), (high, high_period) = sorted(ends.items())
+    if not (low_period > 0 and high_period > 0):
+        raise FitError("the end bands need positive periods")
+    stops = {}
+    for band in bands:
+        if not low < band < high:
+            raise FitError(f"band {band} does not lie between the end bands {low} and {high}")
+        period = low_period + (high_period - low_period) * (band - low) / (high - low)
+        stops[band] = min(round(RING_SKIP + RING_INNER_CYCLES * period, 12), ring_stop(vring, band))
+    return stops
+
+
 def ring_step(vring, band):
     fast = RING_FAST_PERIOD * (1 + RING_FAST_STEP * band) * PRESET / vring
     return round(min(fast / RING_POINTS, RING_LONGEST_STEP), 14)
 
 
-def ring_deck(corner, vring, bands):
+def ring_deck(corner, vring, bands, stops=None):
+    """Runs of the ring at each band in turn, each to its stop (the rough stop where none is given)."""
+    stops = stops or {band: ring_stop(vring, band) for band in bands}
     vdd = corner.vdd
     body = "\n".join([
         *held(bits("band", bands[0], 5), vdd),
@@ -478,7 +533,7 @@ def ring_deck(corner, vring, bands):
         for k in range(5):
             control += hold_at(f"band{k}", (band >> k) & 1, vdd)
         step = ring_step(vring, band)
-        control += [f"tran {step:.3e} {ring_stop(vring, band):.6e} 0 {step:.3e} uic",
+        control += [f"tran {step:.3e} {stops[band]:.6e} 0 {step:.3e} uic",
                     f"wrdata band{band}.txt v(ring_out) i(vring)", "destroy all"]
     return deck(corner, f"Ring bank at vring {vring} V", body, "", control)
 
@@ -497,23 +552,38 @@ def ring_bank(corner, bands=(0, 6, 16, 31), check=21, vrings=(0.40, 0.45, 0.50))
         if not 0 <= band < 1 << search.BAND_BITS:
             raise FitError(f"band {band} is outside 0 to 31")
 
+    ends = (min(measured), max(measured))
+    inner = tuple(band for band in measured if band not in ends)
+
+    def read(local, vring, band, stop):
+        wave = measure.read_wrdata(local.folder / f"band{band}.txt", ["v(ring_out)", "i(vring)"])
+        if wave["time"][-1] < stop * (1 - 1e-6):
+            raise FitError(f"ring: band {band} at {vring:.3f} V stopped at {wave['time'][-1] * 1e9:.3f} ns")
+        try:
+            period, first, last = ring_period(wave["time"], wave["v(ring_out)"], vring / 2, RING_SKIP)
+        except FitError as error:
+            raise FitError(f"ring: band {band} at {vring:.3f} V: {error}") from error
+        current = -mean_current(wave["time"], wave["i(vring)"], first, last)
+        log(f"ring: {vring:.3f} V band {band}: {1e-9 / period:.4f} GHz, {current * 1e3:.3f} mA")
+        return period, current
+
     def run(vring):
         local = workspace(corner, f"ring_{vring * 1e3:.0f}mV")
-        log(f"ring: run at {vring:.3f} V, bands {', '.join(str(band) for band in measured)}")
-        simulate(ring_deck(local, vring, measured), local.folder, "ring")
-        points = {}
-        for band in measured:
-            wave = measure.read_wrdata(local.folder / f"band{band}.txt", ["v(ring_out)", "i(vring)"])
-            stop = ring_stop(vring, band)
-            if wave["time"][-1] < stop * (1 - 1e-6):
-                raise FitError(f"ring: band {band} at {vring:.3f} V stopped at {wave['time'][-1] * 1e9:.3f} ns")
-            try:
-                period, start, stop = ring_period(wave["time"], wave["v(ring_out)"], vring / 2, RING_SKIP)
-            except FitError as error:
-                raise FitError(f"ring: band {band} at {vring:.3f} V: {error}") from error
-            current = -mean_current(wave["time"], wave["i(vring)"], start, stop)
-            points[band] = (period, current)
-            log(f"ring: {vring:.3f} V band {band}: {1e-9 / period:.4f} GHz, {current * 1e3:.3f} mA")
+
+        # Run the end bands on the rough period
+        log(f"ring: run at {vring:.3f} V, end bands {ends[0]} and {ends[1]}")
+        stops = {band: ring_stop(vring, band) for band in ends}
+        simulate(ring_deck(local, vring, ends, stops), local.folder, "ring")
+        points = {band: read(local, vring, band, stops[band]) for band in ends}
+        if not inner:
+            return points
+
+        # Run the bands between them on the line through their periods
+        stops = inner_stops(vring, {band: points[band][0] for band in ends}, inner)
+        log(f"ring: run at {vring:.3f} V, bands " +
+            ", ".join(f"{band} to {stops[band] * 1e9:.2f} ns" for band in inner))
+        simulate(ring_deck(local, vring, inner, stops), local.folder, "ring_inner")
+        points.update({band: read(local, vring, band, stops[band]) for band in inner})
         return points
 
     results = parallel(run, vrings)

@@ -28,13 +28,19 @@ def log(text):
 
 def read_raw(path):
     """Offsets and charges of the measured cycles, in the order run, checked for a whole run."""
+    rows = read_rows(path)
+    return np.array([row["lag_s"] for row in rows]), np.array([row["charge_c"] for row in rows])
+
+
+def read_rows(path):
+    """Every measured cycle as a dict of the deck's columns, in the order run, checked for a whole run."""
     try:
         lines = pathlib.Path(path).read_text().splitlines()
     except OSError as error:
         raise DetectorError(f"cannot read {path}: {error}") from error
     if not lines or tuple(lines[0].split()) != COLUMNS:
         raise DetectorError(f"{path}: no header line of the detector deck")
-    offsets, charges = [], []
+    rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
         if len(fields) != len(COLUMNS):
@@ -50,11 +56,10 @@ def read_raw(path):
                                 f"cycle's end at {row['stop_s'] * 1e9:.3f} ns")
         if abs(row["charge_c"]) >= CHARGE_LIMIT:
             raise DetectorError(f"{path}:{number}: failed charge measure in cycle {row['cycle']:g}")
-        offsets.append(row["lag_s"])
-        charges.append(row["charge_c"])
-    if not offsets:
+        rows.append(row)
+    if not rows:
         raise DetectorError(f"{path}: no measured cycles")
-    return np.array(offsets), np.array(charges)
+    return rows
 
 
 def repeat_error(offsets, charges):

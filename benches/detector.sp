@@ -13,12 +13,13 @@ Nmm1 AN A VDD VDD pmos_rvt l=20n nfin=2
 * edge schedule
 * One cycle at zero phase puts the latches in reset and lets the bias and the pump settle
 * from uic. Each later cycle has its own fb lag, and the last repeats zero to show any drift
-* over the run. The fb source below is written out for warm = 1 and the twelve lags in this order.
+* over the run. The fb source below is written out for warm = 1 and the ten lags in this order.
+* The figures take the lags within 2 ps and from 10 to 20 ps only.
 .param period=4n first=1n edge=20p warm=1
-.param lag1=0 lag2=1p lag3=-1p lag4=2p lag5=-2p lag6=4p lag7=-4p lag8=10p lag9=-10p lag10=20p lag11=-20p lag12=0
+.param lag1=0 lag2=1p lag3=-1p lag4=2p lag5=-2p lag6=10p lag7=-10p lag8=20p lag9=-20p lag10=0
 .func rise(cycle, lag) {first+cycle*period+lag}
 .func fall(cycle) {first+cycle*period+period/2}
-.param stop={first+(warm+12)*period-period/4}
+.param stop={first+(warm+10)*period-period/4}
 
 * set the time step
 * The truncation error sets the step, with chgtol at 1 aC and trtol at 1 (see the options),
@@ -31,7 +32,7 @@ Nmm1 AN A VDD VDD pmos_rvt l=20n nfin=2
 .csparam period_s={period} first_s={first} warm_cycles={warm} stop_s={stop} tmax_s={tmax}
 .csparam tstep_s={tstep}
 .csparam lag1_s={lag1} lag2_s={lag2} lag3_s={lag3} lag4_s={lag4} lag5_s={lag5} lag6_s={lag6}
-.csparam lag7_s={lag7} lag8_s={lag8} lag9_s={lag9} lag10_s={lag10} lag11_s={lag11} lag12_s={lag12}
+.csparam lag7_s={lag7} lag8_s={lag8} lag9_s={lag9} lag10_s={lag10}
 
 Vsupply vdd 0 {vdd}
 Vlogic vdd_logic 0 {vdd}
@@ -62,9 +63,7 @@ Vfb fb_source 0 PWL(0 0
 + {rise(7,lag7)-edge/2} 0 {rise(7,lag7)+edge/2} {vdd} {fall(7)-edge/2} {vdd} {fall(7)+edge/2} 0
 + {rise(8,lag8)-edge/2} 0 {rise(8,lag8)+edge/2} {vdd} {fall(8)-edge/2} {vdd} {fall(8)+edge/2} 0
 + {rise(9,lag9)-edge/2} 0 {rise(9,lag9)+edge/2} {vdd} {fall(9)-edge/2} {vdd} {fall(9)+edge/2} 0
-+ {rise(10,lag10)-edge/2} 0 {rise(10,lag10)+edge/2} {vdd} {fall(10)-edge/2} {vdd} {fall(10)+edge/2} 0
-+ {rise(11,lag11)-edge/2} 0 {rise(11,lag11)+edge/2} {vdd} {fall(11)-edge/2} {vdd} {fall(11)+edge/2} 0
-+ {rise(12,lag12)-edge/2} 0 {rise(12,lag12)+edge/2} {vdd} {fall(12)-edge/2} {vdd} {fall(12)+edge/2} 0)
++ {rise(10,lag10)-edge/2} 0 {rise(10,lag10)+edge/2} {vdd} {fall(10)-edge/2} {vdd} {fall(10)+edge/2} 0)
 Rfb fb_source fb_drive 50
 Xfb fb_drive vdd_logic 0 fb kit_buffer
 
@@ -108,7 +107,7 @@ echo "detector: transient done at $&ran s"
 
 * list the lags
 * They are set one at a time, because compose reads "1p -1p" as a difference.
-let lags = vector(12)
+let lags = vector(10)
 let lags[0] = lag1_s
 let lags[1] = lag2_s
 let lags[2] = lag3_s
@@ -119,14 +118,12 @@ let lags[6] = lag7_s
 let lags[7] = lag8_s
 let lags[8] = lag9_s
 let lags[9] = lag10_s
-let lags[10] = lag11_s
-let lags[11] = lag12_s
 
 * integrate the pump current over each measured cycle
 echo "cycle lag_s start_s stop_s ran_s charge_c" > detector_raw.txt
 echo "* charge measurements of the detector run" > detector_meas.log
 let k = 0
-while k < 12
+while k < 10
   let cycle = warm_cycles + k
   let lag = lags[k]
   let start = first_s + cycle * period_s - period_s / 4
@@ -137,6 +134,11 @@ while k < 12
   echo "$&cycle $&lag $&start $&finish $&ran $&charge" >> detector_raw.txt
   let k = k + 1
 end
-echo "detector: 12 cycles measured"
+echo "detector: 10 cycles measured"
+
+* keep the pulses for the reset widths of the model bench
+set wr_singlescale
+set wr_vecnames
+wrdata detector_pulses.txt v(up) v(dn)
 .endc
 .end

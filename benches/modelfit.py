@@ -135,16 +135,17 @@ def lock_point(corner, divide, **bank_runs):
 def corner_fit(bench):
     """Every block fit of the model at the bench's corner, as fit-file values, with the pump by rscale."""
     corner = bench.corner
-    with concurrent.futures.ThreadPoolExecutor(4) as pool:
-        detector = pool.submit(blocks.detector_reset, corner)
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        # Take the reset pulse from the gain run too, which repeats the reset run's first two edge pairs
+        detector = pool.submit(blocks.detector_gain, corner)
         pumps = pool.submit(blocks.pump_currents, corner, RSCALES)
         preset = pool.submit(bench.preset)
-        near_gain = pool.submit(blocks.detector_gain, corner)
         bank = blocks.ring_bank(corner)
         low, middle, high = (bank["currents"][(16, vring)] for vring in (0.40, 0.45, 0.50))
         regulator = blocks.regulator_response(corner, loop.PRESET, middle, (high - low) / 0.10)
         by_rscale, leakage = pumps.result()
-        detector, preset, near_gain = detector.result(), preset.result(), near_gain.result()
+        detector, preset = detector.result(), preset.result()
+    near_gain = detector["near_ratio"]
     values = block_keys(detector, by_rscale[corner_scale("rscale")], leakage, regulator)
     values.update(preset_keys(preset))
     values.update(ring_keys(bank))

@@ -25,6 +25,14 @@ RING_WINDOW = 100e-9
 # ring's period was still 12 fs short at 45 ns, which moved the 10 MHz tone's deviation by 8 MHz/V.
 RING_SETTLE = 70e-9
 RING_STEP = 2e-12
+# The wait runs on its own at a longer step, and the window starts from its last point
+# with the tones' phases carried on, because only the window's edges are measured.
+SETTLE_STEP = 3e-12
+SETTLE_STATE = "settle_state.txt"
+# Nodes that a source sets, which the window's start leaves to its sources
+SOURCE_NODES = ("vdd", "vdd_logic", "hold")
+# Saved nodes whose first point in the window is checked against the wait's last
+CARRIED = ("vring", "vctrl", "ring_out", "clk_out", "count_clk")
 RIPPLE_RELTOL = 1e-4
 # Regulator with the ring's fitted load, from 1 to 100 MHz at 100 points a decade
 SWEEP = (1e6, 100e6, 100)
@@ -186,10 +194,11 @@ def buffer_deck(corner):
     return blocks.deck(corner, "Kit buffer output resistance", body, "", control, "klu")
 
 
-def tone_source(vdd):
-    """vdd with every tone of the ring run, from a chain of sine sources."""
+def tone_source(vdd, shift=0.0):
+    """vdd with every tone of the ring run, from a chain of sine sources, each advanced by shift seconds."""
     lines = []
     for k, (frequency, phase) in enumerate(zip(TONES, TONE_PHASES)):
+        phase = round((phase + 360 * frequency * shift) % 360, 9)
         name = "Vsupply" if k == 0 else f"Vtone{k}"
         top = "vdd" if k == 0 else f"tone{k}"
         bottom = f"tone{k + 1}" if k < len(TONES) - 1 else "0"
@@ -209,7 +218,13 @@ def held_control(vctrl):
     ])
 
 
-def ring_deck(corner, lock, stop, ohms):
+def ring_deck(corner, lock, ohms, stop, step=RING_STEP, state=None, shift=0.0):
+    """The regulator and ring with the tones on vdd.
+
+    Without a state the run starts from an operating point with the ring held, and writes the
+    last points of every node to SETTLE_STATE. With a state (node voltages by name) it starts
+    there, with the tones advanced by shift, and writes the saved vectors to ripple.txt.
+    """
     vdd = corner.vdd
     controls = {"reg_en": 1, **bits("band", lock["band"], 5)}
     body = "\n".join([
@@ -234,28 +249,69 @@ def ring_deck(corner, lock, stop, ohms):
         "Cw_clk_full clk_full 0 {cwire}",
         "Cw_clk_out clk_out 0 {cwire}",
         "Cw_count_clk count_clk 0 {cwire}",
+    ])
+    saves = ["v(vdd)", "v(vring)", "v(vctrl)", "v(ring_out)", "v(clk_out)", "v(count_clk)", "i(vsense)"]
+    if state is None:
         # Hold the ring's output at its mean for the operating point, so the restorers' coupling
         # capacitors start charged as they run (their bias settles over 20 ns otherwise), and
         # one inner node low, so the ring starts as it is released
-        f".ic v(ring_out)={lock['vring'] / 2:.6f} v(xring.n2)=0",
-    ])
-    saves = ["v(vdd)", "v(vring)", "v(vctrl)", "v(ring_out)", "v(clk_out)", "v(count_clk)", "i(vsense)"]
+        start = f".ic v(ring_out)={lock['vring'] / 2:.6f} v(xring.n2)=0"
+        # Keep every node but only the last few points
+        run = [f"tran {step:.3e} {stop:.6e} {stop - 4 * step:.6e} {step:.3e}", f"wrdata {SETTLE_STATE} all"]
+    else:
+        start = ".ic " + " ".join(f"v({name})={value:.12g}" for name, value in sorted(state.items()))
+        run = ["save " + " ".join(saves), f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+               "wrdata ripple.txt " + " ".join(saves)]
     return "\n".join([
-        header(corner, "Supply ripple tones, regulator and ring", tone_source(vdd)),
+        header(corner, "Supply ripple tones, regulator and ring", tone_source(vdd, shift)),
         body,
+        start,
         f".option klu method=trap reltol={RIPPLE_RELTOL}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        "save " + " ".join(saves),
-        f"tran {RING_STEP:.3e} {stop:.6e} 0 {RING_STEP:.3e}",
-        "wrdata ripple.txt " + " ".join(saves),
+        *run,
         ".endc",
         ".end",
         "",
     ]), saves
+
+
+def settled_state(path):
+    """Node voltages at the last point of the wait, by node name, less the nodes that a source sets,
+    and vdd there.
+
+    Branch currents and the models' inner nodes are left out, because they follow the node voltages.
+    """
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    if not names or names[0] != "time":
+        raise BenchError(f"{path}: no 'time' header line")
+    nodes = [name for name in names[1:] if "#" not in name and "(" not in name and name not in SOURCE_NODES
+             and not name.startswith("tone")]
+    missing = [name for name in CARRIED if name not in nodes]
+    if missing:
+        raise BenchError(f"{path}: no column {', '.join(missing)}")
+    try:
+        wave = measure.read_wrdata(path, nodes + ["vdd"])
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from error
+    return {name: float(wave[name][-1]) for name in nodes}, float(wave["vdd"][-1])
+
+
+def check_start(wave, state, vdd_last, vdd):
+    """The window's first point must continue the wait's last on every saved node, within 1 % of vdd."""
+    expected = {f"v({name})": state[name] for name in CARRIED}
+    expected["v(vdd)"] = vdd_last
+    for name, value in expected.items():
+        if abs(wave[name][0] - value) > 0.01 * vdd:
+            raise BenchError(f"the window starts with {name} at {wave[name][0] * 1e3:.1f} mV, "
+                             f"not at the wait's {value * 1e3:.1f} mV")
 
 
 def rejection_deck(corner, lock):
@@ -368,13 +424,20 @@ def detector_deck(corner, code, vctrl, levels, first, stop, ohms):
 def ring_ripple(corner, lock, ohms):
     """The ring's carrier and, by tone, the vdd and vring phasors, deviation and output and count delays."""
     local = blocks.workspace(corner, "ripple")
-    start = RING_SETTLE
-    stop = round(start + RING_WINDOW, 12)
-    text, saves = ring_deck(local, lock, stop, ohms)
-    log(f"supply: ring run with tones at {', '.join(f'{f / 1e6:.0f}' for f in TONES)} MHz, {stop * 1e9:.0f} ns")
-    blocks.simulate(text, local.folder, "ripple", stop, "ripple.txt")
+    log(f"supply: ring run with tones at {', '.join(f'{f / 1e6:.0f}' for f in TONES)} MHz, "
+        f"{RING_SETTLE * 1e9:.0f} ns of wait at {SETTLE_STEP * 1e12:.0f} ps steps")
+    text, _ = ring_deck(local, lock, ohms, RING_SETTLE, SETTLE_STEP)
+    blocks.simulate(text, local.folder, "settle", RING_SETTLE, SETTLE_STATE)
+    state, vdd_last = settled_state(local.folder / SETTLE_STATE)
+
+    # Run the window from the wait's last point
+    log(f"supply: window of {RING_WINDOW * 1e9:.0f} ns at {RING_STEP * 1e12:.0f} ps steps from {len(state)} "
+        "node voltages")
+    text, saves = ring_deck(local, lock, ohms, RING_WINDOW, RING_STEP, state, RING_SETTLE)
+    blocks.simulate(text, local.folder, "ripple", RING_WINDOW, "ripple.txt")
     wave = measure.read_wrdata(local.folder / "ripple.txt", saves)
-    result = ripple_figures(wave, TONES, start, stop)
+    check_start(wave, state, vdd_last, corner.vdd)
+    result = ripple_figures(wave, TONES, 0.0, RING_WINDOW)
     for frequency in TONES:
         tone = result["tones"][frequency]
         log(f"supply: {frequency / 1e6:.0f} MHz tone: rejection {supply.rejection_db(tone['vring'], tone['vdd']):.1f} dB, "

@@ -63,6 +63,37 @@ def test_detector_check_catches_a_swapped_or_missing_delay():
             blocks.detector_figures(detector_wave(50e-12, 50e-12, late_up, late_dn), 0.35, 4e-9)
 
 
+def deck_pulses(up, dn, lag=20e-12, swap=False):
+    """up and dn of the detector deck: a warm-up pair, then lags 0, +lag and -lag, 4 ns apart."""
+    time = np.arange(0, 14e-9, 0.5e-12)
+    wave = {"time": time, "v(up)": pulse(time, 1e-9, 300e-12), "v(dn)": pulse(time, 1e-9, 20e-12)}
+    for edge, offset in zip((5e-9, 9e-9, 13e-9), (0.0, lag, -lag)):
+        late = max(offset, 0.0) if not swap else max(-offset, 0.0)
+        early = max(-offset, 0.0) if not swap else max(offset, 0.0)
+        wave["v(up)"] = wave["v(up)"] + pulse(time, edge + early, up + late)
+        wave["v(dn)"] = wave["v(dn)"] + pulse(time, edge + late, dn + early)
+    return wave
+
+
+def test_deck_reset_takes_the_first_zero_lag_cycle():
+    print("reset widths of 51 and 55 ps after a wider warm-up pulse")
+    offsets, starts = np.array([0, 20e-12, -20e-12]), np.array([4e-9, 8e-9, 12e-9])
+    widths = blocks.deck_reset(deck_pulses(51e-12, 55e-12), 0.35, offsets, starts)
+    assert widths["pfd_up_s"] == pytest.approx(51e-12, abs=0.1e-12)
+    assert widths["pfd_dn_s"] == pytest.approx(55e-12, abs=0.1e-12)
+    assert widths["pfd_reset_s"] == pytest.approx(53e-12, abs=0.1e-12)
+
+
+def test_deck_reset_catches_swapped_pulses_or_no_zero_cycle():
+    offsets, starts = np.array([0, 20e-12, -20e-12]), np.array([4e-9, 8e-9, 12e-9])
+    with pytest.raises(blocks.FitError):
+        blocks.deck_reset(deck_pulses(50e-12, 50e-12, swap=True), 0.35, offsets, starts)
+    with pytest.raises(blocks.FitError):
+        blocks.deck_reset(deck_pulses(50e-12, 50e-12), 0.35, np.array([1e-12, 20e-12, -20e-12]), starts)
+    with pytest.raises(blocks.FitError):
+        blocks.deck_reset(deck_pulses(50e-12, 50e-12), 0.35, offsets, starts[:2])
+
+
 def test_line_fit_gets_the_sign_of_the_slope():
     vctrl = np.linspace(0.40, 0.50, 11)
     for slope in (-3e-6, 5e-6):
@@ -193,6 +224,43 @@ def test_ring_runs_hold_the_cycles_of_a_slower_corner():
             assert used.size >= blocks.RING_CYCLES + 1
 
 
+def test_inner_stops_follow_the_line_through_the_end_bands():
+    print("predicting the stops of bands 6, 16 and 21 from bands 0 and 31")
+    ends = {31: 651.6e-12, 0: 228.5e-12}
+    stops = blocks.inner_stops(0.45, ends, (6, 16, 21))
+    for band, stop in stops.items():
+        period = 228.5e-12 + (651.6e-12 - 228.5e-12) * band / 31
+        assert stop == pytest.approx(blocks.RING_SKIP + blocks.RING_INNER_CYCLES * period, rel=1e-9)
+    assert stops[6] < stops[16] < stops[21]
+
+
+def test_inner_runs_hold_the_cycles_of_a_ring_off_its_line():
+    # A ring 10 % slower than the line still gives the measured cycles after its start-up
+    for vring in VRINGS:
+        stops = blocks.inner_stops(vring, {0: 228e-12, 31: 652e-12}, (6, 16, 21))
+        for band, stop in stops.items():
+            period = 1.1 * (228e-12 + (652e-12 - 228e-12) * band / 31)
+            edges = np.arange(0.9 * period, stop, period)
+            used = edges[edges > blocks.RING_SKIP][blocks.RING_SKIP_CYCLES:]
+            assert used.size >= blocks.RING_CYCLES + 1
+
+
+def test_inner_stops_never_pass_the_rough_stop():
+    stops = blocks.inner_stops(0.45, {0: 2e-9, 31: 3e-9}, (16,))
+    assert stops[16] == blocks.ring_stop(0.45, 16)
+
+
+def test_inner_stops_refuse_bands_outside_the_ends_and_bad_periods():
+    with pytest.raises(blocks.FitError):
+        blocks.inner_stops(0.45, {0: 228e-12, 16: 442e-12}, (21,))
+    with pytest.raises(blocks.FitError):
+        blocks.inner_stops(0.45, {0: 228e-12, 16: 442e-12}, (0,))
+    with pytest.raises(blocks.FitError):
+        blocks.inner_stops(0.45, {0: 228e-12, 16: float("nan")}, (6,))
+    with pytest.raises(blocks.FitError):
+        blocks.inner_stops(0.45, {0: 228e-12}, (6,))
+
+
 def test_ring_step_holds_its_points_at_the_fastest_corner():
     # Periods of the ff_cold bank runs, by (vring, band)
     fastest = {(0.40, 0): 233.8e-12, (0.40, 31): 575.8e-12, (0.45, 0): 201.7e-12, (0.45, 16): 333.7e-12,
@@ -232,6 +300,12 @@ def test_ring_deck_drives_each_band_through_its_resistor():
     assert step == pytest.approx(blocks.ring_step(0.45, 21), rel=1e-3)
     assert stop == pytest.approx(blocks.ring_stop(0.45, 21), rel=1e-6)
     assert runs[1].split()[4] == runs[1].split()[1] and runs[1].endswith(" uic")
+
+
+def test_ring_deck_runs_each_band_to_its_given_stop():
+    text = blocks.ring_deck(Corner(), 0.45, (6, 16), {6: 6.5e-9, 16: 8.9e-9})
+    stops = [float(line.split()[2]) for line in text.splitlines() if line.startswith("tran ")]
+    assert stops == pytest.approx([6.5e-9, 8.9e-9], rel=1e-9)
 
 
 def test_pump_deck_holds_every_line_at_its_level():

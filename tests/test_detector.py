@@ -177,25 +177,46 @@ def test_recorded_runs(name, low, high):
 DECK = pathlib.Path(detector.__file__).resolve().parent / "detector.sp"
 
 
+def deck_lags(text):
+    """The deck's lags in seconds, lag1 first."""
+    line = re.search(r"^\.param\s+lag1=.*$", text, re.M)
+    if line is None:
+        raise ValueError("no lag parameters in the deck")
+    values = dict(re.findall(r"\blag(\d+)=(-?[0-9.]+)p?", line.group(0)))
+    return [float(values[str(k)]) * (PS if values[str(k)] != "0" else 0) for k in range(1, len(values) + 1)]
+
+
 def check_schedule(text):
     """The deck's warm-up count, after checking that its fb source rises at lag 0 in every
-    warm-up cycle and then at lag1 to lag12 in turn, one cycle each."""
+    warm-up cycle and then at each of its lags in turn, one cycle each."""
     warm = re.search(r"^\.param\s.*\bwarm=(\d+)", text, re.M)
     source = re.search(r"^Vfb fb_source 0 PWL\((.*?)\)\s*$", text, re.M | re.S)
     if warm is None or source is None:
         raise ValueError("no warm parameter or fb source in the deck")
     warm = int(warm.group(1))
+    count = len(deck_lags(text))
     rises = [(int(cycle), lag) for cycle, lag in re.findall(r"\{rise\((\d+),(\w+)\)-edge/2\}", source.group(1))]
-    expected = [(cycle, "0") for cycle in range(warm)] + [(warm + k, f"lag{k + 1}") for k in range(12)]
+    expected = [(cycle, "0") for cycle in range(warm)] + [(warm + k, f"lag{k + 1}") for k in range(count)]
     if rises != expected:
         raise ValueError(f"fb rises {rises}, {expected} expected for warm = {warm}")
+    if f"let lags = vector({count})" not in text or f"while k < {count}" not in text:
+        raise ValueError(f"the control script does not measure {count} lags")
     return warm
 
 
 def test_the_deck_schedules_every_lag_once_after_the_warm_up():
     warm = check_schedule(DECK.read_text())
-    print(f"warm-up of {warm} cycles, then 12 lags")
+    print(f"warm-up of {warm} cycles, then {len(deck_lags(DECK.read_text()))} lags")
     assert warm >= 1
+
+
+def test_the_deck_holds_every_lag_of_the_figures():
+    lags = np.array(deck_lags(DECK.read_text()))
+    print(f"lags in ps: {', '.join(f'{lag / PS:g}' for lag in lags)}")
+    for lag in (0, 1, -1, 2, -2, 10, -10, 20, -20):
+        assert np.any(np.isclose(lags, lag * PS, rtol=0, atol=1e-15))
+    # Zero runs first and last for the drift check
+    assert lags[0] == 0 and lags[-1] == 0
 
 
 @pytest.mark.parametrize("old, new", [
@@ -203,6 +224,7 @@ def test_the_deck_schedules_every_lag_once_after_the_warm_up():
     ("{rise(3,lag3)-edge/2}", "{rise(4,lag3)-edge/2}"),
     ("{rise(2,lag2)-edge/2}", "{rise(2,lag3)-edge/2}"),
     ("Vfb fb_source", "Vfb2 fb_source"),
+    ("while k < 10", "while k < 12"),
 ])
 def test_a_garbled_deck_schedule_fails(old, new):
     text = DECK.read_text()

@@ -1,4 +1,5 @@
 # Supply bench and model tests
+import re
 from types import SimpleNamespace
 
 import numpy as np
@@ -457,13 +458,86 @@ def test_static_bits_are_held_to_their_rails():
 
 def test_ring_run_holds_its_bits_on_the_rippled_logic_supply(tmp_path):
     print("band 3 at the lock point: bits 0 and 1 and reg_en tied to vdd_logic, which follows vdd")
-    text, _ = bench.ring_deck(deck_corner(tmp_path), LOCK, 170e-9, OHMS)
+    text, _ = bench.ring_deck(deck_corner(tmp_path), LOCK, OHMS, 70e-9, 3e-12)
     lines = text.splitlines()
     assert "Vlogic vdd_logic vdd 0" in lines
     assert "BUFx2" not in text
     for line in ("Rreg_en vdd_logic reg_en 1340", "Rband0 vdd_logic band0 1340", "Rband1 vdd_logic band1 1340",
                  "Rband2 0 band2 970", "Rband3 0 band3 970", "Rband4 0 band4 970"):
         assert line in lines
+
+
+def tone_value(text, time):
+    """Sum of the deck's sine sources at one time, from their SIN lines."""
+    total = 0.0
+    for match in re.finditer(r"SIN\((\S+) (\S+) (\S+) 0 0 (\S+)\)", text):
+        offset, amplitude, frequency, phase = (float(value) for value in match.groups())
+        total += offset + amplitude * np.sin(2 * np.pi * frequency * time + np.radians(phase))
+    return total
+
+
+def test_the_window_carries_the_tones_on_from_the_wait():
+    print("vdd of the window at 0 to 3 ns against vdd of the wait at 70 to 73 ns")
+    wait = bench.tone_source(0.7)
+    window = bench.tone_source(0.7, 70e-9)
+    for time in np.linspace(0, 3e-9, 7):
+        assert tone_value(window, time) == pytest.approx(tone_value(wait, 70e-9 + time), abs=1e-9)
+    # A shift of half a 10 MHz period must not leave the tones where they were
+    assert abs(tone_value(bench.tone_source(0.7, 50e-9), 0) - tone_value(wait, 0)) > 1e-3
+
+
+def test_the_wait_keeps_every_node_and_the_window_starts_from_it(tmp_path):
+    text, saves = bench.ring_deck(deck_corner(tmp_path), LOCK, OHMS, 70e-9, 3e-12)
+    assert "tran 3.000e-12 7.000000e-08 6.998800e-08 3.000e-12" in text.splitlines()
+    assert f"wrdata {bench.SETTLE_STATE} all" in text.splitlines()
+    assert ".ic v(ring_out)=0.225500 v(xring.n2)=0" in text.splitlines()
+    text, saves = bench.ring_deck(deck_corner(tmp_path), LOCK, OHMS, 100e-9, 2e-12, {"ring_out": 0.1, "xring.n2": 0.4},
+                                  70e-9)
+    lines = text.splitlines()
+    assert ".ic v(ring_out)=0.1 v(xring.n2)=0.4" in lines
+    assert "tran 2.000e-12 1.000000e-07 0 2.000e-12" in lines
+    assert "wrdata ripple.txt " + " ".join(saves) in lines
+
+
+def test_the_settled_state_leaves_out_sources_and_branches(tmp_path):
+    path = tmp_path / "state.txt"
+    path.write_text("time vdd vdd_logic tone1 hold ring_out vring vctrl clk_out count_clk xring.n2 vsense#branch "
+                    "n.xring.nln3#di\n"
+                    "6.999e-08 0.70 0.70 0.001 0.448 0.10 0.45 0.448 0.7 0.0 0.30 0.001 0.2\n"
+                    "7.000e-08 0.71 0.71 0.002 0.448 0.12 0.46 0.449 0.6 0.1 0.31 0.001 0.2\n")
+    state, vdd = bench.settled_state(path)
+    print(f"state: {state}, vdd {vdd}")
+    assert state == {"ring_out": 0.12, "vring": 0.46, "vctrl": 0.449, "clk_out": 0.6, "count_clk": 0.1,
+                     "xring.n2": 0.31}
+    assert vdd == 0.71
+
+
+def test_the_window_must_start_where_the_wait_ended():
+    state = {"ring_out": 0.12, "vring": 0.46, "vctrl": 0.449, "clk_out": 0.6, "count_clk": 0.1}
+    wave = {f"v({name})": np.array([value, 0.0]) for name, value in state.items()}
+    wave["v(vdd)"] = np.array([0.705, 0.7])
+    bench.check_start(wave, state, 0.705, 0.7)
+    for name, moved in (("v(ring_out)", 0.2), ("v(vdd)", 0.695)):
+        shifted = dict(wave)
+        shifted[name] = np.array([moved, 0.0])
+        with pytest.raises(bench.BenchError):
+            bench.check_start(shifted, state, 0.705, 0.7)
+
+
+def test_a_missing_or_garbled_state_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.settled_state(tmp_path / "none.txt")
+    path = tmp_path / "state.txt"
+    path.write_text("time vdd vring\n7e-08 0.7 0.45\n")
+    with pytest.raises(bench.BenchError):
+        bench.settled_state(path)
+    header = "time vdd ring_out vring vctrl clk_out count_clk\n"
+    path.write_text(header + "7e-08 0.7 0.1 nan 0.45 0.7 0\n")
+    with pytest.raises(bench.BenchError):
+        bench.settled_state(path)
+    path.write_text(header + "7e-08 0.7 0.1 0.45\n")
+    with pytest.raises(bench.BenchError):
+        bench.settled_state(path)
 
 
 def test_detector_run_keeps_buffers_on_its_switching_clocks_only(tmp_path):

@@ -114,7 +114,7 @@ In the loop bench's own decks the reference and every control bit that switches 
 
 ## Model bench
 
-`benches/fit.py model` is the command bench `model`. At each corner it measures the blocks on transistors (`benches/blocks.py`): the detector's reset pulse, the pump's up and down currents at every code over vctrl 0.40 to 0.50 V at rscale 0.8, 1.0 and 1.2, the ring's period at bands 0, 6, 16 and 31 and vring 0.40, 0.45 and 0.50 V as a bank equation (with its error printed on band 21, which the fit does not use), the regulator's response from vctrl to vring with the ring's current as its load, and the preset's settling. It writes the fit into its run folder (`model_fit.txt`) and then gives, at every N from 8 to 15, the band that the search rule picks from the bank equation, the closed-loop bandwidth and peaking from the loop's equations (`model/loop.py`) with rscale and cscale each at 0.8, 1.0 and 1.2, and the lock time of the models around the real logic in Icarus, from reg_en to the last exit from 10 ps of phase error. In these block runs a control bit that stays static through a whole run (the band bits of the ring bank, every line of the pump sweeps, and the enables and pump code of the detector runs) comes from its source through the kit buffer's on-resistance at tt (1340 ohm high, 970 ohm low), while ref and fb keep their kit buffers. The note "The block fits spent most of the model bench's CPU" gives the ring bank's time steps and their check against 1 ps runs.
+`benches/fit.py model` is the command bench `model`. At each corner it measures the blocks on transistors (`benches/blocks.py`): the detector's reset pulse and its gain near zero phase error, both from one run of the detector bench's deck, the pump's up and down currents at every code over vctrl 0.40 to 0.50 V at rscale 0.8, 1.0 and 1.2, the ring's period at bands 0, 6, 16 and 31 and vring 0.40, 0.45 and 0.50 V as a bank equation (with its error printed on band 21, which the fit does not use, and the bands between 0 and 31 run for 18 periods of the line through the end bands), the regulator's response from vctrl to vring with the ring's current as its load, and the preset's settling. It writes the fit into its run folder (`model_fit.txt`) and then gives, at every N from 8 to 15, the band that the search rule picks from the bank equation, the closed-loop bandwidth and peaking from the loop's equations (`model/loop.py`) with rscale and cscale each at 0.8, 1.0 and 1.2, and the lock time of the models around the real logic in Icarus, from reg_en to the last exit from 10 ps of phase error. In these block runs a control bit that stays static through a whole run (the band bits of the ring bank, every line of the pump sweeps, and the enables and pump code of the detector runs) comes from its source through the kit buffer's on-resistance at tt (1340 ohm high, 970 ohm low), while ref and fb keep their kit buffers. The note "The block fits spent most of the model bench's CPU" gives the ring bank's time steps and their check against 1 ps runs, and the note "Shorter ring bank, detector deck and supply wait" the runs of the bands between the end bands and the reset pulse taken from the detector deck.
 
 ## Circuit benches
 
@@ -125,10 +125,10 @@ Each circuit row of the specification has its own bench, which carries only the 
 | bands (`benches/bands.sp`, `benches/bands.py`) | regulator and ring, with the bias run only in the first start and ibias then held at its level, and one restorer of twice the size standing in for both restorers as the ring's load, every band at vctrl 0.40, 0.45 and 0.50 V as a chain of short transients, each started from the last point of the one before, with the band bits stepped in Gray order and each band timed over four whole cycles after a measured settling wait, band 0 at 5, 4 and 3.5 ps steps and the other bands at 54 to 58 steps a cycle, no step over 16 ps | cover_margin_pct for each N from 8 to 15 (the margin to the nearer edge of the best band as a % of its span, negative for an N that lies more than 13 % from every band's preset frequency), overlap_pct for each adjacent pair of bands |
 | ripple (`benches/ripple.sp`, `benches/ripple_decode.py`) | the regulator and ring at band 0 and vctrl 0.55 V into the count restorer and the ripple, with ibias held at the bias's level through its output resistance (both found first at an operating point of the bias alone), and the held divider's clock input and the output buffer's input gates as the other loads, a 64 ns gate window at 3 ps steps read 40 ns after it closes, the hold run as a second transient at 6 ps from the window's last point, then the ripple's edges replayed into maistep_ctrl in Icarus | count_error of the window and of the logic's decode at 16 N - 1, 16 N and 16 N + 1 for N = 8 and 15, ring_ghz |
 | divider (`benches/divider.sp`) | the same ring path, with ibias held the same way, into the divider, loaded by the ripple's clock input and the detector's fb input, at N = 8 and then 15, with N set once the held chain's clock gate has shut, released from its hold, stopping at the last counted feedback edge | count_error at each N |
-| detector (`benches/detector.sp`, `benches/detector.py`) | detector, DAC, bias and pump at code 5 into vctrl held at 0.45 V, fb lagging ref by 0, ±1, ±2, ±4, ±10 and ±20 ps in turn, the charge of each cycle integrated | gain_near_zero_pct (the slope of charge against lag within 2 ps as a % of the slope at 10 to 20 ps, the lower side), up_gain_ua and dn_gain_ua; the rows detector_gain (85 % or more, against a dead zone), pump_up_gain and pump_dn_gain (20.4 to 27.6 uA, the DAC's 24 uA at code 5 within the 15 % that the bandwidth budget allows Icp) are the project's own |
+| detector (`benches/detector.sp`, `benches/detector.py`) | detector, DAC, bias and pump at code 5 into vctrl held at 0.45 V, fb lagging ref by 0, ±1, ±2, ±10 and ±20 ps in turn, the charge of each cycle integrated | gain_near_zero_pct (the slope of charge against lag within 2 ps as a % of the slope at 10 to 20 ps, the lower side), up_gain_ua and dn_gain_ua; the rows detector_gain (85 % or more, against a dead zone), pump_up_gain and pump_dn_gain (20.4 to 27.6 uA, the DAC's 24 uA at code 5 within the 15 % that the bandwidth budget allows Icp) are the project's own |
 | spur (`benches/spur.py`) | detector, pump, DAC, bias, filter, preset and regulator in lock at N = 15, fb placed by a bracketed search at the static phase offset that holds vctrl, the regulator loaded by the ring's fitted current | spur_dbc, the largest sideband of the vring ripple through the ring's gain as narrow-band FM |
 | duty (`benches/duty.py`) | ring, output restorer and buffer into 10 fF at 3.75 GHz, 30 fixed seeds of delvtrand (sigma_vt1 / sqrt(nfin)) on every device, each started from the last point of a 60 ns settling run without offsets, its output restorer's bias kicked twice to its own settled level, then read over 24 cycles | duty_pct for every seed |
-| supply (`benches/supply.py`, `model/supply.py`) | regulator and ring with five tones of 10 mV peak-to-peak on vdd at once (10, 30, 50, 70 and 90 MHz), an AC sweep of the regulator with the ring's fitted load from 1 to 100 MHz, the delay and pump paths from supply steps, then a response fitted to the tones and swept through the loop's response at 100 points a decade | jitter_pp_ps at the worst ripple frequency, found between the sweep's points (worst_mhz), and the fit's worst miss of the tones (fit_error_pct, 10 % of the fitted peak or less, or the bench fails) (model fed by the bench) |
+| supply (`benches/supply.py`, `model/supply.py`) | regulator and ring with five tones of 10 mV peak-to-peak on vdd at once (10, 30, 50, 70 and 90 MHz), a 70 ns wait at 3 ps and then a 100 ns window at 2 ps started from the wait's last point, an AC sweep of the regulator with the ring's fitted load from 1 to 100 MHz, the delay and pump paths from supply steps, then a response fitted to the tones and swept through the loop's response at 100 points a decade | jitter_pp_ps at the worst ripple frequency, found between the sweep's points (worst_mhz), and the fit's worst miss of the tones (fit_error_pct, 10 % of the fitted peak or less, or the bench fails) (model fed by the bench) |
 | budget (`benches/budget.py`, `model/budget.py`, tt only) | the ring's impulse sensitivity from 30 paired charge kicks, .noise at 8 points of the cycle, and .noise of the pump, regulator and filter, carried through the loop's transfer functions | jitter_ps, an estimate with BSIM-CMG's default noise coefficients, with each source's share, and jitter_flicker10_ps with every device's flicker density raised tenfold (a sensitivity that gates nothing) |
 
 The spur, duty, supply and budget benches find the lock point for N = 15 in one way (`benches/modelfit.py`), from a bank equation fitted to short ring runs at the corner, and the spur and duty benches then correct vring on the ring itself until it runs within 0.1 % of 3.75 GHz. `make bands` (and ripple, divider, detector, spur, duty, supply, budget) runs one bench at the typical corner.
