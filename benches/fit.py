@@ -2,6 +2,7 @@
 import argparse
 import concurrent.futures
 import copy
+import pathlib
 import sys
 import threading
 from dataclasses import dataclass
@@ -14,14 +15,19 @@ from model import loop
 
 PRESET = 0.45
 PHASE_STEP = 200e-12
-# The settling runs settle by about 190 ns at every corner, and their last 10 reference
-# cycles, which must come after the settling time, are 360 to 400 ns.
-LOOP_STOP = 400e-9
+# The settling runs settle by about 210 ns at every corner, and their last 10 reference
+# cycles, which must come after the settling time, are 260 to 300 ns.
+LOOP_STOP = 300e-9
 SETTLE_TOLERANCE = 10e-12
 # A line through two tuning runs 2 mV apart puts the root within a few uV of the ring's
 # curve, about 4 ppm of frequency.
 LOCK_SPREAD = 1e-3
 LOCK_ROUNDS = 3
+# A first root up to this far from the estimate is kept. Out to sqrt(2) spreads the line is
+# nearer the ring's curve than it is at the middle of the pair.
+LOCK_REACH = np.sqrt(2) * LOCK_SPREAD
+# Nodes of the ring path that sit at DC while the ring runs
+DC_NODES = ("ibias", "xbias.", "xpreset.", "xreg.")
 STEP = 4e-12
 SETTLE_STEP = 5e-12
 PRESET_TOLERANCE = 10e-3
@@ -36,6 +42,9 @@ CLOSED_RELTOL = 1e-4
 CLOSED_STEP = 2e-12
 HOLD_STEP = 5e-12
 HOLD_CYCLES = 6
+# The ring path starts from a running state, so the divider needs only a short hold. Its
+# first edge after the release comes near 6.7 ns, after the probe's edge at 5 ns.
+HOLD_RELEASE = 2e-9
 # ngspice and Icarus runs at once, one a core
 WORKERS = 2
 # The settling run must start at N x 250 MHz. The disabled pump's leakage alone moves
@@ -67,6 +76,17 @@ Xpreset vdd 0 preset_en ibias vctrl vc1 maistep_preset
 Xfilter vctrl vc1 0 maistep_filter
 Xreg vdd 0 reg_en ibias vctrl vring maistep_reg
 Rring vring 0 70"""
+
+# Disabled pump with its DAC and bias, the detector reset and vctrl held at the lock point
+PUMP_BITS = ("reg_en", "pump_en", "icp0", "icp1", "icp2", "icp3")
+PUMP_PATH = """Xbias vdd 0 reg_en ibias maistep_bias
+Xdac vdd 0 pump_en ibias icp0 icp1 icp2 icp3 isrc isnk maistep_dac
+Xpump vdd 0 pump_en up upb dn dnb isrc isnk vctrl maistep_pump
+Vup up 0 0
+Vupb upb 0 {vdd:.6g}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd:.6g}
+Vctrl vctrl 0 {vctrl:.9g}"""
 
 # Loop without the ring, restorers and counters: the oscillator and divider are
 # XSPICE models fitted to the tuning runs, so the run steps at the reference's pace.
@@ -166,6 +186,55 @@ class LockPoint:
                    float(current_slope))
 
 
+def inner_nets(netlist, cell):
+    """Nets that the transistor, resistor and capacitor lines of one subcircuit name, less its ports."""
+    ports = None
+    nets = set()
+    for line in netlist.splitlines():
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt" and words[1] == cell:
+            ports = set(words[2:])
+        elif ports is not None and words[0] == ".ends":
+            return sorted(nets - ports - {"0"})
+        elif ports is not None and words[0][0] in "nmrc":
+            nets.update(words[1:5] if words[0][0] in "nm" else words[1:3])
+    raise spice.SimulationError(f"no whole subcircuit {cell} in the cell netlist")
+
+
+def ring_state_nodes(netlist):
+    """Nodes of the ring path that the transistor loop run takes from a tuning run, in its names.
+
+    The filter's nodes and vring are left out, because the loop run sets them to the lock point.
+    """
+    nodes = [net for net in spice.CORE_NETS if net not in ("vctrl", "vc1", "vring")]
+    for line in RING_PATH.splitlines():
+        words = line.lower().split()
+        if words and words[0].startswith("x") and words[0] != "xfilter":
+            nodes += [f"{words[0]}.{net}" for net in inner_nets(netlist, words[-1])]
+    return nodes
+
+
+def start_state(end_states, vctrl):
+    """Start of the transistor loop run at vctrl from the tuning runs' last points, by their vctrl.
+
+    The bias, preset and regulator nodes sit at DC and are interpolated between the two
+    nearest runs. Every other node follows the ring's phase and is taken from the nearest run.
+    """
+    nearest = sorted(end_states, key=lambda point: abs(point - vctrl))[:2]
+    if not nearest:
+        raise search.SearchError("no tuning run to start the loop run from")
+    state = dict(end_states[nearest[0]])
+    if len(nearest) == 2:
+        first, second = (end_states[point] for point in nearest)
+        share = (vctrl - nearest[0]) / (nearest[1] - nearest[0])
+        for node in state:
+            if node.startswith(DC_NODES):
+                state[node] = first[node] + share * (second[node] - first[node])
+    return state
+
+
 MODEL_ERRORS = (spice.SimulationError, measure.MeasureError, search.SearchError, window.WindowError) + modelfit.ERRORS
 
 
@@ -183,8 +252,10 @@ class LoopBench:
         self.includes = spice.includes(corner, cells, self.standins)
         self.runs = 0
         self.tuning = []
-        self.operating_points = {}
-        self.operating_point = {}
+        self.netlist = pathlib.Path(cells).read_text()
+        self.state_nodes = ring_state_nodes(self.netlist)
+        self.end_states = {}
+        self.start_state = {}
         self.has_operating_point = True
         self.reset_state = None
         self.reset_lock = threading.Lock()
@@ -265,8 +336,8 @@ class LoopBench:
     def frequency(self, band, vctrl):
         """Output frequency and ring current with the loop open and the filter charged to vctrl.
 
-        The run starts from its operating point where ngspice finds one, and that operating
-        point is kept for the transistor loop run.
+        The run starts from its operating point where ngspice finds one. The ring path's
+        nodes at its last point are kept as the start of the transistor loop run.
         """
         controls = self.controls(band)
         body = driven(controls, self.corner.vdd, RING_BITS)
@@ -274,16 +345,25 @@ class LoopBench:
         name = f"tune_{vctrl * 1e3:.3f}mV"
         saves = ["v(clk_out)", "i(vring_sense)", "v(vring)"]
         title = f"Tuning, band {band}, {vctrl * 1e3:.3f} mV"
+        # Print the carried nodes at the last point, 20 to a line
+        chunks = [self.state_nodes[first:first + 20] for first in range(0, len(self.state_nodes), 20)]
+        control = ["save " + " ".join(f"v({node})" for node in chunk) for chunk in chunks]
+        control += ["run", "let last = length(time) - 1"]
+        for index, chunk in enumerate(chunks):
+            ends = " ".join(f"v({node})[last]" for node in chunk)
+            control.append(f"print {ends} {'>>' if index else '>'} {name}.end")
+        (self.corner.folder / f"{name}.end").unlink(missing_ok=True)
         wave = None
         if self.has_operating_point:
             try:
-                wave = self.simulate(name, title, body, ic, 30e-9, STEP, saves, top=RING_PATH, start="op")
-                self.operating_points[vctrl] = spice.operating_point(self.corner.folder / f"{name}.op")
+                wave = self.simulate(name, title, body, ic, 30e-9, STEP, saves, top=RING_PATH, start="op",
+                                     control=control)
             except spice.OperatingPointError:
                 log("no operating point; starting from uic")
         if wave is None:
-            wave = self.simulate(name, title, body, ic, 30e-9, STEP, saves, top=RING_PATH)
-            self.operating_points[vctrl] = {}
+            wave = self.simulate(name, title, body, ic, 30e-9, STEP, saves, top=RING_PATH, control=control)
+        ends = blocks.read_print(self.corner.folder / f"{name}.end", [f"v({node})[last]" for node in self.state_nodes])
+        self.end_states[vctrl] = {node: ends[f"v({node})[last]"] for node in self.state_nodes}
         edges = measure.crossings(wave["time"], wave["v(clk_out)"], self.corner.vdd / 2, "rise")
         value = measure.frequency(edges, 15e-9, 30e-9)
         settled = wave["time"] >= 15e-9
@@ -298,17 +378,19 @@ class LoopBench:
         """The vctrl that gives N x 250 MHz, with the local gain and ring current there.
 
         Each round runs two points LOCK_SPREAD either side of the estimate, the bank
-        equation's vctrl at first, and takes the root of the line through them, until the
-        root lies within that span.
+        equation's vctrl at first, and takes the root of the line through them. The first
+        root is kept within LOCK_REACH of the estimate, and later ones within the span.
         """
         self.tuning = []
 
         def error(vctrl):
             return self.frequency(band, vctrl) / self.target_hz - 1
 
-        value, _ = search.lock_root(error, guess, LOCK_SPREAD, LOCK_ROUNDS, self.parallel)
-        nearest = min(self.operating_points, key=lambda vctrl: abs(vctrl - value))
-        self.operating_point = self.operating_points[nearest]
+        pair = (guess - LOCK_SPREAD, guess + LOCK_SPREAD)
+        value = search.fitted_root(zip(pair, self.parallel(error, pair)))
+        if abs(value - guess) > LOCK_REACH:
+            value, _ = search.lock_root(error, value, LOCK_SPREAD, LOCK_ROUNDS - 1, self.parallel)
+        self.start_state = start_state(self.end_states, value)
         return LockPoint.fitted(value, self.tuning)
 
     def gating(self):
@@ -389,6 +471,21 @@ class LoopBench:
         if state["up"] > vdd / 2 or state["dn"] > vdd / 2:
             raise measure.MeasureError("the detector did not reset after an edge pair")
         return state
+
+    def pump_rest(self, band, vctrl):
+        """Node voltages of the disabled pump and its DAC after 5 ns, started with the bias at its tuning state.
+
+        The tuning runs have no pump, so without this the transistor loop run would start the
+        pump and DAC from 0 V (isrc among them, which sits at vdd when the pump is off).
+        """
+        nodes = ["isrc", "isnk"] + [f"{instance}.{net}" for instance, cell in (("xdac", "maistep_dac"),
+                                    ("xpump", "maistep_pump")) for net in inner_nets(self.netlist, cell)]
+        ic = {node: value for node, value in self.start_state.items() if node.startswith(("ibias", "xbias."))}
+        top = PUMP_PATH.format(vdd=self.corner.vdd, vctrl=vctrl)
+        body = drive(self.controls(band), self.corner.vdd, PUMP_BITS)
+        saves = [f"v({node})" for node in nodes]
+        wave = self.simulate("pump_rest", "Disabled pump at rest", body, ic, 5e-9, CLOSED_STEP, saves, top=top)
+        return {node: float(wave[save][-1]) for node, save in zip(nodes, saves)}
 
     def aligned_reference(self, name, title, body, ic, release, top, step, method="trap"):
         """First reference edge that puts the second feedback edge after release step late, and the held period.
@@ -474,27 +571,28 @@ class LoopBench:
             "settle_ns": settled(times, errors, start, "settle") * 1e9,
         }
 
-    def hold(self, band, vctrl, gating):
+    def hold(self, band, lock, gating):
         """The whole core on transistors, started at the lock point after a small phase step.
 
-        One run holds the divider for 20 ns, stops at the first feedback edge after the
-        release and starts the reference there, aimed at the third. The first reference edge
-        meets the second feedback edge and only resets the detector, and the pump is enabled
-        1 ns after it. The ripple's gate then follows the lock detector's window, timed from
-        that reference edge as the logic times it from the edge that enables its pump.
+        The ring path starts from the last points of the tuning runs nearest the lock point,
+        with the filter and vring at the lock point. One run holds the divider until
+        HOLD_RELEASE, stops at the first feedback edge after the release and starts the
+        reference there, aimed at the third. The first reference edge meets the second
+        feedback edge and only resets the detector, and the pump is enabled 1 ns after it.
+        The ripple's gate then follows the lock detector's window, timed from that reference
+        edge as the logic times it from the edge that enables its pump.
         """
         vdd = self.corner.vdd
-        release = 20e-9
+        release = HOLD_RELEASE
         probe_time = 5e-9
         level = vdd / 2
         span = (HOLD_CYCLES + 10) * PERIOD + PERIOD / 2
         idle = f"PULSE(0 {vdd} 1 {EDGE} {EDGE} 1 2)"
         controls = self.controls(band, div_hold=[(0, 1), (release, 0)], pump_en=idle, gate=idle)
-        ic = dict(self.operating_point)
+        ic = dict(self.start_state)
+        ic.update(self.pump_rest(band, lock.vctrl))
         ic.update(self.detector_reset())
-        # Start the ring supply at the lock point: the operating point has the ring at its
-        # metastable level, where it draws far more than when it runs.
-        ic.update(vctrl=vctrl, vc1=vctrl, vring=vctrl)
+        ic.update(vctrl=lock.vctrl, vc1=lock.vctrl, vring=lock.vring)
         # Leave the switching buffers without start levels. With them, the run stopped with
         # "timestep too small" at ff_cold at the first resume after the alters.
         body = (drive(controls, vdd, buffers_start=False).with_reference(1.0, vdd, buffer_start=False) +
@@ -664,7 +762,7 @@ def main(argv=None):
         # Run the settling runs beside the transistor run
         settling = bench.pool.submit(settle_and_compare, bench, band, code, lock)
         if args.bench == "loop":
-            figures.update(bench.hold(band, lock.vctrl, gating.result()))
+            figures.update(bench.hold(band, lock, gating.result()))
             log(f"transistor run done; {blocks.child_seconds():.0f} s of CPU so far")
         figures.update(settling.result())
     except MODEL_ERRORS as error:

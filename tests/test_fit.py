@@ -51,19 +51,19 @@ class RingPath(fit.LoopBench):
         self.divide = 15
         self.target_hz = 3.75e9
         self.tuning = []
-        self.operating_points = {}
-        self.operating_point = {}
+        self.end_states = {}
+        self.start_state = {}
         self.pool = concurrent.futures.ThreadPoolExecutor(fit.WORKERS)
 
     def frequency(self, band, vctrl):
         vring = vctrl + 0.006
         frequency = 3.75e9 + 10e9 * (vring - 0.4531) + 20e9 * (vring - 0.4531) ** 2
         self.tuning.append((vctrl, frequency, 6.4e-3 + 30e-3 * (vring - 0.4531), vring))
-        self.operating_points[vctrl] = {"vctrl": vctrl}
+        self.end_states[vctrl] = {"xreg.vd": vctrl, "xring.n2": vctrl}
         return frequency
 
 
-@pytest.mark.parametrize("guess, runs", [(0.4468, 2), (0.4430, 4), (0.4520, 4)])
+@pytest.mark.parametrize("guess, runs", [(0.4468, 2), (0.4459, 2), (0.4483, 2), (0.4456, 4), (0.4430, 4), (0.4520, 4)])
 def test_lock_point_starts_from_the_bank_estimate(guess, runs):
     print(f"estimate {guess * 1e3:.1f} mV, root 447.1 mV")
     bench = RingPath()
@@ -72,7 +72,17 @@ def test_lock_point_starts_from_the_bank_estimate(guess, runs):
     assert lock.vring == pytest.approx(0.4531, abs=3e-6)
     assert lock.ring_gain == pytest.approx(10e9, rel=0.01)
     assert len(bench.tuning) == runs
-    assert abs(bench.operating_point["vctrl"] - lock.vctrl) <= fit.LOCK_SPREAD
+    assert abs(bench.start_state["xreg.vd"] - lock.vctrl) <= fit.LOCK_SPREAD
+
+
+def test_start_state_comes_from_the_runs_nearest_the_root():
+    bench = RingPath()
+    lock = bench.lock_point(3, 0.4430)
+    nearest = min(bench.end_states, key=lambda vctrl: abs(vctrl - lock.vctrl))
+    print(f"root {lock.vctrl * 1e3:.3f} mV, nearest run {nearest * 1e3:.3f} mV")
+    assert bench.start_state["xring.n2"] == nearest
+    assert bench.start_state["xreg.vd"] == pytest.approx(lock.vctrl, abs=1e-12)
+    assert abs(nearest - 0.4471) < 1e-3 < abs(0.4430 + fit.LOCK_SPREAD - 0.4471)
 
 
 def test_lock_point_fails_far_from_the_estimate():
@@ -177,3 +187,128 @@ def test_static_bits_go_through_a_resistor():
     bare = fit.drive(controls, 0.7, tuple(controls), buffers_start=False)
     assert bare.levels == {"reg_en": 0.7, "band0": 0.0}
     assert bare.with_reference(1e-9, 0.7, buffer_start=False).levels == bare.levels
+
+
+CELLS = """* two cells
+.subckt maistep_restore vdd vss in out
+Cc in bias {100f*cscale} $ coupling
+Rf bias mid {200k*rscale}
+Nmn1 mid bias vss vss nmos_slvt nfin=3 l=20n
+Nmn2 out mid vss vss nmos_slvt nfin=4 l=20n
+Cw_mid mid 0 {cwire}
+.ends maistep_restore
+.subckt maistep_other a b
+Rx a inner 1k
+.ends maistep_other
+"""
+
+
+def test_inner_nets_leave_out_ports_and_ground():
+    print("listing the inner nets of a restorer")
+    assert fit.inner_nets(CELLS, "maistep_restore") == ["bias", "mid"]
+    assert fit.inner_nets(CELLS, "maistep_other") == ["inner"]
+
+
+def test_inner_nets_of_a_missing_or_open_cell_fail():
+    with pytest.raises(fit.spice.SimulationError):
+        fit.inner_nets(CELLS, "maistep_ring")
+    with pytest.raises(fit.spice.SimulationError):
+        fit.inner_nets(CELLS.replace(".ends maistep_other", ""), "maistep_other")
+
+
+def test_ring_state_covers_every_ring_path_instance(monkeypatch):
+    monkeypatch.setattr(fit, "inner_nets", lambda netlist, cell: ["inner"])
+    nodes = fit.ring_state_nodes("")
+    instances = {node.split(".")[0] for node in nodes if "." in node}
+    assert instances == {"xbias", "xpreset", "xreg", "xring", "xrestore_out", "xbuffer", "xrestore_count",
+                         "xripple"}
+    assert {"ibias", "ring_out", "clk_full", "count_clk"} <= set(nodes)
+    assert not {"vctrl", "vc1", "vring"} & set(nodes)
+
+
+def test_start_state_interpolates_the_dc_nodes_alone():
+    print("interpolating the regulator between runs at 446 and 448 mV")
+    states = {0.446: {"xreg.vd": 0.50, "xring.n2": 0.10, "ibias": 0.30},
+              0.448: {"xreg.vd": 0.52, "xring.n2": 0.40, "ibias": 0.31},
+              0.460: {"xreg.vd": 0.70, "xring.n2": 0.20, "ibias": 0.40}}
+    state = fit.start_state(states, 0.4465)
+    assert state["xreg.vd"] == pytest.approx(0.505, abs=1e-12)
+    assert state["ibias"] == pytest.approx(0.3025, abs=1e-12)
+    assert state["xring.n2"] == 0.10
+    state = fit.start_state(states, 0.4475)
+    assert state["xreg.vd"] == pytest.approx(0.515, abs=1e-12)
+    assert state["xring.n2"] == 0.40
+
+    # Extrapolate a little past the pair, and take a single run as it is
+    assert fit.start_state(states, 0.4455)["xreg.vd"] == pytest.approx(0.495, abs=1e-12)
+    assert fit.start_state({0.446: states[0.446]}, 0.447) == states[0.446]
+    with pytest.raises(search.SearchError):
+        fit.start_state({}, 0.447)
+
+
+PUMP_CELLS = """.subckt maistep_dac vdd vss en ibias icp0 icp1 icp2 icp3 isrc isnk
+Nm1 isrc pd vdd vdd pmos_slvt nfin=2 l=20n
+.ends maistep_dac
+.subckt maistep_pump vdd vss en up upb dn dnb isrc isnk vctrl
+Nm2 vctrl up ps vdd pmos_slvt nfin=2 l=20n
+.ends maistep_pump
+"""
+
+
+def test_pump_rest_takes_the_last_point_and_starts_the_bias_alone():
+    print("reading the pump's rest state from a known run")
+    bench = fit.LoopBench.__new__(fit.LoopBench)
+    bench.corner = types.SimpleNamespace(vdd=0.7, folder="run")
+    bench.divide = 15
+    bench.netlist = PUMP_CELLS
+    bench.start_state = {"ibias": 0.31, "xbias.sx": 0.2, "xring.n2": 0.4, "xreg.vd": 0.41}
+    calls = []
+
+    def simulate(name, title, body, ic, stop, step, saves, **options):
+        calls.append((ic, saves, options["top"]))
+        return {save: np.array([0.0, 0.1 * (index + 1)]) for index, save in enumerate(saves)}
+
+    bench.simulate = simulate
+    state = bench.pump_rest(3, 0.447)
+    ic, saves, top = calls[0]
+    assert ic == {"ibias": 0.31, "xbias.sx": 0.2}
+    assert saves == ["v(isrc)", "v(isnk)", "v(xdac.pd)", "v(xpump.ps)"]
+    assert state == {"isrc": 0.1, "isnk": 0.2, "xdac.pd": pytest.approx(0.3), "xpump.ps": 0.4}
+    assert "Vctrl vctrl 0 0.447" in top and "Vupb upb 0 0.7" in top
+
+
+def tuning_bench(folder, end_text):
+    """A bench whose tuning run writes end_text as its last point and a 3.75 GHz clock."""
+    bench = fit.LoopBench.__new__(fit.LoopBench)
+    bench.corner = types.SimpleNamespace(vdd=0.7, folder=folder)
+    bench.divide = 15
+    bench.state_nodes = ["ibias", "xring.n2"]
+    bench.end_states = {}
+    bench.tuning = []
+    bench.has_operating_point = False
+
+    def simulate(name, title, body, ic, stop, step, saves, **options):
+        if end_text is not None:
+            (folder / f"{name}.end").write_text(end_text)
+        time = np.arange(0, 30e-9, 2e-12)
+        clock = np.where(np.sin(2 * np.pi * 3.75e9 * time) > 0, 0.7, 0.0)
+        return {"time": time, "v(clk_out)": clock, "i(vring_sense)": np.full(time.size, 6e-3),
+                "v(vring)": np.full(time.size, 0.45)}
+
+    bench.simulate = simulate
+    return bench
+
+
+def test_tuning_run_keeps_its_last_point(tmp_path):
+    print("keeping the ring path's last point from a tuning run")
+    bench = tuning_bench(tmp_path, "v(ibias)[last] = 3.1e-01\nv(xring.n2)[last] = 4.2e-01\n")
+    value = bench.frequency(3, 0.447)
+    assert value == pytest.approx(3.75e9, rel=1e-4)
+    assert bench.end_states[0.447] == {"ibias": 0.31, "xring.n2": 0.42}
+
+
+@pytest.mark.parametrize("text", [None, "v(ibias)[last] = 3.1e-01\n",
+                                  "v(ibias)[last] = 3.1e-01\nv(xring.n2)[last] = x\n"])
+def test_tuning_run_without_a_whole_last_point_fails(tmp_path, text):
+    with pytest.raises(fit.blocks.FitError):
+        tuning_bench(tmp_path, text).frequency(3, 0.447)

@@ -53,7 +53,7 @@ The figures below come from one run, the clean-clone CI run of commit 13c8d09 (`
 | Worst hold slack, same (flow.hold_slack_ns) | routed layout | 0.021 ns | | | 0 or more |
 | Routing violations (flow.violations) | routed layout | 0 | | | 0 |
 
-The settling run of the loop bench applies a 200 ps phase step at the lock point and runs 400 ns, with the ring and divider fitted at the corner. Before the step it checks the feedback period with the reference held, which must be 4 ns within 500 ppm. The model's settling run starts from the same vctrl and vc1, is aimed the same way, and is measured the same way.
+The settling run of the loop bench applies a 200 ps phase step at the lock point and runs 300 ns, with the ring and divider fitted at the corner. Before the step it checks the feedback period with the reference held, which must be 4 ns within 500 ppm. The model's settling run starts from the same vctrl and vc1, is aimed the same way, and is measured the same way.
 
 | Settling figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -101,10 +101,10 @@ Every target that runs a bench prints the bench's progress while it runs. signof
 
 1. It finds the band from the bank equation, as the spur and duty benches find it (`benches/modelfit.py`): short runs of the ring alone at bands 0, 6, 16 and 31 and vring 0.40, 0.45 and 0.50 V (band 21 as a check), and the regulator's fit at the preset. The band is the one that the logic's search rule picks from counts of the bank equation at the preset (the model's `loop.searched_band`), and the equation's root in that band is the first estimate of the lock point. The count on transistors is judged by the bands, ripple and divider benches and by loop_count.
 2. It sets the pump code from the band's four upper bits through the default pump table.
-3. It finds the lock point, the vctrl at which the ring gives exactly N x 250 MHz, on open-loop runs of the ring path on transistors (bias, preset, filter, regulator, ring, restorers, buffer and ripple). Each round runs two points 1 mV either side of the estimate, 30 ns each, and takes the root of the line through them, until the root lies within that span. Each run also records the ring's mean supply voltage (vring) and current, and straight lines through the points within 20 mV give the ring's frequency and current against vring at the lock point.
-4. The settling run, beside the transistor run: the detector, pump, DAC, bias, filter, preset and regulator on transistors, with the ring and divider as XSPICE models fitted to the tuning runs of step 3. The oscillator's frequency is the lock point's straight line in vring, and its load on the regulator is a current that follows vring. It starts at the lock point and first runs with the reference held, and fails unless the feedback period is 4 ns within 500 ppm (settle_start_ppm). It then applies the first feedback edge 200 ps late and runs 400 ns. It gives the peak phase error after the first zero crossing (peak_error_ps) and the settling time to 10 ps (settle_ns), and fails unless the error has settled before its last 10 reference cycles (360 to 400 ns).
-5. The transistor run: the whole core on transistors at N = 15, started at the lock point with 2 ps steps. The divider is held for 20 ns and then released. ngspice stops at the first feedback edge after the release, and the control script starts the reference there, aimed 5 ps ahead of the third feedback edge. The first reference edge meets the second feedback edge and only resets the detector, and the pump is enabled 1 ns after it. The ripple's gate then follows the lock detector's window, as the logic drives it in lock: a short Icarus run of maistep_ctrl (tb/maistep_window_tb.sv) gives its timing, 3 reference cycles after the edge that enables the pump, open for 16 cycles of every 21, so the ripple counts during the run as it does in the product. The run then goes on for 16 reference cycles, shorter than one whole window, so no count is judged there. It gives the ring cycles per feedback edge (count_error, the difference from N), the change in the error over the first six pumped cycles (correction_ps, positive when the first error was late and shrank), and over the last 10 reference cycles residual_ps (the largest reference-to-feedback edge error), freq_error_ppm (the output frequency error) and power_mw (the core's supply power, regulator and buffer included).
-6. The model's settling run, beside the transistor run after the settling run: the detector, pump and regulator are fitted at the corner as in the model bench, the ring is the lock point's straight line, and the core model starts from the settling run's vctrl and vc1 in Icarus. It runs 400 ns, is aimed and measured as the settling run is, and gives model_peak_error_ps, model_settle_ns, and their differences from the transistor figures in % (peak_error_diff_pct and settle_diff_pct).
+3. It finds the lock point, the vctrl at which the ring gives exactly N x 250 MHz, on open-loop runs of the ring path on transistors (bias, preset, filter, regulator, ring, restorers, buffer and ripple). Each round runs two points 1 mV either side of the estimate, 30 ns each, and takes the root of the line through them, until the root lies within that span. The first root is kept up to 1.41 mV from the estimate, and later ones within the span of their pair. Each run also prints the ring path's nodes at its last point. Each run also records the ring's mean supply voltage (vring) and current, and straight lines through the points within 20 mV give the ring's frequency and current against vring at the lock point.
+4. The settling run, beside the transistor run: the detector, pump, DAC, bias, filter, preset and regulator on transistors, with the ring and divider as XSPICE models fitted to the tuning runs of step 3. The oscillator's frequency is the lock point's straight line in vring, and its load on the regulator is a current that follows vring. It starts at the lock point and first runs with the reference held, and fails unless the feedback period is 4 ns within 500 ppm (settle_start_ppm). It then applies the first feedback edge 200 ps late and runs 300 ns. It gives the peak phase error after the first zero crossing (peak_error_ps) and the settling time to 10 ps (settle_ns), and fails unless the error has settled before its last 10 reference cycles (260 to 300 ns).
+5. The transistor run: the whole core on transistors at N = 15, started at the lock point with 2 ps steps. The ring path starts from the last points of the tuning runs nearest the lock point (the bias, preset and regulator nodes interpolated to the lock point, the others from the nearest run). The pump and DAC start from a 5 ns run of the disabled pump, and the filter and vring at the lock point. The divider is held for 2 ns and then released. ngspice stops at the first feedback edge after the release, and the control script starts the reference there, aimed 5 ps ahead of the third feedback edge. The first reference edge meets the second feedback edge and only resets the detector, and the pump is enabled 1 ns after it. The ripple's gate then follows the lock detector's window, as the logic drives it in lock: a short Icarus run of maistep_ctrl (tb/maistep_window_tb.sv) gives its timing, 3 reference cycles after the edge that enables the pump, open for 16 cycles of every 21, so the ripple counts during the run as it does in the product. The run then goes on for 16 reference cycles, shorter than one whole window, so no count is judged there. It gives the ring cycles per feedback edge (count_error, the difference from N), the change in the error over the first six pumped cycles (correction_ps, positive when the first error was late and shrank), and over the last 10 reference cycles residual_ps (the largest reference-to-feedback edge error), freq_error_ppm (the output frequency error) and power_mw (the core's supply power, regulator and buffer included).
+6. The model's settling run, beside the transistor run after the settling run: the detector, pump and regulator are fitted at the corner as in the model bench, the ring is the lock point's straight line, and the core model starts from the settling run's vctrl and vc1 in Icarus. It runs 300 ns, is aimed and measured as the settling run is, and gives model_peak_error_ps, model_settle_ns, and their differences from the transistor figures in % (peak_error_diff_pct and settle_diff_pct).
 
 The bench runs at most two ngspice or Icarus runs at once, so it needs two cores. The transistor run takes one of them for most of the bench's time, and the settling run, the model's block fits and its Icarus run take the other. The preset's settling time (preset_settle_ns) comes from the model bench, which runs the same preset deck.
 

@@ -154,7 +154,7 @@ Note that most of the ring's response to vdd ripple does not pass through vring.
 
 ### Settling after a phase step
 
-The settling run of the loop bench applies a 200 ps step at the lock point and runs 400 ns, with the ring and divider fitted at the corner (schematic with a fitted oscillator). The model starts from the same state in Icarus.
+The settling run of the loop bench applies a 200 ps step at the lock point and runs 300 ns, with the ring and divider fitted at the corner (schematic with a fitted oscillator). The model starts from the same state in Icarus.
 
 | Settling figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
