@@ -16,35 +16,35 @@ Each block is one hand-written subcircuit in `spice/`, and `spice/maistep_core.s
 
 ## Results
 
-The figures below come from one run, the clean-clone CI run of commit 13c8d09 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner). Later commits changed only documents, the open list, the picture of the routed logic, the layout of two unit tests and the place of the pump's line check, and a clean-clone CI run of a16ba34 gave every figure unchanged. doc/datasheet.md lists the runs behind its plots under Runs behind the figures. The loop, settling, bands, ripple, divider, detector, spur, duty and power figures are from the schematic. The bandwidth, peaking, lock time and supply jitter are from the model, fed by block runs on the schematic at the same corner, and the integrated jitter is an estimate from the noise budget. The logic's slack and routing figures are from the routed layout of the stock flow. No analog figure comes from an extracted layout, which does not exist.
+The figures below come from one run, the clean-clone CI run of commit 5e43cb9 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner). Later commits changed only documents and the open list. doc/datasheet.md lists the runs behind its plots under Runs behind the figures. The loop, settling, bands, ripple, divider, detector, spur, duty and power figures are from the schematic. The bandwidth, peaking, lock time and supply jitter are from the model, fed by block runs on the schematic at the same corner, and the integrated jitter is an estimate from the noise budget. The logic's slack and routing figures are from the routed layout of the stock flow. No analog figure comes from an extracted layout, which does not exist.
 
 | Figure | Source | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.59 ps | 2.65 ps | 6.79 ps | 10 ps or less |
-| Output frequency error, same cycles (freq_error_ppm) | schematic | 63.1 ppm | 1.6 ppm | 40.7 ppm | 100 ppm or less |
+| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.91 ps | 2.49 ps | 3.07 ps | 10 ps or less |
+| Output frequency error, same cycles (freq_error_ppm) | schematic | 19.3 ppm | 13.9 ppm | 63.6 ppm | 100 ppm or less |
 | Supply power, same cycles (power_mw) | schematic | 4.88 mW | 3.92 mW | 6.63 mW | 20 mW or less (tt) |
 | Ring cycles per feedback edge, minus N (count_error) | schematic | 0 | 0 | 0 | 0 |
-| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.26 ps | 3.25 ps | 7.41 ps | 1 ps or more |
+| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 4.14 ps | 2.31 ps | 5.55 ps | 1 ps or more |
 | Preset, both filter nodes within 10 mV of 0.45 V (model bench's preset_settle_ns) | schematic | 23.1 ns | 50.5 ns | 11.4 ns | 80 ns or less |
 | Band chosen by the search rule on the bank equation (band) | schematic | 3 | 0 | 8 |  |
 | Pump code from the table (icp_code) | schematic | 6 | 6 | 5 |  |
 | Lock point (vctrl_lock_mv) | schematic | 446.99 mV | 451.37 mV | 448.92 mV | 0.40 to 0.50 V |
-| Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.63 GHz/V | 8.44 GHz/V | 11.29 GHz/V |  |
-| Worst margin of N = 8 to 15 inside a band, 4 points (cover_margin_pct) | schematic | 41.8 % | 40.4 % | 30.2 % | 0 % or more |
+| Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.66 GHz/V | 8.44 GHz/V | 11.29 GHz/V |  |
+| Worst margin of N = 8 to 15 inside a band, 4 points (cover_margin_pct) | schematic | 41.8 % | 40.4 % | 30.3 % | 0 % or more |
 | Least overlap of adjacent bands, 4 points (overlap_pct) | schematic | 77.4 % | 73.2 % | 82.2 % | 25 % or more |
 | Ripple count and logic decode error, ring at its fastest, 4 points (ripple count_error) | schematic | 0 | 0 | 0 | 0 |
 | Ring at its fastest, band 0 and vctrl 0.55 V, 4 points (ring_ghz) | schematic | 4.90 to 5.68 GHz | 4.44 to 5.16 GHz | 5.15 to 5.96 GHz |  |
 | Divider count error at N = 8 and 15, 4 points (divider count_error) | schematic | 0 | 0 | 0 | 0 |
 | Reference spur (spur_dbc) | schematic | -90.5 dBc | -101.4 dBc | -84.2 dBc | -35 dBc or less |
 | Reference spur with rscale and cscale at 1.2 (ref_spur_passives_high, the project's own row) | schematic |  |  | -90.9 dBc | -35 dBc or less |
-| Output duty cycle, 30 mismatch seeds (duty_pct) | schematic | 50.22 to 51.71 % | 50.31 to 51.83 % | 50.18 to 51.64 % | 45 to 55 % |
-| Supply-induced jitter, 10 mV peak-to-peak, worst of 1 to 100 MHz (jitter_pp_ps, at worst_mhz) | model | 2.95 ps (3.57 MHz) | 2.75 ps (4.51 MHz) | 0.75 ps (10 MHz) | 40 ps or less (stretch 25) |
+| Output duty cycle, 30 mismatch seeds (duty_pct) | schematic | 50.15 to 51.82 % | 50.19 to 52.02 % | 50.16 to 51.68 % | 45 to 55 % |
+| Supply-induced jitter, 10 mV peak-to-peak, worst of 1 to 100 MHz (jitter_pp_ps, at worst_mhz) | model | 2.95 ps (3.57 MHz) | 2.75 ps (4.52 MHz) | 0.74 ps (10 MHz) | 40 ps or less (stretch 25) |
 | Integrated jitter, 100 kHz to 125 MHz at 3.75 GHz (jitter_ps) | estimate (BSIM-CMG default noise coefficients) | 2.03 ps |  |  | 4 ps or less (stretch 3.5) |
 | Same, every device's flicker density raised tenfold (jitter_flicker10_ps) | estimate, a sensitivity | 2.07 ps |  |  | none |
 | Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 12.19 to 17.37 MHz | 15.07 to 19.53 MHz | 10.70 to 16.51 MHz | 8 to 20 MHz |
 | Closed-loop peaking, same points (peaking_db) | model | 1.60 dB | 1.90 dB | 1.60 dB | 2 dB or less |
-| Lock from enable, band search included, every N (lock_us) | model | 0.88 to 0.97 us | 0.90 to 1.30 us | 0.73 to 0.86 us | 2 us or less |
-| Regulator bandwidth, fitted (reg_bw_mhz) | schematic | 138.6 MHz | 35.6 MHz | 303.9 MHz | 100 to 150 MHz (budget) |
+| Lock from enable, band search included, every N (lock_us) | model | 0.88 to 0.98 us | 0.90 to 1.30 us | 0.73 to 0.86 us | 2 us or less |
+| Regulator bandwidth, fitted (reg_bw_mhz) | schematic | 138.6 MHz | 35.5 MHz | 303.8 MHz | 100 to 150 MHz (budget) |
 | Detector-and-pump gain within 2 ps of zero, as % of the gain at 10 to 20 ps (gain_near_zero_pct) | schematic | 107.4 % | 109.7 % | 107.6 % | 85 % or more (the project's own row) |
 | Up and down current of the detector and pump at code 5 (up_gain_ua, dn_gain_ua) | schematic | 24.51, 24.72 uA | 26.28, 26.57 uA | 26.43, 26.81 uA | 20.4 to 27.6 uA (the project's own rows) |
 | Failed checks of the logic testbench, 28 cases (logic.failures) | logic and model | 0 | | | 0 |
@@ -57,15 +57,15 @@ The settling run of the loop bench applies a 200 ps phase step at the lock point
 
 | Settling figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Held feedback period against 4 ns (settle_start_ppm) | +27.0 ppm | -135.8 ppm | -28.6 ppm | 500 ppm or less |
-| Peak error after the first zero crossing, transistors (peak_error_ps) | 23.22 ps | 23.13 ps | 32.23 ps |  |
-| Same, model (model_peak_error_ps) | 22.44 ps | 21.84 ps | 33.14 ps |  |
-| Difference (peak_error_diff_pct) | 3.3 % | 5.6 % | 2.8 % | 20 % or less |
+| Held feedback period against 4 ns (settle_start_ppm) | +26.3 ppm | -135.8 ppm | -29.0 ppm | 500 ppm or less |
+| Peak error after the first zero crossing, transistors (peak_error_ps) | 23.21 ps | 23.13 ps | 32.23 ps |  |
+| Same, model (model_peak_error_ps) | 22.40 ps | 21.84 ps | 33.12 ps |  |
+| Difference (peak_error_diff_pct) | 3.5 % | 5.6 % | 2.8 % | 20 % or less |
 | Time until the error stays within 10 ps, transistors (settle_ns) | 180 ns | 164 ns | 184 ns |  |
 | Same, model (model_settle_ns) | 184 ns | 184 ns | 184 ns |  |
 | Difference (settle_diff_pct) | 2.2 % | 12.2 % | 0.0 % | 20 % or less |
 
-The settling time at ss_hot is the thinnest of the model's agreements. Its 10 ps crossing comes late on a slow tail, so a small difference moves it by several cycles. With doubled wire loads the same comparison read 34.4 % with the pump table of the time (doc/wire_loads.md). The peaking at ss_hot (1.90 dB, N = 12) comes from the regulator's lag, whose bandwidth at ss_hot is 35.6 MHz against the 100 to 150 MHz of its budget. The model takes the pump current in its loop equations times the detector's measured gain near zero phase error (near_gain_pct, 108 to 110 %), because that gain sets the loop in lock.
+The settling time at ss_hot is the thinnest of the model's agreements. Its 10 ps crossing comes late on a slow tail, so a small difference moves it by several cycles. With doubled wire loads the same comparison read 34.4 % with the pump table of the time (doc/wire_loads.md). The peaking at ss_hot (1.90 dB, N = 12) comes from the regulator's lag, whose bandwidth at ss_hot is 35.5 MHz against the 100 to 150 MHz of its budget. The model takes the pump current in its loop equations times the detector's measured gain near zero phase error (near_gain_pct, 108 to 110 %), because that gain sets the loop in lock.
 
 The logic's rows run in Icarus or in the flow at no transistor corner, so their figures stand in the tt column. The flow's figures come from the flow bench of the same run. The open list in `signoff/pending` holds the budgets that the measurements missed and the cases of the corner crossings.
 
@@ -76,7 +76,7 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 | Command | What it does |
 |---|---|
 | `make` | runs the loop bench at the typical corner, printing its progress and then its figures |
-| `make test` | runs the unit tests and the lint, then `signoff run signoff/maistep.toml` at every corner, then prints the open list and the failed items that are not on it (this is what CI runs; about 44 to 49 minutes on 8 cores and 267 to 288 CPU minutes, as the note "CI time on 8 and on 2 cores" in doc/notes gives) |
+| `make test` | runs the unit tests and the lint, then `signoff run signoff/maistep.toml` at every corner, then prints the open list and the failed items that are not on it (this is what CI runs; about 39 minutes on 8 cores and 220 CPU minutes, as the note "CI time on 8 and on 2 cores" in doc/notes gives) |
 | `make unit` | runs the unit tests of the measurement code alone |
 | `make model` | runs the model bench at the typical corner: the block fits, bandwidth, peaking and lock time |
 | `make logic` | runs the logic's reset test and its testbench around the models |
@@ -91,7 +91,7 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 | `make wire-loads` | reruns every row with doubled wire loads (`-D cwire=0.3f`) and compares it with the last sign-off run (doc/wire_loads.md) |
 | `make failed` | lists the items of the last sign-off run that failed and are not on the open list |
 
-Every target that runs a bench prints the bench's progress while it runs. signoff keeps each run's progress in its log (command.log of a command bench, the deck's own lines in run.log), and `benches/follow.py` prints what those logs gain until signoff returns, each line behind its corner or point. The loop bench takes about 20 minutes of wall time a corner on 2 cores.
+Every target that runs a bench prints the bench's progress while it runs. signoff keeps each run's progress in its log (command.log of a command bench, the deck's own lines in run.log), and `benches/follow.py` prints what those logs gain until signoff returns, each line behind its corner or point. The loop bench takes about 16 minutes of wall time a corner on 2 cores.
 
 `signoff sim signoff/maistep.toml loop --corner tt` runs the loop bench at one corner while you work, without the progress. Its decks, logs and waveforms stay in `build/signoff/`.
 

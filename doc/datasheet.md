@@ -77,33 +77,33 @@ Every figure in this section comes from the sign-off run listed under Runs behin
 
 | Figure | Source | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.59 ps | 2.65 ps | 6.79 ps | 10 ps or less |
-| Output frequency error, same cycles (freq_error_ppm) | schematic | 63.1 ppm | 1.6 ppm | 40.7 ppm | 100 ppm or less |
+| Reference-to-feedback edge error, last 10 reference cycles (residual_ps) | schematic | 2.91 ps | 2.49 ps | 3.07 ps | 10 ps or less |
+| Output frequency error, same cycles (freq_error_ppm) | schematic | 19.3 ppm | 13.9 ppm | 63.6 ppm | 100 ppm or less |
 | Supply power, same cycles (power_mw) | schematic | 4.88 mW | 3.92 mW | 6.63 mW | 20 mW or less (tt) |
 | Ring cycles per feedback edge, minus N (count_error) | schematic | 0 | 0 | 0 | 0 |
 | First pumped error after the 5 ps step (first_error_ps) | schematic | 4.47 ps | 1.11 ps | 1.92 ps |  |
-| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 5.26 ps | 3.25 ps | 7.41 ps | 1 ps or more |
+| Error pulled in over the first six pumped cycles (correction_ps) | schematic | 4.14 ps | 2.31 ps | 5.55 ps | 1 ps or more |
 | Preset, both filter nodes within 10 mV of 0.45 V (preset_settle_ns) | schematic | 23.1 ns | 50.5 ns | 11.4 ns | 80 ns or less |
 | Band chosen by the search rule on the bank equation (band) | schematic | 3 | 0 | 8 |  |
 | Pump code from the table (icp_code) | schematic | 6 | 6 | 5 |  |
 | Lock point (vctrl_lock_mv) | schematic | 446.99 mV | 451.37 mV | 448.92 mV | 0.40 to 0.50 V |
 | Ring supply at the lock point (vring_lock_mv) | schematic | 449.81 mV | 459.82 mV | 450.24 mV |  |
-| Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.63 GHz/V | 8.44 GHz/V | 11.29 GHz/V |  |
+| Ring gain at the lock point (kvco_ghz_per_v) | schematic | 10.66 GHz/V | 8.44 GHz/V | 11.29 GHz/V |  |
 | Ring current at the lock point (ring_current_ma) | schematic | 6.39 mA | 5.29 mA | 8.42 mA |  |
 | Closed-loop bandwidth, every N, rscale and cscale (bw_mhz) | model | 12.19 to 17.37 MHz | 15.07 to 19.53 MHz | 10.70 to 16.51 MHz | 8 to 20 MHz |
 | Closed-loop peaking, same points (peaking_db) | model | 1.60 dB | 1.90 dB | 1.60 dB | 2 dB or less |
-| Lock from enable, band search included, every N (lock_us) | model | 0.88 to 0.97 us | 0.90 to 1.30 us | 0.73 to 0.86 us | 2 us or less |
+| Lock from enable, band search included, every N (lock_us) | model | 0.88 to 0.98 us | 0.90 to 1.30 us | 0.73 to 0.86 us | 2 us or less |
 | Reference spur (spur_dbc) | schematic | -90.5 dBc | -101.4 dBc | -84.2 dBc | -35 dBc or less |
 | Reference spur with rscale and cscale at 1.2 (ref_spur_passives_high, the project's own row) | schematic |  |  | -90.9 dBc | -35 dBc or less |
 | Detector-and-pump gain within 2 ps of zero, as % of the gain at 10 to 20 ps (gain_near_zero_pct) | schematic | 107.4 % | 109.7 % | 107.6 % | 85 % or more (the project's own row) |
 | Up and down current of the detector and pump at code 5 (up_gain_ua, dn_gain_ua) | schematic | 24.51, 24.72 uA | 26.28, 26.57 uA | 26.43, 26.81 uA | 20.4 to 27.6 uA (the project's own rows) |
-| Output duty cycle at 3.75 GHz into 10 fF, 30 mismatch seeds (duty_pct) | schematic | 50.22 to 51.71 % | 50.31 to 51.83 % | 50.18 to 51.64 % | 45 to 55 % |
-| Supply-induced jitter, 10 mV peak-to-peak, worst of 1 to 100 MHz (jitter_pp_ps) | model | 2.95 ps at 3.57 MHz | 2.75 ps at 4.51 MHz | 0.75 ps at 10 MHz | 40 ps or less (stretch 25) |
+| Output duty cycle at 3.75 GHz into 10 fF, 30 mismatch seeds (duty_pct) | schematic | 50.15 to 51.82 % | 50.19 to 52.02 % | 50.16 to 51.68 % | 45 to 55 % |
+| Supply-induced jitter, 10 mV peak-to-peak, worst of 1 to 100 MHz (jitter_pp_ps) | model | 2.95 ps at 3.57 MHz | 2.75 ps at 4.52 MHz | 0.74 ps at 10 MHz | 40 ps or less (stretch 25) |
 | Integrated jitter, 100 kHz to 125 MHz at 3.75 GHz (jitter_ps) | estimate (BSIM-CMG default noise coefficients) | 2.03 ps |  |  | 4 ps or less (stretch 3.5) |
 
 The first pumped error differs from the 5 ps step because the reference is aimed from the feedback edge one period earlier, and the whole core runs a little off the ring path's tuned frequency. The error then settles to the static offset of the detector and pump (about -2.7 ps at tt), and the frequency error is read while it is still settling.
 
-The peaking at ss_hot leaves 0.10 dB of margin (1.90 dB at N = 12, band 4, code 5). It comes from the regulator's phase lag, whose bandwidth at ss_hot is 35.6 MHz against the 100 to 150 MHz of its budget. The bandwidth at ss_hot reaches 19.54 MHz at N = 13 (band 2, code 6), 0.46 MHz inside the limit. Both are taken with the detector's gain near zero phase error, which is 108 to 110 % of the DC pump current (near_gain_pct), because that gain sets the loop in lock.
+The peaking at ss_hot leaves 0.10 dB of margin (1.90 dB at N = 12, band 4, code 5). It comes from the regulator's phase lag, whose bandwidth at ss_hot is 35.5 MHz against the 100 to 150 MHz of its budget. The bandwidth at ss_hot reaches 19.54 MHz at N = 13 (band 2, code 6), 0.46 MHz inside the limit. Both are taken with the detector's gain near zero phase error, which is 108 to 110 % of the DC pump current (near_gain_pct), because that gain sets the loop in lock.
 
 ### Bands, counters and the output clock
 
@@ -111,7 +111,7 @@ The bands, ripple and divider benches run at -20 and 110 C and at 0.665 and 0.73
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Worst margin of any N inside its best band, as % of the band's span (cover_margin_pct) | 41.8 % (N = 13) | 40.4 % (N = 12) | 30.2 % (N = 8, band 31) | 0 % or more |
+| Worst margin of any N inside its best band, as % of the band's span (cover_margin_pct) | 41.8 % (N = 13) | 40.4 % (N = 12) | 30.3 % (N = 8, band 31) | 0 % or more |
 | Least overlap of adjacent bands, as % of the narrower span (overlap_pct) | 77.4 % | 73.2 % | 82.2 % | 25 % or more |
 | Ring at its fastest, band 0 and vctrl 0.55 V (ring_ghz) | 4.90 to 5.68 GHz | 4.44 to 5.16 GHz | 5.15 to 5.96 GHz |  |
 | Ripple count error over a 64 ns window read after 40 ns of closed gate, and the logic's decode at 127 to 129 and 239 to 241 | 0 | 0 | 0 | 0 |
@@ -158,9 +158,9 @@ The settling run of the loop bench applies a 200 ps step at the lock point and r
 
 | Settling figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Held feedback period against 4 ns (settle_start_ppm) | +27.0 ppm | -135.8 ppm | -28.6 ppm | 500 ppm or less |
-| Peak error after the first zero crossing (peak_error_ps) | 23.22 ps | 23.13 ps | 32.23 ps |  |
-| Model against schematic, peak error (peak_error_diff_pct) | 3.3 % | 5.6 % | 2.8 % | 20 % or less |
+| Held feedback period against 4 ns (settle_start_ppm) | +26.3 ppm | -135.8 ppm | -29.0 ppm | 500 ppm or less |
+| Peak error after the first zero crossing (peak_error_ps) | 23.21 ps | 23.13 ps | 32.23 ps |  |
+| Model against schematic, peak error (peak_error_diff_pct) | 3.5 % | 5.6 % | 2.8 % | 20 % or less |
 | Time until the error stays within 10 ps (settle_ns) | 180 ns | 164 ns | 184 ns |  |
 | Model against schematic, settling time (settle_diff_pct) | 2.2 % | 12.2 % | 0.0 % | 20 % or less |
 
@@ -174,7 +174,7 @@ The model bench's block fits (schematic):
 |---|---|---|---|
 | Detector reset pulse (pfd_reset_ps) | 53.6 ps | 57.5 ps | 43.2 ps |
 | Detector gain near zero phase error, both sides (near_gain_pct) | 108.1 % | 109.9 % | 108.7 % |
-| Regulator bandwidth with the ring's load (reg_bw_mhz) | 138.6 MHz | 35.6 MHz | 303.9 MHz |
+| Regulator bandwidth with the ring's load (reg_bw_mhz) | 138.6 MHz | 35.5 MHz | 303.8 MHz |
 | Regulator offset, vring - vctrl (reg_offset_mv) | 2.69 mV | 8.26 mV | 1.19 mV |
 | Bank equation error on band 21, which the fit leaves out (ring_check_error_pct) | 0.37 % | 0.58 % | 0.22 % |
 
@@ -201,7 +201,7 @@ Each block's shortest bench was also run once, outside CI, at the crossings that
 
 maistep_ctrl goes through the kit's stock OpenROAD flow for ASAP7 by one script (`python3 -m benches.flow`, flow/README.md), which synthesises at the slow library corner, repairs at the slow and fast corners and times the routed, extracted layout at each corner alone with a 5 % derate. clk_ref is constrained at 250 MHz, and q2 and fb at 1340 ps, the ring's fastest over 8 (5.97 GHz in the ripple bench at ff_cold, -20 C and 0.735 V at half its step). The count's read and the loss flag cross to clk_ref as static reads and through a synchroniser, and their constraints give the reasons.
 
-| Figure (routed layout, flow bench of the CI run of 13c8d09) | Slow corner | Fast corner | Limit |
+| Figure (routed layout, flow bench of the CI run of 5e43cb9) | Slow corner | Fast corner | Limit |
 |---|---|---|---|
 | Worst setup slack (setup_slack_ns) | 0.430 ns | 0.553 ns | 0 or more |
 | Worst hold slack (hold_slack_ns) | 0.026 ns | 0.021 ns | 0 or more |
@@ -233,7 +233,7 @@ Transistor footprints take the kit's 27 nm fin pitch and 54 nm gate pitch, with 
 
 ## Runs behind the figures
 
-Every figure of the Performance section comes from one run, the clean-clone CI run of commit 13c8d09 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner, on the schematic), with the code of that commit. Later commits changed only documents, the open list, the picture of the routed logic, the layout of two unit tests and the place of the pump's line check, and a clean-clone CI run of a16ba34 gave every figure unchanged, so its figures stand for them. The plots name their own runs:
+Every figure of the Performance section comes from one run, the clean-clone CI run of commit 5e43cb9 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner, on the schematic), with the code of that commit. Later commits changed only documents and the open list. The plots name their own runs:
 
 | Figure | Run |
 |---|---|
@@ -241,7 +241,7 @@ Every figure of the Performance section comes from one run, the clean-clone CI r
 | Phase error after a step at tt | `signoff sim signoff/maistep.toml loop --corner tt -j 2` on the working tree of 2026-12-21 (the loop bench of ae4f2c6) |
 | Phase noise by source | `signoff sim signoff/maistep.toml budget --corner tt -j 1` on the working tree of 2026-12-21 (the budget bench of ae4f2c6) |
 | Lock from enable | the model bench at tt of commit 272526e |
-| Routed control logic and its slack | the flow bench in the clean-clone CI run of 13c8d09 |
+| Routed control logic and its slack | the picture from the flow bench in the clean-clone CI run of 13c8d09, and the slack from that of 5e43cb9, which routed the same logic with the same figures |
 
 ## Open items
 

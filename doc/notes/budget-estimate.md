@@ -10,7 +10,7 @@ The regulator's load in its noise run is the ring's supply current in the search
 
 ## Results
 
-The run is build/work/noise/budget_tt/spec/budget/tt (`signoff sim signoff/maistep.toml budget --corner tt -j 1 --out build/work/noise/budget_tt`, working tree of 2026-12-21, schematic). It took 390 s of CPU (user plus system) and 6.6 min of wall time on a shared machine, against 432 s and 7.3 min for the bench before the flicker sensitivity was added, on the same shared machine. An earlier run on a quiet machine took 184 s. The clean-clone CI run of commit 13c8d09, with the kick run at 2 ps and the band bits held through resistors (the note "CPU of the supply and budget benches"), gave 2.03 ps and 2.07 ps with the flicker raised tenfold, in about 2.7 CPU minutes. Every estimate uses BSIM-CMG's default noise coefficients.
+The run is build/work/noise/budget_tt/spec/budget/tt (`signoff sim signoff/maistep.toml budget --corner tt -j 1 --out build/work/noise/budget_tt`, working tree of 2026-12-21, schematic). It took 390 s of CPU (user plus system) and 6.6 min of wall time on a shared machine, against 432 s and 7.3 min for the bench before the flicker sensitivity was added, on the same shared machine. An earlier run on a quiet machine took 184 s. The clean-clone CI run of commit 13c8d09, with the kick run at 2 ps and the band bits held through resistors (the note "CPU of the supply and budget benches"), gave 2.03 ps and 2.07 ps with the flicker raised tenfold, in about 2.7 CPU minutes. The clean-clone CI run of commit 5e43cb9 gave the same 2.03 ps and 2.07 ps in about 2.4 CPU minutes. Every estimate uses BSIM-CMG's default noise coefficients.
 
 | Source | Allocation (ps) | Estimate (ps) | Flicker raised tenfold (ps) |
 |---|---|---|---|

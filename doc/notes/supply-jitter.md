@@ -50,7 +50,7 @@ The results below are schematic runs of `signoff sim signoff/maistep.toml supply
 | ss_hot | 3.707 GHz, band 0 | 15.68 MHz | 4.51 MHz | 2.76 ps | 2.94 ps | +0.025 ps (0.9 %) | 8.8 min |
 | ff_cold | 3.758 GHz, band 8 | 10.17 MHz | 10 MHz (tone) | 0.77 ps | 0.69 ps | -0.040 ps (5.5 %) | 8.7 min |
 
-The row (40 ps) and its stretch (25 ps) are met at every corner. The CPU column is User plus System time of the whole `signoff sim` command under `/usr/bin/time`, on a machine shared with other runs. In the clean-clone CI run of commit 13c8d09, after the cuts of the note "CPU of the supply and budget benches", the bench gave 2.95 ps at 3.57 MHz (tt), 2.75 ps at 4.51 MHz (ss_hot) and 0.75 ps at its 10 MHz tone (ff_cold), with the fit missing the tones by 1.3, 0.9 and 6.2 %, in about 4.3 CPU minutes a corner.
+The row (40 ps) and its stretch (25 ps) are met at every corner. The CPU column is User plus System time of the whole `signoff sim` command under `/usr/bin/time`, on a machine shared with other runs. In the clean-clone CI run of commit 13c8d09, after the cuts of the note "CPU of the supply and budget benches", the bench gave 2.95 ps at 3.57 MHz (tt), 2.75 ps at 4.51 MHz (ss_hot) and 0.75 ps at its 10 MHz tone (ff_cold), with the fit missing the tones by 1.3, 0.9 and 6.2 %, in about 4.3 CPU minutes a corner. In the clean-clone CI run of commit 5e43cb9, with the ring bank's inner bands shortened and the tone run's wait run on its own (the note "Shorter ring bank, detector deck and supply wait"), it gave 2.95 ps at 3.57 MHz (tt), 2.75 ps at 4.52 MHz (ss_hot) and 0.74 ps at its 10 MHz tone (ff_cold), with the fit missing the tones by 1.3, 0.9 and 4.7 %, in about 3.5 CPU minutes a corner. The README and the datasheet give the figures of that run.
 
 | Regulator rejection (dB) | 1 MHz | 3 MHz | 10 MHz | 30 MHz | 100 MHz |
 |---|---|---|---|---|---|
