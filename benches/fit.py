@@ -386,10 +386,7 @@ class LoopBench:
         def error(vctrl):
             return self.frequency(band, vctrl) / self.target_hz - 1
 
-        pair = (guess - LOCK_SPREAD, guess + LOCK_SPREAD)
-        value = search.fitted_root(zip(pair, self.parallel(error, pair)))
-        if abs(value - guess) > LOCK_REACH:
-            value, _ = search.lock_root(error, value, LOCK_SPREAD, LOCK_ROUNDS - 1, self.parallel)
+        value, _ = search.lock_root(error, guess, LOCK_SPREAD, LOCK_ROUNDS, self.parallel, first_reach=LOCK_REACH)
         self.start_state = start_state(self.end_states, value)
         return LockPoint.fitted(value, self.tuning)
 

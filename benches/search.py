@@ -72,23 +72,27 @@ def fitted_root(points):
     return float(-offset / slope)
 
 
-def lock_root(error_of, guess, spread, rounds, evaluate=map):
+def lock_root(error_of, guess, spread, rounds, evaluate=map, first_reach=None):
     """Root of error_of near guess from pairs of runs spread either side of it.
 
     Each round runs guess - spread and guess + spread and takes the root of the line
-    through them, until the root lies within that span. evaluate(error_of, points) may
-    run the pair side by side. Returns the root and every (point, error) that was run.
+    through them, until the root lies within that span, or within first_reach of the
+    first estimate where that is given. evaluate(error_of, points) may run the pair side
+    by side. Returns the root and every (point, error) that was run.
     """
-    if not spread > 0 or rounds < 1:
-        raise SearchError("the lock search needs a positive spread and one or more rounds")
+    if not spread > 0 or rounds < 1 or (first_reach is not None and not first_reach >= spread):
+        raise SearchError("the lock search needs a positive spread, a first reach of at least the spread "
+                          "and one or more rounds")
     runs = []
+    reach = spread if first_reach is None else first_reach
     for _ in range(rounds):
         trial = (guess - spread, guess + spread)
         points = list(zip(trial, evaluate(error_of, trial)))
         runs += points
         value = fitted_root(points)
-        if abs(value - guess) <= spread:
+        if abs(value - guess) <= reach:
             return value, runs
         guess = value
+        reach = spread
     raise SearchError(f"the root did not fall within {spread * 1e3:.2f} mV of its estimate in {rounds} rounds, "
                       f"last {value * 1e3:.3f} mV")

@@ -101,6 +101,19 @@ def test_lock_root_moves_the_span_to_a_far_root():
     assert value == pytest.approx(0.4512, abs=2e-6)
 
 
+@pytest.mark.parametrize("root, pairs", [(0.4482, 1), (0.4458, 1), (0.4486, 2), (0.4454, 2)])
+def test_lock_root_keeps_a_first_root_within_its_reach(root, pairs):
+    print(f"root {root * 1e3:.1f} mV, estimate 447.0 mV, spread 1 mV, first reach 1.41 mV")
+    value, runs = search.lock_root(ring_error(root), 0.4470, 1e-3, 3, first_reach=1.41e-3)
+    assert value == pytest.approx(root, abs=1e-9)
+    assert len(runs) == 2 * pairs
+
+
+def test_lock_root_reach_needs_the_spread():
+    with pytest.raises(search.SearchError):
+        search.lock_root(ring_error(0.4471), 0.4470, 1e-3, 3, first_reach=0.5e-3)
+
+
 def test_lock_root_follows_a_falling_error():
     value, _ = search.lock_root(ring_error(0.4531, gain=-3.0), 0.4525, 1e-3, 3)
     assert value == pytest.approx(0.4531, abs=1e-9)
