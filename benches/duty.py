@@ -303,30 +303,11 @@ def read_state(path):
     Internal device nodes, branch currents and the nodes of sources are left out.
     """
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            last = None
-            for line in handle:
-                if line.strip():
-                    last = line
-    except OSError as error:
-        raise DutyError(f"cannot read {path}: {error}") from error
-    if not header or last is None:
-        raise DutyError(f"{path}: no header or no data")
-    values = last.split()
-    if len(values) != len(header):
-        raise DutyError(f"{path}: the last row holds {len(values)} values for {len(header)} names")
-    state = {}
-    for name, text in zip(header, values):
-        name = name.lower()
-        if name.startswith("v(") and name.endswith(")"):
-            name = name[2:-1]
-        if name == "time" or "#" in name or name.endswith("_source") or name in SUPPLY_NODES:
-            continue
-        try:
-            state[name] = float(text)
-        except ValueError as error:
-            raise DutyError(f"{path}: unparsed value {text} of {name}") from error
+        voltages = measure.final_voltages(path)
+    except measure.MeasureError as error:
+        raise DutyError(str(error)) from error
+    state = {name: value for name, value in voltages.items()
+             if not name.endswith("_source") and name not in SUPPLY_NODES}
     if not {"ring_out", "xrestore_out.bias", "clk_out"} <= set(state):
         raise DutyError(f"{path}: ring_out, xrestore_out.bias or clk_out is missing")
     return state

@@ -37,6 +37,22 @@ def read_wrdata(path, names, scale="time"):
     return result
 
 
+def final_voltages(path):
+    """Every node voltage at the last point of an ngspice wrdata file of all vectors, by its name in the header.
+
+    Branch currents and the device models' inner nodes, whose names hold '#', are left out, and
+    so is the time vector, which a wrdata of all vectors writes again after its first column.
+    """
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    names = [name.lower() for name in header[1:] if "#" not in name and name.lower() != "time"]
+    wave = read_wrdata(path, names)
+    return {name: float(wave[name][-1]) for name in names}
+
+
 def crossings(time, value, level, edge):
     """Times at which value crosses level, interpolated, for edge 'rise' or 'fall'."""
     if edge not in ("rise", "fall"):

@@ -286,22 +286,15 @@ def settled_state(path):
     Branch currents and the models' inner nodes are left out, because they follow the node voltages.
     """
     try:
-        with open(path) as handle:
-            names = handle.readline().split()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from error
-    if not names or names[0] != "time":
-        raise BenchError(f"{path}: no 'time' header line")
-    nodes = [name for name in names[1:] if "#" not in name and "(" not in name and name not in SOURCE_NODES
-             and not name.startswith("tone")]
-    missing = [name for name in CARRIED if name not in nodes]
-    if missing:
-        raise BenchError(f"{path}: no column {', '.join(missing)}")
-    try:
-        wave = measure.read_wrdata(path, nodes + ["vdd"])
+        voltages = measure.final_voltages(path)
     except measure.MeasureError as error:
         raise BenchError(str(error)) from error
-    return {name: float(wave[name][-1]) for name in nodes}, float(wave["vdd"][-1])
+    state = {name: value for name, value in voltages.items()
+             if "(" not in name and name not in SOURCE_NODES and not name.startswith("tone")}
+    missing = [name for name in CARRIED if name not in state] + ([] if "vdd" in voltages else ["vdd"])
+    if missing:
+        raise BenchError(f"{path}: no column {', '.join(missing)}")
+    return state, voltages["vdd"]
 
 
 def check_start(wave, state, vdd_last, vdd):

@@ -150,3 +150,28 @@ def test_lock_time_fails_on_a_missing_feedback_edge_or_an_early_start():
         measure.lock_time(20e-9, ref, np.delete(ref, 290), 10e-12, 200e-9)
     with pytest.raises(measure.MeasureError):
         measure.lock_time(500e-9, ref, ref, 10e-12, 200e-9)
+
+
+ALL_VECTORS = """time band0 vdd n.xring.nmn1#di vring#branch xring.n2 time
+0 0.7 0.7 0.05 -0.006 0.1 0
+1e-9 0.69 0.71 0.06 -0.007 0.4 1e-9
+"""
+
+
+def test_final_voltages_take_the_last_point_of_every_node(tmp_path):
+    path = tmp_path / "state.txt"
+    path.write_text(ALL_VECTORS)
+    voltages = measure.final_voltages(path)
+    print(f"voltages: {voltages}")
+    assert voltages == {"band0": 0.69, "vdd": 0.71, "xring.n2": 0.4}
+
+
+def test_final_voltages_fail_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.final_voltages(tmp_path / "absent.txt")
+    path = tmp_path / "state.txt"
+    for text in (ALL_VECTORS.replace("0.4 1e-9", "0.4"), ALL_VECTORS.replace("0.69", "high"),
+                 ALL_VECTORS.split("\n")[0] + "\n", ""):
+        path.write_text(text)
+        with pytest.raises(measure.MeasureError):
+            measure.final_voltages(path)

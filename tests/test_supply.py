@@ -502,9 +502,9 @@ def test_the_wait_keeps_every_node_and_the_window_starts_from_it(tmp_path):
 def test_the_settled_state_leaves_out_sources_and_branches(tmp_path):
     path = tmp_path / "state.txt"
     path.write_text("time vdd vdd_logic tone1 hold ring_out vring vctrl clk_out count_clk xring.n2 vsense#branch "
-                    "n.xring.nln3#di\n"
-                    "6.999e-08 0.70 0.70 0.001 0.448 0.10 0.45 0.448 0.7 0.0 0.30 0.001 0.2\n"
-                    "7.000e-08 0.71 0.71 0.002 0.448 0.12 0.46 0.449 0.6 0.1 0.31 0.001 0.2\n")
+                    "n.xring.nln3#di time\n"
+                    "6.999e-08 0.70 0.70 0.001 0.448 0.10 0.45 0.448 0.7 0.0 0.30 0.001 0.2 6.999e-08\n"
+                    "7.000e-08 0.71 0.71 0.002 0.448 0.12 0.46 0.449 0.6 0.1 0.31 0.001 0.2 7.000e-08\n")
     state, vdd = bench.settled_state(path)
     print(f"state: {state}, vdd {vdd}")
     assert state == {"ring_out": 0.12, "vring": 0.46, "vctrl": 0.449, "clk_out": 0.6, "count_clk": 0.1,
