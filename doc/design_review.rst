@@ -163,7 +163,7 @@ Severity is *blocks* where the case makes a signed-off row fail, and *risk* wher
      - The sign-off took 67 minutes on 8 cores, about 400 CPU minutes by the review's count, so a 2-core machine would pass CI's 120-minute limit.
      - blocks every landing on a 2-core machine
      - Each bench carries only the blocks that its figure needs, at the longest time step that keeps its figure within a checked tolerance: the loop bench takes its band from the bank equation, starts its transistor run from the tuning runs' state and ends its settling runs at 300 ns, the bands bench steps at about 50 steps a cycle, the detector's step follows its truncation error, the ripple, divider and bands benches carry only the counter or ring under test, with the bias held at its level and the loads beside the ring path stood in for by their input gates, the duty seeds start settled, the supply bench runs its tones in one transient, and the flow builds clock trees for clk_ref and fb only. The ripple and divider rows can't share a run, because the sign-off tool's benches share no results.
-     - The clean-clone CI run's CPU time with each bench's share (doc/notes/ci-time.md). Not met yet after three recorded attempts: the run of ae4f2c6 took 506 CPU minutes and 79 minutes on 8 cores, the runs of 13c8d09 and a16ba34 288 and 267 CPU minutes and 49 and 44 minutes, and the run of 5e43cb9 220 CPU minutes and 39 minutes, about 110 minutes on 2 cores, and both stand on the open list (budget_bench_cpu, ci_wall_time).
+     - The clean-clone CI run's CPU time with each bench's share (doc/notes/ci-time.md). Not met yet after three recorded attempts: the run of ae4f2c6 took 506 CPU minutes and 79 minutes on 8 cores, the runs of 13c8d09 and a16ba34 288 and 267 CPU minutes and 49 and 44 minutes, and the runs of 5e43cb9 and 8a7763f, the same simulations, 220 and 188 CPU minutes and 39 and 34 minutes, 94 to 110 minutes on 2 cores, and both stand on the open list (budget_bench_cpu, ci_wall_time).
    * - R-31
      - The model reused the corner's own regulator fit at its rscale and cscale points, while at ss, 110 C, 0.665 V and vctrl 0.48 V the regulator rejects -27.3 dB with passives at 0.8 against -44.7 dB at 1.2.
      - blocks supply_jitter at a legal crossing

@@ -16,7 +16,7 @@ Each block is one hand-written subcircuit in `spice/`, and `spice/maistep_core.s
 
 ## Results
 
-The figures below come from one run, the clean-clone CI run of commit 5e43cb9 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner). Later commits changed only documents and the open list. doc/datasheet.md lists the runs behind its plots under Runs behind the figures. The loop, settling, bands, ripple, divider, detector, spur, duty and power figures are from the schematic. The bandwidth, peaking, lock time and supply jitter are from the model, fed by block runs on the schematic at the same corner, and the integrated jitter is an estimate from the noise budget. The logic's slack and routing figures are from the routed layout of the stock flow. No analog figure comes from an extracted layout, which does not exist.
+The figures below come from one run, the clean-clone CI run of commit 5e43cb9 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner). A clean-clone CI run of 8a7763f, whose code reads the settled states of the duty and supply benches in one place and gives the lock search a first reach, gave every figure unchanged. doc/datasheet.md lists the runs behind its plots under Runs behind the figures. The loop, settling, bands, ripple, divider, detector, spur, duty and power figures are from the schematic. The bandwidth, peaking, lock time and supply jitter are from the model, fed by block runs on the schematic at the same corner, and the integrated jitter is an estimate from the noise budget. The logic's slack and routing figures are from the routed layout of the stock flow. No analog figure comes from an extracted layout, which does not exist.
 
 | Figure | Source | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ You need the tools of the machine: ngspice 45 with the BSIM-CMG OSDI model, the 
 | Command | What it does |
 |---|---|
 | `make` | runs the loop bench at the typical corner, printing its progress and then its figures |
-| `make test` | runs the unit tests and the lint, then `signoff run signoff/maistep.toml` at every corner, then prints the open list and the failed items that are not on it (this is what CI runs; about 39 minutes on 8 cores and 220 CPU minutes, as the note "CI time on 8 and on 2 cores" in doc/notes gives) |
+| `make test` | runs the unit tests and the lint, then `signoff run signoff/maistep.toml` at every corner, then prints the open list and the failed items that are not on it (this is what CI runs; about 34 to 39 minutes on 8 cores and 188 to 220 CPU minutes, as the note "CI time on 8 and on 2 cores" in doc/notes gives) |
 | `make unit` | runs the unit tests of the measurement code alone |
 | `make model` | runs the model bench at the typical corner: the block fits, bandwidth, peaking and lock time |
 | `make logic` | runs the logic's reset test and its testbench around the models |

@@ -233,7 +233,7 @@ Transistor footprints take the kit's 27 nm fin pitch and 54 nm gate pitch, with 
 
 ## Runs behind the figures
 
-Every figure of the Performance section comes from one run, the clean-clone CI run of commit 5e43cb9 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner, on the schematic), with the code of that commit. Later commits changed only documents and the open list. The plots name their own runs:
+Every figure of the Performance section comes from one run, the clean-clone CI run of commit 5e43cb9 (`bash .ci/run`, which runs `signoff run signoff/maistep.toml` at every corner, on the schematic), with the code of that commit. A clean-clone CI run of 8a7763f, whose code reads the settled states of the duty and supply benches in one place and gives the lock search a first reach, gave every figure unchanged. The plots name their own runs:
 
 | Figure | Run |
 |---|---|

@@ -2,36 +2,38 @@
 
 The clean-clone CI run of commit 5e43cb9 (`bash .ci/run` with an empty HOME and CI=true, on an 8-core machine with nothing else running, under `/usr/bin/time -v`) ended in SIGNOFF PASS with exit 0. It took 2325 s of wall time and 13204 s of CPU (13055 s user and 150 s system), about 220 CPU minutes. The spec check passed 29 of 29 items in 1796 s and the faults check 4 of 4 in 469 s, and the 498 unit tests passed. Both figures are still above the aim of 30 minutes and 200 CPU minutes. On a 2-core machine the run would need at least 110 minutes, within CI's 120-minute limit by less than a tenth.
 
+A second clean-clone run, of commit 8a7763f (the duty and supply benches' settled states read in one place, the lock search's first reach moved into the search, no change to any run), ended in SIGNOFF PASS with every figure equal to the run of 5e43cb9. It took 2030 s of wall time and 11275 s of CPU (11138 s user and 137 s system), about 188 CPU minutes, with the spec check in 1519 s, the faults check in 452 s and 505 unit tests passed. The same simulations thus took 15 % less CPU in one run than in the other on the same idle machine, a wider spread than the 7 % seen between the runs of 13c8d09 and a16ba34, so the 200 CPU minutes are met in one of the two runs and not with a margin that covers that spread. On 2 cores the run of 8a7763f would need at least 94 minutes.
+
 The runs before it, on the same machine, were those of ae4f2c6 (4748 s, 506 CPU minutes), 13c8d09 (2928 s, 288 CPU minutes) and a16ba34 (2661 s, 267 CPU minutes). The runs of 13c8d09 and a16ba34 made the same simulations and gave every figure equal, and their CPU differed by 7 %, which is the spread to allow when two runs are compared.
 
 ## Where the CPU goes
 
-The shares below were taken by sampling the CPU time of every process of the run every 3 s and sorting each by its run folder. Processes shorter than one sample (the unit tests, apt and pip) are in the remainder.
+The shares below are those of the run of 5e43cb9, with the run of 8a7763f beside them. They were taken by sampling the CPU time of every process of the run every 3 s and sorting each by its run folder. Processes shorter than one sample (the unit tests, apt and pip) are in the remainder.
 
-| Bench | Points | CPU (min) | Per point (min) | a16ba34 (min) | ae4f2c6 (min) |
-|---|---|---|---|---|---|
-| loop | 3 | 66.0 | 22.0 | 81.0 | 118.4 |
-| ripple | 12 | 38.6 | 3.2 | 43.3 | 73.5 |
-| divider | 12 | 17.5 | 1.5 | 20.4 | 31.9 |
-| bands | 12 | 16.7 | 1.4 | 26.7 | 52.0 |
-| flow, fault flow_period_ns | 1 | 11.4 | 11.4 | 10.1 | 16.3 |
-| flow (2 threads) | 1 | 10.5 | 10.5 | 10.8 | 17.1 |
-| supply | 3 | 10.5 | 3.5 | 10.7 | 28.3 |
-| spur | 4 | 9.2 | 2.3 | 9.6 | 40.2 |
-| duty | 3 | 9.0 | 3.0 | 21.5 | 46.5 |
-| model | 3 | 7.4 | 2.5 | 9.3 | 26.3 |
-| detector | 3 | 2.9 | 1.0 | 3.8 | 4.7 |
-| detector, fault pump_mirror_ratio | 3 | 2.8 | 0.9 | 3.3 | 22.9 (on the model bench) |
-| budget | 1 | 2.4 | 2.4 | 2.3 | 7.4 |
-| detector, fault pfd_no_reset_delay | 3 | 2.0 | 0.7 | 2.6 | 3.2 |
-| logic and its fault | 2 | 1.5 | 0.8 | 1.8 | 2.1 |
-| remainder (unit tests, signoff, the progress printer, installs) | | 11.7 | | 8.0 | 15.4 |
+| Bench | Points | CPU (min) | Per point (min) | 8a7763f (min) | a16ba34 (min) | ae4f2c6 (min) |
+|---|---|---|---|---|---|---|
+| loop | 3 | 66.0 | 22.0 | 58.3 | 81.0 | 118.4 |
+| ripple | 12 | 38.6 | 3.2 | 31.3 | 43.3 | 73.5 |
+| divider | 12 | 17.5 | 1.5 | 13.2 | 20.4 | 31.9 |
+| bands | 12 | 16.7 | 1.4 | 15.7 | 26.7 | 52.0 |
+| flow, fault flow_period_ns | 1 | 11.4 | 11.4 | 10.4 | 10.1 | 16.3 |
+| flow (2 threads) | 1 | 10.5 | 10.5 | 9.4 | 10.8 | 17.1 |
+| supply | 3 | 10.5 | 3.5 | 7.8 | 10.7 | 28.3 |
+| spur | 4 | 9.2 | 2.3 | 7.0 | 9.6 | 40.2 |
+| duty | 3 | 9.0 | 3.0 | 7.0 | 21.5 | 46.5 |
+| model | 3 | 7.4 | 2.5 | 6.0 | 9.3 | 26.3 |
+| detector | 3 | 2.9 | 1.0 | 2.4 | 3.8 | 4.7 |
+| detector, fault pump_mirror_ratio | 3 | 2.8 | 0.9 | 2.5 | 3.3 | 22.9 (on the model bench) |
+| budget | 1 | 2.4 | 2.4 | 1.7 | 2.3 | 7.4 |
+| detector, fault pfd_no_reset_delay | 3 | 2.0 | 0.7 | 1.9 | 2.6 | 3.2 |
+| logic and its fault | 2 | 1.5 | 0.8 | 1.8 | 1.8 | 2.1 |
+| remainder (unit tests, signoff, the progress printer, installs) | | 11.7 | | 11.5 | 8.0 | 15.4 |
 
 The loop bench's whole core on transistors takes about 12 CPU minutes a corner at its fixed 2 ps step, and its settling run about 5. The flow and its fault did not change, and their difference lies within the spread above.
 
 ## Wall time
 
-signoff starts the benches in the order in which the limits file's rows first name them, so the deck benches (bands, ripple, divider) fill the 8 cores first, then the model, budget, supply, spur and duty benches, and the loop bench comes after them. In the run of 5e43cb9 it started 14.1 minutes in (16.8 in the run of a16ba34), its three corners took 15.5 to 16 minutes each side by side, and it ended 30.8 minutes in, which set the end of the spec check. The faults check ran after it, and the flow's fault took 7.6 minutes of it on 2 threads.
+signoff starts the benches in the order in which the limits file's rows first name them, so the deck benches (bands, ripple, divider) fill the 8 cores first, then the model, budget, supply, spur and duty benches, and the loop bench comes after them. In the run of 5e43cb9 it started 14.1 minutes in (16.8 in the run of a16ba34), its three corners took 15.5 to 16 minutes each side by side, and it ended 30.8 minutes in, which set the end of the spec check. The faults check ran after it, and the flow's fault took 7.6 minutes of it on 2 threads. In the run of 8a7763f the loop bench started 11.7 minutes in and ended 26.2 minutes in, and the flow's fault took 7.4 minutes.
 
 On 2 cores the CPU sum sets the time, at least 110 minutes. The longest chain of runs that can't overlap is one corner of the loop bench (the ring bank and the tuning runs, about 3 minutes, then the transistor run of about 12 minutes beside the settling runs) followed by the flow's fault (about 8 minutes on 2 threads), about 23 minutes.
 
